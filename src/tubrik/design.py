@@ -1,0 +1,64 @@
+"""The design point (designs/wakeclk.toml): the cell sizes that the netlister and the tiler build from."""
+from __future__ import annotations
+
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+# Keys each cell of the design point must give, with their type (sizes in um, finger counts whole).
+CELL_KEYS = {
+    "tub_inv": {"wp_um": float, "wn_um": float, "lp_um": float, "ln_um": float, "nfp": int, "nfn": int},
+}
+
+
+class DesignError(Exception):
+    """The design point is missing, unreadable, or lacks a size the build needs."""
+
+
+@dataclass
+class Design:
+    path: Path
+    block: str
+    kit: str
+    stages: int
+    cells: dict
+
+    def cell(self, name: str) -> dict:
+        try:
+            return self.cells[name]
+        except KeyError:
+            raise DesignError(f"{self.path}: no [cell.{name}]") from None
+
+
+def load(path) -> Design:
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise DesignError(f"design point {path} not found") from None
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise DesignError(f"design point {path} unreadable: {error}") from None
+    for key, kind in (("block", str), ("kit", str)):
+        if not isinstance(data.get(key), kind):
+            raise DesignError(f"{path}: '{key}' missing or not a {kind.__name__}")
+    stages = data.get("stack", {}).get("stages")
+    if not isinstance(stages, int) or isinstance(stages, bool) or stages < 3 or stages % 2 == 0:
+        raise DesignError(f"{path}: [stack] stages must be an odd whole number of at least 3, not {stages!r}")
+    cells = {}
+    for name, keys in CELL_KEYS.items():
+        given = data.get("cell", {}).get(name)
+        if not isinstance(given, dict):
+            raise DesignError(f"{path}: [cell.{name}] missing")
+        values = {}
+        for key, kind in keys.items():
+            value = given.get(key)
+            if kind is float and isinstance(value, int) and not isinstance(value, bool):
+                value = float(value)
+            if not isinstance(value, kind) or isinstance(value, bool) or value <= 0:
+                raise DesignError(f"{path}: [cell.{name}] {key} must be a positive {kind.__name__}, not {value!r}")
+            values[key] = value
+        unknown = set(given) - set(keys)
+        if unknown:
+            raise DesignError(f"{path}: [cell.{name}] has keys the build does not know: {', '.join(sorted(unknown))}")
+        cells[name] = values
+    return Design(path, data["block"], data["kit"], stages, cells)

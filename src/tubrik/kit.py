@@ -1,0 +1,168 @@
+"""The process kit: paths under $PDK_ROOT, device names, GDS layers and the rule values the drawing uses.
+
+GDS layers are read from the kit's own KLayout layer-properties file (never retyped). Device size minima are read
+from Magic's device generators of the kit. Rule values are named by the kit's rule names (the SkyWater SKY130
+periphery rules, as Magic's sky130A.tech and KLayout's sky130A_mr.drc name them); tests/test_kit.py holds each
+against the values in Magic's technology file.
+"""
+from __future__ import annotations
+
+import os
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+KITS = ("sky130A",)
+NFET = "sky130_fd_pr__nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8"
+DEVICES = (NFET, PFET)
+
+# Rule values in um, each named by its rule in the SKY130 periphery rules (rule name -> value).
+RULES_UM = {
+    "poly.1a": 0.15,     # min poly width (gate length)
+    "poly.2": 0.21,      # min poly spacing
+    "poly.4": 0.075,     # min poly spacing to diffusion
+    "poly.7": 0.25,      # min diffusion extension beyond the gate
+    "poly.8": 0.13,      # min poly extension beyond diffusion (end cap)
+    "difftap.1": 0.15,   # min diffusion or tap width
+    "difftap.3": 0.27,   # min diffusion or tap spacing
+    "difftap.8": 0.18,   # min n-well enclosure of p-diffusion
+    "difftap.9": 0.34,   # min n-diffusion spacing to n-well
+    "difftap.10": 0.18,  # min n-well enclosure of n-tap
+    "difftap.11": 0.13,  # min p-tap spacing to n-well
+    "licon.1": 0.17,     # licon size
+    "licon.2": 0.17,     # min licon spacing
+    "licon.5a": 0.04,    # min diffusion enclosure of licon
+    "licon.5c": 0.06,    # min diffusion enclosure of licon in one direction
+    "licon.7": 0.12,     # min tap enclosure of licon in one direction
+    "licon.8": 0.05,     # min poly enclosure of licon
+    "licon.8a": 0.08,    # min poly enclosure of licon in one direction
+    "licon.9": 0.11,     # min poly licon spacing to p-implant
+    "licon.11": 0.055,   # min diffusion licon spacing to gate
+    "licon.14": 0.19,    # min poly licon spacing to diffusion
+    "licon.15": 0.10,    # min npc enclosure of poly licon
+    "npc.1": 0.27,       # min npc width
+    "li.1": 0.17,        # min li width
+    "li.3": 0.17,        # min li spacing
+    "li.5": 0.08,        # min li enclosure of licon in one direction
+    "li.6": 0.0561,      # min li area (um2)
+    "ct.1": 0.17,        # mcon size
+    "ct.2": 0.19,        # min mcon spacing
+    "m1.1": 0.14,        # min met1 width
+    "m1.2": 0.14,        # min met1 spacing
+    "m1.4": 0.03,        # min met1 enclosure of mcon
+    "m1.5": 0.06,        # min met1 enclosure of mcon in one direction
+    "m1.6": 0.083,       # min met1 area (um2)
+    "via.1a": 0.15,      # via size
+    "via.2": 0.17,       # min via spacing
+    "via.4a": 0.055,     # min met1 enclosure of via
+    "via.5a": 0.085,     # min met1 enclosure of via in one direction
+    "m2.1": 0.14,        # min met2 width
+    "m2.2": 0.14,        # min met2 spacing
+    "m2.4": 0.055,       # min met2 enclosure of via
+    "m2.5": 0.085,       # min met2 enclosure of via in one direction
+    "m2.6": 0.0676,      # min met2 area (um2)
+    "nsd.1": 0.38,       # min n-implant width
+    "nsd.2": 0.38,       # min n-implant spacing
+    "nsd.5a": 0.125,     # min n-implant enclosure of diffusion
+    "psd.5a": 0.125,     # min p-implant enclosure of diffusion
+    "nwell.1": 0.84,     # min n-well width
+    "nwell.2a": 1.27,    # min n-well spacing
+    "LU.2": 15.0,        # max n-diffusion distance to a p-tap (Magic's latch-up rule)
+    "LU.3": 15.0,        # max p-diffusion distance to an n-tap (Magic's latch-up rule)
+}
+
+GRID_UM = 0.005  # manufacturing grid
+
+
+class KitError(Exception):
+    """The kit asked for is not on this machine, or one of its files is missing or unreadable."""
+
+
+@dataclass
+class Kit:
+    name: str = "sky130A"
+    root: Path = field(default_factory=lambda: Path(os.environ.get("PDK_ROOT", "/opt/pdk")))
+
+    def __post_init__(self):
+        self.root = Path(self.root)
+        if self.name not in KITS:
+            raise KitError(f"kit {self.name!r} is not one tubrik draws for (known: {', '.join(KITS)})")
+        if not self.path.is_dir():
+            raise KitError(f"kit {self.name!r} not found under PDK_ROOT={self.root}")
+        self._layers = None
+        self._minima = {}
+
+    @property
+    def path(self) -> Path:
+        return self.root / self.name
+
+    @property
+    def models(self) -> Path:
+        """The combined ngspice model library (loads several times faster than libs.tech/ngspice's)."""
+        return self.path / "libs.tech/combined/sky130.lib.spice"
+
+    @property
+    def layer_file(self) -> Path:
+        return self.path / f"libs.tech/klayout/tech/{self.name}.lyp"
+
+    @property
+    def magic_tech(self) -> Path:
+        return self.path / f"libs.tech/magic/{self.name}.tech"
+
+    @property
+    def magic_tcl(self) -> Path:
+        return self.path / f"libs.tech/magic/{self.name}.tcl"
+
+    def layers(self) -> dict[str, tuple[int, int]]:
+        """Every 'name.purpose' of the kit's layer-properties file, as (layer, datatype)."""
+        if self._layers is None:
+            try:
+                text = self.layer_file.read_text()
+            except OSError as error:
+                raise KitError(f"kit layer file unreadable: {error}") from error
+            found = re.findall(r"<name>\s*([\w.]+)\s*-\s*(\d+)/(\d+)\s*</name>", text)
+            if not found:
+                raise KitError(f"no layers in {self.layer_file}")
+            self._layers = {name: (int(layer), int(datatype)) for name, layer, datatype in found}
+        return self._layers
+
+    def layer(self, name: str) -> tuple[int, int]:
+        """(layer, datatype) of 'name.purpose', e.g. 'poly.drawing'."""
+        try:
+            return self.layers()[name]
+        except KeyError:
+            raise KitError(f"layer {name!r} is not in {self.layer_file}") from None
+
+    def minima_um(self, device: str) -> tuple[float, float]:
+        """(wmin, lmin) of a device, from the defaults of the kit's Magic device generator."""
+        if device not in DEVICES:
+            raise KitError(f"device {device!r} is not one of {DEVICES}")
+        if device not in self._minima:
+            try:
+                text = self.magic_tcl.read_text()
+            except OSError as error:
+                raise KitError(f"kit Magic script unreadable: {error}") from error
+            block = re.search(r"proc sky130::%s_defaults \{\} \{(.*?)\n\}" % device, text, re.S)
+            if not block:
+                raise KitError(f"no defaults of {device} in {self.magic_tcl}")
+            lmin = re.search(r"\blmin\s+([\d.]+)", block[1])
+            wmin = re.search(r"\bwmin\s+([\d.]+)", block[1])
+            if not (lmin and wmin):
+                raise KitError(f"no lmin/wmin for {device} in {self.magic_tcl}")
+            self._minima[device] = (float(wmin[1]), float(lmin[1]))
+        return self._minima[device]
+
+
+def rule(name: str) -> float:
+    """A rule value in um (um2 for areas), by its kit rule name."""
+    try:
+        return RULES_UM[name]
+    except KeyError:
+        raise KitError(f"rule {name!r} is not one tubrik uses") from None
+
+
+def snap_um(value: float) -> float:
+    """Round up to the manufacturing grid, so a derived size never falls under the rule it came from."""
+    steps = round(value / GRID_UM, 6)
+    return round(-(-steps // 1) * GRID_UM, 4)

@@ -1,0 +1,191 @@
+"""Leaf cells and the ring, drawn with klayout.db from the MOS generator.
+
+tub_inv, bottom to top: p-tap row on NB, BOT rail, nfet, the gate band (one poly strap shared by both devices,
+contacted to li and to the met1 pad A at the left), pfet, TOP rail, n-tap row on PB inside the n-well. Rails,
+tap rows, implants and the n-well run the cell's full width, so inverters abut into rows.
+tub_ring: `stages` inverters abutted; ring node n_k (output of inverter k) reaches inverter k+1 on met2 in the gate
+band, and the last node comes back to the first inverter on met2 over the pfets.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from tubrik.design import Design
+from tubrik.kit import NFET, PFET, Kit, rule
+from tubrik.layout.draw import Drawing, nm
+from tubrik.layout.mos import MCON, LICON, LICON_SP, MCON_SP, SD, STRAP_GAP, STRAP_H, LayoutError, draw_mos, row
+
+# Fixed dimensions of the inverter (nm), each from the rules named.
+RAIL_H = 340                                     # rails and tap rows' met1
+TAP_H = nm(rule("licon.1") + 2 * rule("licon.7"))    # tap diffusion height, licon.7 each side
+M1_SP = nm(rule("m1.2"))
+VIA = nm(rule("via.1a"))
+PAD_W = VIA + 2 * nm(rule("via.5a"))             # A pad: via.5a along x, via.4a along y
+PAD_H = VIA + 2 * nm(rule("via.4a"))
+M2_W = VIA + 2 * nm(rule("m2.4"))
+M2_END = nm(rule("m2.5"))
+PAD_X0 = 50
+DEVICE_X0 = PAD_X0 + PAD_W + 130                 # stripe 0's met1 starts 10 nm in: m1.2 from the pad
+EDGE_X = nm(max(rule("difftap.8"), rule("difftap.3") / 2))  # diffusion to the side: the n-well encloses it there
+BAND = STRAP_GAP[NFET] + STRAP_H + STRAP_GAP[PFET]  # ndiff to pdiff: the shared strap and its licon spacings
+STRIPE_OVERHANG = 80                             # a stripe's met1 reaches up to 80 nm past its diffusion
+
+
+@dataclass
+class InvGeometry:
+    width: int
+    height: int
+    y_band: int      # centre of the gate band (A pad, met2 tracks)
+    y_pfet: int      # centre of the first pfet drain stripe's met1 (return track)
+    x_a: int         # centre of the A pad
+    x_y: int         # centre of the first drain stripe (Y)
+
+
+def inverter_sizes(design: Design) -> dict:
+    sizes = design.cell("tub_inv")
+    if sizes["lp_um"] != sizes["ln_um"] or sizes["nfp"] != sizes["nfn"]:
+        raise LayoutError("tub_inv draws pfet and nfet on shared fingers: lp_um = ln_um and nfp = nfn are needed "
+                          f"(got L {sizes['lp_um']}/{sizes['ln_um']} um, nf {sizes['nfp']}/{sizes['nfn']})")
+    return sizes
+
+
+def tap_row(drawing: Drawing, width: int, y_centre: int, kind: str, net: str):
+    """A full-width tap strip with its licons, li, mcons and met1 rail, labelled net."""
+    inset = nm(rule("difftap.10")) if kind == "n" else 0  # an n-tap keeps its n-well enclosure at the sides
+    tap = drawing.box("tap.drawing", inset, y_centre - TAP_H // 2, width - inset, y_centre + TAP_H // 2)
+    implant = "psdm.drawing" if kind == "p" else "nsdm.drawing"
+    grow = nm(rule("psd.5a"))
+    drawing.box(implant, 0, tap.bottom - grow, width, tap.top + grow)
+    for edge in row(tap.left + nm(rule("licon.7")), tap.right - nm(rule("licon.7")), LICON, LICON_SP):
+        drawing.box("licon1.drawing", edge, y_centre - LICON // 2, edge + LICON, y_centre + LICON // 2)
+    drawing.box("li1.drawing", 0, y_centre - LICON // 2, width, y_centre + LICON // 2)
+    for edge in row(MCON_SP // 2, width - MCON_SP // 2, MCON, MCON_SP):
+        drawing.box("mcon.drawing", edge, y_centre - MCON // 2, edge + MCON, y_centre + MCON // 2)
+    drawing.box("met1.drawing", 0, y_centre - RAIL_H // 2, width, y_centre + RAIL_H // 2)
+    drawing.label("met1", net, width // 2, y_centre)
+
+
+def draw_inverter(kit: Kit, design: Design) -> tuple[Drawing, InvGeometry]:
+    sizes = inverter_sizes(design)
+    nf, length = sizes["nfn"], nm(sizes["ln_um"])
+    wfn, wfp = nm(sizes["wn_um"] / nf), nm(sizes["wp_um"] / nf)
+    device_w = nf * length + (nf + 1) * SD
+    width = DEVICE_X0 + device_w + EDGE_X
+    width += -width % 10
+    drawing = Drawing(kit)
+
+    y_nb = TAP_H // 2 + nm(rule("psd.5a"))
+    y_bot = y_nb + RAIL_H // 2 + M1_SP                       # BOT rail's lower edge
+    y_n0 = y_bot + RAIL_H + M1_SP + STRIPE_OVERHANG          # ndiff lower edge: drain met1 keeps m1.2 to BOT
+    y_n1 = y_n0 + wfn
+    y_p0 = y_n1 + BAND
+    y_p1 = y_p0 + wfp
+    y_top = y_p1 + STRIPE_OVERHANG + M1_SP                   # TOP rail's lower edge
+    y_pb = y_top + RAIL_H + M1_SP + RAIL_H // 2
+    height = y_pb + TAP_H // 2 + nm(rule("difftap.10"))
+    height += -height % 10
+
+    nfet = draw_mos(drawing, NFET, sizes["wn_um"], sizes["ln_um"], nf, DEVICE_X0, y_n0, gate="top", well=False)
+    pfet = draw_mos(drawing, PFET, sizes["wp_um"], sizes["lp_um"], nf, DEVICE_X0, y_p0, gate="bottom", well=False)
+    if nfet.strap != pfet.strap:
+        raise LayoutError("pfet and nfet gate straps do not coincide")
+    y_band = nfet.gate_li.center().y
+
+    # wells and implants over the full width, so that abutted cells share them
+    drawing.box("nwell.drawing", 0, y_p0 - nm(rule("difftap.8")), width, height)
+    drawing.box("psdm.drawing", 0, y_p0 - nm(rule("psd.5a")), width, y_p1 + nm(rule("psd.5a")))
+    drawing.box("nsdm.drawing", 0, y_n0 - nm(rule("nsd.5a")), width, y_n1 + nm(rule("nsd.5a")))
+    tap_row(drawing, width, y_nb, "p", "NB")
+    tap_row(drawing, width, y_pb, "n", "PB")
+    drawing.box("met1.drawing", 0, y_bot, width, y_bot + RAIL_H)
+    drawing.label("met1", "BOT", width // 2, y_bot + RAIL_H // 2)
+    drawing.box("met1.drawing", 0, y_top, width, y_top + RAIL_H)
+    drawing.label("met1", "TOP", width // 2, y_top + RAIL_H // 2)
+
+    # sources to their rails, drains joined across the band
+    for box in nfet.sources:
+        drawing.box("met1.drawing", box.left, y_bot, box.right, box.top)
+    for box in pfet.sources:
+        drawing.box("met1.drawing", box.left, box.bottom, box.right, y_top + RAIL_H)
+    for low, high in zip(nfet.drains, pfet.drains):
+        drawing.box("met1.drawing", low.left, low.bottom, low.right, high.top)
+    if len(nfet.drains) > 1:
+        # a bar across the band joins the drain stripes, m1.2 clear of the sources' ends on either side
+        bar_y0 = max(box.top for box in nfet.sources) + M1_SP
+        bar_y1 = min(box.bottom for box in pfet.sources) - M1_SP
+        if bar_y1 - bar_y0 < nm(rule("m1.1")):
+            raise LayoutError("no room in the gate band for the bar that joins the drains")
+        drawing.box("met1.drawing", nfet.drains[0].left, bar_y0, nfet.drains[-1].right, bar_y1)
+    x_y = nfet.drains[0].center().x
+    drawing.label("met1", "Y", x_y, y_band)
+
+    # input pad: li from the gate bar out to the left, mcon and met1 pad A (room for a via above it)
+    gate_li = nfet.gate_li
+    drawing.box("li1.drawing", PAD_X0, gate_li.bottom, gate_li.right, gate_li.top)
+    x_a = PAD_X0 + PAD_W // 2
+    drawing.box("mcon.drawing", x_a - MCON // 2, y_band - MCON // 2, x_a + MCON // 2, y_band + MCON // 2)
+    drawing.box("met1.drawing", PAD_X0, y_band - PAD_H // 2, PAD_X0 + PAD_W, y_band + PAD_H // 2)
+    drawing.label("met1", "A", x_a, y_band)
+
+    drawing.box("prBoundary.boundary", 0, 0, width, height)
+    y_return = pfet.drains[0].center().y
+    y_return -= y_return % 5
+    return drawing, InvGeometry(width, height, y_band, y_return, x_a, x_y)
+
+
+def via(drawing: Drawing, x: int, y: int):
+    drawing.box("via.drawing", x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2)
+
+
+def met2(drawing: Drawing, x0: int, y0: int, x1: int, y1: int):
+    """A met2 wire between two via centres (one of x or y equal), with m2.4 and m2.5 enclosures at its ends."""
+    half, end = M2_W // 2, VIA // 2 + M2_END
+    if y0 == y1:
+        drawing.box("met2.drawing", min(x0, x1) - end, y0 - half, max(x0, x1) + end, y0 + half)
+    else:
+        drawing.box("met2.drawing", x0 - half, min(y0, y1) - end, x0 + half, max(y0, y1) + end)
+
+
+def build_cells(kit: Kit, design: Design) -> db.Layout:
+    """A layout holding tub_inv and tub_ring."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    inv_drawing, inv = draw_inverter(kit, design)
+    inv_cell = inv_drawing.write(layout, "tub_inv")
+
+    stages = design.stages
+    ring = Drawing(kit)
+    for stage in range(stages):
+        ring.place(inv_cell, stage * inv.width, 0)
+    for stage in range(stages - 1):
+        x_from, x_to = stage * inv.width + inv.x_y, (stage + 1) * inv.width + inv.x_a
+        via(ring, x_from, inv.y_band)
+        via(ring, x_to, inv.y_band)
+        met2(ring, x_from, inv.y_band, x_to, inv.y_band)
+    # the last node returns over the pfets and drops onto the first inverter's A pad
+    x_last = (stages - 1) * inv.width + inv.x_y
+    via(ring, x_last, inv.y_pfet)
+    via(ring, inv.x_a, inv.y_band)
+    met2(ring, inv.x_a, inv.y_pfet, x_last, inv.y_pfet)
+    met2(ring, inv.x_a, inv.y_band, inv.x_a, inv.y_pfet)
+    for stage in range(stages):
+        ring.label("met1", f"n{stage + 1}", stage * inv.width + inv.x_y, inv.y_band - PAD_H)
+    width = stages * inv.width
+    rails = rail_centres(inv_cell, layout)
+    for net, y in rails.items():
+        ring.label("met1", net, width // 2, y)
+    ring.box("prBoundary.boundary", 0, 0, width, inv.height)
+    ring.write(layout, "tub_ring")
+    return layout
+
+
+def rail_centres(cell: db.Cell, layout: db.Layout) -> dict:
+    """y of each rail label of a cell: {net: y nm}."""
+    found = {}
+    for index in layout.layer_indexes():
+        for shape in cell.shapes(index).each(db.Shapes.STexts):
+            if shape.text.string in ("NB", "BOT", "TOP", "PB"):
+                found[shape.text.string] = shape.text.y
+    return found

@@ -1,0 +1,55 @@
+"""The netlister's first part: SPICE subcircuits of tub_inv and tub_ring, written from the design point alone.
+
+The schematic is written apart from the layout, so that LVS holds one against the other.
+"""
+from __future__ import annotations
+
+from tubrik.design import Design
+from tubrik.kit import NFET, PFET
+from tubrik.layout.mos import SD
+
+INV_PORTS = "A Y TOP BOT NB PB"
+
+
+def header(cell: str, command: str) -> str:
+    return f"* {cell}: written by tubrik.netlist.cells ({command}) from the design point"
+
+
+def diffusion(w_um: float, nf: int, drain: bool) -> tuple[float, float]:
+    """(area um2, perimeter um) of the drain (odd) or source (even) stripes of the generator's device."""
+    stripes = [index for index in range(nf + 1) if index % 2 == (1 if drain else 0)]
+    width_um, finger_um = SD / 1000, w_um / nf
+    return len(stripes) * width_um * finger_um, len(stripes) * 2 * (width_um + finger_um)
+
+
+def device(name: str, drain: str, gate: str, source: str, body: str, model: str, w_um: float, l_um: float,
+           nf: int) -> str:
+    ad, pd = diffusion(w_um, nf, True)
+    area_s, ps = diffusion(w_um, nf, False)
+    return (f"X{name} {drain} {gate} {source} {body} {model} w={w_um:g} l={l_um:g} nf={nf} "
+            f"ad={ad:.4g} as={area_s:.4g} pd={pd:.4g} ps={ps:.4g}")
+
+
+def tub_inv(design: Design, command: str) -> str:
+    sizes = design.cell("tub_inv")
+    return "\n".join([
+        header("tub_inv", command),
+        "* ring inverter; bodies are ports so that the tiler ties them per level",
+        f".subckt tub_inv {INV_PORTS}",
+        device("MP", "Y", "A", "TOP", "PB", PFET, sizes["wp_um"], sizes["lp_um"], sizes["nfp"]),
+        device("MN", "Y", "A", "BOT", "NB", NFET, sizes["wn_um"], sizes["ln_um"], sizes["nfn"]),
+        ".ends tub_inv", ""])
+
+
+def ring_ports(stages: int) -> str:
+    return " ".join([f"n{stage}" for stage in range(1, stages + 1)] + ["TOP", "BOT", "NB", "PB"])
+
+
+def tub_ring(design: Design, command: str) -> str:
+    stages = design.stages
+    lines = [header("tub_ring", command), f"* ring of {stages} inverters; node n_k is the output of inverter k",
+             f".subckt tub_ring {ring_ports(stages)}"]
+    for stage in range(1, stages + 1):
+        source = f"n{stage - 1 if stage > 1 else stages}"
+        lines.append(f"X{stage} {source} n{stage} TOP BOT NB PB tub_inv")
+    return "\n".join(lines + [".ends tub_ring", ""])

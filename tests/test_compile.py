@@ -1,0 +1,26 @@
+import klayout.db as db
+
+from tubrik.compile import compile_cells
+from tubrik.kit import Kit
+from test_mos import gates_in
+
+
+def labels_in(path, cell, kit):
+    layout = db.Layout()
+    layout.read(str(path))
+    index = layout.layer(*kit.layer("met1.label"))
+    return {shape.text.string for shape in layout.cell(cell).shapes(index).each(db.Shapes.STexts)}
+
+
+def test_cells_built_from_the_design_point(tmp_path):
+    written = compile_cells("designs/wakeclk.toml", tmp_path)
+    names = sorted(path.name for path in written)
+    assert names == ["tub_inv.gds", "tub_inv.spice", "tub_ring.gds", "tub_ring.spice"]
+    kit = Kit()
+    inv = tmp_path / "cells" / "tub_inv.gds"
+    assert gates_in(inv, "tub_inv", kit, within="nwell") == [(0.8, 3.5)] * 2
+    assert gates_in(inv, "tub_inv", kit, within="substrate") == [(0.8, 3.4)] * 2
+    assert labels_in(inv, "tub_inv", kit) == {"A", "Y", "TOP", "BOT", "NB", "PB"}
+    ring = tmp_path / "cells" / "tub_ring.gds"
+    assert labels_in(ring, "tub_ring", kit) == {"n1", "n2", "n3", "TOP", "BOT", "NB", "PB"}
+    assert len(gates_in(ring, "tub_ring", kit, within="nwell")) == 6

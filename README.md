@@ -1,0 +1,47 @@
+# tubrik
+
+A sizing tool and array compiler for injection-locked stacked ring oscillators on SKY130's 1.8 V devices
+(sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8). Its first block, `wakeclk`, is a 3-10 MHz clock with a
+duty-cycle calibrated level shifter after "A sub-uW 3-10 MHz Stacked Oscillator with a Duty-Cycle Calibrated
+Level Shifter"; its second is a capless LDO that feeds the ring stack.
+
+What is built so far: the kit description (`src/tubrik/kit.py`), the MOS generator (`src/tubrik/layout/mos.py`),
+the ring inverter `tub_inv` and the ring `tub_ring` (layout in klayout.db, SPICE from the netlister), and their
+sign-off. Everything the specification still needs is listed, a row each, in `signoff/pending`.
+
+## Set-up on a fresh machine
+
+    apt-get install -y make patch git         # as root: the Debian packages the flow calls
+    make venv                                 # Python 3.11 venv in .venv with the project and its packages
+
+The machine must also have what the project uses but does not install: the SKY130 kit (sky130A) under
+`$PDK_ROOT`, ngspice, Magic, Netgen and KLayout, and the sign-off command `signoff`.
+
+## Use
+
+    make          # the main job: builds every cell's layout and netlist from designs/wakeclk.toml into build/
+    make test     # the tests: pytest, the build, then `signoff run signoff/wakeclk.toml` on what was built
+
+`.ci/run` installs what is missing, runs `make test` and prints `signoff/pending`.
+
+## Sign-off
+
+The project needs the tool `signoff` (on PATH): it runs DRC (the kit's KLayout deck and Magic's full rules),
+LVS (Magic and Netgen), extraction, the specification's rows on the extracted block, and the project's faults.
+Its last line is the verdict, and only `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means that everything
+that failed is on the pending list `signoff/pending`, which is not a sign-off.
+
+`signoff/wakeclk.limits.toml` is an exact copy of the locked specification and is included by
+`signoff/wakeclk.toml`, which lists the cells, benches, faults and views of the implementation.
+
+## Layout
+
+| path | holds |
+|---|---|
+| `src/tubrik/kit.py` | kit paths, device names, GDS layers read from the kit's layer file, rule values by rule name |
+| `src/tubrik/layout/` | the MOS generator and the cells drawn from it |
+| `src/tubrik/netlist/` | the SPICE subcircuits, written from the design point apart from the layout |
+| `designs/wakeclk.toml` | the design point the build reads |
+| `signoff/` | sign-off configuration, the locked limits, the pending list |
+| `docs/` | the review table, the run-time budget |
+| `tests/` | pytest; `tests/cases/` inputs the project writes, `tests/fixtures/` files from elsewhere |
