@@ -21,8 +21,8 @@ def test_inverter_ports_and_devices_follow_the_design_point(point):
     (mp, mn) = cards(text)
     assert mp[1:6] == ["Y", "A", "TOP", "PB", "sky130_fd_pr__pfet_01v8"]
     assert mn[1:6] == ["Y", "A", "BOT", "NB", "sky130_fd_pr__nfet_01v8"]
-    assert {"w=7", "l=0.8", "nf=2"} <= set(mp)
-    assert {"w=6.8", "l=0.8", "nf=2"} <= set(mn)
+    assert {"w=3.5", "l=0.8", "m=2"} <= set(mp)
+    assert {"w=3.4", "l=0.8", "m=2"} <= set(mn)
 
 
 def test_ring_node_k_is_the_output_of_inverter_k(point):
@@ -32,11 +32,33 @@ def test_ring_node_k_is_the_output_of_inverter_k(point):
 
 
 def test_diffusion_of_two_fingers_by_hand():
-    # W 7 um in two 3.5 um fingers, 0.28 um stripes: one shared drain stripe, two source stripes
-    assert diffusion(7.0, 2, drain=True) == pytest.approx((0.98, 2 * (0.28 + 3.5)))
-    assert diffusion(7.0, 2, drain=False) == pytest.approx((1.96, 4 * (0.28 + 3.5)))
+    # W 7 um in two 3.5 um fingers, 0.28 um stripes: one shared drain stripe (0.98 um2, 7.56 um round) and two
+    # source stripes, shared out over two fingers; Magic's extraction of tub_inv gives ad 0.49, as 0.98
+    assert diffusion(7.0, 2, drain=True) == pytest.approx((0.49, 3.78))
+    assert diffusion(7.0, 2, drain=False) == pytest.approx((0.98, 7.56))
+
+
+def test_diffusion_of_three_fingers_by_hand():
+    # S D S D: two drain stripes and two source stripes of 0.28 x 1 um, over three fingers
+    assert diffusion(3.0, 3, drain=True) == pytest.approx((2 * 0.28 / 3, 2 * 2.56 / 3))
+    assert diffusion(3.0, 3, drain=False) == pytest.approx((2 * 0.28 / 3, 2 * 2.56 / 3))
 
 
 def test_first_line_names_its_generator(point):
     for text in (tub_inv(point, "tub compile --out x"), tub_ring(point, "tub compile --out x")):
         assert re.match(r"\* tub_\w+: written by tubrik\.netlist\.cells \(tub compile --out x\)", text)
+
+
+def test_schematic_inverter_simulates_and_inverts(point, tmp_path):
+    # the kit's models must accept the cards as written: an op point each way, no ngspice error
+    from tubrik.kit import Kit
+    import subprocess
+    (tmp_path / "inv.spice").write_text(tub_inv(point, "test"))
+    deck = "\n".join(["* tub_inv schematic op points", f".lib {Kit().models} tt", ".include inv.spice",
+                      "Vdd vdd 0 1.8", "Va a 0 0", "Xdut a y vdd 0 0 vdd tub_inv", ".control", "set num_threads=1",
+                      "op", "print v(y)", "alter Va dc=1.8", "op", "print v(y)", ".endc", ".end", ""])
+    (tmp_path / "inv.sp").write_text(deck)
+    run = subprocess.run(["ngspice", "-b", "inv.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert run.returncode == 0 and "rror" not in run.stdout + run.stderr, run.stdout[-2000:]
+    high, low = (float(value) for value in re.findall(r"^v\(y\) = (\S+)", run.stdout, re.M))
+    assert high > 1.79 and low < 0.01

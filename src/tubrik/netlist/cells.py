@@ -16,17 +16,24 @@ def header(cell: str, command: str) -> str:
 
 
 def diffusion(w_um: float, nf: int, drain: bool) -> tuple[float, float]:
-    """(area um2, perimeter um) of the drain (odd) or source (even) stripes of the generator's device."""
-    stripes = [index for index in range(nf + 1) if index % 2 == (1 if drain else 0)]
+    """(area um2, perimeter um) of the drain (odd) or source (even) stripes of the generator's device, per finger.
+
+    The stripes' total shared out over the fingers, as Magic's extraction gives them to its per-finger devices.
+    """
+    stripes = sum(1 for stripe in range(nf + 1) if stripe % 2 == (1 if drain else 0))
     width_um, finger_um = SD / 1000, w_um / nf
-    return len(stripes) * width_um * finger_um, len(stripes) * 2 * (width_um + finger_um)
+    return stripes * width_um * finger_um / nf, stripes * 2 * (width_um + finger_um) / nf
 
 
 def device(name: str, drain: str, gate: str, source: str, body: str, model: str, w_um: float, l_um: float,
            nf: int) -> str:
+    """One device card: nf fingers as m = nf devices of the finger width, as the layout extracts them.
+
+    The kit's models bin on the width as given; w = W and nf = 2 selects a bin whose Vsat is negative.
+    """
     ad, pd = diffusion(w_um, nf, True)
     area_s, ps = diffusion(w_um, nf, False)
-    return (f"X{name} {drain} {gate} {source} {body} {model} w={w_um:g} l={l_um:g} nf={nf} "
+    return (f"X{name} {drain} {gate} {source} {body} {model} w={w_um / nf:g} l={l_um:g} m={nf} "
             f"ad={ad:.4g} as={area_s:.4g} pd={pd:.4g} ps={ps:.4g}")
 
 
