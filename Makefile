@@ -8,7 +8,7 @@ TUB := PYTHONPATH=src $(VENV)/bin/python -m tubrik.cli
 BUILD := build/wakeclk
 DESIGN := designs/wakeclk.toml
 
-.PHONY: all venv build test clean
+.PHONY: all venv build test review clean
 
 all: build
 
@@ -29,6 +29,14 @@ test: venv
 	$(VENV)/bin/pytest -q
 	$(MAKE) build
 	signoff run signoff/wakeclk.toml -D build=$(BUILD)
+
+# The study decks of the second review of the plan (doc/design_review.rst), each in its own run folder.
+REVIEW := $(basename $(notdir $(wildcard benches/review/*.sp)))
+review: $(REVIEW:%=build/review/%/run.log)
+
+build/review/%/run.log: benches/review/%.sp
+	mkdir -p $(@D)
+	cd $(@D) && ngspice -b ../../../$< > run.log 2>&1
 
 clean:
 	rm -rf build

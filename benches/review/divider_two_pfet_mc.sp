@@ -1,0 +1,31 @@
+* Case 1 study deck of the second review (issue 12), not a bench of the block: vhalf mismatch spread, tt_mm 27 C.
+* (b) two diode-connected pfet_01v8 W 1 L 1, own n-wells, 1.8 V; 30 samples, seeds 1..30 (setseed + mc_source), one op each.
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
+.temp 27
+.option gmin=1e-16
+.subckt dp top bot body
+* diode-connected pfet: source = top, drain = gate = bot
+XM bot bot top body sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends
+Vdd vdd 0 1.8
+XB2 vdd vhalf vdd dp
+XB1 vhalf 0 vhalf dp
+.control
+set num_threads=1
+let samples = 30
+let vh = vector(30)
+let s = 1
+while s <= samples
+  setseed $&s
+  mc_source
+  op
+  let vh[s - 1] = v(vhalf)
+  let s = s + 1
+end
+let vhalf_mean_v = mean(vh)
+let vhalf_sigma_mv = 1000 * sqrt(mean((vh - vhalf_mean_v)^2) * samples / (samples - 1))
+let vhalf_min_v = vecmin(vh)
+let vhalf_max_v = vecmax(vh)
+print vhalf_mean_v vhalf_sigma_mv vhalf_min_v vhalf_max_v
+.endc
+.end
