@@ -24,3 +24,18 @@ def test_cells_built_from_the_design_point(tmp_path):
     ring = tmp_path / "cells" / "tub_ring.gds"
     assert labels_in(ring, "tub_ring", kit) == {"n1", "n2", "n3", "TOP", "BOT", "NB", "PB"}
     assert len(gates_in(ring, "tub_ring", kit, within="nwell")) == 6
+
+
+def test_unequal_lengths_are_refused_by_the_shared_finger_inverter(design_copy, tmp_path):
+    import pytest
+    from tubrik.layout.mos import LayoutError
+    design_copy.write_text(design_copy.read_text().replace("lp_um = 0.8", "lp_um = 0.5"))
+    with pytest.raises(LayoutError, match="lp_um = ln_um"):
+        compile_cells(design_copy, tmp_path)
+
+
+def test_command_fails_with_the_reason_on_a_garbled_design_point(design_copy, tmp_path, capsys):
+    from tubrik.cli import main
+    design_copy.write_text("block = ")
+    assert main(["compile", "--design", str(design_copy), "--out", str(tmp_path)]) == 1
+    assert "unreadable" in capsys.readouterr().err

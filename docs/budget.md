@@ -1,0 +1,21 @@
+# Run-time budget
+
+The architecture (section 7, "Budget") bounds `signoff run signoff/wakeclk.toml` whole, faults included, to 40
+minutes on 2 cores, so that CI ends within 60. Each bench, fault and layout check fills its line here when it
+lands; a line that would break the total lands only with its cost cut by design.
+
+Runs on this machine (AMD EPYC, 8 cores, 24 GiB), pinned to 2 cores with `taskset -c 0,1`, from a clean clone of
+main at the commit that built tub_inv and tub_ring, with an empty HOME.
+
+| run | command | seconds on 2 cores |
+|---|---|---|
+| whole CI (venv install, pytest, build, sign-off) | `taskset -c 0,1 env HOME=$(mktemp -d) .ci/run` | 36 (one run) |
+| signoff whole: lock, drc, lvs and pex of tub_inv and tub_ring; spec rows open without benches | `signoff run signoff/wakeclk.toml` | 4.4 (median of 5 runs; 4.0 to 5.5) |
+| its drc item (KLayout deck and Magic's full rules, two cells) | as above, from the run's report | 5 (the check's own figure; the checks overlap in time) |
+| its lvs and pex items | as above | 1 each |
+
+| bench, fault or check still to land | its line |
+|---|---|
+| tune, current, duty, lock, pn benches | not built yet |
+| faults ring3_min_width, ea_inputs_swapped, trnoise_doubled, guard_ring_removed, starved_output_open | not built yet |
+| guard-ring check, layout of tub_core and wakeclk | not built yet |
