@@ -15,7 +15,8 @@ import klayout.db as db
 from tubrik.design import Design
 from tubrik.kit import NFET, PFET, Kit, rule
 from tubrik.layout.draw import Drawing, nm
-from tubrik.layout.mos import MCON, LICON, LICON_SP, MCON_SP, SD, STRAP_GAP, STRAP_H, LayoutError, draw_mos, row
+from tubrik.layout.mos import (LICON, LICON_SP, MCON, MCON_SP, SD, STRAP_GAP, STRAP_H, STRIPE_M1_W, LayoutError,
+                               draw_mos, row)
 
 # Fixed dimensions of the inverter (nm), each from the rules named.
 RAIL_H = 340                                     # rails and tap rows' met1
@@ -26,11 +27,12 @@ PAD_W = VIA + 2 * nm(rule("via.5a"))             # A pad: via.5a along x, via.4a
 PAD_H = VIA + 2 * nm(rule("via.4a"))
 M2_W = VIA + 2 * nm(rule("m2.4"))
 M2_END = nm(rule("m2.5"))
-PAD_X0 = 50
-DEVICE_X0 = PAD_X0 + PAD_W + 130                 # stripe 0's met1 starts 10 nm in: m1.2 from the pad
+PAD_X0 = 50                                      # margin, so the pad keeps m1.2 from a neighbour's stripe
+DEVICE_X0 = PAD_X0 + PAD_W + M1_SP - (SD - STRIPE_M1_W) // 2  # stripe 0's met1 keeps m1.2 from the pad
 EDGE_X = nm(max(rule("difftap.8"), rule("difftap.3") / 2))  # diffusion to the side: the n-well encloses it there
 BAND = STRAP_GAP[NFET] + STRAP_H + STRAP_GAP[PFET]  # ndiff to pdiff: the shared strap and its licon spacings
-STRIPE_OVERHANG = 80                             # a stripe's met1 reaches up to 80 nm past its diffusion
+# how far a stripe's met1 may reach past its diffusion: li.5 past the last licon, m1.5 past the last mcon
+STRIPE_OVERHANG = nm(rule("li.5") + rule("m1.5") - rule("licon.5c"))
 
 
 @dataclass
