@@ -9,7 +9,7 @@ main at the commit that built tub_inv and tub_ring, with an empty HOME.
 
 | run | command | seconds on 2 cores |
 |---|---|---|
-| whole CI (venv install, pytest, build, sign-off) | `taskset -c 0,1 env HOME=$(mktemp -d) .ci/run` | 36 (one run) |
+| whole CI (venv install, pytest, build, sign-off) | `taskset -c 0,1 env HOME=$(mktemp -d) .ci/run` | 36 and 38 (two runs, before and after the last commits of this step) |
 | signoff whole: lock, drc, lvs and pex of tub_inv and tub_ring; spec rows open without benches | `signoff run signoff/wakeclk.toml` | 4.4 (median of 5 runs; 4.0 to 5.5) |
 | its drc item (KLayout deck and Magic's full rules, two cells) | as above, from the run's report | 5 (the check's own figure; the checks overlap in time) |
 | its lvs and pex items | as above | 1 each |
