@@ -13,7 +13,7 @@ States: **shown** (the named run or test shows it handled), **open** (its part i
 | R3 | The guard-ring fault can't be caught by DRC or LVS | The project's guard-ring check on the built GDS, its tests, and the fault `guard_ring_removed` caught. Built so far: `tub_inv` carries its own p-tap row (NB) and n-tap row (PB), which Magic's LU.2/LU.3 hold in the `drc` item of the whole `signoff run` | open: step 5 |
 | R4 | Fault patches change sources but nothing is rebuilt | Each source-patch fault with `build = "make build"`. Built so far: `make build` remakes every layout and netlist from source and runs the tree's own sources (`PYTHONPATH=src`), so a patched copy builds its own code | open: the first fault (step 5) |
 | R5 | The duty bench's settling rule stops early, never ends when CLK sticks, and hides a swapped EA | Duty bench tests on a stuck and a perturbed case; the fault `ea_inputs_swapped` caught | open: step 7 |
-| R6 | The plan's runs overrun CI on 2 cores | docs/budget.md against a timed `signoff run -j 2`; so far the whole CI takes 36 s and `signoff run` 4.4 s on 2 cores | open: each bench fills its line when it lands (steps 6-8) |
+| R6 | The plan's runs overrun CI on 2 cores | docs/budget.md against a timed `signoff run -j 2`; so far the whole CI takes 36-38 s and `signoff run` 4.4 s on 2 cores | open: each bench fills its line when it lands (steps 6-8) |
 | R7 | The EA's p-type pair has no headroom at ss -40 C | `tub size` EA report at three points, checked by .ac | open: step 4 |
 | R8 | A ring that does not start voids a whole Monte Carlo row | Lock bench test on a netlist with one ring held still | open: step 6 |
 | R9 | A single spectral bin makes the phase-noise figure swing about +-5.6 dB | pn tests on a synthetic oscillator with known jitter, two seeds | open: step 8 |
