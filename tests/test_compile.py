@@ -1,7 +1,10 @@
 import klayout.db as db
+import pytest
 
+from tubrik.cli import main
 from tubrik.compile import compile_cells
 from tubrik.kit import Kit
+from tubrik.layout.mos import LayoutError
 from test_mos import gates_in
 
 
@@ -27,15 +30,12 @@ def test_cells_built_from_the_design_point(tmp_path):
 
 
 def test_unequal_lengths_are_refused_by_the_shared_finger_inverter(design_copy, tmp_path):
-    import pytest
-    from tubrik.layout.mos import LayoutError
     design_copy.write_text(design_copy.read_text().replace("lp_um = 0.8", "lp_um = 0.5"))
     with pytest.raises(LayoutError, match="lp_um = ln_um"):
         compile_cells(design_copy, tmp_path)
 
 
 def test_command_fails_with_the_reason_on_a_garbled_design_point(design_copy, tmp_path, capsys):
-    from tubrik.cli import main
     design_copy.write_text("block = ")
     assert main(["compile", "--design", str(design_copy), "--out", str(tmp_path)]) == 1
     assert "unreadable" in capsys.readouterr().err

@@ -1,8 +1,10 @@
 import re
+import subprocess
 
 import pytest
 
 from tubrik import design
+from tubrik.kit import Kit
 from tubrik.netlist.cells import diffusion, tub_inv, tub_ring
 
 
@@ -51,8 +53,6 @@ def test_first_line_names_its_generator(point):
 
 def test_schematic_inverter_simulates_and_inverts(point, tmp_path):
     # the kit's models must accept the cards as written: an op point each way, no ngspice error
-    from tubrik.kit import Kit
-    import subprocess
     (tmp_path / "inv.spice").write_text(tub_inv(point, "test"))
     deck = "\n".join(["* tub_inv schematic op points", f".lib {Kit().models} tt", ".include inv.spice",
                       "Vdd vdd 0 1.8", "Va a 0 0", "Xdut a y vdd 0 0 vdd tub_inv", ".control", "set num_threads=1",

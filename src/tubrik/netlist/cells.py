@@ -29,7 +29,7 @@ def device(name: str, drain: str, gate: str, source: str, body: str, model: str,
            nf: int) -> str:
     """One device card: nf fingers as m = nf devices of the finger width, as the layout extracts them.
 
-    The kit's models bin on the width as given; w = W and nf = 2 selects a bin whose Vsat is negative.
+    Written as w = 7, nf = 2 (tt), the kit's pfet_01v8 model stops ngspice on a bin whose Vsat is negative.
     """
     ad, pd = diffusion(w_um, nf, True)
     area_s, ps = diffusion(w_um, nf, False)
