@@ -1,6 +1,5 @@
-# tubrik's flow (architecture, section 3). `make` builds the block from its design point; `make test` tests the
-# project and signs off what it just built. Steps of the flow not built yet (device tables, tub size, tub measure,
-# the datasheet) join `make` as they land; signoff/pending lists them.
+# tubrik's flow: the block built from its design point, its tests, and its sign-off.
+# Steps not built yet (device tables, tub size, tub measure, the datasheet) are rows of signoff/pending.
 PYTHON ?= python3
 VENV := .venv
 # the sources of this tree, also in a copy that signoff plants a fault in (the venv's `tub` may point elsewhere)
@@ -30,13 +29,14 @@ test: venv
 	$(MAKE) build
 	signoff run signoff/wakeclk.toml -D build=$(BUILD)
 
-# The study decks of the second review of the plan (doc/design_review.rst), each in its own run folder.
+# The study decks of the design review (doc/design_review.rst), each in its own run folder; the kit from $PDK_ROOT.
+# A deck that fails leaves run.out and no run.log, so the next `make review` runs it again.
 REVIEW := $(basename $(notdir $(wildcard benches/review/*.sp)))
 review: $(REVIEW:%=build/review/%/run.log)
 
-build/review/%/run.log: benches/review/%.sp
+build/review/%/run.log: benches/review/%.sp $(wildcard benches/review/*.inc)
 	mkdir -p $(@D)
-	cd $(@D) && ngspice -b ../../../$< > run.log 2>&1
+	cd $(@D) && ngspice -b ../../../$< > run.out 2>&1 && mv run.out run.log
 
 clean:
 	rm -rf build

@@ -1,31 +1,360 @@
-Second review of the tubrik plan
+Design review of the tubrik plan
 ================================
 
-Four cases were raised by a second review of the plan (issue 12), found by reading the architecture and the
-specification. None of the parts they concern exists yet: no divider cell, no error amplifier (EA), no duty
-or lock bench. Each case was therefore checked by the shortest study that could show it: a deck of kit devices
-where the case is about devices, a deck of ideal elements where it is about the plan's figures, and a hand
-calculation where there is nothing to simulate. The decks are in ``benches/review/``. They are study decks of
-this review, not benches of the block. ``make review`` runs each in its own folder ``build/review/NAME/`` as
+One row for every finding of "Design review of the tubrik plan": R1-R11 of its first table, the second review's
+cases S1-S4, and R12-R18 that followed them. Each row gives the failing case, its severity, the fix that "tubrik:
+architecture" now holds (or the reason for none), the test or run that covers it, and its state.
+
+- Severity: **high** where the case would sign off a block that fails, or void a binding row of the
+  specification; **medium** where it fails CI, voids a run, or lets one figure flake, with no wrong
+  sign-off; **low** where it costs time only. The reason follows in a few words.
+- State: **shown** where the named test or run shows the fix holding on what is built now; otherwise
+  **open** with the step of the architecture's order of work (section 10) that brings its part. A case that
+  a study of this review re-ran says so, with its figures in the sections below the table.
+
+.. list-table:: Findings of the design review
+   :header-rows: 1
+   :widths: 5 27 12 22 20 14
+
+   * - id
+     - failing case
+     - severity
+     - fix (architecture section), or the reason for none
+     - covered by (command)
+     - state
+   * - R1
+     - The extracted netlist is flat and names an inner net by its instance path (``xcore_xr3_n1``), so
+       ``v(xdut.r3_n1)`` is no vector: the lock and rings rows get no value and the ring-3 fault is not caught.
+     - high: two binding rows and a fault void
+     - Every net of the net table is a net of the ``wakeclk`` subcircuit itself, passed into subcells as ports
+       and labelled in the top cell; benches probe ``xdut.NET`` (2, 5)
+     - ``pytest tests/test_compile.py`` (every table net a top-level net of the netlist and a label of the GDS);
+       ``signoff sim signoff/wakeclk.toml lock`` on the extracted block
+     - open: step 5 (``tub compile``), step 6 (lock bench). Built so far: ``tub_ring`` takes n1..n3 as ports
+       and labels them in its top cell
+   * - R2
+     - With no [[fault]] the faults check is N/A, and each ``wakeclk:faults:*`` row of the pending list gives
+       "nothing fails under the pending row": SIGNOFF FAIL at the first landing.
+     - medium: CI fails, no wrong sign-off
+     - A ``wakeclk:faults:NAME`` row stands only while that landed fault is not caught;
+       ``tubrik:fault:NAME`` stands for a fault not built yet (7)
+     - ``.ci/run`` (its whole ``signoff run signoff/wakeclk.toml``)
+     - shown: every landing so far ended SIGNOFF OPEN with no ``wakeclk:faults`` row
+   * - R3
+     - Leaf cells carry their own taps (Magic's LU.2 and LU.3), so the block without its guard ring passes
+       DRC and LVS, and the fault ``guard_ring_removed`` is caught by neither.
+     - medium: a block without its guard ring signs off unseen
+     - The project's guard-ring check on the built GDS: a closed, contacted p-tap ring on VSS around
+       ``tub_core`` and ``wakeclk``, an n-well ring where deep n-well is drawn; a command fault that says
+       ``guardring FAIL`` (7)
+     - the check's tests (ring present, with a gap, on another net, GDS missing) under ``make test``; the
+       fault in ``signoff run signoff/wakeclk.toml``
+     - open: step 5
+   * - R4
+     - A patch to the tiler or the netlister leaves the built GDS and netlist as they were, so the fault's
+       copy judges the old block and catches nothing.
+     - medium: each source fault fails CI instead of testing
+     - Every source-patch fault has ``build = "make build"``; fault copies are counted in the budget (7)
+     - the faults check of ``signoff run signoff/wakeclk.toml``. Built so far: ``make build`` remakes every
+       layout and netlist from the tree's own sources (``PYTHONPATH=src``)
+     - open: step 5 (the first fault)
+   * - R5
+     - Two 20-period windows 2 us apart stop the settling rule 3-16 points off; a start at equilibrium under a
+       swapped EA drifts slowly and reads near 50 %; with CLK stuck no window completes and the run ends at
+       signoff's time-out, which is no catch.
+     - high: a swapped EA could pass the duty row
+     - Replaced by the method of R12: the loop's fixed point solved from its two halves over the whole vref
+       range, windows timed by ring crossings, a stuck CLK read as 0 or 100 % (6)
+     - the duty bench's tests on a stuck and a perturbed case; ``ea_inputs_swapped`` caught by ``spec:duty``
+     - open: step 7
+   * - R6
+     - Loop-settled duty at two biases for 9 PVT points and 30 samples, the EA fault's re-run, tune and lock:
+       at least 73 core-minutes, 37 minutes on 2 cores before DRC, LVS, PEX and installs.
+     - high: CI cannot end within 60 minutes
+     - The cheaper duty method (R12); Monte Carlo solves the fixed point only; biases from the design point's
+       prediction; a budget table of measured seconds on 2 cores (7)
+     - doc/budget.md against ``taskset -c 0,1 signoff run signoff/wakeclk.toml -j 2``
+     - open: steps 6-8, each bench filling its line. So far the whole CI takes 36-41 s on 2 cores
+   * - R7
+     - At a 0.9 V common mode pfet_01v8 needs a Vsg of about 0.875 V for 2.8 nA at ss -40 C (W 20 L 1),
+       leaving 25 mV for a tail that needs about 80 mV: the tail leaves saturation and the loop its gain.
+     - high: the duty row fails at ss -40 C
+     - EA sizing holds Vsg(ID/2, ss, -40 C) + Vsd,sat(tail) <= VDD/2, checked by .ac at tt 27, ss -40 and
+       ff 85 C (4)
+     - ``tub size --spec specs/wakeclk.toml`` (EA report at three points); its test: 1 mV past the bound
+       refused, 1 mV inside accepted
+     - open: step 3
+   * - R8
+     - Without a kick a Monte Carlo sample can sit at the metastable point; no ``locked`` is printed and the
+       row fails with "1 of 30 runs gave no value", although 1 in 30 may miss.
+     - medium: a row voids where it should count a miss
+     - Each ring kicked by ``.ic``; period measures in ``may_fail``; a ring short of crossings prints
+       ``locked = 0`` and the count of rings that oscillate (6)
+     - the lock bench's test on a netlist with one ring held still
+     - open: step 6
+   * - R9
+     - 300 periods give 33 kHz bins; 100 kHz is bin 3 of one exponentially distributed periodogram, so a design
+       at -84 dBc/Hz reads above -80 in about 8 % of runs.
+     - medium: a met row flakes
+     - At least 2,000 periods; Welch over at least 9 segments of detrended phase; a 1/f^2 + 1/f^3 fit over
+       100 kHz-1 MHz; the period-variance estimate beside it (6)
+     - the pn tests on a synthetic oscillator of known jitter; two seeds within 1 dB
+     - open: step 8
+   * - R10
+     - In 2 levels x 2 columns the two rings of a level share one voltage; at sigma Vth 9-11 mV their
+       free-running frequencies differ by about 16 %, far past the 0.5 % of the lock row (0 of 16 tt_mm
+       samples of W 2/1 L 0.15 locked).
+     - high: the lock and rings rows, the block's central question
+     - The lock model treats same-level rings as voltage-fed; both cases run as 30-sample tt Monte Carlo
+       before a candidate is chosen; drawn coupling capacitors (``tub_ccap``) as the leading candidate (1, 4)
+     - ``tub size --spec specs/wakeclk.toml`` (feasibility table in doc/sizing.md with lock yield per
+       candidate)
+     - open: step 3
+   * - R11
+     - Simulated at 7.9 MHz: stack and mirror 0.23 uA, starved inverter 0.69 uA, buffer 0.76 uA; a search
+       that counts the rings alone could spend all 4 uA on them.
+     - high: the current row missed by the level shifter's share
+     - The search's constraint is stack (1 + 1/k) + starved inverter + buffer + divider + EA <= 4 uA at
+       10 MHz, tt 27 C, the level-shifter terms from one simulated point per corner (4)
+     - ``tub size`` current report against ``signoff sim signoff/wakeclk.toml current`` on the extracted block
+     - open: step 3 (model), step 6 (current bench)
+   * - R12
+     - Closed-loop runs of about 1.5 ms, stepped both ways at two biases for 9 points and 30 samples: 156 runs,
+       about 23 hours of core time.
+     - high: CI cannot end
+     - The duty bench solves the loop at its slow nodes with short runs of the fast part; one step run of the
+       real closed loop at tt 27 C, bounded by a goal, holds that model to the circuit (6, 7)
+     - doc/budget.md against a timed ``signoff run -j 2``; the goal on the step run
+     - open: step 7
+   * - R13
+     - The first pseudo-resistor sees the 0/1.8 V square wave with its middle node slow, so the first filter
+       node moves far less than the 1.8 V a unit of duty of a linear filter: 0.026-0.11 V (W 0.42 L 2,
+       10 MHz) as the case was stated, so that each mV at the EA's input is 0.9-3.9 points of duty.
+     - high: the divider's and EA's mismatch then sets ``duty_mc``
+     - The mismatch of the divider, the EA and the pseudo-resistors and the EA's finite gain budgeted against
+       that slope in ``tub size``; the duty bench's forward part keeps the first section under its real
+       drive (4, 6). Re-run here, the case holds in kind but not in figure: 0.13-0.19 V at tolerances where
+       the figure converges (9.5-13.5 times flatter than linear, 0.53-0.75 points a mV), and a node free on
+       250 fF agrees within 4.5 % at ss -40 C; 0.026-0.11 V is what ngspice's default tolerances (abstol
+       1 pA) leave of a mean current of a few pA
+     - ``make review`` (decks ``pres_duty_tt``, ``pres_duty_ss``, ``pres_duty_ff``, ``pres_free_ss``)
+     - case re-run (section R13 below); fix open: step 3 (the duty budget of ``tub size``), step 7 (forward
+       part)
+   * - R14
+     - The budget's lines summed to 8,970 core-seconds, 75 minutes on 2 cores, not 37; the duty rows alone
+       took 5,850 of the 4,800 that 40 minutes on 2 cores hold.
+     - high: a CI overrun planned in
+     - Biases from the design point's prediction by secant runs; Monte Carlo solves the fixed point only; the
+       power-up leaves CI for ``make long``; trnoise at a step of about 1 ns; 4,480 core-seconds (7)
+     - doc/budget.md against a timed ``signoff run -j 2``
+     - open: steps 6-8
+   * - R15
+     - From a rail three loop time constants leave 2.5 points; with 60 degrees and two 1 kHz poles the
+       crossover is near 268 Hz (tau about 0.57 ms), so 0.5 points needs 2.65 ms and 0.1 point about 1,800 s
+       of simulation.
+     - medium: a goal that CI cannot meet
+     - CI runs a step of about two time constants from the fixed point and holds its overshoot to the
+       averaged model's; power-ups to settling run in ``make long`` (6)
+     - the step run and its goal in ``signoff run signoff/wakeclk.toml``; ``make long``
+     - open: step 7 (step run), step 9 (``make long``)
+   * - R16
+     - At ss -40 C a loop with no phase margin still has one right-sense crossing, so the bench reads about
+       50 % with vref forced; the one closed-loop run at tt 27 C cannot see it.
+     - high: a loop that oscillates passes the duty row
+     - ``pm_deg`` at every point and both biases from an .ac of the extracted EA, vref node and filter,
+       closed by the first section's measured conductances, held at 60 degrees by a goal (6)
+     - the goal on ``pm_deg``; ``step_overshoot_pct`` against ``model_overshoot_pct``
+     - open: step 7
+   * - R17
+     - The EA's input must carry (V* - Vbal) / A; at A = 71, V* 0.95 V and Vbal 0.5 V that is 5.3 points of
+       duty at ss -40 C with no mismatch.
+     - high: the duty row near its limit from the EA's gain alone
+     - The term budgeted beside the mismatch terms; Vbal centred in vref's travel; the EA's gain raised where
+       the travel needs it (4)
+     - ``tub size`` duty budget at every corner and bias, against ``duty_mc``
+     - open: step 3
+   * - R18
+     - Swapped EA inputs latch the loop at a rail; with no CLK crossings the duty measure fails, the run is
+       void, and a crash is no catch.
+     - medium: the fault cannot be caught
+     - Windows timed by ring crossings; a stuck CLK reads 0 or 100 % (6)
+     - the duty measure's tests with CLK stuck high and stuck low; ``ea_inputs_swapped`` caught
+     - open: step 7
+   * - S1
+     - Four diode-connected pfets under 1.8 V hold 0.45 V each: 1.64 fA at ss -40 C (gmin 1e-16 S), vhalf
+       0.498 V 1 ms after power-up; the default gmin carries 275 times the device current and hides it.
+     - high: the loop aims at a wrong reference at ss -40 C
+     - Two diode-connected pfets, each in its own n-well, 0.9 V across each; the EA's tail from a branch of
+       the bias mirror (2)
+     - ``make review`` (decks ``divider_*``) for the case; ``tub_div``'s VDD-ramp check at ss -40 C with
+       gmin 1e-16 S
+     - case shown (section S1 below); fix open: step 4 (``tub_div``)
+   * - S2
+     - An EA that delivers 10 pA into 5 pF moves vref 1 mV in 0.5 ms, so a bench that presets vref to 52 %
+       reads 52 %: a dead loop passes.
+     - high: a dead loop passes the duty row
+     - No preset: the fixed point solved from the circuit's two halves over the whole vref range; the real
+       loop stepped out of 45-55 % at tt 27 C in CI; power-ups from either rail in ``make long`` (6)
+     - the duty bench's fixed-point tests; the step run; ``make long``
+     - open: step 7 (held as arithmetic, section S2 below)
+   * - S3
+     - Two filter sections at 1 kHz and an EA pole at 10 kHz: critical loop gain 24.2 against the EA's 71, a
+       limit cycle of 0.17-99.83 % at 4.48 kHz.
+     - high: the loop oscillates
+     - The EA, the filter and the vref capacitor sized as one loop with one dominant pole, 60 degrees at
+       every corner, temperature and bias end (4)
+     - ``make review`` (decks ``loop_*``) for the case; ``tub size``'s loop check; the goal on ``pm_deg``
+     - case shown (section S3 below); fix open: step 3
+   * - S4
+     - From 10 to 3 MHz the level-2 midpoint falls 110 mV, so a sample's vref range can run out at 3 MHz only,
+       where Monte Carlo never ran.
+     - medium: a failure at the 3 MHz end unseen
+     - Lock and duty at both biases in every sample; the duty farther from 50 % reported, locked only if
+       both lock (6)
+     - ``make review`` (decks ``ring_voltage_3_10mhz``, ``stack_lock_3_10mhz_mc``) for the case; the lock
+       and duty benches at both biases
+     - case shown for vref, not for lock of series rings (section S4 below); fix open: steps 6-7
+
+
+How the studies were run
+------------------------
+
+Each study below is the shortest one that could show its case: a deck of kit devices where the case is about
+devices, a deck of ideal elements where it is about the plan's figures, and a hand calculation where nothing
+could be simulated. The decks are in ``benches/review/``; they are studies of the plan, not benches of the
+block, and nothing here is signed off or was checked on a built block. ``make review`` runs each in its own
+folder ``build/review/NAME/`` as
 
 ::
 
-    ngspice -b ../../../benches/review/NAME.sp > run.log 2>&1
+    ngspice -b ../../../benches/review/NAME.sp > run.out 2>&1 && mv run.out run.log
 
 with ngspice 45, one thread (``set num_threads=1``), and the kit library
-``sky130A/libs.tech/combined/sky130.lib.spice``. Every figure below names its deck. Nothing here is
-signed off, and no figure was checked on a built block.
+``$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice``. Every figure below names its deck; its printed
+figures are the lines ``name = number`` of that folder's run.log.
 
 
-Case 1: the four-pfet VDD/2 divider has no defined output at ss -40 C
----------------------------------------------------------------------
+R13: the first filter node against the duty, through the pseudo-resistor pair
+-----------------------------------------------------------------------------
 
-**The case.** The architecture, section 2, draws the EA reference as a divider of four pfets (P3-6), as in
-"A sub-uW 3-10 MHz Stacked Oscillator with a Duty-Cycle Calibrated Level Shifter", section IV-B. Under 1.8 V
-each pfet_01v8 gets 0.45 V, far below its threshold. At ss -40 C that gives femtoamperes. At that current
-the EA's gate charges for tens of seconds after power-up, and ngspice's default gmin (1e-12 S) carries far
-more current than the devices do, which hides the problem. The suggested divider is two diode-connected
-pfets, each in its own n-well with 0.9 V across it.
+**What was run.** The circuit as the case states it: two diode-connected pfet_01v8 W 0.42 L 2 back to back,
+each body on its own outer terminal, no diffusion areas, the middle node free, driven by a 0/1.8 V square wave
+of 100 ns (10 MHz) with 1 ns edges and duty D. ``pres_duty_tt.sp`` (tt 27 C), ``pres_duty_ss.sp`` (ss -40 C)
+and ``pres_duty_ff.sp`` (ff 85 C) share the body ``pres_duty.inc``. A source holds the filter node x; the
+node's level for a duty is the x at which that source carries zero mean current. Every run is 60 us long and
+reads the mean current over 20-40 us and over 40-60 us; gmin is 1e-18 S in every run.
+
+1. The case's own method at ngspice's default tolerances (reltol 1e-3, abstol 1e-12 A): the mean current at
+   x = 0.89 and 0.91 V, and the zero of the line through them.
+2. The same search at reltol 1e-6, abstol 1e-16 A and chgtol 1e-19: a secant step from 0.89 and 0.91 V,
+   then one run at the root, whose current over the pair's conductance is the residual.
+3. The roots of (2) run again with gear integration at the same tolerances; their currents give each root's
+   shift.
+4. The pair's .dc current alone: the x at which D I(in = 1.8 V) + (1 - D) I(in = 0) is zero, the middle node
+   at its DC level for each x, with x swept over 0.8-1.0 V in 0.5 mV steps.
+
+The second simulation, ``pres_free_ss.sp`` (ss -40 C), leaves x free on an ideal capacitor: the same pair and
+drive under the tolerances of (2), x starting at 0.9 V (the level at duty 0.5, neither answer), at duty 0.45
+and at duty 0.55. The check is 250 fF for 2.4 ms (C / G about 0.83 ms); 50 fF for 1.2 ms, about what a 1 kHz
+first section needs at this conductance, shows what the node's own ripple does. x is read as its mean over
+each of the last three eighths of a run, and the exponential through the three (Aitken's extrapolation) gives
+the level it settles to.
+
+``make -j3`` of the three ``pres_duty`` decks took 2 min 30 s on three cores of this machine, and
+``pres_free_ss`` 12 min 12 s on one.
+
+**Figures.** dx/dD is the node's move per unit of duty, (x(0.55) - x(0.45)) / 0.1.
+
+.. list-table:: dx/dD (V) of the pseudo-resistor pair, W 0.42 L 2, 10 MHz, in pres_duty_tt/ss/ff.sp
+   :header-rows: 1
+
+   * - corner
+     - \(1) default tolerances
+     - \(2) reltol 1e-6
+     - \(3) gear
+     - \(4) .dc alone
+     - \(4) / (2)
+     - 1.8 V / (2)
+     - duty points a mV, from (2)
+   * - tt 27 C
+     - 0.0615
+     - 0.1617
+     - 0.1615
+     - 0.1537
+     - 0.95
+     - 11.1
+     - 0.62
+   * - ss -40 C
+     - 0.0256
+     - 0.1330
+     - 0.1323
+     - 0.1236
+     - 0.93
+     - 13.5
+     - 0.75
+   * - ff 85 C
+     - 0.1120
+     - 0.1892
+     - 0.1891
+     - 0.1808
+     - 0.96
+     - 9.5
+     - 0.53
+
+- The pair's conductance at duty 0.5, from the same two runs: 2.38 / 1.59 / 3.21 nS at the default tolerances
+  against 0.907 / 0.302 / 1.857 nS under (2) (tt / ss / ff): the default runs read the pair 2.6, 5.3 and 1.7
+  times stiffer than it is.
+- Under (2) the level at duty 0.5 is 0.90000, 0.90007 and 0.90000 V: the pair itself puts no offset on the
+  node. The residual at each root is at most 0.020, 0.069 and 0.009 mV, and the two halves of each run's
+  window differ by at most 0.0035, 0.16 and 0.0032 mV (tt / ss / ff), against a move of 13-19 mV from duty
+  0.45 to 0.55.
+- Trap and gear agree within 0.6 % at every corner.
+- The second simulation at ss -40 C (``pres_free_ss.sp``): on 250 fF the free node settles at 0.8930 and
+  0.9069 V for duty 0.45 and 0.55, so dx/dD is 0.139 V, 4.5 % above the held node's 0.133 V and 5.4 times
+  the 0.026 V of (1). Its last windows alone read 0.129 V; the last window-to-window drift is at most 0.47 mV
+  and the ripple 7.7 mV peak to peak. On 50 fF the ripple is 37.7 mV and dx/dD 0.167 V, 26 % above the held
+  node: the node's own ripple steepens the slope.
+- The pair's .dc current alone predicts 0.93-0.96 times the slope of (2), and 4.8 times the slope of (1) at
+  ss -40 C.
+
+**Why the default tolerances fail here.** The mean current that sets the level is a few pA: at ss -40 C it is
+3.0 pA at 10 mV from the root. ngspice's default abstol is 1 pA, and its reltol of 1e-3 applies to currents
+that peak at microamperes at each edge, so the Newton iterations leave errors of the order of the figure
+itself. A probe outside the repository (not committed) showed how fragile it is: at the default tolerances,
+a pulse width of 48.999999999999995 ns in place of 49 ns moved the mean current at ss -40 C by 1.0 pA, which
+is 3 mV of level at the pair's true conductance. The same probe at reltol 1e-4 and 1e-5 gave 0.070 and 0.135 V
+at ss -40 C, and at reltol 1e-7 ngspice stopped on "timestep too small".
+
+**Held, in kind and not in figure.** Under the square wave the pair moves the first filter node 9.5 to 13.5
+times less than a linear filter's 1.8 V a unit of duty, so a millivolt at the EA's input is 0.53-0.75 points
+of duty. The figures of the case (0.026-0.11 V, 0.9-3.9 points a mV) are what ngspice's default tolerances
+leave of the mean current; ss -40 C, where the case put the worst slope, is 5.2 times better than stated.
+The .dc remark does not hold either: with converged figures the pair's .dc current predicts 0.93-0.96 times
+the slope, so the middle node's lag behind the square wave costs 4-7 % of it, not a factor of 5. Against
+the divider's 4.3 mV sigma (S1) the worst of 30 samples still leaves 45-55 % without the budget that R13's
+fix asks for (hand calculation: at about 2 sigma, 8.6 mV is 6.5 points at ss -40 C).
+
+**What the sizing and the duty bench take from this.** The slope that ``tub size`` budgets against must come
+from its own transient calculation under tolerances at which it converges (reltol 1e-6 and abstol 1e-16 A
+here), checked against a second method; with the default tolerances it is off by a factor of 1.7 to 5.2. The
+duty bench's forward part holds the first section's node with a source, as (2) does, and so reads no ripple
+on it; at the pair's 0.3 nS a 1 kHz first section is only about 50 fF, whose ripple moved the slope by 26 %
+in ``pres_free_ss.sp``. That bench (step 7 of the order of work) is to weigh its forced node against one
+free run at one point, as this study did.
+
+**Not run.** Drawn diffusion areas. A drawn pair has drain and source junctions, and the drain of the device
+on the input side, at the middle node's level, faces a well that sits at 0 V in every low phase: that junction
+is forward-biased by the middle node's level (0.66 V at ss -40 C and 0.77 V at tt 27 C in the probe's runs
+without diffusions) at each low half-period. A probe outside the repository (not committed), with the areas
+of a one-contact layout (ad = as = 0.1218, pd = ps = 1.42), gave at tt 27 C a slope of 0.150 V, 7 % below (2);
+at ss -40 C the node had not settled in 300 us and its level at duty 0.5 read 44 mV above VDD/2.
+This belongs to ``tub_pres`` (step 4 of the order of work): the pseudo-resistor is to be simulated with its
+drawn diffusions, and its bodies chosen with this junction in view. Also not run: the filter's later sections,
+the 3 MHz drive, and widths or lengths other than W 0.42 L 2.
+
+
+S1: the four-pfet VDD/2 divider has no defined output at ss -40 C
+-----------------------------------------------------------------
 
 **What was run.** Every device is pfet_01v8 W 1 L 1, diode-connected, with the diffusions of a one-contact
 layout (ad = as = 0.29, pd = ps = 2.58). (a) is four in series, first with each body on its own source
@@ -78,7 +407,7 @@ source.
   - (a): vhalf is 0.0595 V at 10 us and 0.498 V at 1 ms. It never gets within 10 mV of 0.9 V in the 1 ms span
     (0.402 V off at the end).
   - The default gmin gives 0.502 V for (a) at 1 ms and the same figures for (b).
-  - Hand calculation: 50 fF x 0.9 V / 1.64 fA = 27 s, against the case's 45 s. For (b), 1/tau is about 2 gm / C, with
+  - Hand calculation: 50 fF x 0.9 V / 1.64 fA = 27 s, against the second review's estimate of 45 s. For (b), 1/tau is about 2 gm / C, with
     gm = 2.54 nA / 31.7 mV and C about 70 fF with the device capacitances. That gives tau of about 0.44 us,
     and the run's 0.9 us from 66 mV down to 10 mV corresponds to tau of about 0.48 us.
 
@@ -93,23 +422,9 @@ device model were simulated (ad and pd given). ff 85 C was not run.
 **Held.** At ss -40 C the four-pfet divider carries 1.6 fA and does not reach VDD/2 within 1 ms of power-up.
 The default gmin hides this by a factor of 275. The two-pfet divider settles 0.9 us after the ramp.
 
-**Rule the plan takes on.** This belongs to ``tub_div`` (the architecture, sections 2 and 4), which is
-**not built yet**. The divider is two diode-connected pfet_01v8, each in its own n-well with its body on its
-own source, 0.9 V across each. Its L is set by the current budget: W 1 L 1 draws 58 nA at tt 27 C and 2.5 nA
-at ss -40 C. Its check is a VDD ramp at ss -40 C with gmin at 1e-16 S or below and the EA's gate load on
-vhalf, and vhalf must be within 10 mV of VDD/2 within a fixed span.
 
-The EA's tail bias (P7) came from the four-pfet divider ("A sub-uW 3-10 MHz Stacked Oscillator with a
-Duty-Cycle Calibrated Level Shifter", section IV-B). A two-pfet divider has only the VDD/2 tap, so the EA
-sizing must find that bias elsewhere.
-
-
-Case 2: the duty bench starts at the answer, so a dead loop can pass
---------------------------------------------------------------------
-
-**The case.** The duty bench of the architecture, section 6 ("Loop settling"), forces vref to the 50 %
-point, steps it by a fixed amount and releases it. If the step is small and the EA barely conducts, the
-last 20 periods read the preset and the row passes. In silicon, vref starts at a rail.
+S2: the duty bench starts at the answer, so a dead loop can pass
+----------------------------------------------------------------
 
 **What was done.** This is a hand calculation only, because the bench, the EA and the block do not exist.
 An EA that delivers 10 pA into the 5 pF on vref moves it by 10 pA x 0.5 ms / 5 pF = 1.0 mV in 0.5 ms. A
@@ -118,26 +433,9 @@ requires the step to leave the 45-55 % band.
 
 **Held** as arithmetic. The failure itself was not shown on a bench, because there is no bench.
 
-**Rule the plan takes on.** This belongs to the duty bench (the architecture, section 6), which is **not
-built yet**:
 
-- Step vref both ways, far enough that the open-loop duty measured at the stepped vref lies outside 45-55 %.
-- Both runs must return inside the limit.
-- The run length is a count of periods of at least three loop time constants, with the time constant taken
-  at each corner from the design point.
-- A run that reaches its period cap unsettled fails.
-
-The cost of the second run belongs in the budget table of the architecture, section 7.
-
-
-Case 3: the duty loop is unstable with the plan's filter and EA figures
------------------------------------------------------------------------
-
-**The case.** The plan's figures give a filter of at least two sections near 1 kHz (the architecture,
-sections 2 and 4) and an EA with 37 dB of gain and a 10 kHz bandwidth ("A sub-uW 3-10 MHz Stacked
-Oscillator with a Duty-Cycle Calibrated Level Shifter", section IV-B). That makes a three-pole loop that
-is unstable above a DC loop gain of about 24, far below the EA's 71. A short duty window would sample one
-instant of the resulting slow cycle.
+S3: the duty loop is unstable with the plan's filter and EA figures
+-------------------------------------------------------------------
 
 **What was run.** These are ideal elements only, a study of the plan's figures and not of the block: a
 vref-to-duty stage of gain 1, two RC sections at 1 kHz with unity buffers between them (independent poles),
@@ -160,25 +458,14 @@ and an EA of DC gain K with one pole at 10 kHz.
   95.6 % and 90.6 %.
 - K = 12: the swing is 0.69 % in the first 0.25 ms and 0.00 % over 18-20 ms (settled at 50.00 %).
 
-The vref-to-duty gain of about 1 is the case's argument and was not simulated, because there is no starved
+The vref-to-duty gain of about 1 was the second review's assumption and was not simulated, because there is no starved
 inverter. With any gain of 1 or more the figures above apply.
 
 **Held** for the plan's figures.
 
-**Rule the plan takes on.** This belongs to the EA and filter sizing in ``tub size`` (the architecture,
-section 4), which is **not built yet**. tub size designs the EA, the filter and the vref capacitor together,
-with one dominant pole. It checks the whole loop gain before layout, including the starved inverter's
-vref-to-mean gain, for at least 60 degrees of phase margin at every corner. A separate .ac of the EA and of
-the filter is not that check.
 
-
-Case 4: Monte Carlo never tests the 3 MHz end
----------------------------------------------
-
-**The case.** The architecture, section 6, runs Monte Carlo duty at 10 MHz only, and names no frequency for
-lock. At 3 MHz the ring voltages are lower, so the starved inverter needs another vref, and a sample could
-run out of vref range or lose lock there. The case estimated about 43 mV a ring (n Vt ln 3.3) and 65 mV at
-a level-2 output midpoint.
+S4: Monte Carlo never tests the 3 MHz end
+-----------------------------------------
 
 **What was run.**
 
@@ -198,8 +485,8 @@ a level-2 output midpoint.
 
   - 10 MHz at 1.582 uA (9.9996 MHz), ring voltage 0.9585 V.
   - 3 MHz at 0.3747 uA (3.0001 MHz), 0.8851 V.
-  - The current ratio is 4.22, not 3.3, and the ring voltage falls by 73.4 mV, not 43 mV. That is 51 mV
-    for each e-fold of current, where the case's n Vt is about 36 mV.
+  - The current ratio is 4.22 and the ring voltage falls by 73.4 mV, where the second review estimated 3.3
+    and 43 mV (n Vt ln 3.3, n Vt about 36 mV). That is 51 mV for each e-fold of current.
   - Hand calculation: f = I / (3 C V) gives 55 fF a node at 10 MHz, against Cox W L of about 90 fF for the next
     gate (toxe 4.23 nm, W 13.8 um, L 0.8 um).
 
@@ -213,19 +500,14 @@ a level-2 output midpoint.
     1.918 V at 10 MHz and 1.772 V at 3 MHz.
 
 **Not run.** Duty at 3 MHz, because there is no starved inverter or loop. The 2 levels x 2 columns
-candidate with coupling capacitors (the architecture, section 1), whose same-level rings are voltage-fed,
+candidate with coupling capacitors ("tubrik: architecture", section 1), whose same-level rings are voltage-fed,
 was not run either. The two-ring figures are for rings in series only.
 
 **Held in kind, with a larger figure.** The vref the starved inverter needs does move between the ends: the
-level-2 midpoint moves 110 mV, not 65 mV. For two rings in series at these sizes, lock at 3 MHz was no worse
+level-2 midpoint moves 110 mV, where the second review estimated 65 mV. For two rings in series at these sizes, lock at 3 MHz was no worse
 than at 10 MHz beyond a slightly larger mean spread, and no sample left the 0.5 % limit. So the lock half
 of the case was not shown here. It remains open for the parallel-ring candidate.
 
-**Rule the plan takes on.** This belongs to the lock and duty benches (the architecture, section 6), which
-are **not built yet**. Every Monte Carlo sample runs lock and duty at both the 3 MHz and the 10 MHz bias. It
-reports locked = 1 only if both lock, and it reports the duty farthest from 50 %. The added runs go into the
-budget table of the architecture, section 7.
-
 Also seen: at the paper's sizes two rings need 1.92 V at 10 MHz, tt 27 C, even with an ideal source and no
-mirror. They do not fit under 1.8 V. This agrees with the architecture, section 1: the paper's sizes are
+mirror. They do not fit under 1.8 V. This agrees with "tubrik: architecture", section 1: the paper's sizes are
 only one trial's start.

@@ -2,7 +2,7 @@
 * (a) four diode-connected pfet_01v8 W 1 L 1 in series under 1.8 V, bodies on own sources (own wells) and all on VDD;
 * (b) two diode-connected pfet_01v8 W 1 L 1, each in its own n-well (body = own source), 0.9 V across each.
 * Diffusions as a one-contact layout draws them (0.29 um long): ad = as = 0.29, pd = ps = 2.58 (um).
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .param dw=1 dl=1
 .subckt dp top bot body

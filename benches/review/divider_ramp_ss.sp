@@ -1,7 +1,7 @@
 * Case 1 study deck of the second review (issue 12), not a bench of the block: vhalf after a VDD ramp at ss -40 C.
 * VDD 0 to 1.8 V in 10 us; 50 fF ideal capacitor on vhalf for the EA gate; gmin 1e-16 S, then the default 1e-12 S.
 * (b) two diode-connected pfet_01v8 W 1 L 1, own n-wells; (a) four of them, own wells (for contrast); 1 ms fixed span.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss
 .temp -40
 .option gmin=1e-16
 .subckt dp top bot body

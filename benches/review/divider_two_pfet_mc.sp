@@ -1,6 +1,6 @@
 * Case 1 study deck of the second review (issue 12), not a bench of the block: vhalf mismatch spread, tt_mm 27 C.
 * (b) two diode-connected pfet_01v8 W 1 L 1, own n-wells, 1.8 V; 30 samples, seeds 1..30 (setseed + mc_source), one op each.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
 .temp 27
 .option gmin=1e-16
 .subckt dp top bot body

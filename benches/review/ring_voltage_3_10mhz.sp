@@ -1,7 +1,7 @@
 * Case 4 study deck of the second review (issue 12), not a bench of the block: one ring's voltage at 10 and at 3 MHz, tt 27 C.
 * One current-fed three-inverter ring, pfet_01v8 W 7 L 0.8, nfet_01v8 W 6.8 L 0.8, bodies on the ring's own rails, an
 * ideal current source into the top rail, bottom rail at 0; the current for each frequency by 5 proportional steps.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .subckt inv a y top bot
 XP y a top top sky130_fd_pr__pfet_01v8 w=7 l=0.8
@@ -14,7 +14,7 @@ X3 n2 n3 top 0 inv
 .ic v(top)=0.9 v(n1)=0
 .control
 set num_threads=1
-* f ~ I / (stages C V) (the architecture, section 1), so I <- I f_target / f converges in a few steps
+* a current-fed ring runs at f ~ I / (stages C V), so I <- I f_target / f converges in a few steps
 let ib = 1.5u
 let ib_hz = vector(2)
 let ib_a = vector(2)

@@ -2,7 +2,7 @@
 * Two current-fed three-inverter rings in series (pfet_01v8 W 7 L 0.8, nfet_01v8 W 6.8 L 0.8, bodies on each ring's rails),
 * ideal current source into the top at the one-ring currents of ring_voltage_3_10mhz.sp; tt_mm 27 C, seeds 1..16.
 * Periods averaged over periods 40 to 140 of each ring; spread = (max - min) / mean; locked = spread <= 0.5 %.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
 .temp 27
 .subckt inv a y top bot
 XP y a top top sky130_fd_pr__pfet_01v8 w=7 l=0.8

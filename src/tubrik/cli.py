@@ -1,4 +1,4 @@
-"""The `tub` command. Each subcommand is one step of the flow (architecture, section 3)."""
+"""The `tub` command: a subcommand for each step of the flow; `compile` is the one built so far."""
 from __future__ import annotations
 
 import argparse

@@ -1,7 +1,6 @@
 """tub compile: the design point to SPICE subcircuits and GDS, one pair of files a cell under OUT/cells.
 
-So far it builds the leaf cell tub_inv and the ring tub_ring (architecture, section 10, step 1); tub_core and the
-whole block come with the tiler's later steps.
+It builds the leaf cell tub_inv and the ring tub_ring; the tiler does not yet build tub_core or the whole block.
 """
 from __future__ import annotations
 

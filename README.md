@@ -43,5 +43,6 @@ that failed is on the pending list `signoff/pending`, which is not a sign-off.
 | `src/tubrik/netlist/` | the SPICE subcircuits, written from the design point apart from the layout |
 | `designs/wakeclk.toml` | the design point the build reads |
 | `signoff/` | sign-off configuration, the locked limits, the pending list |
-| `docs/` | the review table, the run-time budget |
+| `doc/` | the design-review table and its study write-ups, the run-time budget |
+| `benches/review/` | the design review's study decks, run by `make review`, each in its own folder under build/review/ |
 | `tests/` | pytest; `tests/cases/` inputs the project writes, `tests/fixtures/` files from elsewhere |
