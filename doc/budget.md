@@ -10,9 +10,13 @@ main at the commit that built tub_inv and tub_ring, with an empty HOME.
 | run | command | seconds on 2 cores |
 |---|---|---|
 | whole CI (venv install, pytest, build, sign-off) | `taskset -c 0,1 env HOME=$(mktemp -d) .ci/run` | 36 and 38 (two runs, before and after the last commits of this step) |
+| the same, at the commit that moved docs/ into doc/ and added the R13 decks | `taskset -c 0,1 env HOME= .ci/run` (clean clones under /tmp and beside the shared folder), and with `HOME=$(mktemp -d)` | 37.5, 41 and 43 |
 | signoff whole: lock, drc, lvs and pex of tub_inv and tub_ring; spec rows open without benches | `signoff run signoff/wakeclk.toml` | 4.4 (median of 5 runs; 4.0 to 5.5) |
 | its drc item (KLayout deck and Magic's full rules, two cells) | as above, from the run's report | 5 (the check's own figure; the checks overlap in time) |
 | its lvs and pex items | as above | 1 each |
+
+`make review` (the design review's study decks) is not part of CI: the eight older decks take 81 s with `make -j4`,
+the three pres_duty decks 150 s with `make -j3`, and pres_free_ss 732 s on one core.
 
 | bench, fault or check still to land | its line |
 |---|---|
