@@ -34,9 +34,13 @@ test: venv
 REVIEW := $(basename $(notdir $(wildcard benches/review/*.sp)))
 review: $(REVIEW:%=build/review/%/run.log)
 
-build/review/%/run.log: benches/review/%.sp $(wildcard benches/review/*.inc)
+build/review/%/run.log: benches/review/%.sp
 	mkdir -p $(@D)
 	cd $(@D) && ngspice -b ../../../$< > run.out 2>&1 && mv run.out run.log
+
+# the decks that include a shared body
+build/review/pres_duty_tt/run.log build/review/pres_duty_ss/run.log build/review/pres_duty_ff/run.log: \
+	benches/review/pres_duty.inc
 
 clean:
 	rm -rf build

@@ -241,15 +241,20 @@ R13: the first filter node against the duty, through the pseudo-resistor pair
 each body on its own outer terminal, no diffusion areas, the middle node free, driven by a 0/1.8 V square wave
 of 100 ns (10 MHz) with 1 ns edges and duty D. ``pres_duty_tt.sp`` (tt 27 C), ``pres_duty_ss.sp`` (ss -40 C)
 and ``pres_duty_ff.sp`` (ff 85 C) share the body ``pres_duty.inc``. A source holds the filter node x; the
-node's level for a duty is the x at which that source carries zero mean current. Every run is 60 us long and
-reads the mean current over 20-40 us and over 40-60 us; gmin is 1e-18 S in every run.
+node's level for a duty is the x at which that source carries zero mean current. Every run is 60.1 us long and
+reads the mean current over two windows of 200 periods, 20.09-40.09 us and 40.09-60.09 us, which start and end
+in the low phase, away from the microampere spikes at the edges (windows on the edges moved the mean by 3e-15 A
+with the way the bound was written); gmin is 1e-18 S in every run. A run that ends short of its
+stop time, or a measure that gives no value, stops the deck with exit 1: ngspice's ``meas avg`` clips its window
+to a short run, or reads 0 past its end, with no error (``pytest tests/test_review_decks.py`` holds both decks
+to that).
 
 1. The case's own method at ngspice's default tolerances (reltol 1e-3, abstol 1e-12 A): the mean current at
    x = 0.89 and 0.91 V, and the zero of the line through them.
 2. The same search at reltol 1e-6, abstol 1e-16 A and chgtol 1e-19: a secant step from 0.89 and 0.91 V,
    then one run at the root, whose current over the pair's conductance is the residual.
-3. The roots of (2) run again with gear integration at the same tolerances; their currents give each root's
-   shift.
+3. The roots of (2) run again with gear integration at reltol 1e-6 and abstol 1e-15 A; their currents give
+   each root's shift. At abstol 1e-16 A gear stopped on "timestep too small" in one run (ss -40 C, duty 0.5).
 4. The pair's .dc current alone: the x at which D I(in = 1.8 V) + (1 - D) I(in = 0) is zero, the middle node
    at its DC level for each x, with x swept over 0.8-1.0 V in 0.5 mV steps.
 
@@ -260,7 +265,7 @@ first section needs at this conductance, shows what the node's own ripple does. 
 each of the last three eighths of a run, and the exponential through the three (Aitken's extrapolation) gives
 the level it settles to.
 
-``make -j3`` of the three ``pres_duty`` decks took 2 min 30 s on three cores of this machine, and
+``make -j3`` of the three ``pres_duty`` decks took 2 min 10 s on three cores of this machine, and
 ``pres_free_ss`` 12 min 12 s on one.
 
 **Figures.** dx/dD is the node's move per unit of duty, (x(0.55) - x(0.45)) / 0.1.
@@ -279,7 +284,7 @@ the level it settles to.
    * - tt 27 C
      - 0.0615
      - 0.1617
-     - 0.1615
+     - 0.1621
      - 0.1537
      - 0.95
      - 11.1
@@ -287,7 +292,7 @@ the level it settles to.
    * - ss -40 C
      - 0.0256
      - 0.1330
-     - 0.1323
+     - 0.1293
      - 0.1236
      - 0.93
      - 13.5
@@ -305,10 +310,10 @@ the level it settles to.
   against 0.907 / 0.302 / 1.857 nS under (2) (tt / ss / ff): the default runs read the pair 2.6, 5.3 and 1.7
   times stiffer than it is.
 - Under (2) the level at duty 0.5 is 0.90000, 0.90007 and 0.90000 V: the pair itself puts no offset on the
-  node. The residual at each root is at most 0.020, 0.069 and 0.009 mV, and the two halves of each run's
-  window differ by at most 0.0035, 0.16 and 0.0032 mV (tt / ss / ff), against a move of 13-19 mV from duty
-  0.45 to 0.55.
-- Trap and gear agree within 0.6 % at every corner.
+  node. The residual at each root is at most 0.024, 0.071 and 0.008 mV, and the two windows of each run
+  differ by at most 0.007, 0.16 and 0.003 mV (tt / ss / ff), against a move of 13-19 mV from duty 0.45 to
+  0.55.
+- Trap and gear (3) agree within 0.3 % at tt and ff; at ss -40 C gear reads 2.8 % lower.
 - The second simulation at ss -40 C (``pres_free_ss.sp``): on 250 fF the free node settles at 0.8930 and
   0.9069 V for duty 0.45 and 0.55, so dx/dD is 0.139 V, 4.5 % above the held node's 0.133 V and 5.4 times
   the 0.026 V of (1). Its last windows alone read 0.129 V; the last window-to-window drift is at most 0.47 mV

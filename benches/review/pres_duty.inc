@@ -11,159 +11,96 @@ XB mid mid x x sky130_fd_pr__pfet_01v8 w=0.42 l=2
 .ic v(mid)=0.67
 .control
 set num_threads=1
-* x for a duty is the held level at which Vx carries zero mean current. mid settles in the first third of a run and
-* the mean is read over the other two thirds, half by half; their difference is what is left of the settling.
+* x for a duty is the held level at which Vx carries zero mean current. mid settles in the first 20 us of a run and
+* the mean is read over two windows of 200 periods each; their difference is what is left of the settling. Each
+* window starts and ends 90 ns after a rising edge, in the low phase: on an edge the current spikes to microamperes,
+* and a sliver more or less of a spike moved the mean by 3e-15 A. A run that ends short of its last window stops
+* the deck, since ngspice's meas avg clips a window to the run, or reads 0 past its end, with no error.
 * reset re-loads the circuit and clears its options, so each run gives its own option line after it, written out in
 * full: gmin far under the pair's own conductance (about 0.3 nS at ss -40 C), and the tolerances of its block.
-let stop = 60u
+let stop = 60.1u
+let t1 = 20.09u
+let t2 = 40.09u
+let t3 = 60.09u
+let tend = 0
 let duties = vector(3)
 let duties[0] = 0.45
 let duties[1] = 0.5
 let duties[2] = 0.55
+* six runs a duty: (1) x = 0.89 and 0.91 V at ngspice's default tolerances (reltol 1e-3, abstol 1e-12 A), the
+* exploration's method; (2) the same at reltol 1e-6 and abstol 1e-16 A, where the mean (a few pA) lies far above
+* what the tolerances leave, then one run at the secant root of those two, whose current is the residual; (3) a run
+* at that root under gear (abstol 1e-15 A), whose current gives the root's shift
+let levels = vector(6)
+let levels[0] = 0.89
+let levels[1] = 0.91
+let levels[2] = 0.89
+let levels[3] = 0.91
+let i_run = vector(6)
+let settle_run = vector(6)
 let x_default = vector(3)
 let x_fine = vector(3)
 let resid_mv = vector(3)
 let settle_mv = vector(3)
 let i_gear = vector(3)
-let i_a = 0
-let i_b = 0
-let settle_a = 0
-let settle_b = 0
 let g_s = 0
 let g_pair_s = 0
 let g_default_s = 0
 let dk = 0
 let xl = 0
-let k = 0
-
-* (1) the exploration's method at ngspice's default tolerances (reltol 1e-3, abstol 1e-12 A): the mean current at
-* x = 0.89 and 0.91 V, and the x where the line through them crosses zero
-while k < 3
-  let dk = duties[k]
-  alterparam duty = $&dk
-  let xl = 0.89
-  alterparam level = $&xl
-  reset
-  option method=trap gmin=1e-18 reltol=1e-3 abstol=1e-12 chgtol=1e-14
-  tran 1n $&stop uic
-  let ia = 1e99
-  let ib = 1e99
-  meas tran ia avg i(Vx) from=20u to=40u
-  meas tran ib avg i(Vx) from=40u to=60u
-  if (ia > 1e98) or (ib > 1e98)
-    echo "pres_duty: the run at duty $&dk, x $&xl V gave no mean current"
-    quit 1
-  end
-  let i_a = (ia + ib) / 2
-  destroy all
-  let xl = 0.91
-  alterparam level = $&xl
-  reset
-  option method=trap gmin=1e-18 reltol=1e-3 abstol=1e-12 chgtol=1e-14
-  tran 1n $&stop uic
-  let ia = 1e99
-  let ib = 1e99
-  meas tran ia avg i(Vx) from=20u to=40u
-  meas tran ib avg i(Vx) from=40u to=60u
-  if (ia > 1e98) or (ib > 1e98)
-    echo "pres_duty: the run at duty $&dk, x $&xl V gave no mean current"
-    quit 1
-  end
-  let i_b = (ia + ib) / 2
-  destroy all
-  let x_default[k] = 0.89 + 0.02 * i_a / (i_a - i_b)
-  if k = 1
-    let g_default_s = (i_a - i_b) / 0.02
-  end
-  let k = k + 1
-end
-
-* (2) the same search at reltol 1e-6 and abstol 1e-16 A, where the mean (a few pA) lies far above what the
-* tolerances leave: a secant step from 0.89 and 0.91 V, then one run at the root, whose current is the residual
+let j = 0
 let k = 0
 while k < 3
   let dk = duties[k]
   alterparam duty = $&dk
-  let xl = 0.89
-  alterparam level = $&xl
-  reset
-  option method=trap gmin=1e-18 reltol=1e-6 abstol=1e-16 chgtol=1e-19
-  tran 1n $&stop uic
-  let ia = 1e99
-  let ib = 1e99
-  meas tran ia avg i(Vx) from=20u to=40u
-  meas tran ib avg i(Vx) from=40u to=60u
-  if (ia > 1e98) or (ib > 1e98)
-    echo "pres_duty: the run at duty $&dk, x $&xl V gave no mean current"
-    quit 1
+  let j = 0
+  while j < 6
+    let xl = levels[j]
+    if j > 3
+      let xl = 0.89 + 0.02 * i_run[2] / (i_run[2] - i_run[3])
+    end
+    alterparam level = $&xl
+    reset
+    if j < 2
+      option method=trap gmin=1e-18 reltol=1e-3 abstol=1e-12 chgtol=1e-14
+    else
+      if j < 5
+        option method=trap gmin=1e-18 reltol=1e-6 abstol=1e-16 chgtol=1e-19
+      else
+        * gear at abstol 1e-16 A stopped on 'timestep too small' at ss -40 C; 1e-15 A is still far under the pA mean
+        option method=gear gmin=1e-18 reltol=1e-6 abstol=1e-15 chgtol=1e-18
+      end
+    end
+    let tend = 0
+    tran 1n $&stop uic
+    let tend = time[length(time) - 1]
+    if tend < t3
+      echo "pres_duty: run $&j at duty $&dk, x $&xl V ended at $&tend s, short of $&t3 s"
+      quit 1
+    end
+    let ia = 1e99
+    let ib = 1e99
+    meas tran ia avg i(Vx) from=$&t1 to=$&t2
+    meas tran ib avg i(Vx) from=$&t2 to=$&t3
+    if (ia > 1e98) or (ib > 1e98)
+      echo "pres_duty: run $&j at duty $&dk, x $&xl V gave no mean current"
+      quit 1
+    end
+    let i_run[j] = (ia + ib) / 2
+    let settle_run[j] = abs(ia - ib)
+    destroy all
+    let j = j + 1
   end
-  let i_a = (ia + ib) / 2
-  let settle_a = abs(ia - ib)
-  destroy all
-  let xl = 0.91
-  alterparam level = $&xl
-  reset
-  option method=trap gmin=1e-18 reltol=1e-6 abstol=1e-16 chgtol=1e-19
-  tran 1n $&stop uic
-  let ia = 1e99
-  let ib = 1e99
-  meas tran ia avg i(Vx) from=20u to=40u
-  meas tran ib avg i(Vx) from=40u to=60u
-  if (ia > 1e98) or (ib > 1e98)
-    echo "pres_duty: the run at duty $&dk, x $&xl V gave no mean current"
-    quit 1
-  end
-  let i_b = (ia + ib) / 2
-  let settle_b = abs(ia - ib)
-  destroy all
-  let g_s = (i_a - i_b) / 0.02
-  let x_fine[k] = 0.89 + 0.02 * i_a / (i_a - i_b)
-  let xl = x_fine[k]
-  alterparam level = $&xl
-  reset
-  option method=trap gmin=1e-18 reltol=1e-6 abstol=1e-16 chgtol=1e-19
-  tran 1n $&stop uic
-  let ia = 1e99
-  let ib = 1e99
-  meas tran ia avg i(Vx) from=20u to=40u
-  meas tran ib avg i(Vx) from=40u to=60u
-  if (ia > 1e98) or (ib > 1e98)
-    echo "pres_duty: the run at duty $&dk, x $&xl V gave no mean current"
-    quit 1
-  end
-  let resid_mv[k] = 500 * (ia + ib) / g_s
-  let settle_mv[k] = 1000 * settle_a / g_s
-  if settle_b > settle_a
-    let settle_mv[k] = 1000 * settle_b / g_s
-  end
-  destroy all
+  let x_default[k] = 0.89 + 0.02 * i_run[0] / (i_run[0] - i_run[1])
+  let x_fine[k] = 0.89 + 0.02 * i_run[2] / (i_run[2] - i_run[3])
+  let g_s = (i_run[2] - i_run[3]) / 0.02
+  let resid_mv[k] = 1000 * i_run[4] / g_s
+  let settle_mv[k] = 1000 * vecmax(settle_run[2,3]) / g_s
+  let i_gear[k] = i_run[5]
   if k = 1
+    let g_default_s = (i_run[0] - i_run[1]) / 0.02
     let g_pair_s = g_s
   end
-  let k = k + 1
-end
-
-* (3) a second integration method at the same tolerances: the mean current at the roots of (2) under gear,
-* turned into a shift of each root with the conductance of (2)
-let k = 0
-while k < 3
-  let dk = duties[k]
-  alterparam duty = $&dk
-  let xl = x_fine[k]
-  alterparam level = $&xl
-  reset
-  option method=gear gmin=1e-18 reltol=1e-6 abstol=1e-16 chgtol=1e-19
-  tran 1n $&stop uic
-  let ia = 1e99
-  let ib = 1e99
-  meas tran ia avg i(Vx) from=20u to=40u
-  meas tran ib avg i(Vx) from=40u to=60u
-  if (ia > 1e98) or (ib > 1e98)
-    echo "pres_duty: the run at duty $&dk, x $&xl V gave no mean current"
-    quit 1
-  end
-  let i_gear[k] = (ia + ib) / 2
-  destroy all
   let k = k + 1
 end
 

@@ -4,7 +4,8 @@
 * either answer. 250 fF (tau = C / G about 0.83 ms at the pair's 0.3 nS) for 2.4 ms is the check; 50 fF for 1.2 ms,
 * about what a 1 kHz first section needs at that conductance, shows what the node's own ripple does to its level.
 * x is its mean over the last three eighths of a run, an eighth at a time; the exponential through the three
-* (Aitken's extrapolation) gives the level it settles to, and the last two what drift is left.
+* (Aitken's extrapolation) gives the level it settles to, and the last two what drift is left. A run that ends short
+* of its stop time stops the deck: ngspice's meas avg clips a window to the run, or reads 0 past it.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss
 .temp -40
 .param duty=0.5 cx=250f
@@ -42,6 +43,7 @@ let t5 = 0
 let t6 = 0
 let t7 = 0
 let tp = 0
+let tend = 0
 let k = 0
 while k < 4
   let ck = caps[k]
@@ -56,7 +58,13 @@ while k < 4
   reset
   * after reset, which clears the options: the tolerances under which pres_duty.inc's held-node search converged
   option method=trap gmin=1e-18 reltol=1e-6 abstol=1e-16 chgtol=1e-19
+  let tend = 0
   tran 1n $&stop uic
+  let tend = time[length(time) - 1]
+  if tend < stop * (1 - 1e-9)
+    echo "pres_free_ss: the run on $&ck F at duty $&dk ended at $&tend s, short of $&stop s"
+    quit 1
+  end
   let w1 = 1e99
   let w2 = 1e99
   let w3 = 1e99

@@ -16,7 +16,7 @@ main at the commit that built tub_inv and tub_ring, with an empty HOME.
 | its lvs and pex items | as above | 1 each |
 
 `make review` (the design review's study decks) is not part of CI: the eight older decks take 81 s with `make -j4`,
-the three pres_duty decks 150 s with `make -j3`, and pres_free_ss 732 s on one core.
+the three pres_duty decks 130 s with `make -j3`, and pres_free_ss 732 s on one core.
 
 | bench, fault or check still to land | its line |
 |---|---|
