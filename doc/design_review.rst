@@ -74,7 +74,7 @@ architecture" now holds (or the reason for none), the test or run that covers it
      - The cheaper duty method (R12); Monte Carlo solves the fixed point only; biases from the design point's
        prediction; a budget table of measured seconds on 2 cores (7)
      - doc/budget.md against ``taskset -c 0,1 signoff run signoff/wakeclk.toml -j 2``
-     - open: steps 6-8, each bench filling its line. So far the whole CI takes 36-43 s on 2 cores (doc/budget.md)
+     - open: steps 6-8, each bench filling its line. So far the whole CI takes 36-50 s on 2 cores (doc/budget.md)
    * - R7
      - At a 0.9 V common mode pfet_01v8 needs a Vsg of about 0.875 V for 2.8 nA at ss -40 C (W 20 L 1),
        leaving 25 mV for a tail that needs about 80 mV: the tail leaves saturation and the loop its gain.
