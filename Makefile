@@ -1,15 +1,18 @@
 # tubrik's flow: the block built from its design point, its tests, and its sign-off.
-# Steps not built yet (device tables, tub size, tub measure, the datasheet) are rows of signoff/pending.
+# Steps not built yet (tub size, tub measure, the datasheet) are rows of signoff/pending.
 PYTHON ?= python3
 VENV := .venv
 # the sources of this tree, also in a copy that signoff plants a fault in (the venv's `tub` may point elsewhere)
 TUB := PYTHONPATH=src $(VENV)/bin/python -m tubrik.cli
 BUILD := build/wakeclk
 DESIGN := designs/wakeclk.toml
+PY := PYTHONPATH=src $(VENV)/bin/python
+# ngspice runs at once: make's own -j, else one
+JOBS ?= $(or $(patsubst -j%,%,$(filter -j%,$(MAKEFLAGS))),1)
 
-.PHONY: all venv build test review clean
+.PHONY: all venv build test review tables headroom devices clean
 
-all: build
+all: tables build
 
 venv: $(VENV)/installed
 
@@ -22,6 +25,28 @@ $(VENV)/installed: pyproject.toml
 # Every layout and netlist from source: the netlister and the tiler from the design point.
 build: venv
 	$(TUB) compile --design $(DESIGN) --out $(BUILD)
+
+# Device tables: one ngspice DC sweep a device, corner and temperature into build/tables; a failed run fails the
+# target and leaves no table of its own (doc/devices.md, "Device tables").
+tables: build/tables/done
+
+build/tables/done: src/tubrik/devices/sweep.py src/tubrik/devices/table.py | venv
+	rm -f $@
+	$(PY) -m tubrik.devices.sweep --out $(@D) -j $(JOBS)
+	touch $@
+
+# The single-ring headroom study: one current-fed ring a size, corner and temperature.
+headroom: build/headroom/headroom.tsv
+
+build/headroom/headroom.tsv: src/tubrik/devices/headroom.py src/tubrik/netlist/cells.py | venv
+	$(PY) -m tubrik.devices.headroom --out $(@D) -j $(JOBS)
+
+# doc/devices.md and its plots from the tables, the fits, the kit's mismatch and the ring study.
+devices: tables headroom
+	$(PY) -m tubrik.devices.report --tables build/tables --headroom build/headroom/headroom.tsv --doc doc
+
+# the studies share the cores given: one after the other
+.NOTPARALLEL: devices
 
 # pytest, then the build and the whole sign-off on it; only its last line SIGNOFF PASS is signed off.
 test: venv

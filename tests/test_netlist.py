@@ -1,10 +1,11 @@
 import re
 import subprocess
 
+import numpy as np
 import pytest
 
 from tubrik import design
-from tubrik.kit import Kit
+from tubrik.kit import NFET, Kit
 from tubrik.netlist.cells import diffusion, tub_inv, tub_ring
 
 
@@ -62,3 +63,25 @@ def test_schematic_inverter_simulates_and_inverts(point, tmp_path):
     assert run.returncode == 0 and "rror" not in run.stdout + run.stderr, run.stdout[-2000:]
     high, low = (float(value) for value in re.findall(r"^v\(y\) = (\S+)", run.stdout, re.M))
     assert high > 1.79 and low < 0.01
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss (tests/misses.md): a card of m = nf passes the kit's mult = 1, "
+                   "so its nf copies share one mismatch draw")
+def test_a_two_finger_card_shows_the_mismatch_of_its_whole_area(tmp_path, point):
+    from tubrik.devices.mismatch import sigma_vth_mv
+    from tubrik.netlist.cells import device
+    count, seed = 100, 11
+    card = device("MN", "gd", "gd", "0", "0", NFET, 2.0, 0.5, 2)
+    lines = ["* two-finger cards of the netlister", f".lib {Kit().models} tt_mm", ".temp 27"]
+    lines += [card.replace("XMN ", f"XM{k} ", 1) for k in range(count)]
+    (tmp_path / "net.cir").write_text("\n".join(lines + ["Vgd gd 0 0.9", ".end", ""]))
+    # the kit draws while the netlist is read, so the seed comes before it is sourced
+    control = ["* mismatch of the cards", ".control", "set num_threads=1", f"setseed {seed}", "source net.cir", "op"]
+    control += [f"print @m.xm{k}.m{NFET}[vth]" for k in range(count)] + [".endc", ".end", ""]
+    (tmp_path / "run.sp").write_text("\n".join(control))
+    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True)
+    vth = [float(value) for value in re.findall(r"^@m\.xm\d+\.m\S+\[vth\] = (\S+)$", run.stdout, re.M)]
+    assert len(vth) == count, run.stdout + run.stderr
+    sigma_mv = 1000 * float(np.std(vth, ddof=1))
+    # two fingers of 1 um: the area of one 2 um device; a shared draw reads sqrt(2) times that
+    assert sigma_mv == pytest.approx(sigma_vth_mv(NFET, 1.0, 0.5, m=2), rel=0.2)

@@ -16,6 +16,11 @@ main at the commit that built tub_inv and tub_ring, with an empty HOME.
 | its drc item (KLayout deck and Magic's full rules, two cells) | as above, from the run's report | 5 (the check's own figure; the checks overlap in time) |
 | its lvs and pex items | as above | 1 each |
 
+`make tables` (the device tables: 18 ngspice runs of about 5 s, two at once) is not part of CI, which tests on the
+committed slice: 43.9 s wall with `rm -f build/tables/done; taskset -c 0,1 make -j2 tables` on this machine (the
+sweep's own figure 43.2 s), while a helper's ngspice runs shared the machine's other cores. Its tests
+(tests/test_devices.py, tests/test_mismatch.py and the headroom tests) join CI's pytest.
+
 `make review` (the design review's study decks) is not part of CI: the eight older decks take 81 s with `make -j4`,
 the three pres_duty decks 130 s with `make -j3`, and pres_free_ss 732 s on one core.
 
