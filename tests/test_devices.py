@@ -1,5 +1,6 @@
 """Device tables, lookup and fits, on the committed slice in tests/cases/tables (python -m tubrik.devices.table)."""
 import math
+import os
 import re
 import shutil
 import subprocess
@@ -231,7 +232,7 @@ def test_sweep_that_prints_an_ngspice_error_leaves_no_table(tmp_path, monkeypatc
     fake.mkdir()
     (fake / "ngspice").write_text("#!/bin/sh\necho 'Error: unknown subckt: xm0'\nexit 0\n")
     (fake / "ngspice").chmod(0o755)
-    monkeypatch.setenv("PATH", f"{fake}:{__import__('os').environ['PATH']}")
+    monkeypatch.setenv("PATH", f"{fake}:{os.environ['PATH']}")
     assert sweep.run_all(tmp_path / "t", 1, devices=(NFET,), corners=("tt",), temps=(27,)) == 1
     assert not list((tmp_path / "t").glob("*.tbl*"))
 

@@ -14,7 +14,6 @@ import argparse
 import itertools
 import math
 import re
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
@@ -22,6 +21,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from tubrik.design import Design
+from tubrik.devices.ngspice import NgspiceError, run_deck
 from tubrik.kit import Kit
 from tubrik.netlist.cells import tub_inv, tub_ring
 
@@ -53,10 +53,6 @@ GUESS_EDGE_FF_UM = 0.6
 GUESS_VRING_V = 0.9
 # d ln f / d ln I of the first step: 10/3 MHz at a current ratio of 4.22 ("Design review of the tubrik plan", S4).
 GUESS_SLOPE = 0.84
-
-# Lines of ngspice's output that mean the run cannot be trusted.
-ERROR_LINE = re.compile(r"^(.*\berror\b.*|.*simulation\(s\) aborted.*|.*singular matrix.*|.*timestep too small.*)$",
-                        re.I | re.M)
 
 
 class HeadroomError(Exception):
@@ -259,22 +255,11 @@ def point_rows(log: str, size: Size, corner: str, temp_c: int, targets_mhz=TARGE
 
 
 def run_log(folder: Path, text: str) -> str:
-    """Write deck.sp into its run folder, run ngspice there, and return its output; a failed run fails."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.log").unlink(missing_ok=True)
-    (folder / "deck.sp").write_text(text)
+    """Run the deck in its run folder and return ngspice's output; a failed run fails."""
     try:
-        run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-    except OSError as error:
-        raise HeadroomError(f"{folder}: ngspice did not run: {error}") from None
-    log = run.stdout + run.stderr
-    (folder / "run.log").write_text(log)
-    if run.returncode != 0:
-        raise HeadroomError(f"{folder}: ngspice exit code {run.returncode}")
-    found = ERROR_LINE.search(log)
-    if found:
-        raise HeadroomError(f"{folder}: ngspice printed: {found[0].strip()}")
-    return log
+        return run_deck(folder, text)
+    except NgspiceError as error:
+        raise HeadroomError(str(error)) from None
 
 
 def run_point(kit: Kit, size: Size, corner: str, temp_c: int, out: Path, targets_mhz=TARGETS_MHZ,

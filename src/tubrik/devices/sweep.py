@@ -10,9 +10,6 @@ from __future__ import annotations
 
 import argparse
 import itertools
-import os
-import re
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
@@ -20,6 +17,7 @@ from pathlib import Path
 
 import numpy as np
 
+from tubrik.devices.ngspice import NgspiceError, run_deck
 from tubrik.devices.table import COLUMNS, CORNERS, TEMPS_C, TableError, table_name, write_table
 from tubrik.kit import DEVICES, PFET, Kit
 
@@ -37,10 +35,6 @@ VSB_V = (0.0, 0.3, 0.6, 0.9)
 OPTIONS = "gmin=1e-15 abstol=1e-18 reltol=1e-6"
 # BSIM4 operating-point values read from the inner device of the kit's subcircuit, in this order.
 PARAMS = ("gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cgso", "cgdo", "cgbo", "vth")
-# Lines of ngspice's output that mean the run cannot be trusted.
-ERROR_LINE = re.compile(r"^(.*\berror\b.*|.*simulation\(s\) aborted.*|.*singular matrix.*|.*timestep too small.*)$",
-                        re.I | re.M)
-
 
 class SweepError(Exception):
     """A sweep run failed, printed an ngspice error, or gave output of the wrong shape."""
@@ -122,18 +116,11 @@ def run_one(kit: Kit, device: str, corner: str, temp_c: int, out: Path) -> Path:
     """Run one (device, corner, temperature) in its own folder; returns the table file it wrote."""
     lengths = lengths_um(kit, device)
     folder = out / "runs" / table_name(device, corner, temp_c).removesuffix(".tbl")
-    folder.mkdir(parents=True, exist_ok=True)
-    for stale in ("out.txt", "run.log"):
-        (folder / stale).unlink(missing_ok=True)
-    (folder / "deck.sp").write_text(deck(kit, device, corner, temp_c, lengths))
-    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    (folder / "run.log").write_text(log)
-    if run.returncode != 0:
-        raise SweepError(f"{folder}: ngspice exit code {run.returncode}")
-    found = ERROR_LINE.search(log)
-    if found:
-        raise SweepError(f"{folder}: ngspice printed: {found[0].strip()}")
+    (folder / "out.txt").unlink(missing_ok=True)
+    try:
+        run_deck(folder, deck(kit, device, corner, temp_c, lengths))
+    except NgspiceError as error:
+        raise SweepError(str(error)) from None
     try:
         raw = np.loadtxt(folder / "out.txt", ndmin=2)
     except (OSError, ValueError) as error:

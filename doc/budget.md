@@ -12,6 +12,7 @@ main at the commit that built tub_inv and tub_ring, with an empty HOME.
 | whole CI (venv install, pytest, build, sign-off) | `taskset -c 0,1 env HOME=$(mktemp -d) .ci/run` | 36 and 38 (two runs, before and after the last commits of this step) |
 | the same, at this step's commits | `taskset -c 0,1 env HOME= .ci/run` on clean clones: under /tmp (37.5) and beside the shared folder (41, after .ci/run's PDK_ROOT change); `HOME=$(mktemp -d)` beside it before that change (43) | 37.5, 41 and 43 |
 | the same, after the review decks' tests joined pytest (3 cases, about 12 s) | `taskset -c 0,1 env HOME= .ci/run` on a clean clone beside the shared folder | 50 |
+| the same, after the device tables' tests joined pytest (176 cases and 3 listed misses, 72 s of pytest) | `taskset -c 0,1 env HOME= .ci/run` on a clean clone beside the shared folder, at commit 0d240c8 | 101 |
 | signoff whole: lock, drc, lvs and pex of tub_inv and tub_ring; spec rows open without benches | `signoff run signoff/wakeclk.toml` | 4.4 (median of 5 runs; 4.0 to 5.5) |
 | its drc item (KLayout deck and Magic's full rules, two cells) | as above, from the run's report | 5 (the check's own figure; the checks overlap in time) |
 | its lvs and pex items | as above | 1 each |
