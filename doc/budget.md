@@ -12,15 +12,16 @@ main at the commit that built tub_inv and tub_ring, with an empty HOME.
 | whole CI (venv install, pytest, build, sign-off) | `taskset -c 0,1 env HOME=$(mktemp -d) .ci/run` | 36 and 38 (two runs, before and after the last commits of this step) |
 | the same, at this step's commits | `taskset -c 0,1 env HOME= .ci/run` on clean clones: under /tmp (37.5) and beside the shared folder (41, after .ci/run's PDK_ROOT change); `HOME=$(mktemp -d)` beside it before that change (43) | 37.5, 41 and 43 |
 | the same, after the review decks' tests joined pytest (3 cases, about 12 s) | `taskset -c 0,1 env HOME= .ci/run` on a clean clone beside the shared folder | 50 |
-| the same, after the device tables' tests joined pytest (176 cases and 3 listed misses, 72 s of pytest) | `taskset -c 0,1 env HOME= .ci/run` on a clean clone beside the shared folder, at commit 0d240c8 | 101 |
+| the same, after the device tables' tests joined pytest (176 cases and 3 listed misses, 72 s of pytest) | `taskset -c 0,1 env HOME= .ci/run` on clean clones beside the shared folder, at commits 0d240c8 (101) and 7643a56 (109) | 101 and 109 |
 | signoff whole: lock, drc, lvs and pex of tub_inv and tub_ring; spec rows open without benches | `signoff run signoff/wakeclk.toml` | 4.4 (median of 5 runs; 4.0 to 5.5) |
 | its drc item (KLayout deck and Magic's full rules, two cells) | as above, from the run's report | 5 (the check's own figure; the checks overlap in time) |
 | its lvs and pex items | as above | 1 each |
 
 `make tables` (the device tables: 18 ngspice runs of about 5 s, two at once) is not part of CI, which tests on the
-committed slice: 43.9 s wall with `rm -f build/tables/done; taskset -c 0,1 make -j2 tables` on this machine (the
-sweep's own figure 43.2 s), while a helper's ngspice runs shared the machine's other cores. Its tests
-(tests/test_devices.py, tests/test_mismatch.py and the headroom tests) join CI's pytest.
+committed slice. `rm -f build/tables/done; taskset -c 0,1 make -j2 tables` on this machine: 52.3 s wall with the
+machine otherwise idle (load 0.9), at commit 7643a56; 43.9 s in an earlier run while other runs shared the machine
+(the two figures show how much such a time moves between runs). Its tests (tests/test_devices.py,
+tests/test_mismatch.py, tests/test_headroom.py, tests/test_report.py) join CI's pytest.
 
 `make review` (the design review's study decks) is not part of CI: the eight older decks take 81 s with `make -j4`,
 the three pres_duty decks 130 s with `make -j3`, and pres_free_ss 732 s on one core.
