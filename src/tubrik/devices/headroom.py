@@ -16,12 +16,11 @@ import math
 import re
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
 from tubrik.design import Design
-from tubrik.devices.ngspice import NgspiceError, run_deck
+from tubrik.devices.ngspice import NgspiceError, in_parallel, run_deck
 from tubrik.kit import Kit
 from tubrik.netlist.cells import tub_inv, tub_ring
 
@@ -334,26 +333,17 @@ def run_all(out: Path, jobs: int, command: str, sizes=SIZES, corners=CORNERS, te
     start = time.monotonic()
     results, failed = {}, 0
 
-    def one(point):
-        began = time.monotonic()
-        try:
-            return point, run_point(kit, *point, out, command=command), None, time.monotonic() - began
-        except HeadroomError as error:
-            return point, None, error, time.monotonic() - began
-
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(one, point) for point in points]
-        for done, future in enumerate(as_completed(futures), start=1):
-            (size, corner, temp_c), rows, error, seconds = future.result()
-            label = f"[{done}/{len(points)}] {size.name} {corner} {temp_c} C"
-            if error:
-                failed += 1
-                print(f"{label}: FAILED: {error}", flush=True)
-                continue
-            results[(size, corner, temp_c)] = rows
-            summary = ", ".join(f"{row['target_mhz']:g} MHz {row['bias_ua']:.4g} uA {row['vring_v']:.3f} V"
-                                for row in rows)
-            print(f"{label}: {summary} in {seconds:.1f} s", flush=True)
+    for done, (size, corner, temp_c), rows, error, seconds in in_parallel(
+            lambda point: run_point(kit, *point, out, command=command), points, jobs, HeadroomError):
+        label = f"[{done}/{len(points)}] {size.name} {corner} {temp_c} C"
+        if error:
+            failed += 1
+            print(f"{label}: FAILED: {error}", flush=True)
+            continue
+        results[(size, corner, temp_c)] = rows
+        summary = ", ".join(f"{row['target_mhz']:g} MHz {row['bias_ua']:.4g} uA {row['vring_v']:.3f} V"
+                            for row in rows)
+        print(f"{label}: {summary} in {seconds:.1f} s", flush=True)
     elapsed = time.monotonic() - start
     if failed:
         print(f"{failed} of {len(points)} points failed in {elapsed:.1f} s; no table written", flush=True)

@@ -1,8 +1,10 @@
-"""One ngspice batch run in its own run folder: the deck written there, its output kept, a failed run refused."""
+"""ngspice batch runs, each in its own run folder with its output kept, a failed run refused; many at once."""
 from __future__ import annotations
 
 import re
 import subprocess
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 # Lines of ngspice's output that mean the run cannot be trusted, though it may still exit 0.
@@ -31,3 +33,19 @@ def run_deck(folder: Path, text: str) -> str:
     if found:
         raise NgspiceError(f"{folder}: ngspice printed: {found[0].strip()}")
     return log
+
+
+def in_parallel(work, points, jobs: int, errors):
+    """work(point) for every point, at most `jobs` at once (one ngspice run each); yields, as each run finishes,
+    (runs finished, point, result, error, seconds), the error one of `errors` or None."""
+    def one(point):
+        began = time.monotonic()
+        try:
+            return point, work(point), None, time.monotonic() - began
+        except errors as error:
+            return point, None, error, time.monotonic() - began
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(one, point) for point in points]
+        for done, future in enumerate(as_completed(futures), start=1):
+            yield (done, *future.result())

@@ -12,12 +12,11 @@ import argparse
 import itertools
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 import numpy as np
 
-from tubrik.devices.ngspice import NgspiceError, run_deck
+from tubrik.devices.ngspice import NgspiceError, in_parallel, run_deck
 from tubrik.devices.table import COLUMNS, CORNERS, TEMPS_C, TableError, table_name, write_table
 from tubrik.kit import DEVICES, PFET, Kit
 
@@ -137,24 +136,13 @@ def run_all(out: Path, jobs: int, devices=DEVICES, corners=CORNERS, temps=TEMPS_
     start = time.monotonic()
     failed = 0
 
-    def one(point):
-        began = time.monotonic()
-        try:
-            path = run_one(kit, *point, out)
-        except (SweepError, TableError) as error:
-            return point, None, error, time.monotonic() - began
-        return point, path, None, time.monotonic() - began
-
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(one, point) for point in points]
-        for done, future in enumerate(as_completed(futures), start=1):
-            (device, corner, temp_c), path, error, seconds = future.result()
-            if error:
-                failed += 1
-                print(f"[{done}/{len(points)}] {device} {corner} {temp_c} C: FAILED: {error}", flush=True)
-            else:
-                print(f"[{done}/{len(points)}] {device} {corner} {temp_c} C: {path.name} in {seconds:.1f} s",
-                      flush=True)
+    for done, (device, corner, temp_c), path, error, seconds in in_parallel(
+            lambda point: run_one(kit, *point, out), points, jobs, (SweepError, TableError)):
+        if error:
+            failed += 1
+            print(f"[{done}/{len(points)}] {device} {corner} {temp_c} C: FAILED: {error}", flush=True)
+        else:
+            print(f"[{done}/{len(points)}] {device} {corner} {temp_c} C: {path.name} in {seconds:.1f} s", flush=True)
     print(f"{len(points) - failed} of {len(points)} runs written to {out} in {time.monotonic() - start:.1f} s")
     return failed
 
