@@ -231,9 +231,9 @@ def document(tables: Tables, headroom_path: Path, plots: list[Path]) -> str:
         lines += [f"![{plot.stem}]({plot.name})", ""]
     lines += [
         "The pfet_01v8 model's gm/ID is not monotonic in |Vgs|: after its weak-inversion peak it falls, rises again "
-        "by a few percent and falls (tt 27 C, |Vds| 0.9 V: " + hump_text(tables) + "). A gm/ID on that stretch names up to three biases; the lookup "
-        "takes the lowest |Vgs|, the first reached from weak inversion. At L 0.15 um the pfet is in weak inversion "
-        "already at |Vgs| 0 (tt 27 C, |Vds| 0.9 V: "
+        "by a few percent and falls (tt 27 C, |Vds| 0.9 V: " + hump_text(tables) + "). A gm/ID on that stretch "
+        "names up to three biases; the lookup takes the lowest |Vgs|, the first reached from weak inversion. At "
+        "L 0.15 um the pfet is in weak inversion already at |Vgs| 0 (tt 27 C, |Vds| 0.9 V: "
         f"{tables.get(PFET, 'tt', 27).value('id_a_um', 0.15, 0.0, PLOT_VDS_V) * 1e12:.2g} pA/um).",
         "",
         "## Subthreshold fits",
