@@ -21,11 +21,10 @@ from pathlib import Path
 
 from tubrik.design import Design
 from tubrik.devices.ngspice import NgspiceError, in_parallel, run_deck
+from tubrik.devices.table import CORNERS, TEMPS_C
 from tubrik.kit import Kit
 from tubrik.netlist.cells import tub_inv, tub_ring
 
-CORNERS = ("tt", "ss", "ff")
-TEMPS_C = (-40, 27, 85)
 TARGETS_MHZ = (10.0, 3.0)
 COLUMNS = ("wp_um", "wn_um", "l_um", "corner", "temp_c", "target_mhz", "bias_ua", "f_mhz", "vring_v")
 COMMAND = "python -m tubrik.devices.headroom"

@@ -16,7 +16,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from tubrik.devices import headroom, sweep  # noqa: E402
-from tubrik.devices.fit import WINDOW_V, fit_all, fit_table, vt_v  # noqa: E402
+from tubrik.devices.fit import WINDOW_V, fit_all, vt_v  # noqa: E402
 from tubrik.devices.mismatch import sigma_vth_mv, slope_mv_um  # noqa: E402
 from tubrik.devices.table import CORNERS, TEMPS_C, TableError, Tables  # noqa: E402
 from tubrik.kit import DEVICES, NFET, PFET, KitError  # noqa: E402
@@ -69,9 +69,13 @@ def kit_vth_v(table, l_um: float) -> float:
     return table.value("vth_v", l_um, KIT_VTH_VGS_V, 0.1)
 
 
-def fit_extremes(tables: Tables) -> str:
+def fit_of(fits: list, device: str, corner: str, temp_c: int, l_um: float):
+    """The fit of one device, corner, temperature and length, from the list fit_all made."""
+    return next(f for f in fits if (f.device, f.corner, f.temp_c) == (device, corner, temp_c) and f.l_um == l_um)
+
+
+def fit_extremes(tables: Tables, fits: list) -> str:
     """The fit with the largest gap to the kit's threshold and the one with the largest residual."""
-    fits = fit_all(tables)
     gap = max(fits, key=lambda f: abs(f.vth_v - kit_vth_v(tables.get(f.device, f.corner, f.temp_c), f.l_um)))
     worst = max(fits, key=lambda f: f.rms_pct)
     kit = kit_vth_v(tables.get(gap.device, gap.corner, gap.temp_c), gap.l_um)
@@ -86,10 +90,10 @@ def fit_extremes(tables: Tables) -> str:
                 for device in DEVICES) + ".")
 
 
-def fit_rows(tables: Tables) -> list[str]:
+def fit_rows(tables: Tables, fits: list) -> list[str]:
     rows = ["| device | L (um) | corner | T (C) | I0 (nA) | Vth fit (V) | kit vth (V) | n | eta | rms (%) | max (%) "
             "| points |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]
-    for fit in sorted(fit_all(tables), key=lambda f: (f.device, f.l_um, CORNERS.index(f.corner), f.temp_c)):
+    for fit in sorted(fits, key=lambda f: (f.device, f.l_um, CORNERS.index(f.corner), f.temp_c)):
         table = tables.get(fit.device, fit.corner, fit.temp_c)
         kit_vth = kit_vth_v(table, fit.l_um)
         rows.append(f"| {SHORT[fit.device]} | {fit.l_um:g} | {fit.corner} | {fit.temp_c} | {fit.i0_a * 1e9:.3g} | "
@@ -157,37 +161,38 @@ def hump_text(tables: Tables) -> str:
     return "; ".join(parts)
 
 
-def temperature_text(tables: Tables) -> str:
+def temperature_text(tables: Tables, fits: list) -> str:
     """The fitted and the kit's threshold of the nfet, L 0.8 um, tt, at the three temperatures."""
     fitted, kit = [], []
     for temp_c in TEMPS_C:
         table = tables.get(NFET, "tt", temp_c)
-        fit = fit_table(table, 0.8)
+        fit = fit_of(fits, NFET, "tt", temp_c, 0.8)
         fitted.append(f"{fit.vth_v:.3f}")
         kit.append(f"{kit_vth_v(table, 0.8):.3f}")
     return f"{'/'.join(fitted)} V fitted at {'/'.join(map(str, TEMPS_C))} C against the kit's {'/'.join(kit)} V"
 
 
-def tt27_vth_gap_mv(tables: Tables) -> float:
+def tt27_vth_gap_mv(tables: Tables, fits: list) -> float:
     """The larger gap between the fitted and the kit's threshold of the two devices, L 0.8 um, tt 27 C."""
     gaps = []
     for device in DEVICES:
         table = tables.get(device, "tt", 27)
-        fit = fit_table(table, 0.8)
+        fit = fit_of(fits, device, "tt", 27, 0.8)
         gaps.append(abs(fit.vth_v - kit_vth_v(table, 0.8)))
     return 1000 * max(gaps)
 
 
-def slope_excess_pct(tables: Tables) -> float:
+def slope_excess_pct(tables: Tables, fits: list) -> float:
     """How far the pfet's gm/ID 0.25 V under threshold (L 0.8 um, tt 27 C) lies above 1/(n Vt) of its fit."""
     table = tables.get(PFET, "tt", 27)
-    fit = fit_table(table, 0.8)
+    fit = fit_of(fits, PFET, "tt", 27, 0.8)
     vgs = table.value("vth_v", 0.8, KIT_VTH_VGS_V, PLOT_VDS_V) - 0.25
     gm_id = table.value("gm_s_um", 0.8, vgs, PLOT_VDS_V) / table.value("id_a_um", 0.8, vgs, PLOT_VDS_V)
     return 100 * (gm_id * fit.n * vt_v(27) - 1)
 
 
 def document(tables: Tables, headroom_path: Path, plots: list[Path]) -> str:
+    fits = fit_all(tables)
     lengths = ", ".join(f"{value:g}" for value in sweep.LENGTHS_UM)
     vds = ", ".join(f"{value:g}" for value in sweep.VDS_V)
     vsb = ", ".join(f"{value:g}" for value in sweep.VSB_V)
@@ -248,17 +253,17 @@ def document(tables: Tables, headroom_path: Path, plots: list[Path]) -> str:
         "errors of the fitted current over the fitted points.",
         "",
         "Two things the table shows. The pfet's local slope factor changes across the window (at L 0.8 um, tt 27 C, "
-        f"gm/ID 0.25 V below threshold is {slope_excess_pct(tables):.1f} % above 1/(n Vt) of the fit; on the tests' "
-        "slice, with fewer points, it is more, a listed miss in tests/misses.md), so one n "
+        f"gm/ID 0.25 V below threshold is {slope_excess_pct(tables, fits):.1f} % above 1/(n Vt) of the fit; on the "
+        "tests' slice, with fewer points, it is more, a listed miss in tests/misses.md), so one n "
         "describes it only on average. And the fitted Vth moves less with temperature than the kit's vth (nfet L "
-        f"0.8 um, tt: {temperature_text(tables)}), the rest going "
+        f"0.8 um, tt: {temperature_text(tables, fits)}), the rest going "
         "into I0: below threshold only their product is fixed, so the fitted Vth is held to the kit's vth by a "
-        f"test only at tt 27 C (within 50 mV), where they differ by {tt27_vth_gap_mv(tables):.0f} mV (nfet and pfet, "
-        "L 0.8 um, the larger of the two).",
+        f"test only at tt 27 C (within 50 mV), where they differ by {tt27_vth_gap_mv(tables, fits):.0f} mV (nfet and "
+        "pfet, L 0.8 um, the larger of the two).",
         "",
     ]
-    lines += [fit_extremes(tables), ""]
-    lines += fit_rows(tables)
+    lines += [fit_extremes(tables, fits), ""]
+    lines += fit_rows(tables, fits)
     lines += [
         "",
         "## Threshold mismatch",
