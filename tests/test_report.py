@@ -51,3 +51,25 @@ def test_summary_names_the_greater_ring_voltage_in_either_order(rows):
 def test_headroom_summary_of_no_rows_fails():
     with pytest.raises(HeadroomError):
         report.headroom_points(CASES / "none.tsv")
+
+
+def fit(device, temp_c, vth_v, rms_pct, l_um=0.8):
+    from tubrik.devices.fit import Fit
+    return Fit(device, "tt", temp_c, l_um, 0.0, 1e-7, vth_v, 1.5, 0.01, rms_pct, 2 * rms_pct, 16)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_fit_extremes_name_the_greater_gap_and_residual_in_either_order(order):
+    from tubrik.devices.table import Tables
+    from tubrik.kit import NFET, PFET
+    tables = Tables(CASES / "tables")
+    kit_nfet = report.kit_vth_v(tables.get(NFET, "tt", 27), 0.8)
+    kit_pfet = report.kit_vth_v(tables.get(PFET, "tt", -40), 0.8)
+    # the nfet 30 mV off with 2 % rms, the pfet 10 mV off with 9 % rms
+    fits = [fit(NFET, 27, kit_nfet + 0.030, 2.0), fit(PFET, -40, kit_pfet - 0.010, 9.0)][::order]
+    # short devices close to the kit, with small residuals, so that the span of n has both length groups
+    fits += [fit(device, 27, report.kit_vth_v(tables.get(device, "tt", 27), 0.15), 1.0, l_um=0.15)
+             for device in (NFET, PFET)]
+    text = report.fit_extremes(tables, fits)
+    assert "largest gap to the kit's threshold is nfet L 0.8 um, tt 27 C" in text
+    assert "largest rms residual 9.0 % is pfet L 0.8 um, tt -40 C" in text
