@@ -1,6 +1,7 @@
 import klayout.db as db
 import pytest
 
+from conftest import PAPER
 from tubrik.cli import main
 from tubrik.compile import compile_cells
 from tubrik.kit import Kit
@@ -16,7 +17,7 @@ def labels_in(path, cell, kit):
 
 
 def test_cells_built_from_the_design_point(tmp_path):
-    written = compile_cells("designs/wakeclk.toml", tmp_path)
+    written = compile_cells(PAPER, tmp_path)
     names = sorted(path.name for path in written)
     assert names == ["tub_inv.gds", "tub_inv.spice", "tub_ring.gds", "tub_ring.spice"]
     kit = Kit()

@@ -4,6 +4,7 @@ import subprocess
 import numpy as np
 import pytest
 
+from conftest import PAPER
 from tubrik import design
 from tubrik.kit import NFET, Kit
 from tubrik.netlist.cells import diffusion, tub_inv, tub_ring
@@ -11,7 +12,7 @@ from tubrik.netlist.cells import diffusion, tub_inv, tub_ring
 
 @pytest.fixture
 def point():
-    return design.load("designs/wakeclk.toml")
+    return design.load(PAPER)
 
 
 def cards(text):

@@ -1,0 +1,1 @@
+"""tub size: the ring stack sized from the fitted device models ("tubrik: architecture", section 4)."""

@@ -1,0 +1,365 @@
+"""tub size: the whole sizing step, from the device tables to designs/wakeclk.toml and doc/sizing.md.
+
+"tubrik: architecture", section 4. In order: the drain junctions (tubrik.size.junction); the level shifter's first
+cuts at each corner (tubrik.size.shifter); the noise model's simulated point (tubrik.size.noise); the lock model's
+simulated cases, two rings in series and two rings of one level, then the coupled reference (tubrik.size.lock);
+the optuna search on the models (tubrik.search); the chosen point's Monte Carlo lock at both biases, the coupling
+capacitor stepped up while it fails; the model against one transient of the schematic at the chosen point; the
+design point and the report.
+"""
+from __future__ import annotations
+
+import math
+import re
+import time
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+from tubrik.devices.headroom import read_table as read_headroom
+from tubrik.devices.table import Tables
+from tubrik.kit import NFET, PFET
+from tubrik.netlist.cells import device
+from tubrik.size import junction, lock, noise, shifter, spread
+from tubrik.size import stack as stack_deck
+from tubrik.size.candidate import Inverter, Stack
+from tubrik.size.ring import DeviceModels, RingModelError, ring_point, stack_point
+from tubrik.size.search import Calibration, Judge, chosen, least_breach, pareto, run_search
+from tubrik.size.search import ls_level as search_ls_level
+from tubrik.size.spec import Spec
+
+MHZ = 1e6
+
+
+class SizingError(Exception):
+    """A step of the sizing could not give its figures."""
+
+
+# Every way a step of the sizing can fail; tub size reports it and exits 1.
+ERRORS = (SizingError, RingModelError, spread.SpreadError, junction.JunctionError, shifter.ShifterError,
+          noise.NoiseError, lock.LockError, stack_deck.StackError)
+
+
+@dataclass
+class LockCase:
+    """One simulated Monte Carlo lock case and what the model made of it."""
+    name: str
+    stack: Stack
+    coupling_ff: float
+    topology: str
+    target_mhz: float
+    bias_ua: float
+    share: float
+    samples: int
+    spreads_pct: list
+    model_free_share: float
+    fitted_range: float | None = None
+    seconds: float = 0.0
+
+
+@dataclass
+class Result:
+    spec: Spec
+    command: str
+    evaluations: list
+    front: list
+    chosen: object
+    calibration: Calibration
+    lock_cases: list
+    attempts: list                # LockCase lists of each verification attempt of the chosen point
+    shifter_rows: dict            # option -> corner -> figures
+    noise_point: object
+    model_check: dict
+    headroom_check: list
+    timings: dict = field(default_factory=dict)
+    four_rings: str = ""
+    judge: object = None
+
+
+def reference_inverter(spec: Spec, section: str) -> Inverter:
+    l_um = spec.number(section, "ref_l_um", low=0.0)
+    return Inverter(spec.number(section, "ref_wp_um", low=0.0), spec.number(section, "ref_wn_um", low=0.0),
+                    l_um, l_um, 1, 1)
+
+
+def lock_samples(spec: Spec) -> int:
+    given = spec.section("lock").get("samples")
+    return spec.number("lock", "samples", int, 1) if given is not None else spec.limits.lock_samples
+
+
+def simulated_lock(models: DeviceModels, spec: Spec, name: str, stack: Stack, coupling_ff: float, topology: str,
+                   target_mhz: float, out: Path, jobs: int, load: str = "") -> LockCase:
+    """The stack's bias for the target on the nominal schematic, then its Monte Carlo lock share."""
+    coupling = stack_deck.Coupling.of(topology, coupling_ff, stack) if coupling_ff else None
+    began = time.monotonic()
+    predicted = stack_point(models, stack, "tt", 27, target_mhz * MHZ)
+    found = stack_deck.bias_for_mhz(stack, coupling, target_mhz, "tt", 27, out / name / "bias",
+                                    guess_a=predicted.column_a * stack.columns, load=load)
+    run = lock.mc_lock(stack, coupling, found.bias_a, corner="tt", temp_c=27, samples=lock_samples(spec),
+                       seed=spec.number("lock", "seed", int, 0), jobs=jobs, out=out / name / "mc",
+                       f_mhz=found.f_mhz, rail_v=found.rail_v, load=load)
+    at = ring_point(models, stack.inverter, stack.stages, "tt", 27, target_mhz * MHZ)
+    sens = spread.sensitivity(models, stack, "tt", 27, at.ring_v)
+    free = spread.free_spreads(stack.levels, stack.columns, sens.sigma_eps, sens.s)
+    samples = len(run.samples)
+    # a sample whose rings do not all oscillate has no spread: it counts as unlocked, shown as 100 %
+    spreads = [value if value is not None else 100.0 for value in run.spreads_pct]
+    return LockCase(name, stack, coupling_ff, topology, target_mhz, found.bias_a * 1e6, run.share_locked,
+                    samples, spreads, spread.locked_share(free, 0.0),
+                    spread.fitted_lock_range(free, run.share_locked, samples), time.monotonic() - began)
+
+
+def calibrate(models: DeviceModels, spec: Spec, out: Path, jobs: int, log) -> tuple[Calibration, dict, object, list]:
+    """The simulated points that the models need: shifter currents, the noise correction, the lock ranges."""
+    corners = spec.corners
+    high = spec.number("targets", "f_high_mhz", low=0.0)
+    # the level shifter's first cuts, driven by level 2's ring of the reference inverter at about 10 MHz
+    ref = reference_inverter(spec, "shifter")
+    v_low, bias = {}, {}
+    for corner in corners:
+        at = ring_point(models, ref, 3, corner, 27, high * MHZ)
+        v_low[corner], bias[corner] = at.ring_v, at.current_a
+    shifter_rows = {}
+    for option in spec.choices("search", "shifter", str, tuple(shifter.OPTIONS)):
+        log(f"shifter first cut {option} at {', '.join(corners)}")
+        shifter_rows[option] = shifter.shifter_currents(shifter.OPTIONS[option], ref, v_low, bias, corners=corners,
+                                                        temp_c=27, jobs=jobs, out=out / "shifter" / option)
+    # the noise model's one simulated point
+    ref = reference_inverter(spec, "noise")
+    at = ring_point(models, ref, 3, "tt", 27, high * MHZ)
+    # the ring's own current for the target on the schematic, so that the noisy run's window fits its periods
+    found = stack_deck.bias_for_mhz(Stack(1, 1, 3, ref), None, high, "tt", 27, out / "noise" / "bias",
+                                    guess_a=at.current_a)
+    log(f"noise point: {ref.name} at {found.bias_a * 1e9:.4g} nA ({found.f_mhz:.3f} MHz), tt 27 C")
+    noise_point = noise.simulated_pn(ref, 3, found.bias_a, "tt", 27, out / "noise",
+                                     spec.number("noise", "seed", int, 0), spec.number("noise", "periods", int, 1),
+                                     f_guess_hz=found.f_mhz * MHZ)
+    # the lock model's cases (design review R10), then the coupled references
+    ref = reference_inverter(spec, "lock")
+    cases = []
+    for name, levels, columns in (("series", 2, 1), ("shared", 1, 2)):
+        log(f"lock case {name}: {levels} x {columns} of {ref.name}, {lock_samples(spec)} samples")
+        cases.append(simulated_lock(models, spec, name, Stack(levels, columns, 3, ref), 0.0, "chain", high,
+                                    out / "lock", jobs))
+    series, shared = cases[0].fitted_range, cases[1].fitted_range
+    cap_ff = spec.number("lock", "ref_coupling_ff", low=0.0)
+    beta = {}
+    for topology in spec.choices("search", "topology", str):
+        log(f"lock case coupled {topology} {cap_ff:g} fF: 2 x 2 of {ref.name}")
+        case = simulated_lock(models, spec, f"coupled_{topology}", Stack(2, 2, 3, ref), cap_ff, topology, high,
+                              out / "lock", jobs)
+        cases.append(case)
+        at = ring_point(models, ref, 3, "tt", 27, high * MHZ)
+        beta[topology] = spread.fitted_beta(case.fitted_range, shared, cap_ff, at.node_cap_f)
+    divider_ua = divider_current_ua(models, spec)
+    calibration = Calibration(series, shared, beta, noise_point.alpha,
+                              {option: {corner: {"sinv_ua": row["sinv_ua"], "buf_ua": row["buf_ua"]}
+                                        for corner, row in rows.items()} for option, rows in shifter_rows.items()},
+                              divider_ua, spec.number("budget", "ea_na", low=0.0) / 1e3)
+    return calibration, shifter_rows, noise_point, cases
+
+
+def divider_current_ua(models: DeviceModels, spec: Spec) -> float:
+    """tub_div's current at tt 27 C: a diode-connected pfet with 0.9 V across it ("tubrik: architecture", 2)."""
+    table = models.table("sky130_fd_pr__pfet_01v8", "tt", 27)
+    half = spec.limits.vdd_v / 2
+    return table.value("id_a_um", spec.number("budget", "divider_l_um", low=0.0), half, half) \
+        * spec.number("budget", "divider_w_um", low=0.0) * 1e6
+
+
+def verify(models: DeviceModels, spec: Spec, judge: Judge, start, out: Path, jobs: int, log) -> tuple:
+    """The chosen point's Monte Carlo lock at both biases; while it fails, the next larger coupling capacitor."""
+    steps = sorted(spec.choices("search", "coupling_ff", float))
+    attempts = []
+    current = start
+    for attempt in range(1, spec.number("lock", "attempts", int, 1) + 1):
+        candidate = current.candidate
+        cases = []
+        for target in (spec.number("targets", "f_low_mhz"), spec.number("targets", "f_high_mhz")):
+            log(f"verify attempt {attempt}: {candidate.name} at {target:g} MHz")
+            cases.append(simulated_lock(models, spec, f"chosen{attempt}_{target:g}mhz", candidate.stack,
+                                        candidate.coupling_ff, candidate.topology, target, out / "verify", jobs,
+                                        shifter_load(current, spec)))
+        attempts.append((current, cases))
+        if all(case.share >= spec.limits.lock_min for case in cases):
+            return current, attempts, True
+        larger = [value for value in steps if value > candidate.coupling_ff]
+        if not larger:
+            break
+        current = judge.evaluate(replace(candidate, coupling_ff=larger[0]))
+    return current, attempts, False
+
+
+# The model against the schematic's transient: frequency and current within this ratio, ring voltage within this
+# difference; a factor of 2 in either, or a ring voltage off by a third, fails ("tubrik: architecture", 4).
+CHECK_RATIO = 1.4
+CHECK_RING_V = 0.1
+STEP_ZERO = re.compile(r"^stack search: step 0 ib_a (\S+) f_hz (\S+)", re.M)
+
+
+def check_agrees(model: dict) -> dict:
+    """Which of the model's figures agree with the transient's, by CHECK_RATIO and CHECK_RING_V."""
+    def within(a, b):
+        return a > 0 and b > 0 and abs(math.log(a / b)) <= math.log(CHECK_RATIO)
+    return {"f": within(model["f_model_mhz"], model["f_sim_mhz"]),
+            "current": within(model["stack_current_model_ua"], model["bias_sim_ua"]),
+            "ring_v": len(model["ring_sim_v"]) == len(model["ring_model_v"]) and all(
+                abs(a - b) <= CHECK_RING_V for a, b in zip(model["ring_sim_v"], model["ring_model_v"]))}
+
+
+def model_check(models: DeviceModels, spec: Spec, evaluation, out: Path) -> dict:
+    """The model at the chosen point against one transient of the schematic, tt 27 C, the high target: the
+    frequency that the model's current gives (the search's first step runs at it), the current that the target
+    needs, and each level's ring voltage there."""
+    candidate = evaluation.candidate
+    high = spec.number("targets", "f_high_mhz")
+    coupling = (stack_deck.Coupling.of(candidate.topology, candidate.coupling_ff, candidate.stack)
+                if candidate.coupling_ff else None)
+    predicted = evaluation.points[("tt", 27, high)]
+    model_a = predicted["column_ua"] * candidate.stack.columns * 1e-6
+    found = stack_deck.bias_for_mhz(candidate.stack, coupling, high, "tt", 27, out / "check", guess_a=model_a,
+                                    load=shifter_load(evaluation, spec))
+    first = STEP_ZERO.search((Path(found.folder) / "run.log").read_text())
+    if first is None:
+        raise SizingError(f"{found.folder}: the transient at the model's current gave no frequency (too few periods)")
+    ring_v = [b - a for a, b in zip((0.0,) + tuple(found.rail_v[:-1]), found.rail_v)]
+    figures = {"f_model_mhz": high, "f_sim_mhz": float(first[2]) / 1e6, "bias_model_ua": model_a * 1e6,
+               "bias_sim_ua": found.bias_a * 1e6, "stack_current_model_ua": model_a * 1e6, "ring_sim_v": ring_v,
+               "ring_model_v": predicted["ring_v"], "f_final_mhz": found.f_mhz, "folder": str(found.folder)}
+    figures["agrees"] = check_agrees(figures)
+    # the headroom on the schematic at the point where the model leaves the least: the stack's top rail at the high
+    # target plus the model's mirror saturation voltage, against the supply
+    (corner, temp_c, _), worst = min(((key, row) for key, row in evaluation.points.items() if key[2] == high),
+                                     key=lambda item: spec.limits.vdd_v - item[1]["stack_v"] - item[1]["margin_v"])
+    guess = worst["column_ua"] * candidate.stack.columns * 1e-6
+    edge = stack_deck.bias_for_mhz(candidate.stack, coupling, high, corner, temp_c, out / "headroom",
+                                   guess_a=guess, load=shifter_load(evaluation, spec))
+    figures["headroom"] = {"corner": corner, "temp_c": temp_c, "top_sim_v": edge.rail_v[-1],
+                           "top_model_v": worst["stack_v"] - worst["mirror_v"], "mirror_v": worst["mirror_v"],
+                           "bias_sim_ua": edge.bias_a * 1e6, "folder": str(edge.folder),
+                           "fits": edge.rail_v[-1] + worst["mirror_v"] <= spec.limits.vdd_v}
+    return figures
+
+
+def headroom_check(models: DeviceModels, path: Path) -> list:
+    """The ring model against every point of the single-ring study (tubrik.devices.headroom)."""
+    rows = []
+    for row in read_headroom(path):
+        inverter = Inverter(row["wp_um"], row["wn_um"], row["l_um"], row["l_um"], 1, 1)
+        at = ring_point(models, inverter, 3, row["corner"], row["temp_c"], row["f_mhz"] * MHZ)
+        rows.append({**row, "model_v": at.ring_v, "model_ua": at.current_a * 1e6})
+    return rows
+
+
+def run(spec: Spec, command: str, tables: Path, headroom: Path, out: Path, jobs: int, log=print,
+        junction_table: Path | None = None) -> Result:
+    timings = {}
+    began = time.monotonic()
+    if junction_table is None:
+        junction_table = junction.run_all(out / "junction", jobs, f"{command} (its junction step)",
+                                          spec.corners, spec.temps_c)
+    models = DeviceModels(Tables(tables, corners=spec.corners, temps_c=spec.temps_c),
+                          junction.read_table(junction_table))
+    checks = headroom_check(models, headroom)
+    timings["junction and model check"] = time.monotonic() - began
+    began = time.monotonic()
+    calibration, shifter_rows, noise_point, cases = calibrate(models, spec, out, jobs, log)
+    timings["simulated points"] = time.monotonic() - began
+    began = time.monotonic()
+    margin_v = max(0.0, max(row["vring_v"] - row["model_v"] for row in checks))
+    judge = Judge(spec, models, calibration, margin_v)
+    result = run_search(spec, judge)
+    front = pareto(result.evaluations)
+    timings["search"] = time.monotonic() - began
+    pick = chosen(front, spec.limits.pn_100k_max_dbc, spec.number("targets", "pn_margin_db", low=0.0))
+    if pick is None:
+        # no feasible candidate keeps the margin: the best block by its breaches, written down as unmet
+        pick = least_breach(result.evaluations)
+        if pick is None:
+            raise SizingError(f"the models gave no figures for any of {len(result.evaluations)} trials")
+        log(f"no feasible candidate keeps the phase-noise margin; the least breach: {pick.candidate.name}")
+    began = time.monotonic()
+    pick, attempts, locked = verify(models, spec, judge, pick, out, jobs, log)
+    timings["verification"] = time.monotonic() - began
+    began = time.monotonic()
+    check = model_check(models, spec, pick, out)
+    timings["model check"] = time.monotonic() - began
+    outcome = Result(spec, command, result.evaluations, front, pick, calibration, cases, attempts, shifter_rows,
+                     noise_point, check, checks, timings, "met" if locked else "unmet")
+    outcome.four_rings = four_rings_text(outcome)
+    outcome.judge = judge
+    return outcome
+
+
+def ls_level(evaluation, vdd_v: float, high_mhz: float) -> int:
+    """The level whose ring swings about the point nearest VDD/2 at tt 27 C ("tubrik: architecture", section 1)."""
+    rings = evaluation.points[("tt", 27, high_mhz)]["ring_v"]
+    return search_ls_level(rings[0], len(rings), vdd_v)
+
+
+def shifter_load(evaluation, spec: Spec) -> str:
+    """The level shifter's input on ls_in (node 1 of the first ring of its level) in the study decks: the first
+    cut's input pair P10 and N3 with their gates on the node, sources and drains on their own rails (their drains
+    swing on sinv_out in the block, so this leaves out the Miller part of the gate-drain capacitance)."""
+    candidate = evaluation.candidate
+    sizes = shifter.OPTIONS[candidate.shifter]
+    level = ls_level(evaluation, spec.limits.vdd_v, spec.number("targets", "f_high_mhz"))
+    node = stack_deck.node(stack_deck.ring_number(candidate.stack, level, 1), 1)
+    return "\n".join([
+        f"* the level shifter's input pair on ls_in = {node} (first cut {candidate.shifter}), tubrik.size.sizing",
+        f"Vls_vdd ls_vdd 0 {spec.limits.vdd_v:g}",
+        device("LS_P10", "ls_vdd", node, "ls_vdd", "ls_vdd", PFET, sizes.wp_in_um, sizes.l_in_um, 1),
+        device("LS_N3", "0", node, "0", "0", NFET, sizes.wn_in_um, sizes.l_in_um, 1)])
+
+
+def four_rings_text(result) -> str:
+    """The four-ring decision the issue asks for, stated with the run's own figures."""
+    pick, limits = result.chosen, result.spec.limits
+    stack = pick.candidate.stack
+    figures = "; ".join(f"attempt {n}: {e.candidate.name}, locked " + ", ".join(
+        f"{case.share:.3f} at {case.target_mhz:g} MHz" for case in cases)
+        for n, (e, cases) in enumerate(result.attempts, 1))
+    judged = [e for e in result.evaluations if e.violations["model"] <= 0]
+    four = [e for e in judged if e.feasible and e.candidate.stack.rings >= limits.rings_min]
+    tall = [e for e in judged if e.candidate.stack.levels >= 3]
+    tall_fit = [e for e in tall if e.figures["headroom_v"] >= 0]
+    context = (f"{len(four)} of {len(result.evaluations)} trials met every constraint in the models with at least "
+               f"{limits.rings_min} rings; of the {len(tall)} trials with three or four levels, {len(tall_fit)} fit "
+               f"under {limits.vdd_v:g} V at every corner and temperature.")
+    breached = [name for name, value in pick.violations.items() if value > 0]
+    if breached:
+        context += (f" No candidate met every constraint with the phase-noise margin; the design point is the one "
+                    f"that breaches least, and breaches {', '.join(breached)} in the models.")
+    edge = result.model_check["headroom"]
+    if not edge["fits"]:
+        context += (f" On the schematic at {edge['corner']} {edge['temp_c']} C the stack and mirror take "
+                    f"{edge['top_sim_v'] + edge['mirror_v']:.3f} V, over the supply: the headroom is unmet there.")
+    coupling = (f"a {pick.candidate.coupling_ff:g} fF MIM coupling ({pick.candidate.topology})"
+                if pick.candidate.coupling_ff else "no coupling capacitor")
+    if result.four_rings == "met" and stack.rings >= limits.rings_min and edge["fits"]:
+        return (f"Four rings: **{stack.levels} levels x {stack.columns} columns** ({stack.rings} rings) with "
+                f"{coupling}. {context} The Monte Carlo lock of the chosen point: {figures}.")
+    return (f"The chosen point ({stack.levels} x {stack.columns}, {coupling}) did not lock in every Monte Carlo run: "
+            f"{figures}. {context} This is attempt 1 of the rings row; the rows lock and rings stay unmet with "
+            f"these figures.")
+
+
+def shifter_cells(option: str) -> dict:
+    """tub_sinv and tub_buf of a level-shifter first cut, as design-point cells."""
+    sizes = shifter.OPTIONS[option]
+    sinv = {name: getattr(sizes, name) for name in ("wp_in_um", "wn_in_um", "l_in_um", "wp_starve_um", "wn_starve_um",
+                                                     "l_starve_um")}
+    buf = {name: getattr(sizes, name) for name in ("wp_buf1_um", "wn_buf1_um", "l_buf1_um", "wp_buf2_um",
+                                                    "wn_buf2_um", "l_buf2_um")}
+    return {"tub_sinv": sinv, "tub_buf": buf}
+
+
+def write_outputs(result: Result, design: Path, doc: Path) -> list[Path]:
+    """designs/wakeclk.toml and doc/sizing.md with its plot."""
+    from tubrik.size import point, report
+    spec, pick = result.spec, result.chosen
+    targets = (spec.number("targets", "f_low_mhz"), spec.number("targets", "f_high_mhz"))
+    side = stack_deck.mim_side_um(pick.candidate.coupling_ff) if pick.candidate.coupling_ff else None
+    mirror = {"unit_w_um": spec.number("mirror", "unit_w_um"), "l_um": spec.number("mirror", "l_um")}
+    text = point.text(pick, result.command, ls_level(pick, spec.limits.vdd_v, targets[1]),
+                      shifter_cells(pick.candidate.shifter), side, targets, mirror)
+    return [point.write(design, text), *report.write(result, result.judge, doc)]

@@ -1,0 +1,68 @@
+# A short sizing file for the tests: the slice tables' two lengths, few trials, few Monte Carlo samples.
+block = "wakeclk"
+limits = "signoff/wakeclk.limits.toml"
+
+[targets]
+f_low_mhz = 3.0
+f_high_mhz = 10.0
+pn_offset_khz = 100.0
+pn_margin_db = 3.0
+
+[search]
+trials = 48
+seed = 11
+levels = [1, 4]
+columns = [1, 4]
+stages = [3, 5]
+l_um = [0.15, 0.8]
+wn_um = [0.42, 8.0]
+wp_wn = [1.0, 3.0]
+k = [1, 16]
+coupling_ff = [0.0, 10.0, 20.0]
+topology = ["chain"]
+shifter = ["long"]
+bodies = ["dnw", "substrate"]
+
+[start]
+levels = 2
+columns = 2
+stages = 3
+l_um = 0.15
+wn_um = 1.0
+wp_um = 2.0
+k = 4
+coupling_ff = 10.0
+topology = "chain"
+shifter = "long"
+bodies = "dnw"
+
+[mirror]
+unit_w_um = 4.0
+l_um = 0.8
+
+[budget]
+divider_w_um = 1.0
+divider_l_um = 0.8
+ea_na = 11.0
+
+[shifter]
+ref_wp_um = 2.0
+ref_wn_um = 1.0
+ref_l_um = 0.15
+
+[lock]
+samples = 2
+seed = 11
+ref_wp_um = 2.0
+ref_wn_um = 1.0
+ref_l_um = 0.15
+ref_coupling_ff = 10.0
+ref_topology = "chain"
+attempts = 1
+
+[noise]
+seed = 1
+periods = 300
+ref_wp_um = 2.0
+ref_wn_um = 1.0
+ref_l_um = 0.15
