@@ -10,9 +10,9 @@ PY := PYTHONPATH=src $(VENV)/bin/python
 # ngspice runs at once: make's own -j, else one
 JOBS ?= $(or $(patsubst -j%,%,$(filter -j%,$(MAKEFLAGS))),1)
 
-.PHONY: all venv build test review tables headroom devices clean
+.PHONY: all venv build test review tables headroom devices size clean
 
-all: tables build
+all: tables size build
 
 venv: $(VENV)/installed
 
@@ -46,7 +46,15 @@ devices: tables headroom
 	$(PY) -m tubrik.devices.report --tables build/tables --headroom build/headroom/headroom.tsv --doc doc
 
 # the studies share the cores given: one after the other
-.NOTPARALLEL: devices
+.NOTPARALLEL: all devices size
+
+# tub size: the ring stack sized from the models and its simulated points; writes the design point and doc/sizing.md
+# (doc/sizing.md, "Run time"). Its runs go to build/size; the device tables and the ring study come first.
+SIZE_SOURCES := specs/wakeclk.toml signoff/wakeclk.limits.toml $(wildcard src/tubrik/size/*.py)
+size: $(DESIGN)
+
+$(DESIGN): $(SIZE_SOURCES) | build/tables/done build/headroom/headroom.tsv
+	$(TUB) size --spec specs/wakeclk.toml --corners tt,ss,ff --temps -40,27,85 -j $(JOBS)
 
 # pytest, then the build and the whole sign-off on it; only its last line SIGNOFF PASS is signed off.
 test: venv

@@ -8,7 +8,11 @@ Level Shifter"; its second is a capless LDO that feeds the ring stack.
 What is built so far: the kit description (`src/tubrik/kit.py`), the MOS generator (`src/tubrik/layout/mos.py`),
 the ring inverter `tub_inv` and the ring `tub_ring` (layout in klayout.db, SPICE from the netlister), and their
 sign-off; the gm/ID engine (`src/tubrik/devices/`: device tables over corners and temperatures, their lookup,
-subthreshold fits, the kit's threshold mismatch, and the single-ring headroom study, written up in doc/devices.md). Everything the specification still needs is listed, a row each, in `signoff/pending`.
+subthreshold fits, the kit's threshold mismatch, and the single-ring headroom study, written up in doc/devices.md);
+`tub size` (`src/tubrik/size/`: the ring model of equations (1) and (2), the lock and phase-noise models with their
+simulated points, the level shifter's first cut, the optuna search), which writes the design point
+`designs/wakeclk.toml` and doc/sizing.md. Everything the specification still needs is listed, a row each, in
+`signoff/pending`.
 
 ## Set-up on a fresh machine
 
@@ -20,11 +24,13 @@ The machine must also have what the project uses but does not install: the SKY13
 
 ## Use
 
-    make          # the main job: the device tables, then every cell's layout and netlist from designs/wakeclk.toml
+    make          # the main job: the device tables, tub size (the design point), then every cell's layout and netlist
     make test     # the tests: pytest, the build, then `signoff run signoff/wakeclk.toml` on what was built
 
 `make -j2 tables` runs the device sweeps two at a time into build/tables; `make devices` also runs the ring study
-and writes doc/devices.md with its plots.
+and writes doc/devices.md with its plots. `make -j2 size` runs `tub size --spec specs/wakeclk.toml --corners
+tt,ss,ff --temps -40,27,85` (its time on 2 cores is in doc/budget.md) whenever the sizing file, the limits or the
+sizing code are newer than designs/wakeclk.toml, as they may be on a fresh clone; its simulations go to build/size.
 
 `.ci/run` installs what is missing, runs `make test` and prints `signoff/pending`.
 
@@ -45,8 +51,10 @@ that failed is on the pending list `signoff/pending`, which is not a sign-off.
 | `src/tubrik/kit.py` | kit paths, device names, GDS layers read from the kit's layer file, rule values by rule name |
 | `src/tubrik/devices/` | device sweeps and tables, gm/ID lookup, subthreshold fits, mismatch from the kit, the ring study |
 | `src/tubrik/layout/` | the MOS generator and the cells drawn from it |
+| `src/tubrik/size/` | tub size: ring, lock and noise models, their simulated points, the search, the design point |
 | `src/tubrik/netlist/` | the SPICE subcircuits, written from the design point apart from the layout |
-| `designs/wakeclk.toml` | the design point the build reads |
+| `specs/wakeclk.toml` | the sizing inputs: search space, trial count, seed; the limits are read from the locked file |
+| `designs/wakeclk.toml` | the design point the build reads, written by tub size |
 | `signoff/` | sign-off configuration, the locked limits, the pending list |
 | `doc/` | the design-review table and its study write-ups, the run-time budget, the device tables' write-up |
 | `benches/review/` | the design review's study decks, run by `make review`, each in its own folder under build/review/ |
