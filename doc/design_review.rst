@@ -107,17 +107,26 @@ architecture" now holds (or the reason for none), the test or run that covers it
      - high: the lock and rings rows, the block's central question
      - The lock model treats same-level rings as voltage-fed; both cases run as 30-sample tt Monte Carlo
        before a candidate is chosen; drawn coupling capacitors (``tub_ccap``) as the leading candidate (1, 4)
-     - ``tub size --spec specs/wakeclk.toml`` (feasibility table in doc/sizing.md with lock yield per
-       candidate)
-     - open: step 3
+     - ``tub size --spec specs/wakeclk.toml --corners tt,ss,ff --temps -40,27,85`` (doc/sizing.md: the two
+       uncoupled cases and the coupled references as 30-sample tt Monte Carlo schematics, the feasibility table
+       with the model's lock yield, the chosen point's Monte Carlo at both biases); ``pytest tests/test_size.py
+       tests/test_lock.py``
+     - shown in the models and the schematic: in that run two rings in series lock or agree within 0.5 % in
+       4 of 30 samples and two rings of one level in 1 of 30 (W 2/1 L 0.15); the chosen 2 x 2 stack with
+       20 fF MIMs (grid) in 30 of 30 at 3 and at 10 MHz, every ring kicked in phase. Open: the extracted
+       block (step 6, lock bench), and the slower modes that staggered kicks reach (tests/misses.md)
    * - R11
      - Simulated at 7.9 MHz: stack and mirror 0.23 uA, starved inverter 0.69 uA, buffer 0.76 uA; a search
        that counts the rings alone could spend all 4 uA on them.
      - high: the current row missed by the level shifter's share
      - The search's constraint is stack (1 + 1/k) + starved inverter + buffer + divider + EA <= 4 uA at
        10 MHz, tt 27 C, the level-shifter terms from one simulated point per corner (4)
-     - ``tub size`` current report against ``signoff sim signoff/wakeclk.toml current`` on the extracted block
-     - open: step 3 (model), step 6 (current bench)
+     - ``tub size --spec specs/wakeclk.toml --corners tt,ss,ff --temps -40,27,85`` (doc/sizing.md, "The chosen
+       point": every term of the budget, the level shifter's from one schematic run a corner of each first cut);
+       later against ``signoff sim signoff/wakeclk.toml current`` on the extracted block
+     - shown in the sizing: the search holds stack (1 + 1/k) + starved inverter + buffer + divider + EA to
+       4 uA at 10 MHz, tt 27 C; the chosen point's sum is 0.77 uA in the models, of which the level shifter's
+       first cut takes 0.52 uA. Open: step 6 (current bench on the extracted block)
    * - R12
      - Closed-loop runs of about 1.5 ms, stepped both ways at two biases for 9 points and 30 samples: 156 runs,
        about 23 hours of core time.

@@ -198,7 +198,8 @@ def test_rings_locked_in_a_slow_mode_read_locked_and_only_their_frequency_shows_
 
 @pytest.mark.xfail(strict=True, reason="the coupled rings have more stable modes than the in-phase one: kicked at "
                    "staggered phases, 2 x 2 rings with a chain of 10 fF MIMs at the in-phase 10 MHz bias lock at "
-                   "about 2.1 MHz; in tt_mm with staggered kicks 15 of 30 samples of that chain lock, 2 of 30 of the grid")
+                   "about 2.1 MHz; in tt_mm with staggered kicks 15 of 30 samples of that chain lock, 2 of 30 of the "
+                   "grid")
 def test_coupled_rings_kicked_at_staggered_phases_run_in_phase(tmp_path):
     kit = Kit()
     circuit = "\n".join(deck_head(kit, "tt", 27, "nominal 2 x 2 chain, staggered start")) + "\n" + stack_netlist(

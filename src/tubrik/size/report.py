@@ -123,8 +123,9 @@ def document(result, judge: Judge, plot: Path) -> str:
               ""]
     worst_v = max(result.headroom_check, key=lambda r: abs(r["model_v"] - r["vring_v"]))
     ratios = [r["model_ua"] / r["bias_ua"] for r in result.headroom_check]
-    lines += [f"- {len(result.headroom_check)} points; ring voltage off by {min(r['model_v'] - r['vring_v'] for r in result.headroom_check):+.3f} "
-              f"to {max(r['model_v'] - r['vring_v'] for r in result.headroom_check):+.3f} V (worst: W {worst_v['wp_um']:g}/"
+    offs = [r["model_v"] - r["vring_v"] for r in result.headroom_check]
+    lines += [f"- {len(result.headroom_check)} points; ring voltage off by {min(offs):+.3f} "
+              f"to {max(offs):+.3f} V (worst: W {worst_v['wp_um']:g}/"
               f"{worst_v['wn_um']:g} L {worst_v['l_um']:g}, {worst_v['corner']} {worst_v['temp_c']} C, "
               f"{worst_v['target_mhz']:g} MHz: {worst_v['model_v']:.3f} V against {worst_v['vring_v']:.3f} V);",
               f"- current, model over simulated: {min(ratios):.2f} to {max(ratios):.2f}.",
@@ -195,7 +196,8 @@ def document(result, judge: Judge, plot: Path) -> str:
               + ", ".join(f"{name} {'yes' if ok else 'NO'}" for name, ok in agrees.items()) + ".", ""]
     edge = check["headroom"]
     lines += [f"Headroom on the schematic where the model leaves the least, {edge['corner']} {edge['temp_c']} C at "
-              f"{check['f_model_mhz']:g} MHz ({edge['folder']}): the stack's top rail sits at {edge['top_sim_v']:.3f} V "
+              f"{check['f_model_mhz']:g} MHz ({edge['folder']}): the stack's top rail sits at "
+              f"{edge['top_sim_v']:.3f} V "
               f"(model {edge['top_model_v']:.3f} V) at {edge['bias_sim_ua']:.4f} uA; with the mirror's "
               f"{edge['mirror_v']:.3f} V that is {edge['top_sim_v'] + edge['mirror_v']:.3f} V against "
               f"{limits.vdd_v:g} V: {'fits' if edge['fits'] else 'DOES NOT FIT'}.", ""]

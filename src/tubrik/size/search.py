@@ -78,13 +78,11 @@ class Judge:
         self.models = models
         self.calibration = calibration
         self.limits = spec.limits
-        targets = spec.section("targets")
         self.targets_mhz = (spec.number("targets", "f_low_mhz", low=0.0), spec.number("targets", "f_high_mhz",
                                                                                       low=0.0))
         self.offset_hz = spec.number("targets", "pn_offset_khz", low=0.0) * 1e3
         self.mirror_w_um = spec.number("mirror", "unit_w_um", low=0.0)
         self.mirror_l_um = spec.number("mirror", "l_um", low=0.0)
-        del targets
 
     @lru_cache(maxsize=256)
     def extra_f(self, candidate: Candidate) -> float:

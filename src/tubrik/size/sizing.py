@@ -3,7 +3,7 @@
 "tubrik: architecture", section 4. In order: the drain junctions (tubrik.size.junction); the level shifter's first
 cuts at each corner (tubrik.size.shifter); the noise model's simulated point (tubrik.size.noise); the lock model's
 simulated cases, two rings in series and two rings of one level, then the coupled reference (tubrik.size.lock);
-the optuna search on the models (tubrik.search); the chosen point's Monte Carlo lock at both biases, the coupling
+the optuna search on the models (tubrik.size.search); the chosen point's Monte Carlo lock at both biases, the coupling
 capacitor stepped up while it fails; the model against one transient of the schematic at the chosen point; the
 design point and the report.
 """

@@ -23,6 +23,15 @@ machine otherwise idle (load 0.9), at commit 7643a56; 43.9 s in an earlier run w
 (the two figures show how much such a time moves between runs). Its tests (tests/test_devices.py,
 tests/test_mismatch.py, tests/test_headroom.py, tests/test_report.py) join CI's pytest.
 
+`tub size` (the sizing step: doc/sizing.md) is not part of CI, which runs a short sizing file instead
+(tests/test_size_run.py: tests/cases/size/short.toml, 48 trials and 2 Monte Carlo samples a case on the committed
+slice; 227 s with two ngspice runs at once while the machine was otherwise busy). The whole step, `taskset -c 0,1
+tub size --spec specs/wakeclk.toml --corners tt,ss,ff --temps -40,27,85 -j 2 --out build/size2/runs --design
+build/size2/wakeclk.toml --doc build/size2/doc`, took 1526 s wall (25.4 minutes; 2492 s of CPU) on 2 cores while
+other runs used the other six: 12 level-shifter runs, the noise point, 4 lock cases and 2 verifications of 30
+samples each, 600 trials of the search, and the two check transients. Its figures are the same, line for line, as
+those of the -j 6 run that wrote doc/sizing.md; only the run times differ.
+
 `make review` (the design review's study decks) is not part of CI: the eight older decks take 81 s with `make -j4`,
 the three pres_duty decks 130 s with `make -j3`, and pres_free_ss 732 s on one core.
 
