@@ -45,7 +45,7 @@ node's slope at its mid-rail crossing is 2.4 (rising) and 1.6 (falling) times th
 rail's capacitance buffers the feed and an edge draws more than I while it lasts. A crossing-time variance goes as
 one over the square of that current, which alone would put the simulation 5.5 dB under the model: the leading term,
 not the whole story. Both devices count: pfet noise alone gave alpha 0.26, nfet noise alone 0.17, both 0.47 (W 2/1,
-seed 1, 1000 periods; decks edited by hand, one device's B source multiplied by 0).
+seed 1, 1000 periods; copies of the deck with one device kind's B sources multiplied by 0, not kept).
 
     python -m tubrik.size.noise --wp 2 --wn 1 --l 0.15 --bias-ua 0.090364 --corner tt --temp 27 --seed 1 \
         --periods 1000 --out build/size/noise
