@@ -13,7 +13,7 @@ main at the commit that built tub_inv and tub_ring, with an empty HOME.
 | the same, at this step's commits | `taskset -c 0,1 env HOME= .ci/run` on clean clones: under /tmp (37.5) and beside the shared folder (41, after .ci/run's PDK_ROOT change); `HOME=$(mktemp -d)` beside it before that change (43) | 37.5, 41 and 43 |
 | the same, after the review decks' tests joined pytest (3 cases, about 12 s) | `taskset -c 0,1 env HOME= .ci/run` on a clean clone beside the shared folder | 50 |
 | the same, after the device tables' tests joined pytest (176 cases and 3 listed misses, 72 s of pytest) | `taskset -c 0,1 env HOME= .ci/run` on clean clones beside the shared folder, at commits 0d240c8 (101) and 7643a56 (109) | 101 and 109 |
-| the same, after tub size's tests joined pytest (409 cases and 5 listed misses, 490 s of pytest, of which the short sizing run is about 230 s) | `taskset -c 0,1 env HOME= .ci/run` on a clean clone beside the shared folder, at commit 313dbc4 | 524 (make test 524 s of it; the whole run 8 min 44 s) |
+| the same, after tub size's tests joined pytest (409 cases and 5 listed misses, 490 s of pytest; tests/test_size_run.py took 226 s when run alone earlier) | `taskset -c 0,1 env HOME= .ci/run` on a clean clone beside the shared folder, at commit 313dbc4 | 524 (make test 524 s of it; the whole run 8 min 44 s) |
 | signoff whole: lock, drc, lvs and pex of tub_inv and tub_ring; spec rows open without benches | `signoff run signoff/wakeclk.toml` | 4.4 (median of 5 runs; 4.0 to 5.5) |
 | its drc item (KLayout deck and Magic's full rules, two cells) | as above, from the run's report | 5 (the check's own figure; the checks overlap in time) |
 | its lvs and pex items | as above | 1 each |
