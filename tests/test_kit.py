@@ -99,3 +99,12 @@ def test_rule_value_check_catches_a_wrong_value():
 def test_snap_rounds_up_to_grid():
     assert snap_um(0.281) == 0.285
     assert snap_um(0.28) == 0.28
+
+
+def test_generator_defaults_read_the_kit_and_refuse_what_it_lacks():
+    kit = Kit()
+    assert kit.generator_defaults("sky130_fd_pr__nfet_01v8", ("wmin", "lmin")) == {"wmin": 0.42, "lmin": 0.15}
+    with pytest.raises(KitError, match="no defaults of nokit"):
+        kit.generator_defaults("nokit", ("wmin",))
+    with pytest.raises(KitError, match="no nokit_key of"):
+        kit.generator_defaults("sky130_fd_pr__nfet_01v8", ("nokit_key",))

@@ -342,3 +342,23 @@ def test_an_offset_ring_alone_gives_its_share_of_spread(levels, columns, expecte
     assert spreads == pytest.approx(np.full(10, expected))
     with pytest.raises(spread.SpreadError, match="shape"):
         spread.free_spreads(levels, columns, 0.0, 9.0, draws=10, offsets=np.zeros((3, 3)))
+
+
+def test_least_breach_in_either_order_and_without_the_models_failures():
+    def made(k, violations):
+        candidate = search.Candidate(CANDIDATE.stack, k, 0.0, "chain", "long")
+        base = {name: -1.0 for name in search.CONSTRAINTS}
+        base.update(violations)
+        return search.Evaluation(candidate, base, {})
+    small = made(2, {"headroom": 0.01})                 # 0.1 of its unit
+    large = made(3, {"current": 0.5})                   # 0.5 of its unit
+    failed = made(4, {"model": 1.0})
+    for order in ([small, large, failed], [failed, large, small]):
+        assert search.least_breach(order) is small
+    assert search.least_breach([failed]) is None
+
+
+@pytest.mark.parametrize("ring_v, level", [(0.6, 2), (1.5, 1), (0.45, 2)])
+def test_level_shifter_level_nearest_half_the_supply(ring_v, level):
+    # middles of two levels at (0.5, 1.5) x ring_v against 0.9 V
+    assert search.ls_level(ring_v, 2, 1.8) == level

@@ -134,23 +134,30 @@ class Kit:
         except KeyError:
             raise KitError(f"layer {name!r} is not in {self.layer_file}") from None
 
+    def generator_defaults(self, cell: str, keys) -> dict[str, float]:
+        """Numbers of the defaults of one of the kit's Magic device generators (sky130::CELL_defaults), by key."""
+        try:
+            text = self.magic_tcl.read_text()
+        except OSError as error:
+            raise KitError(f"kit Magic script unreadable: {error}") from error
+        block = re.search(r"proc sky130::%s_defaults \{\} \{(.*?)\n\}" % re.escape(cell), text, re.S)
+        if not block:
+            raise KitError(f"no defaults of {cell} in {self.magic_tcl}")
+        values = {}
+        for key in keys:
+            value = re.search(r"\b%s\s+([\d.]+)" % re.escape(key), block[1])
+            if not value:
+                raise KitError(f"no {key} of {cell} in {self.magic_tcl}")
+            values[key] = float(value[1])
+        return values
+
     def minima_um(self, device: str) -> tuple[float, float]:
         """(wmin, lmin) of a device, from the defaults of the kit's Magic device generator."""
         if device not in DEVICES:
             raise KitError(f"device {device!r} is not one of {DEVICES}")
         if device not in self._minima:
-            try:
-                text = self.magic_tcl.read_text()
-            except OSError as error:
-                raise KitError(f"kit Magic script unreadable: {error}") from error
-            block = re.search(r"proc sky130::%s_defaults \{\} \{(.*?)\n\}" % device, text, re.S)
-            if not block:
-                raise KitError(f"no defaults of {device} in {self.magic_tcl}")
-            lmin = re.search(r"\blmin\s+([\d.]+)", block[1])
-            wmin = re.search(r"\bwmin\s+([\d.]+)", block[1])
-            if not (lmin and wmin):
-                raise KitError(f"no lmin/wmin for {device} in {self.magic_tcl}")
-            self._minima[device] = (float(wmin[1]), float(lmin[1]))
+            values = self.generator_defaults(device, ("wmin", "lmin"))
+            self._minima[device] = (values["wmin"], values["lmin"])
         return self._minima[device]
 
 

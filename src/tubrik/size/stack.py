@@ -191,18 +191,8 @@ def mim_rules_um(kit: Kit | None = None) -> dict[str, float]:
     kit = kit or Kit()
     rules = {"capm.1": drc_um(kit, r"^\s*width\s+\*mimcap", "capm.1"),
              "capm.3": drc_um(kit, r"^\s*surround\s+\*mimcap\s+\*metal3/m3", "capm.3")}
-    try:
-        text = kit.magic_tcl.read_text()
-    except OSError as error:
-        raise KitError(f"kit Magic script unreadable: {error}") from None
-    block = re.search(r"proc sky130::%s_defaults \{\} \{(.*?)\n\}" % MIM, text, re.S)
-    if not block:
-        raise KitError(f"no defaults of {MIM} in {kit.magic_tcl}")
-    for key in ("wmin", "wmax"):
-        value = re.search(r"\b%s\s+([\d.]+)" % key, block[1])
-        if not value:
-            raise KitError(f"no {key} of {MIM} in {kit.magic_tcl}")
-        rules[f"generator_{key}"] = float(value[1])
+    for key, value in kit.generator_defaults(MIM, ("wmin", "wmax")).items():
+        rules[f"generator_{key}"] = value
     return rules
 
 
