@@ -2,8 +2,9 @@ Design review of the tubrik plan
 ================================
 
 One row for every finding of "Design review of the tubrik plan": R1-R11 of its first table, the second review's
-cases S1-S4, and R12-R18 that followed them. Each row gives the failing case, its severity, the fix that "tubrik:
-architecture" now holds (or the reason for none), the test or run that covers it, and its state.
+cases S1-S4, R12-R18 that followed them, and R19-R33 of its third review ("Third review: the sized ring stack")
+and its coupling study. Each row gives the failing case, its severity, the fix that "tubrik: architecture" now
+holds (or the reason for none), the test or run that covers it, and its state.
 
 - Severity: **high** where the case would sign off a block that fails, or void a binding row of the
   specification; **medium** where it fails CI, voids a run, or lets one figure flake, with no wrong
@@ -223,6 +224,155 @@ architecture" now holds (or the reason for none), the test or run that covers it
      - ``make review`` (decks ``ring_voltage_3_10mhz``, ``stack_lock_3_10mhz_mc``) for the case; the lock
        and duty benches at both biases
      - case shown for vref, not for lock of series rings (section S4 below); fix open: steps 6-7
+   * - R19
+     - From node 1 of every ring at a seeded random level (tt_mm, 30 samples at the 10 MHz bias), the 20 fF
+       grid ends in phase in 14, locks at 1.2-1.3 MHz in 7 and stays unlocked near 1-2 MHz in 9, still slow
+       after 100 us. Power-ups all reach the in-phase mode, so a bench that starts there hides it.
+     - high: a stack held in a slow mode signs off from a power-up
+     - The coupling chosen by the share of random starts that lock at tt 27 C and ss -40 C and at both
+       biases, and no closed loop of couplings (1, 4). The tree 1-2, 3-4, 1-3 gave 29 of 30, and 52 of 60 in
+       R29. The 29 of 30 asked for then is replaced by R24's none out of phase in 100, and the tree by R29's
+       injection
+     - ``tub size --spec specs/wakeclk.toml --corners tt,ss,ff --temps -40,27,85`` (doc/sizing.md, the
+       start-mode study); ``signoff sim signoff/wakeclk.toml lock`` from random starts
+     - open: step 3 (the start-mode study of tub size); RESULT PENDING
+   * - R20
+     - Seed 6 of R19 runs its four rings at 1.3197 MHz with a spread of 0.000 % and phases of 171, 15 and
+       -137 degrees, so a lock judged by the spread alone reads locked.
+     - high: a stack in a slow mode passes the lock row
+     - ``locked = 1`` only where every ring is also within 30 degrees of ring 1 (6)
+     - the lock bench's test: an antiphase pair of equal periods reads ``locked = 0``
+     - open: step 3 (the start-mode study of tub size); RESULT PENDING
+   * - R21
+     - At 10 MHz, ss -40 C the chosen stack leaves the mirror 139 mV of Vsd. 3.3 fF more on each ring node
+       (three quarters of the node's own 4.4 fF) takes it under 4 Vt, and the extracted wiring, the
+       coupling's routing and ls_in's load all land there.
+     - high: the extracted block misses tune_10mhz at ss -40 C
+     - The chosen point reaches 10 MHz at ss -40 C with twice the extracted wiring load on every ring node and
+       the mirror at 4 Vt of Vsd or more (4)
+     - ``tub size --spec specs/wakeclk.toml --corners tt,ss,ff --temps -40,27,85`` (its headroom check with
+       the extraction allowance); ``signoff sim signoff/wakeclk.toml tune`` on the extracted block
+     - open: step 3 (the headroom allowance, redone on the first sized point), step 6 (tune bench)
+   * - R22
+     - One ring at 10 MHz, tt 27 C reads -70.1 dBc/Hz at 100 kHz with noise sources held at one operating
+       point against -81.4 with sources modulated by the current. trnoise gave a different record for the
+       same seed under setseed, rndseed and ``.option seed``.
+     - medium: a met pn_100k row reads 11 dB worse, and its figure does not repeat
+     - Each source follows its device's current, the white part from trrandom and the flicker part from
+       seeded trrandom sources through RC sections; noisecheck at two currents (6)
+     - ``tub noisecheck``; ``signoff sim signoff/wakeclk.toml pn`` run twice with one seed gives the same
+       figure
+     - open: step 8
+   * - R23
+     - The nfet's 1/f corner is about 1.3 MHz at a ring's mid-transition current, and flicker moved one ring
+       from -81.4 to -80.0 dBc/Hz at 100 kHz (+1.4 dB, two records each).
+     - medium: a point sized without flicker can miss pn_100k in CI, with no wrong sign-off
+     - Flicker in the noise model of ``tub size``, 6 dB of margin to pn_100k with it, and more nfet gate area
+       where the margin is short (4)
+     - ``tub size --spec specs/wakeclk.toml --corners tt,ss,ff --temps -40,27,85`` (its noise point with
+       flicker); ``signoff sim signoff/wakeclk.toml pn``
+     - open: step 3 (noise model with flicker), step 8 (pn bench)
+   * - R24
+     - The row locks a sample only if both biases lock, so one slow start at each bias in different samples
+       leaves 28 of 30 (93 %). At 1 in 30 a bias the row passes with probability 0.41-0.74, and 29 of 30 fits
+       a slow share of up to 15 %.
+     - high: a coupling with up to 15 % slow starts can be chosen and pass the lock row by chance
+     - Starts scored as the bench scores a sample (both biases), none out of phase in 100 samples at tt 27 C
+       and ss -40 C, and staggered starts checked for slow modes that hold (4)
+     - ``tub size --spec specs/wakeclk.toml --corners tt,ss,ff --temps -40,27,85`` (doc/sizing.md, the
+       start-mode table)
+     - open: step 3 (the start-mode study of tub size); RESULT PENDING
+   * - R25
+     - A lock line of 1,300 at full settle, a ring-3 copy that never ends early, and noise sources at 3-11 s a
+       simulated microsecond (80 devices) put the budget near 12,800 core-seconds, 107 minutes on 2 cores.
+     - high: a CI overrun planned in
+     - Lock runs end on agreement or clear failure; pn on 1,000 periods with sources only where noise reaches
+       CLK; noisecheck coarse at low frequency; fault copies stop at their first failure; the step run at the
+       3 MHz bias; lines measured before the benches land (6, 7)
+     - doc/budget.md against a timed ``signoff run -j 2``
+     - open: steps 6-8, the lock and pn lines measured before those benches land
+   * - R26
+     - At the trip point id stays at its operating point and both devices carry the same current, so a
+       source that follows the wrong device, or the wrong exponent, reads 0 dB there. In weak inversion the
+       noise is 2 q id coth(Vds / 2 Vt), 3.3 dB above 2 q id at Vds = Vt.
+     - high: a wrong noise model passes noisecheck and sets the pn rows
+     - The coth law; noisecheck also at a second current a decade away and at unequal currents with one
+       device near Vds = Vt; a patch that swaps the followed currents must fail (6)
+     - ``tub noisecheck`` (its three cases); the swap patch's test
+     - open: step 8
+   * - R27
+     - At the default abstol the first section reads 0.026-0.11 V a unit of duty, so 4.5 mV at the EA's
+       input (the worst of 30 at 2 mV sigma) reads up to 17.6 points instead of 2.4-3.4, and pm_deg comes
+       from conductances 1.7-5 times off.
+     - high: pm_deg from a pair read too stiff can pass a loop short of 60 degrees
+     - abstol 1e-16 A in every deck that holds the filter, reltol set by a convergence run, and the bench's
+       slope held to that of ``tub size`` within 10 % (6)
+     - the duty bench's slope test; the convergence run in doc/budget.md
+     - open: step 3 (the slope of ``tub size``), step 7 (duty bench)
+   * - R28
+     - On 2,000 periods the free two-term fit scatters 1.9 dB at its 100 kHz end, and two seeds differ by
+       more than 1 dB in 52-70 % of pairs, while flicker adds 1.4 dB.
+     - medium: a met row flakes and the seed test fails
+     - One free term over 30 kHz-3 MHz with the flicker corner from the noise model of ``tub size`` (about
+       0.4 dB of scatter); ``make long`` checks the corner with a free fit on 20,000 periods (6)
+     - the pn bench's seed test; ``make long``
+     - open: step 3 (flicker corner), step 8 (pn bench), step 9 (``make long``)
+   * - R29
+     - The loop-free tree (1-2, 3-4, 1-3) at 20 fF: 52 of 60 in phase, 8 locked near 1.2 MHz with a level's
+       rings opposed (29 of 30 at first). Ties within a level with MIMs, or series RCs, between levels: 18 of
+       30, 12 locked at 1.0-1.3 MHz with the levels opposed. Injection both ways with the ties: none slow in
+       100 at tt 27 C, but at ss -40 C seed 14 holds at 1.64 MHz to 100 us, and the bias for 10 MHz rises from
+       15.5 to 24.5 nA (tt) and 21.1 to 32.9 nA (ss -40 C, mirror Vsd 140 mV).
+     - high: no coupling tried yet keeps the lock row from a random start
+     - Injection between levels as the leading candidate, sized and centred by the start-mode study, which
+       must end the ss -40 C mode; coupling cells ``tub_inj`` and ``tub_tie``; the coupling's devices in the
+       noise sources and the budget (1, 2, 4, 6, 7)
+     - ``tub size --spec specs/wakeclk.toml --corners tt,ss,ff --temps -40,27,85`` (doc/sizing.md, the
+       start-mode table and the chosen point's 100 samples at tt 27 C and ss -40 C)
+     - open: step 3 (the start-mode study of tub size); RESULT PENDING
+   * - R30
+     - Ring 3's first inverter at W 0.42/0.42 with 50 kOhm ties to ring 4: the tie carries about 170 nA at
+       about 8.5 mV, under 1 degree at 10 MHz, the four periods stay within 0.0002 % and ring 3 moves from
+       7.8 to 3.9 degrees, so the lock row passes with the fault in.
+     - medium: ring3_min_width goes uncaught and the faults check cannot pass
+     - Every candidate runs the fault and the table says whether lock catches it. The coupling is chosen on
+       its own merits, never weakened for the fault, and a fault it hides stays listed with its reason (4)
+     - ``tub size --spec specs/wakeclk.toml --corners tt,ss,ff --temps -40,27,85`` (the start-mode table);
+       the faults check of ``signoff run signoff/wakeclk.toml`` and signoff/pending
+     - open: step 3 (the start-mode study of tub size); RESULT PENDING
+   * - R31
+     - Uncharged MIMs leave each injecting input about 0.7 V from its operating point. A pseudo-resistor as
+       DC device held every ring still at ss -40 C up to 30 us. With the nfet DC device 6 of 6 power-ups are
+       in phase at tt 27 C and ss -40 C, but at ff 85 C none of 6 at 11.4 nA and 3 of 6 at 18.1 nA (seed 1
+       with level 1 at 0 V and level 2 at 0.74 V), while random starts from a DC point at 11.4 nA all locked,
+       5 within 20 degrees and one at -27.
+     - high: a block that does not start at ff 85 C passes from random starts
+     - Candidates screened from a power-up at tt 27 C, ss -40 C and ff 85 C; random starts draw the
+       injecting inputs too; the DC device brings back a one-level offset within the settle window at every
+       corner and still passes 3 MHz (4, 6)
+     - ``tub size --spec specs/wakeclk.toml --corners tt,ss,ff --temps -40,27,85`` (the start-mode table's
+       power-up columns); ``signoff sim signoff/wakeclk.toml lock`` (nominal power-ups at the corners)
+     - open: step 3 (the start-mode study of tub size); RESULT PENDING
+   * - R32
+     - 27 transistors and 6 MIMs added to the rings' 24 transistors made a 20 us run 1.4 times as long. Lock
+       about 1,100, tune 150, pn about 600 (44 noisy devices) and a ring-3 copy that is not caught running
+       the whole lock bench come to about 6,000 core-seconds, 50 minutes on 2 cores.
+     - high: CI cannot end within 60 minutes
+     - Ties and DC devices without noise sources, checked in ``make long``; the coupling's device count
+       weighed in its choice (an injection at one stage of a ring has a third of the devices); the table
+       closed again with measured lines when the coupling is chosen (6, 7)
+     - doc/budget.md against a timed ``signoff run -j 2``
+     - open: step 3 (the device count in the coupling's choice), steps 6-8 (measured lines), step 9
+       (``make long``)
+   * - R33
+     - A slow mode with the levels opposed has equal periods, so 20 agreeing periods arrive after 12-17 us
+       and the settle ends there, while the start-mode study accepts a mode that decays within 200 periods
+       (20 us at 10 MHz, 67 us at 3 MHz).
+     - medium: the bench counts misses that the study accepted, with no wrong sign-off
+     - The settle ends early only on 20 periods in phase (within 0.5 % and 30 degrees) or on a ring 20 %
+       away, and otherwise runs the whole 200 periods (6)
+     - the lock bench's tests of the early end on both sides
+     - open: step 6
 
 
 How the studies were run

@@ -1,6 +1,7 @@
 """tub compile: the design point to SPICE subcircuits and GDS, one pair of files a cell under OUT/cells.
 
-It builds the leaf cell tub_inv and the ring tub_ring; the tiler does not yet build tub_core or the whole block.
+It builds the leaf cell tub_inv and the ring tub_ring, and the SPICE alone of the coupling cells tub_tie and tub_inj
+where the design point has them; the tiler does not yet draw those, tub_core or the whole block.
 """
 from __future__ import annotations
 
@@ -35,4 +36,9 @@ def compile_cells(design_path, out) -> list[Path]:
         options.select_cell(layout.cell(name).cell_index())
         layout.write(str(gds), options)
         written += [spice, gds]
+    for name, write in (("tub_tie", netlist.tub_tie), ("tub_inj", netlist.tub_inj)):
+        if name in design.cells:
+            spice = folder / f"{name}.spice"
+            spice.write_text(write(design, command))
+            written.append(spice)
     return written

@@ -9,6 +9,12 @@ from pathlib import Path
 CELL_KEYS = {
     "tub_inv": {"wp_um": float, "wn_um": float, "lp_um": float, "ln_um": float, "nfp": int, "nfn": int},
 }
+# Cells of the coupling that the start-mode study chose: read where the design point has them.
+COUPLING_KEYS = {
+    "tub_tie": {"kind": str, "w_um": float, "l_um": float, "nodes": str},
+    "tub_inj": {"stages": str, "direction": str, "scale": float, "cap_ff": float, "side_um": float, "dc": str,
+                "dc_w_um": float, "dc_l_um": float},
+}
 
 
 class DesignError(Exception):
@@ -45,8 +51,11 @@ def load(path) -> Design:
     if not isinstance(stages, int) or isinstance(stages, bool) or stages < 3 or stages % 2 == 0:
         raise DesignError(f"{path}: [stack] stages must be an odd whole number of at least 3, not {stages!r}")
     cells = {}
-    for name, keys in CELL_KEYS.items():
-        given = data.get("cell", {}).get(name)
+    given_cells = data.get("cell", {})
+    for name, keys in {**CELL_KEYS, **COUPLING_KEYS}.items():
+        given = given_cells.get(name)
+        if given is None and name in COUPLING_KEYS:
+            continue
         if not isinstance(given, dict):
             raise DesignError(f"{path}: [cell.{name}] missing")
         values = {}
@@ -54,7 +63,10 @@ def load(path) -> Design:
             value = given.get(key)
             if kind is float and isinstance(value, int) and not isinstance(value, bool):
                 value = float(value)
-            if not isinstance(value, kind) or isinstance(value, bool) or value <= 0:
+            if kind is str:
+                if not isinstance(value, str) or not value:
+                    raise DesignError(f"{path}: [cell.{name}] {key} must be a name, not {value!r}")
+            elif not isinstance(value, kind) or isinstance(value, bool) or value <= 0:
                 raise DesignError(f"{path}: [cell.{name}] {key} must be a positive {kind.__name__}, not {value!r}")
             values[key] = value
         unknown = set(given) - set(keys)

@@ -60,3 +60,51 @@ def tub_ring(design: Design, command: str) -> str:
         source = f"n{stage - 1 if stage > 1 else stages}"
         lines.append(f"X{stage} {source} n{stage} TOP BOT NB PB tub_inv")
     return "\n".join(lines + [".ends tub_ring", ""])
+
+
+TIE_PORTS = "A B VDD VSS NB PB"
+INJ_PORTS = "A X Y R TOP BOT NB PB VDD VSS"
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+POLY_RES = "sky130_fd_pr__res_xhigh_po"
+TIE_KINDS = ("tgate", "pres")
+DC_KINDS = ("poly", "nfet", "pfet")
+
+
+def tub_tie(design: Design, command: str) -> str:
+    sizes = design.cell("tub_tie")
+    kind, w_um, l_um = sizes["kind"], sizes["w_um"], sizes["l_um"]
+    lines = [header("tub_tie", command), "* tie between corresponding nodes A and B of a level's two rings",
+             f".subckt tub_tie {TIE_PORTS}"]
+    if kind == "tgate":
+        lines += [device("MN", "A", "VDD", "B", "NB", NFET, w_um, l_um, 1),
+                  device("MP", "A", "VSS", "B", "PB", PFET, w_um, l_um, 1)]
+    elif kind == "pres":
+        # two diode-connected pfets back to back: a pseudo-resistor, far weaker than the transmission gate
+        lines += [device("MA", "A", "A", "m", "PB", PFET, w_um, l_um, 1),
+                  device("MB", "B", "B", "m", "PB", PFET, w_um, l_um, 1)]
+    else:
+        raise ValueError(f"tub_tie kind {kind!r} unknown (known: {', '.join(TIE_KINDS)})")
+    return "\n".join(lines + [".ends tub_tie", ""])
+
+
+def tub_inj(design: Design, command: str) -> str:
+    ring, sizes = design.cell("tub_inv"), design.cell("tub_inj")
+    scale, side_um = sizes["scale"], sizes["side_um"]
+    lines = [header("tub_inj", command),
+             "* injecting inverter X -> Y beside a ring stage; X is AC coupled from node A of the level below and",
+             "* held at DC to R, the input of the stage it parallels",
+             f".subckt tub_inj {INJ_PORTS}",
+             device("MP", "Y", "X", "TOP", "PB", PFET, ring["wp_um"] * scale, ring["lp_um"], 1),
+             device("MN", "Y", "X", "BOT", "NB", NFET, ring["wn_um"] * scale, ring["ln_um"], 1),
+             "* MIM top plate on the high-impedance input, met3 bottom plate on the driving node",
+             f"XC X A {MIM} w={side_um:g} l={side_um:g}"]
+    dc, dc_w_um, dc_l_um = sizes["dc"], sizes["dc_w_um"], sizes["dc_l_um"]
+    if dc == "poly":
+        lines.append(f"XR X R VSS {POLY_RES} w={dc_w_um:g} l={dc_l_um:g}")
+    elif dc == "nfet":
+        lines.append(device("MD", "X", "VDD", "R", "NB", NFET, dc_w_um, dc_l_um, 1))
+    elif dc == "pfet":
+        lines.append(device("MD", "X", "VSS", "R", "PB", PFET, dc_w_um, dc_l_um, 1))
+    else:
+        raise ValueError(f"tub_inj dc device {dc!r} unknown (known: {', '.join(DC_KINDS)})")
+    return "\n".join(lines + [".ends tub_inj", ""])

@@ -1,11 +1,13 @@
-"""Monte Carlo lock of a ring stack: do the periods of its rings agree within 0.5 % under mismatch?
+"""Monte Carlo lock of a ring stack: do the periods of its rings agree within 0.5 %, in phase, under mismatch?
 
 Follows "tubrik: architecture", section 4 ("Noise and lock models": series rings current-fed, same-level rings
 voltage-fed, each case run as a 30-sample tt Monte Carlo) and section 1 (the coupled candidates), with the lock
 measure of section 6 (rings kicked by `.ic`, spread = (max - min) / mean of their periods, a ring short of crossings
-gives locked = 0 and the count of rings that oscillate, design review R8). One ngspice run a sample, each in its
-own run folder: the circuit in net.cir (stack_netlist of tubrik.size.stack, corner tt_mm for tt), the deck only
-`setseed seed+k`, `source net.cir`, one transient and the window measure; at most `jobs` runs at once.
+gives locked = 0 and the count of rings that oscillate, design review R8). A sample is locked only where node 1 of
+every ring also crosses within 30 degrees of ring 1's: coupled rings have slow modes with equal periods and the
+rings opposed, which the spread alone reads as locked. One ngspice run a sample, each in its own run folder: the
+circuit in net.cir (stack_netlist of tubrik.size.stack, corner tt_mm for tt), the deck only `setseed seed+k`,
+`source net.cir`, one transient and the window measure; at most `jobs` runs at once.
 
     python -m tubrik.size.lock 2 2 --w 2/1 --l 0.15 --cap-ff 10 --topology chain --mhz 10 --samples 30 --seed 11 \\
         -j 2 --out build/size/lock/chain10
@@ -21,7 +23,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from tubrik.devices.ngspice import NgspiceError, in_parallel, run_deck
+from tubrik.devices.ngspice import ERROR_LINE, NgspiceError, in_parallel, run_deck
 from tubrik.kit import Kit, KitError
 from tubrik.size.candidate import Inverter, Stack
 from tubrik.size.stack import (TOPOLOGIES, BiasPoint, Coupling, StackError, bias_for_mhz, bottom_plate, corner_section,
@@ -30,17 +32,29 @@ from tubrik.size.stack import (TOPOLOGIES, BiasPoint, Coupling, StackError, bias
 COMMAND = "python -m tubrik.size.lock"
 # The lock row's limit: ring periods within 0.5 % ("tubrik: architecture", section 1).
 LOCK_PCT = 0.5
+# Node 1 of every ring within this of ring 1's, at their last rising crossings in the window.
+PHASE_LIMIT_DEG = 30
 # Each sample: SETTLE_PERIODS nominal periods to settle (at least 20), then a window of WINDOW_PERIODS nominal periods
-# (at least 50 of every ring), POINTS_A_PERIOD steps a nominal period.
+# (at least half of them of every ring), POINTS_A_PERIOD steps a nominal period.
 SETTLE_PERIODS = 30
 WINDOW_PERIODS = 100
 POINTS_A_PERIOD = 400
-# A ring with fewer than FULL_CYCLES periods in the window (slower than half the nominal frequency) gives locked = 0;
-# one with fewer than OSC_CYCLES is not counted as oscillating.
-FULL_CYCLES = 50
+# A ring with fewer than OSC_CYCLES periods in the window is not counted as oscillating.
 OSC_CYCLES = 10
 # A printed spread and the one recomputed from the printed periods (6 digits each) may differ by this much, %.
 SPREAD_ROUNDING_PCT = 2e-3
+# A printed phase_deg and the greatest printed ring phase may differ by this much, degrees: ngspice prints 7 digits,
+# and only 6 of a negative number (-1.79999e+02).
+PHASE_ROUNDING_DEG = 2e-3
+
+
+def full_cycles(window_periods: int) -> int:
+    """Window periods a ring needs for locked = 1: half the window's nominal periods, rounded up, so that a ring
+    slower than half the nominal frequency gives locked = 0."""
+    return math.ceil(window_periods / 2)
+
+
+FULL_CYCLES = full_cycles(WINDOW_PERIODS)
 
 
 class LockError(Exception):
@@ -50,7 +64,8 @@ class LockError(Exception):
 @dataclass(frozen=True)
 class Sample:
     """One Monte Carlo sample: its seed, each ring's period, later-half period (ns) and window periods, the rings
-    that oscillate, the spread of the periods % (None where a ring does not oscillate), and locked."""
+    that oscillate, the spread of the periods %, the phase of rings 2 .. n against ring 1 and the greatest of their
+    sizes, degrees (spread and phases None where a ring does not oscillate), and locked."""
     seed: int
     period_ns: tuple[float, ...]
     late_ns: tuple[float, ...]
@@ -60,6 +75,8 @@ class Sample:
     spread_late_pct: float | None
     locked: bool
     seconds: float = 0.0
+    phases_deg: tuple[float, ...] | None = None
+    phase_deg: float | None = None
 
     @property
     def f_mhz(self) -> float | None:
@@ -97,6 +114,10 @@ class LockRun:
     def rings_oscillating(self) -> list[int]:
         return [sample.rings for sample in self.samples]
 
+    @property
+    def phases_deg(self) -> list[float | None]:
+        return [sample.phase_deg for sample in self.samples]
+
     def spread_stats_pct(self) -> tuple[float, float] | None:
         """(median, max) of the spreads of the samples whose rings all oscillate; None where none does."""
         spreads = [spread for spread in self.spreads_pct if spread is not None]
@@ -120,36 +141,59 @@ def mc_corner(kit: Kit, corner: str) -> str:
     return section
 
 
-def sample_deck(stack: Stack, f_mhz: float, seed: int) -> str:
+def check_periods(settle_periods: int, window_periods: int) -> None:
+    if settle_periods != int(settle_periods) or settle_periods < 1:
+        raise LockError(f"settle of {settle_periods!r} periods: a whole number, at least 1")
+    if window_periods != int(window_periods) or window_periods < 2 * OSC_CYCLES:
+        raise LockError(f"window of {window_periods!r} periods: a whole number, at least {2 * OSC_CYCLES}, so that "
+                        f"half of it holds the {OSC_CYCLES} periods of an oscillating ring")
+
+
+def sample_deck(stack: Stack, f_mhz: float, seed: int, *, settle_periods: int = SETTLE_PERIODS,
+                window_periods: int = WINDOW_PERIODS, points_a_period: int = POINTS_A_PERIOD) -> str:
     """The deck of one sample: the seed, the circuit sourced after it, one transient, the window measure, figures."""
+    check_periods(settle_periods, window_periods)
     period_s = 1 / (f_mhz * 1e6)
-    rings = range(1, stack.rings + 1)
+    count = stack.rings
+    rings = range(1, count + 1)
     lines = [f"* lock sample, seed {seed}, written by tubrik.size.lock", ".control", "set num_threads=1",
              "* the AGAUSS draws are made while the netlist is read: the seed first",
              f"setseed {seed}", "source net.cir",
-             f"let tstop = {(SETTLE_PERIODS + WINDOW_PERIODS) * period_s:.6g}",
-             f"let t0 = {SETTLE_PERIODS * period_s:.6g}",
-             f"let dt = {period_s / POINTS_A_PERIOD:.6g}",
+             f"let tstop = {(settle_periods + window_periods) * period_s:.6g}",
+             f"let t0 = {settle_periods * period_s:.6g}",
+             f"let dt = {period_s / points_a_period:.6g}",
              "tran $&dt $&tstop uic"]
     lines += end_check("lock sample")
     lines += window_block(stack, "t0")
     lines += ["let rings = 0", "let full = 0"]
     for ring in rings:
         lines += [f"if cyc_r{ring} > {OSC_CYCLES - 0.5}", "  let rings = rings + 1", "end",
-                  f"if cyc_r{ring} > {FULL_CYCLES - 0.5}", "  let full = full + 1", "end"]
-    lines += ["let spread_pct = -1", "let spread_late_pct = -1", "let locked = 0",
-              f"if rings > {stack.rings - 0.5}"]
+                  f"if cyc_r{ring} > {full_cycles(window_periods) - 0.5}", "  let full = full + 1", "end"]
+    lines += ["let spread_pct = -1", "let spread_late_pct = -1", "let phase_deg = -1", "let locked = 0"]
+    lines += [f"let phase_r{ring}_deg = -1" for ring in rings[1:]]
+    lines += [f"if rings > {count - 0.5}"]
     for name, part in (("spread_pct", "period"), ("spread_late_pct", "late")):
         lines += [f"  let pmax = {part}_r1_ns", f"  let pmin = {part}_r1_ns", "  let psum = 0"]
         for ring in rings:
             lines += [f"  let psum = psum + {part}_r{ring}_ns",
                       f"  if {part}_r{ring}_ns > pmax", f"    let pmax = {part}_r{ring}_ns", "  end",
                       f"  if {part}_r{ring}_ns < pmin", f"    let pmin = {part}_r{ring}_ns", "  end"]
-        lines += [f"  let {name} = 100 * (pmax - pmin) * {stack.rings} / psum"]
-    lines += [f"  if full > {stack.rings - 0.5}", f"    if spread_pct le {LOCK_PCT}", "      let locked = 1",
-              "    end", "  end", "end"]
+        lines += [f"  let {name} = 100 * (pmax - pmin) * {count} / psum"]
+    lines += ["  * phases of the last rising crossings against ring 1's, over the rings' mean period, in -180 .. 180",
+              "  let tmean_ns = (" + " + ".join(f"period_r{ring}_ns" for ring in rings) + f") / {count}",
+              "  let phase_deg = 0"]
+    for ring in rings[1:]:
+        phase = f"phase_r{ring}_deg"
+        lines += [f"  let {phase} = 360 * 1e9 * (tb_r{ring} - tb_r1) / tmean_ns",
+                  f"  let {phase} = {phase} - 360 * floor(({phase} + 180) / 360)",
+                  f"  if abs({phase}) > phase_deg", f"    let phase_deg = abs({phase})", "  end"]
+    lines += [f"  if full > {count - 0.5}", f"    if spread_pct le {LOCK_PCT}",
+              f"      if phase_deg le {PHASE_LIMIT_DEG}", "        let locked = 1", "      end", "    end", "  end",
+              "end"]
     lines += [f"print period_r{ring}_ns late_r{ring}_ns cyc_r{ring}" for ring in rings]
-    lines += ["print rings spread_pct spread_late_pct locked", "quit 0", ".endc", ".end", ""]
+    if count > 1:
+        lines += ["print " + " ".join(f"phase_r{ring}_deg" for ring in rings[1:])]
+    lines += ["print rings spread_pct spread_late_pct phase_deg locked", "quit 0", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -178,9 +222,30 @@ def spread_of(periods) -> float:
     return 100 * (max(periods) - min(periods)) * len(periods) / sum(periods)
 
 
-def sample_result(log: str, stack: Stack, seed: int, seconds: float = 0.0) -> Sample:
+def phases_of(log: str, count: int, rings: int) -> tuple[tuple[float, ...] | None, float | None]:
+    """The printed phases of rings 2 .. count and phase_deg, checked: all -1 where a ring does not oscillate, else
+    each within -180 .. 180 and phase_deg the greatest of their sizes."""
+    phases = tuple(number(log, f"phase_r{ring}_deg") for ring in range(2, count + 1))
+    printed = number(log, "phase_deg")
+    if rings < count:
+        if printed != -1 or any(value != -1 for value in phases):
+            raise LockError(f"phase_deg = {printed:g}, ring phases {phases} with {count - rings} rings not "
+                            "oscillating: all -1")
+        return None, None
+    for ring, value in enumerate(phases, start=2):
+        if not -180 <= value <= 180:
+            raise LockError(f"phase_r{ring}_deg = {value:g} is outside -180 .. 180")
+    worst = max((abs(value) for value in phases), default=0.0)
+    if abs(printed - worst) > PHASE_ROUNDING_DEG:
+        raise LockError(f"phase_deg = {printed:g}, but the printed ring phases give {worst:.7g}")
+    return phases, printed
+
+
+def sample_result(log: str, stack: Stack, seed: int, seconds: float = 0.0, *,
+                  window_periods: int = WINDOW_PERIODS) -> Sample:
     """One sample's figures from its output, each checked against the others: the rings that oscillate against the
-    window periods, the spreads against the periods, locked against its rule; a contradiction fails."""
+    window periods, the spreads against the periods, phase_deg against the ring phases, locked against its rule; a
+    contradiction fails. window_periods is the deck's."""
     count = stack.rings
     period = tuple(number(log, f"period_r{ring}_ns") for ring in range(1, count + 1))
     late = tuple(number(log, f"late_r{ring}_ns") for ring in range(1, count + 1))
@@ -208,26 +273,51 @@ def sample_result(log: str, stack: Stack, seed: int, seconds: float = 0.0) -> Sa
         if abs(own - printed[name]) > SPREAD_ROUNDING_PCT:
             raise LockError(f"{name} = {printed[name]:g}, but the printed periods give {own:.5g}")
         spreads[name] = own
-    locked = (rings == count and all(cycle >= FULL_CYCLES for cycle in cycles)
-              and spreads["spread_pct"] <= LOCK_PCT)
+    phases, phase = phases_of(log, count, rings)
+    locked = (rings == count and all(cycle >= full_cycles(window_periods) for cycle in cycles)
+              and spreads["spread_pct"] <= LOCK_PCT and phase <= PHASE_LIMIT_DEG)
     if locked != bool(locked_printed):
-        raise LockError(f"locked = {locked_printed:g}, but the periods give {int(locked)} "
-                        f"(spread {spreads['spread_pct']}, limit {LOCK_PCT} %, window periods {cycles})")
+        raise LockError(f"locked = {locked_printed:g}, but the figures give {int(locked)} "
+                        f"(spread {spreads['spread_pct']}, limit {LOCK_PCT} %; phase {phase}, limit "
+                        f"{PHASE_LIMIT_DEG} deg; window periods {cycles}, {full_cycles(window_periods)} needed)")
     return Sample(seed, period, late, cycles, rings, spreads["spread_pct"], spreads["spread_late_pct"], locked,
-                  seconds)
+                  seconds, phases, phase)
 
 
-def run_sample(folder: Path, circuit: str, stack: Stack, f_mhz: float, seed: int) -> Sample:
-    """One sample in its own run folder; a failed run or a garbled output fails."""
+def kept_log(folder: Path, circuit: str, deck: str) -> str | None:
+    """The output of an earlier run in the folder whose deck and circuit are these, byte for byte, and which printed
+    no error; ngspice repeats a run with a fixed seed, so it stands for a new one. None where there is none."""
+    try:
+        if (folder / "net.cir").read_text() != circuit or (folder / "deck.sp").read_text() != deck:
+            return None
+        log = (folder / "run.log").read_text()
+    except OSError:
+        return None
+    return None if ERROR_LINE.search(log) else log
+
+
+def run_sample(folder: Path, circuit: str, stack: Stack, f_mhz: float, seed: int, *,
+               settle_periods: int = SETTLE_PERIODS, window_periods: int = WINDOW_PERIODS,
+               points_a_period: int = POINTS_A_PERIOD, reuse: bool = False) -> Sample:
+    """One sample in its own run folder; a failed run or a garbled output fails. With `reuse`, an earlier run of the
+    same deck and circuit in the folder is read again (its seconds 0)."""
+    deck = sample_deck(stack, f_mhz, seed, settle_periods=settle_periods, window_periods=window_periods,
+                       points_a_period=points_a_period)
     folder.mkdir(parents=True, exist_ok=True)
+    kept = kept_log(folder, circuit, deck) if reuse else None
+    if kept is not None:
+        try:
+            return sample_result(kept, stack, seed, 0.0, window_periods=window_periods)
+        except LockError:
+            pass
     (folder / "net.cir").write_text(circuit)
     began = time.monotonic()
     try:
-        log = run_deck(folder, sample_deck(stack, f_mhz, seed))
+        log = run_deck(folder, deck)
     except NgspiceError as error:
         raise LockError(str(error)) from None
     try:
-        return sample_result(log, stack, seed, time.monotonic() - began)
+        return sample_result(log, stack, seed, time.monotonic() - began, window_periods=window_periods)
     except LockError as error:
         raise LockError(f"{folder}: {error}") from None
 
@@ -235,11 +325,13 @@ def run_sample(folder: Path, circuit: str, stack: Stack, f_mhz: float, seed: int
 def mc_lock(stack: Stack, coupling: Coupling | None, bias_a: float, corner: str = "tt", temp_c: float = 27,
             samples: int = 30, seed: int = 11, jobs: int = 2, out: Path = Path("build/size/lock/mc"), *,
             f_mhz: float, rail_v: tuple[float, ...] | None = None, start: str = "same", kit: Kit | None = None,
-            progress=None, load: str = "") -> LockRun:
+            progress=None, load: str = "", settle_periods: int = SETTLE_PERIODS,
+            window_periods: int = WINDOW_PERIODS) -> LockRun:
     """samples Monte Carlo runs of the stack at bias_a (f_mhz its nominal frequency, which times the window), seeds
     seed .. seed + samples - 1, in out/s{seed}; any failed sample fails the study after all have run."""
     if samples < 1 or jobs < 1:
         raise LockError(f"{samples} samples on {jobs} jobs: at least one of each")
+    check_periods(settle_periods, window_periods)
     if not (bias_a > 0 and f_mhz > 0):
         raise LockError(f"bias {bias_a!r} A and frequency {f_mhz!r} MHz must be positive")
     kit = kit or Kit()
@@ -255,7 +347,8 @@ def mc_lock(stack: Stack, coupling: Coupling | None, bias_a: float, corner: str 
     failures = []
     began = time.monotonic()
     for done, point, result, error, seconds in in_parallel(
-            lambda one: run_sample(Path(out) / f"s{one}", circuit, stack, f_mhz, one), seeds, jobs, LockError):
+            lambda one: run_sample(Path(out) / f"s{one}", circuit, stack, f_mhz, one, settle_periods=settle_periods,
+                                   window_periods=window_periods), seeds, jobs, LockError):
         if error:
             failures.append(f"seed {point}: {error}")
         else:
@@ -287,15 +380,16 @@ def sizes(text: str) -> tuple[float, float]:
 def sample_line(sample: Sample) -> str:
     spread = "-" if sample.spread_pct is None else f"{sample.spread_pct:.4g}"
     late = "-" if sample.spread_late_pct is None else f"{sample.spread_late_pct:.4g}"
+    phase = "-" if sample.phase_deg is None else f"{sample.phase_deg:.4g}"
     periods = ",".join(f"{value:.6g}" for value in sample.period_ns)
     cycles = ",".join(str(value) for value in sample.cycles)
-    return "\t".join([str(sample.seed), str(int(sample.locked)), spread, late, str(sample.rings), periods, cycles,
-                      f"{sample.seconds:.1f}"])
+    return "\t".join([str(sample.seed), str(int(sample.locked)), spread, late, phase, str(sample.rings), periods,
+                      cycles, f"{sample.seconds:.1f}"])
 
 
 def write_samples(path: Path, run: LockRun, command: str) -> None:
     lines = [f"# generated by tubrik.size.lock ({command})",
-             "seed\tlocked\tspread_pct\tspread_late_pct\trings\tperiod_ns\twindow_periods\tseconds"]
+             "seed\tlocked\tspread_pct\tspread_late_pct\tphase_deg\trings\tperiod_ns\twindow_periods\tseconds"]
     path.write_text("\n".join(lines + [sample_line(sample) for sample in run.samples]) + "\n")
 
 
@@ -309,6 +403,9 @@ def summary(run: LockRun, point: BiasPoint, extra: dict[str, float]) -> list[str
               f"all_oscillating = {sum(spread is not None for spread in run.spreads_pct)}"]
     if stats:
         lines += [f"spread_median_pct = {stats[0]:.4g}", f"spread_max_pct = {stats[1]:.4g}"]
+    phases = [phase for phase in run.phases_deg if phase is not None]
+    if phases:
+        lines += [f"phase_max_deg = {max(phases):.4g}"]
     # a sample far off the nominal frequency runs in another mode of the coupled rings, locked or not
     f_mhz = [sample.f_mhz for sample in run.samples if sample.f_mhz is not None]
     if f_mhz:
@@ -357,7 +454,7 @@ def main(argv=None) -> int:
         def progress(done, total, seed, result, error, seconds):
             what = f"FAILED: {error}" if error else (
                 f"locked {int(result.locked)} spread {result.spread_pct if result.spread_pct is not None else '-'} "
-                f"rings {result.rings}")
+                f"phase {result.phase_deg if result.phase_deg is not None else '-'} rings {result.rings}")
             print(f"[{done}/{total}] seed {seed}: {what} in {seconds:.1f} s", flush=True)
 
         run = mc_lock(stack, coupling, point.bias_a, args.corner, args.temp, args.samples, args.seed, args.jobs,

@@ -9,6 +9,7 @@ from __future__ import annotations
 from pathlib import Path
 
 from tubrik.size.search import Evaluation
+from tubrik.size.stack import mim_side_um
 
 
 def _value(value) -> str:
@@ -30,7 +31,7 @@ def _table(name: str, values: dict, notes: dict | None = None) -> list[str]:
     return lines + [""]
 
 
-def text(evaluation: Evaluation, command: str, ls_level: int, shifter_cells: dict, mim_side_um: float | None,
+def text(evaluation: Evaluation, command: str, ls_level: int, shifter_cells: dict, coupling,
          targets_mhz: tuple, mirror: dict, kit: str = "sky130A") -> str:
     """The design point's TOML text, its first line naming tub size and its command."""
     candidate = evaluation.candidate
@@ -49,11 +50,23 @@ def text(evaluation: Evaluation, command: str, ls_level: int, shifter_cells: dic
                                                       "wn_um": "nfet_01v8 total gate width"})
     lines += _table("cell.tub_mirror", {"unit_w_um": mirror["unit_w_um"], "l_um": mirror["l_um"],
                                         "ratio": candidate.k}, {"unit_w_um": "P1 is one unit, P2 is ratio units"})
-    if candidate.coupling_ff:
-        lines += _table("cell.tub_ccap", {"cap_ff": candidate.coupling_ff, "side_um": round(mim_side_um, 3),
-                                          "topology": candidate.topology},
+    if coupling is not None and coupling.pairs:
+        lines += _table("cell.tub_ccap", {"cap_ff": coupling.cap_ff, "side_um": round(mim_side_um(coupling.cap_ff), 3),
+                                          "topology": coupling.topology},
                         {"cap_ff": "sky130_fd_pr__cap_mim_m3_1 between corresponding ring nodes",
-                         "topology": "tubrik.size.stack: which rings are coupled"})
+                         "topology": "tubrik.size.modes: which rings are coupled"})
+    if coupling is not None and coupling.tie is not None:
+        lines += _table("cell.tub_tie", coupling.tie.cell(),
+                        {"kind": "tgate: an nfet gated by VDD beside a pfet gated by VSS; pres: two diode pfets",
+                         "nodes": "every stage's node of a level's neighbouring rings, or node 1 only"})
+    if coupling is not None and coupling.injection is not None:
+        injection = coupling.injection
+        lines += _table("cell.tub_inj", injection.cell(round(mim_side_um(injection.cap_ff), 3)),
+                        {"stages": "stage 1 of the first ring of each upper level, or every stage",
+                         "direction": "up: level k drives level k + 1; both: also back",
+                         "scale": "injecting inverter's widths over the ring inverter's",
+                         "cap_ff": "input MIM from the driving node",
+                         "dc": "device from the input to its stage's own input node"})
     for cell, values in shifter_cells.items():
         lines += _table(f"cell.{cell}", values)
     low, high = targets_mhz

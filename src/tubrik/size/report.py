@@ -180,9 +180,7 @@ def document(result, judge: Judge, plot: Path) -> str:
               f"**{figures['current_ua']:.3f} uA** against {limits.current_max_ua:g} uA.",
               f"- pn_100k (model) {figures['pn_100k_dbc']:.1f} dBc/Hz; lock yield (model) {figures['lock_yield']:.3f};"
               f" worst headroom {figures['headroom_v']:+.3f} V.", ""]
-    lines += ["### Monte Carlo lock of the chosen point, at both biases", ""]
-    for number, (evaluation, cases) in enumerate(result.attempts, start=1):
-        lines += [f"Attempt {number}: {evaluation.candidate.name}", ""] + lock_rows(cases) + [""]
+    lines += modes_section(result)
     check = result.model_check
     agrees = check["agrees"]
     lines += ["### The model against one transient of the schematic", "",
@@ -203,19 +201,155 @@ def document(result, judge: Judge, plot: Path) -> str:
               f"{limits.vdd_v:g} V: {'fits' if edge['fits'] else 'DOES NOT FIT'}.", ""]
     lines += ["## The four-ring decision", "", result.four_rings, "",
               "## What this study does not show", "",
-              "- Which mode the coupled rings reach at power-up. Every lock run here kicks all rings in phase; kicked "
-              "at staggered phases, a 2 x 2 stack with 10 fF MIMs between corresponding nodes also locks in slower "
-              "modes near 2 MHz (tests/misses.md). The lock bench's kicks and the power-up runs must show it.",
+              "- The start-mode study runs a fixed settle and scores the state at its end: a slow mode that decays "
+              "within the settle is not seen, and one still present at the window is counted as holding. Its "
+              "samples run at tt 27 C and ss -40 C only; ff 85 C is seen through its nominal power-ups.",
+              "- The lock model of the search and the feasibility table above take a MIM coupling of the search's "
+              "own; the chosen coupling's load enters only the simulated biases of the start-mode study and the "
+              "model check, not the design point's model predictions.",
               "- The level shifter's load on ls_in is its input pair's gates with their drains held (no Miller part); "
               "the other cells of the level shifter, the mirror and the supply are bench sources here: the stack is "
               "fed by an ideal current, and its headroom adds the model's mirror saturation voltage.",
-              "- The Monte Carlo runs are tt 27 C only; other corners are judged by the models alone. The lock model "
-              "is fitted on the reference inverter's cases, and the noise model's alpha on one ring at tt 27 C with "
-              "white shot noise only: no flicker noise, no noise from the feed.",
+              "- The lock model is fitted on the reference inverter's cases, and the noise model's alpha on one ring "
+              "at tt 27 C with white shot noise only: no flicker noise, no noise from the feed, no noise of the "
+              "coupling's devices.",
               "- The MIM's bottom plate is an estimate from Magic's extraction rules until tub_ccap is drawn and "
               "extracted; the extracted block's figures come from the benches of the later steps.", "",
-              "## Run time", ""] + [f"- {name}: {seconds:.0f} s" for name, seconds in result.timings.items()] + [""]
+              "## Run time", ""] + [f"- {name}: {seconds:.0f} s" for name, seconds in result.timings.items()]
+    runs, kept = result.modes.runs()
+    lines += [f"- The start-mode study's {runs} runs include {kept} read again from an identical earlier run in "
+              "their folder (same deck and circuit, byte for byte), whose time is not in the figure above.", ""]
     return "\n".join(lines)
+
+
+def _phase(summary) -> str:
+    return "-" if summary is None else f"{summary[0]:+.1f} ({summary[1]:+.1f} to {summary[2]:+.1f})"
+
+
+def _state(sample) -> str:
+    if sample is None:
+        return "-"
+    if sample.spread_pct is None:
+        return f"{sample.rings} of {len(sample.period_ns)} rings run"
+    return f"locked {int(sample.locked)}, {sample.f_mhz:.3g} MHz, phase {sample.phase_deg:.0f} deg"
+
+
+def modes_section(result) -> list[str]:
+    """The start-mode study: every candidate's screen, the finalists, the attempts, the chosen coupling's starts,
+    level 2's phase and every slow mode found."""
+    from tubrik.size.modes import Point, phase_summary
+    found = result.modes
+    setup = found.setup
+    low, high = found.targets
+    screen = Point(*setup.random[0], high)
+    corners = ", ".join(f"{corner} {temp} C" for corner, temp in setup.random)
+    ups = ", ".join(f"{corner} {temp} C" for corner, temp in setup.power_ups)
+    lines = ["### Start modes and the coupling", "",
+             f"Every candidate couples the chosen ring sizing ({found.chosen.stack.inverter.name}, "
+             f"{found.chosen.stack.levels} x {found.chosen.stack.columns}) and is fed as the block feeds it, by "
+             "tub_mirror from VDD, with the level shifter's input on ls_in (tubrik.size.modes, build/size/modes). A "
+             "random start puts node 1 of every ring and every injecting input at a level drawn between its rails "
+             "from the sample's seed, the rails at the bias search's levels, the kit's mismatch on. A power-up "
+             "ramps VDD in 1 us from every node at 0 V with nominal devices. Each run settles "
+             f"{setup.settle_periods} nominal periods and is scored over the next {setup.window_periods}: in phase "
+             "means every ring's period within 0.5 % of the others and node 1 of every ring within 30 degrees of "
+             "ring 1's (tubrik.size.lock). A sample is in phase only where it is at both biases. Seeds start at "
+             f"{found.samples['seed']}. The ring-3 fault puts the first inverter of ring 3 at the kit's least "
+             f"widths, from a power-up at tt 27 C. Screen: {found.samples['screen']} random starts at "
+             f"{screen.label}, power-ups at {ups} at {high:g} MHz. The coupling's load shows in the stack current "
+             "that each candidate needs for the target; the area counts gates and MIM plates, not spacing or "
+             "wiring.", "",
+             "| candidate | bodies | coupling | devices (FETs, MIMs, resistors) | gate and plate area um2 | "
+             f"stack uA for {high:g} MHz, tt 27 C | in phase, random, {screen.label} | power-ups in phase | "
+             "level 2 phase deg, median (range) | ring-3 fault at tt 27 C, 10 MHz |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    for outcome in found.outcomes:
+        locked, count = outcome.seeds_in_phase(screen.corner, screen.temp_c, (high,))
+        ups_in, ups_all = outcome.power_ups_in_phase()
+        bias = outcome.biases.get(Point("tt", 27, high))
+        fault = outcome.faults.get(Point("tt", 27, high))
+        caught = "-" if fault is None else ("caught (locked 0)" if not fault.locked else
+                                           f"hidden (locked 1, {fault.phase_deg:.0f} deg)")
+        device = outcome.devices
+        if outcome.failed:
+            lines.append(f"| {outcome.candidate.name} | {outcome.candidate.bodies} | "
+                         f"{outcome.candidate.coupling.name} | {device['fets']}, {device['mims']}, "
+                         f"{device['resistors']} | {outcome.area_um2:.0f} | failed: {outcome.failed} | | | | |")
+            continue
+        lines.append(f"| {outcome.candidate.name} | {outcome.candidate.bodies} | {outcome.candidate.coupling.name} | "
+                     f"{device['fets']}, {device['mims']}, {device['resistors']} | {outcome.area_um2:.0f} | "
+                     f"{'-' if bias is None else f'{bias.bias_ua:.4f}'} | {locked} of {count} | "
+                     f"{ups_in} of {ups_all} | {_phase(phase_summary(outcome, screen))} | {caught} |")
+    lines += ["", f"Finalists, {found.samples['screen']} random starts at {corners}, each scored at {low:g} and "
+              f"{high:g} MHz, and power-ups at both biases:", "",
+              "| finalist | " + " | ".join(f"in phase at both biases, {corner} {temp} C" for corner, temp in
+                                             setup.random) + " | power-ups in phase | ring-3 fault at 3 and 10 MHz |",
+              "|---|" + "---|" * (len(setup.random) + 2)]
+    for outcome in found.finalists:
+        if outcome.failed:
+            lines.append(f"| {outcome.candidate.name} | failed: {outcome.failed} |" + " |" * (len(setup.random) + 1))
+            continue
+        cells = []
+        for corner, temp in setup.random:
+            locked, count = outcome.seeds_in_phase(corner, temp, found.targets)
+            cells.append(f"{locked} of {count}")
+        ups_in, ups_all = outcome.power_ups_in_phase()
+        faults = ", ".join("caught" if not sample.locked else "hidden" for _, sample in
+                           sorted(outcome.faults.items(), key=lambda item: item[0].target_mhz))
+        lines.append(f"| {outcome.candidate.name} | " + " | ".join(cells) + f" | {ups_in} of {ups_all} | {faults} |")
+    lines += ["", f"Attempts on the full count ({found.samples['chosen']} random starts a corner, both biases):", ""]
+    for n, attempt in enumerate(found.attempts, 1):
+        counts = ", ".join(f"{locked} of {count} in phase at {corner} {temp} C" for (corner, temp), (locked, count)
+                           in attempt.out_of_phase.items())
+        lines.append(f"- Attempt {n}: {attempt.outcome.candidate.name}: {counts}; power-ups {attempt.power_ups[0]} "
+                     f"of {attempt.power_ups[1]} in phase: {'met' if attempt.met else 'NOT MET'}.")
+    chosen = found.chosen
+    lines += ["", f"The chosen coupling is **{chosen.candidate.name}** ({chosen.candidate.coupling.name}, bodies "
+              f"{chosen.candidate.bodies}). Its stack current, level 2's phase against level 1 over the random "
+              "starts in phase, and its nominal power-up:", "",
+              "| point | stack uA | level 2 phase deg, median (range) | power-up |", "|---|---|---|---|"]
+    for point in sorted(chosen.biases, key=lambda point: (point.corner, point.temp_c, point.target_mhz)):
+        lines.append(f"| {point.label} | {chosen.biases[point].bias_ua:.4f} | {_phase(phase_summary(chosen, point))} | "
+                     f"{_state(chosen.power_ups.get(point))} |")
+    lines += ["", "Staggered starts on the chosen coupling, nominal devices (columns: the last column opposed; "
+              "levels: level 2 opposed; quarter: ring i a quarter turn after ring i - 1; inputs_low: the rings in "
+              "phase and every injecting input a level low, at the middle of the level below, at every power-up "
+              "corner):", "",
+              "| start | point | end state |", "|---|---|---|"]
+    for (point, kind), sample in sorted(chosen.staggered.items(), key=lambda item: (item[0][1], item[0][0].label)):
+        lines.append(f"| {kind} | {point.label} | {_state(sample)} |")
+    slow = found.slow_modes()
+    lagging = [mode for mode in slow if mode.lagging]
+    others = [mode for mode in slow if not mode.lagging]
+    lines += ["", "Runs that ended at the nominal frequency, the rings' periods within 0.5 %, but with a ring beyond "
+              "30 degrees of ring 1 (level 2 lagging; each such run counts as out of phase):", ""]
+    if lagging:
+        lines += ["| candidate | point | runs | greatest phase deg |", "|---|---|---|---|"]
+        groups = {}
+        for mode in lagging:
+            groups.setdefault((mode.candidate, mode.point.label), []).append(mode.sample.phase_deg)
+        for (name, label), phases in groups.items():
+            lines.append(f"| {name} | {label} | {len(phases)} | {max(phases):.0f} |")
+    else:
+        lines.append("None.")
+    lines += ["", "Every other run that did not end in phase: a slow mode, rings apart, or rings stopped, with the "
+              "mode in the window after the settle (phases of rings 2 on against ring 1, degrees; a ring with fewer "
+              "than 10 periods in the window runs slower than a quarter of the nominal frequency or not at all). "
+              "Each was still there after the whole settle, so none of these decayed within the lock bench's "
+              "settle window; a mode that decays within it ends in phase and is not listed:", ""]
+    if others:
+        lines += ["| candidate | point | start | MHz (nominal) | periods in the window | ring phases deg | spread % |",
+                  "|---|---|---|---|---|---|---|"]
+        for mode in others:
+            sample = mode.sample
+            phases = "-" if not sample.phases_deg else ", ".join(f"{value:.0f}" for value in sample.phases_deg)
+            spread = "-" if sample.spread_pct is None else f"{sample.spread_pct:.3g}"
+            f_mhz = "-" if mode.f_mhz is None else f"{mode.f_mhz:.3g}"
+            lines.append(f"| {mode.candidate} | {mode.point.label} | {mode.start} | {f_mhz} ({mode.nominal_mhz:.3g}) | "
+                         f"{', '.join(str(count) for count in sample.cycles)} | {phases} | {spread} |")
+    else:
+        lines.append("None.")
+    return lines + [""]
 
 
 def write(result, judge: Judge, doc: Path) -> list[Path]:

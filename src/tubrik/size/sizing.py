@@ -19,7 +19,7 @@ from tubrik.devices.headroom import read_table as read_headroom
 from tubrik.devices.table import Tables
 from tubrik.kit import NFET, PFET
 from tubrik.netlist.cells import device
-from tubrik.size import junction, lock, noise, shifter, spread
+from tubrik.size import junction, lock, modes, noise, shifter, spread
 from tubrik.size import stack as stack_deck
 from tubrik.size.candidate import Inverter, Stack
 from tubrik.size.ring import DeviceModels, RingModelError, ring_point, stack_point
@@ -36,7 +36,7 @@ class SizingError(Exception):
 
 # Every way a step of the sizing can fail; tub size reports it and exits 1.
 ERRORS = (SizingError, RingModelError, spread.SpreadError, junction.JunctionError, shifter.ShifterError,
-          noise.NoiseError, lock.LockError, stack_deck.StackError)
+          noise.NoiseError, lock.LockError, stack_deck.StackError, modes.ModesError)
 
 
 @dataclass
@@ -65,7 +65,7 @@ class Result:
     chosen: object
     calibration: Calibration
     lock_cases: list
-    attempts: list                # LockCase lists of each verification attempt of the chosen point
+    modes: object                 # the start-mode study on the chosen ring sizing (tubrik.size.modes)
     shifter_rows: dict            # option -> corner -> figures
     noise_point: object
     model_check: dict
@@ -166,27 +166,13 @@ def divider_current_ua(models: DeviceModels, spec: Spec) -> float:
         * spec.number("budget", "divider_w_um", low=0.0) * 1e6
 
 
-def verify(models: DeviceModels, spec: Spec, judge: Judge, start, out: Path, jobs: int, log) -> tuple:
-    """The chosen point's Monte Carlo lock at both biases; while it fails, the next larger coupling capacitor."""
-    steps = sorted(spec.choices("search", "coupling_ff", float))
-    attempts = []
-    current = start
-    for attempt in range(1, spec.number("lock", "attempts", int, 1) + 1):
-        candidate = current.candidate
-        cases = []
-        for target in (spec.number("targets", "f_low_mhz"), spec.number("targets", "f_high_mhz")):
-            log(f"verify attempt {attempt}: {candidate.name} at {target:g} MHz")
-            cases.append(simulated_lock(models, spec, f"chosen{attempt}_{target:g}mhz", candidate.stack,
-                                        candidate.coupling_ff, candidate.topology, target, out / "verify", jobs,
-                                        shifter_load(current, spec)))
-        attempts.append((current, cases))
-        if all(case.share >= spec.limits.lock_min for case in cases):
-            return current, attempts, True
-        larger = [value for value in steps if value > candidate.coupling_ff]
-        if not larger:
-            break
-        current = judge.evaluate(replace(candidate, coupling_ff=larger[0]))
-    return current, attempts, False
+def mirror_of(spec: Spec, evaluation) -> stack_deck.Mirror:
+    return stack_deck.Mirror(spec.number("mirror", "unit_w_um", low=0.0), spec.number("mirror", "l_um", low=0.0),
+                             evaluation.candidate.k)
+
+
+def chosen_coupling(result) -> stack_deck.Coupling:
+    return result.modes.chosen.candidate.coupling
 
 
 # The model against the schematic's transient: frequency and current within this ratio, ring voltage within this
@@ -206,14 +192,13 @@ def check_agrees(model: dict) -> dict:
                 abs(a - b) <= CHECK_RING_V for a, b in zip(model["ring_sim_v"], model["ring_model_v"]))}
 
 
-def model_check(models: DeviceModels, spec: Spec, evaluation, out: Path) -> dict:
+def model_check(models: DeviceModels, spec: Spec, evaluation, out: Path,
+                coupling: stack_deck.Coupling | None = None) -> dict:
     """The model at the chosen point against one transient of the schematic, tt 27 C, the high target: the
     frequency that the model's current gives (the search's first step runs at it), the current that the target
     needs, and each level's ring voltage there."""
     candidate = evaluation.candidate
     high = spec.number("targets", "f_high_mhz")
-    coupling = (stack_deck.Coupling.of(candidate.topology, candidate.coupling_ff, candidate.stack)
-                if candidate.coupling_ff else None)
     predicted = evaluation.points[("tt", 27, high)]
     model_a = predicted["column_ua"] * candidate.stack.columns * 1e-6
     found = stack_deck.bias_for_mhz(candidate.stack, coupling, high, "tt", 27, out / "check", guess_a=model_a,
@@ -278,13 +263,18 @@ def run(spec: Spec, command: str, tables: Path, headroom: Path, out: Path, jobs:
             raise SizingError(f"the models gave no figures for any of {len(result.evaluations)} trials")
         log(f"no feasible candidate keeps the phase-noise margin; the least breach: {pick.candidate.name}")
     began = time.monotonic()
-    pick, attempts, locked = verify(models, spec, judge, pick, out, jobs, log)
-    timings["verification"] = time.monotonic() - began
+    found = modes.study(spec, pick.candidate.stack, mirror_of(spec, pick), shifter_load(pick, spec), out / "modes",
+                        jobs, log)
+    timings["start modes"] = time.monotonic() - began
+    bodies = found.chosen.candidate.bodies
+    if bodies != pick.candidate.stack.bodies:
+        log(f"the start-mode study chose bodies {bodies}: the chosen point's models again on them")
+        pick = judge.evaluate(replace(pick.candidate, stack=replace(pick.candidate.stack, bodies=bodies)))
     began = time.monotonic()
-    check = model_check(models, spec, pick, out)
+    check = model_check(models, spec, pick, out, found.chosen.candidate.coupling)
     timings["model check"] = time.monotonic() - began
-    outcome = Result(spec, command, result.evaluations, front, pick, calibration, cases, attempts, shifter_rows,
-                     noise_point, check, checks, timings, "met" if locked else "unmet")
+    outcome = Result(spec, command, result.evaluations, front, pick, calibration, cases, found, shifter_rows,
+                     noise_point, check, checks, timings, "met" if found.met else "unmet")
     outcome.four_rings = four_rings_text(outcome)
     outcome.judge = judge
     return outcome
@@ -312,12 +302,16 @@ def shifter_load(evaluation, spec: Spec) -> str:
 
 
 def four_rings_text(result) -> str:
-    """The four-ring decision the issue asks for, stated with the run's own figures."""
+    """The four-ring decision, stated with the run's own figures."""
     pick, limits = result.chosen, result.spec.limits
     stack = pick.candidate.stack
-    figures = "; ".join(f"attempt {n}: {e.candidate.name}, locked " + ", ".join(
-        f"{case.share:.3f} at {case.target_mhz:g} MHz" for case in cases)
-        for n, (e, cases) in enumerate(result.attempts, 1))
+    found = result.modes
+    figures = "; ".join(
+        f"attempt {n}: {attempt.outcome.candidate.name}, in phase at both biases "
+        + ", ".join(f"{locked} of {count} at {corner} {temp} C" for (corner, temp), (locked, count)
+                    in attempt.out_of_phase.items())
+        + f", power-ups {attempt.power_ups[0]} of {attempt.power_ups[1]} in phase"
+        for n, attempt in enumerate(found.attempts, 1))
     judged = [e for e in result.evaluations if e.violations["model"] <= 0]
     four = [e for e in judged if e.feasible and e.candidate.stack.rings >= limits.rings_min]
     tall = [e for e in judged if e.candidate.stack.levels >= 3]
@@ -327,20 +321,18 @@ def four_rings_text(result) -> str:
                f"under {limits.vdd_v:g} V at every corner and temperature.")
     breached = [name for name, value in pick.violations.items() if value > 0]
     if breached:
-        context += (f" No candidate met every constraint with the phase-noise margin; the design point is the one "
-                    f"that breaches least, and breaches {', '.join(breached)} in the models.")
+        context += (f" The design point breaches {', '.join(breached)} in the models.")
     edge = result.model_check["headroom"]
     if not edge["fits"]:
         context += (f" On the schematic at {edge['corner']} {edge['temp_c']} C the stack and mirror take "
                     f"{edge['top_sim_v'] + edge['mirror_v']:.3f} V, over the supply: the headroom is unmet there.")
-    coupling = (f"a {pick.candidate.coupling_ff:g} fF MIM coupling ({pick.candidate.topology})"
-                if pick.candidate.coupling_ff else "no coupling capacitor")
+    coupling = f"the coupling {found.chosen.candidate.name} ({found.chosen.candidate.coupling.name})"
     if result.four_rings == "met" and stack.rings >= limits.rings_min and edge["fits"]:
-        return (f"Four rings: **{stack.levels} levels x {stack.columns} columns** ({stack.rings} rings) with "
-                f"{coupling}. {context} The Monte Carlo lock of the chosen point: {figures}.")
-    return (f"The chosen point ({stack.levels} x {stack.columns}, {coupling}) did not lock in every Monte Carlo run: "
-            f"{figures}. {context} This is attempt 1 of the rings row; the rows lock and rings stay unmet with "
-            f"these figures.")
+        return (f"Four rings: **{stack.levels} levels x {stack.columns} columns** ({stack.rings} rings), bodies "
+                f"{stack.bodies}, with {coupling}. {context} The start-mode study's check of it: {figures}.")
+    return (f"The chosen point ({stack.levels} x {stack.columns}, bodies {stack.bodies}, {coupling}) did not end in "
+            f"phase from every start: {figures}. {context} These are recorded attempts of the rings and lock rows, "
+            f"which stay unmet with these figures.")
 
 
 def shifter_cells(option: str) -> dict:
@@ -358,8 +350,7 @@ def write_outputs(result: Result, design: Path, doc: Path) -> list[Path]:
     from tubrik.size import point, report
     spec, pick = result.spec, result.chosen
     targets = (spec.number("targets", "f_low_mhz"), spec.number("targets", "f_high_mhz"))
-    side = stack_deck.mim_side_um(pick.candidate.coupling_ff) if pick.candidate.coupling_ff else None
     mirror = {"unit_w_um": spec.number("mirror", "unit_w_um"), "l_um": spec.number("mirror", "l_um")}
     text = point.text(pick, result.command, ls_level(pick, spec.limits.vdd_v, targets[1]),
-                      shifter_cells(pick.candidate.shifter), side, targets, mirror)
+                      shifter_cells(pick.candidate.shifter), chosen_coupling(result), targets, mirror)
     return [point.write(design, text), *report.write(result, result.judge, doc)]

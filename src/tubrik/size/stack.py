@@ -25,7 +25,9 @@ from tubrik.devices.headroom import HeadroomError, figures
 from tubrik.devices.mismatch import Scope, parse, statements
 from tubrik.devices.ngspice import NgspiceError, run_deck
 from tubrik.kit import Kit, KitError, rule
-from tubrik.netlist.cells import ring_ports, tub_inv, tub_ring
+from tubrik.design import Design
+from tubrik.kit import NFET, PFET
+from tubrik.netlist.cells import DC_KINDS, TIE_KINDS, device, ring_ports, tub_inj, tub_inv, tub_ring, tub_tie
 from tubrik.size.candidate import Stack
 
 COMMAND = "tubrik.size.stack"
@@ -277,14 +279,57 @@ def bottom_plate(cap_ff: float, corner: str = "tt", kit: Kit | None = None) -> B
 
 
 @dataclass(frozen=True)
+class Tie:
+    """tub_tie between corresponding nodes of neighbouring rings of one level: at every stage's node or at node 1."""
+    kind: str
+    w_um: float
+    l_um: float
+    nodes: str = "every"
+
+    @property
+    def name(self) -> str:
+        return f"tie_{self.kind}{self.w_um:g}_{self.l_um:g}" + ("_n1" if self.nodes == "one" else "")
+
+    def cell(self) -> dict:
+        return {"kind": self.kind, "w_um": self.w_um, "l_um": self.l_um, "nodes": self.nodes}
+
+
+@dataclass(frozen=True)
+class Injection:
+    """tub_inj between levels: stage j of the first ring of level k + 1 paralleled by an inverter of scale times the
+    ring inverter's widths, its input AC coupled by a MIM of cap_ff from node j - 1 of the first ring of level k and
+    held at DC by the device dc to node j - 1 of its own ring; at stage 1 only ("one") or at every stage. "both" adds
+    the same from the last ring of level k + 1 into the last ring of level k."""
+    stages: str
+    direction: str
+    scale: float
+    cap_ff: float
+    dc: str
+    dc_w_um: float
+    dc_l_um: float
+
+    @property
+    def name(self) -> str:
+        return (f"inj_{self.direction}_{self.stages}_x{self.scale:g}_{self.cap_ff:g}f_"
+                f"{self.dc}{self.dc_w_um:g}_{self.dc_l_um:g}")
+
+    def cell(self, side_um: float) -> dict:
+        return {"stages": self.stages, "direction": self.direction, "scale": self.scale, "cap_ff": self.cap_ff,
+                "side_um": side_um, "dc": self.dc, "dc_w_um": self.dc_w_um, "dc_l_um": self.dc_l_um}
+
+
+@dataclass(frozen=True)
 class Coupling:
-    """One MIM of cap_ff between node j of ring a and node j of ring b, j = 1..stages, for each pair (a, b).
+    """One MIM of cap_ff between node j of ring a and node j of ring b, j = 1..stages, for each pair (a, b), and
+    the ties within levels and the injection between levels where given.
 
     The MIM's top plate (c0) is on ring a, its met3 bottom plate (c1, Magic: `device csubcircuit ... *mimcap *m3`)
     on ring b, which also carries the bottom plate's load to the substrate."""
     cap_ff: float
     pairs: tuple[tuple[int, int], ...]
     topology: str = "pairs"
+    tie: Tie | None = None
+    injection: Injection | None = None
 
     @classmethod
     def chain(cls, cap_ff: float, stack: Stack) -> Coupling:
@@ -312,7 +357,13 @@ class Coupling:
 
     @property
     def name(self) -> str:
-        return f"{self.topology}{self.cap_ff:g}f"
+        parts = [f"{self.topology}{self.cap_ff:g}f"] if self.pairs else []
+        parts += [part.name for part in (self.tie, self.injection) if part is not None]
+        return "+".join(parts)
+
+    @property
+    def needs_vdd(self) -> bool:
+        return self.tie is not None or self.injection is not None
 
 
 def ring_number(stack: Stack, level: int, column: int) -> int:
@@ -345,7 +396,44 @@ def check_stack(stack: Stack) -> None:
         raise StackError(f"bodies {stack.bodies!r} unknown (known: {', '.join(BODIES)})")
 
 
+def injections(stack: Stack, injection: Injection):
+    """(source ring, target ring, stage) of every injecting inverter."""
+    stages = range(1, stack.stages + 1) if injection.stages == "every" else (1,)
+    for level in range(1, stack.levels):
+        pairs = [(ring_number(stack, level, 1), ring_number(stack, level + 1, 1))]
+        if injection.direction == "both":
+            pairs.append((ring_number(stack, level + 1, stack.columns), ring_number(stack, level, stack.columns)))
+        for source, target in pairs:
+            for stage in stages:
+                yield source, target, stage
+
+
+def previous(stack: Stack, stage: int) -> int:
+    return stack.stages if stage == 1 else stage - 1
+
+
+def injecting_input(ring: int, stage: int) -> str:
+    """The net of the injecting input at stage `stage` of ring `ring`."""
+    return f"r{ring}_x{stage}"
+
+
 def check_coupling(stack: Stack, coupling: Coupling) -> None:
+    tie, injection = coupling.tie, coupling.injection
+    if tie is not None:
+        if tie.kind not in TIE_KINDS or tie.nodes not in ("every", "one") or not (tie.w_um > 0 and tie.l_um > 0):
+            raise StackError(f"tie {tie} is not a tie tubrik knows (kinds {', '.join(TIE_KINDS)}, nodes every/one)")
+        if stack.columns < 2:
+            raise StackError("ties join the rings of a level: a stack of one column has none to join")
+    if injection is not None:
+        if (injection.stages not in ("one", "every") or injection.direction not in ("up", "both")
+                or injection.dc not in DC_KINDS or not (injection.scale > 0 and injection.cap_ff > 0
+                                                         and injection.dc_w_um > 0 and injection.dc_l_um > 0)):
+            raise StackError(f"injection {injection} is not one tubrik knows (stages one/every, direction up/both, "
+                             f"dc {', '.join(DC_KINDS)})")
+        if stack.levels < 2:
+            raise StackError("injection runs between levels: a stack of one level has none")
+    if not coupling.pairs and tie is None and injection is None:
+        raise StackError("a coupling without pairs, ties or injection: pass None for an uncoupled stack")
     seen = set()
     for a, b in coupling.pairs:
         if not (1 <= a <= stack.rings and 1 <= b <= stack.rings) or a == b:
@@ -353,8 +441,6 @@ def check_coupling(stack: Stack, coupling: Coupling) -> None:
         if frozenset((a, b)) in seen:
             raise StackError(f"coupling pair {a}-{b} given twice")
         seen.add(frozenset((a, b)))
-    if not coupling.pairs:
-        raise StackError("a coupling without pairs: pass None for an uncoupled stack")
 
 
 def kick(stack: Stack, ring: int, lower_v: float, upper_v: float, start: str = "same") -> list[str]:
@@ -371,13 +457,93 @@ def kick(stack: Stack, ring: int, lower_v: float, upper_v: float, start: str = "
     return [f"v({node(ring, stage)})={values[stage]:.4g}" for stage in range(1, stack.stages + 1)]
 
 
+@dataclass(frozen=True)
+class Mirror:
+    """tub_mirror as the block feeds the stack: P1 one unit, diode-connected on vbp with the bias sunk from it, P2
+    ratio units into the top rail, both from VDD."""
+    unit_w_um: float
+    l_um: float
+    ratio: int
+
+
+def body_n(stack: Stack, level: int) -> str:
+    """The nfet body of a level: its lower rail over deep n-well, else VSS."""
+    return rail(level - 1) if stack.bodies == "dnw" else "0"
+
+
+def coupling_lines(stack: Stack, coupling: Coupling, corner: str, kit: Kit, command: str) -> list[str]:
+    check_coupling(stack, coupling)
+    lines = []
+    if coupling.pairs:
+        side_um = mim_side_um(coupling.cap_ff, corner, kit)
+        plate = bottom_plate(coupling.cap_ff, corner, kit)
+        lines += [f"* coupling {coupling.name}: {MIM} {side_um:g} x {side_um:g} um ({coupling.cap_ff:g} fF) between "
+                  "corresponding nodes; top plate on the first ring of a pair, met3 bottom plate on the second",
+                  f"* bottom plate to substrate {plate.ff:.4g} fF, an estimate from {plate.source}"]
+        for a, b in coupling.pairs:
+            for stage in range(1, stack.stages + 1):
+                lines.append(f"XC{a}_{b}_{stage} {node(a, stage)} {node(b, stage)} {MIM} w={side_um:g} l={side_um:g}")
+                lines.append(f"CB{a}_{b}_{stage} {node(b, stage)} 0 {plate.ff:.4g}f")
+    cells = {"tub_inv": stack.inverter.cell()}
+    tie, injection = coupling.tie, coupling.injection
+    if tie is not None:
+        cells["tub_tie"] = tie.cell()
+    if injection is not None:
+        cells["tub_inj"] = injection.cell(mim_side_um(injection.cap_ff, corner, kit))
+    design = Design(stack.design().path, "wakeclk", "sky130A", stack.stages, cells)
+    if tie is not None:
+        lines.append(tub_tie(design, command))
+        stages = range(1, stack.stages + 1) if tie.nodes == "every" else (1,)
+        for level in range(1, stack.levels + 1):
+            for column in range(1, stack.columns):
+                a, b = ring_number(stack, level, column), ring_number(stack, level, column + 1)
+                for stage in stages:
+                    lines.append(f"XT{a}_{b}_{stage} {node(a, stage)} {node(b, stage)} vdd 0 {body_n(stack, level)} "
+                                 f"{rail(level)} tub_tie")
+    if injection is not None:
+        plate = bottom_plate(injection.cap_ff, corner, kit)
+        lines += [tub_inj(design, command),
+                  f"* injection bottom plate to substrate {plate.ff:.4g} fF on the driving node, an estimate from "
+                  f"{plate.source}"]
+        for source, target, stage in injections(stack, injection):
+            level = (target - 1) // stack.columns + 1
+            own = node(target, previous(stack, stage))
+            lines.append(f"XI{target}_{stage} {node(source, previous(stack, stage))} {injecting_input(target, stage)} "
+                         f"{node(target, stage)} {own} {rail(level)} {rail(level - 1)} {body_n(stack, level)} "
+                         f"{rail(level)} vdd 0 tub_inj")
+            lines.append(f"CBI{target}_{stage} {node(source, previous(stack, stage))} 0 {plate.ff:.4g}f")
+    return lines
+
+
+def ring3_min_lines(stack: Stack, kit: Kit, command: str) -> list[str]:
+    """tub_inv at the kit's least widths and a tub_ring whose first inverter is it: the ring3_min_width fault."""
+    wn_um, _ = kit.minima_um(NFET)
+    wp_um, _ = kit.minima_um(PFET)
+    inv = stack.inverter
+    least = Design(stack.design().path, "wakeclk", "sky130A", stack.stages,
+                   {"tub_inv": {**inv.cell(), "wp_um": wp_um, "wn_um": wn_um, "nfp": 1, "nfn": 1}})
+    lines = [tub_inv(least, command).replace("tub_inv", "tub_inv_least"),
+             "* ring 3 with its first inverter at the least widths (the ring3_min_width fault)",
+             f".subckt tub_ring_least {ring_ports(stack.stages)}"]
+    for stage in range(1, stack.stages + 1):
+        source = f"n{stage - 1 if stage > 1 else stack.stages}"
+        cell = "tub_inv_least" if stage == 1 else "tub_inv"
+        lines.append(f"X{stage} {source} n{stage} TOP BOT NB PB {cell}")
+    return lines + [".ends tub_ring_least", ""]
+
+
 def stack_netlist(stack: Stack, coupling: Coupling | None, rail_v: tuple[float, ...] | None = None,
                   bias_a: float = 1e-6, corner: str = "tt", kit: Kit | None = None, command: str = COMMAND,
-                  start: str = "same", load: str = "") -> str:
+                  start: str = "same", load: str = "", *, mirror: Mirror | None = None, vdd_v: float = 1.8,
+                  ramp_s: float = 0.0, ic: dict[str, float] | None = None, ring3_least: bool = False) -> str:
     """The stack's circuit: tub_inv and tub_ring of the netlister, the rings on the architecture's net names, the
-    coupling MIMs with their bottom-plate estimate, the bench's current source into rail{levels}, and the .ic of
-    rails and rings. No .lib, .temp or analysis: the deck adds those. rail_v gives the rails' .ic (rail1 first);
-    load is more circuit on the stack's nets (the level shifter's input on ls_in, tubrik.size.sizing)."""
+    coupling (MIMs with their bottom-plate estimate, ties, injection), the feed, and the .ic of rails and rings. No
+    .lib, .temp or analysis: the deck adds those. rail_v gives the rails' .ic (rail1 first); load is more circuit on
+    the stack's nets (the level shifter's input on ls_in, tubrik.size.sizing).
+
+    The feed is the bench's ideal current bias_a into the top rail, or with `mirror` the block's own: VDD (ramped
+    from 0 over ramp_s where given) and tub_mirror with bias_a / ratio sunk from its diode. `ic` replaces the kicks
+    and rails of `start` by these node voltages (an empty dict: no .ic, every node at 0 under uic)."""
     check_stack(stack)
     kit = kit or Kit()
     design = stack.design()
@@ -389,31 +555,47 @@ def stack_netlist(stack: Stack, coupling: Coupling | None, rail_v: tuple[float, 
              f"{stack.inverter.name}, bodies {stack.bodies}, written by {COMMAND}",
              tub_inv(design, command), tub_ring(design, command),
              f"* ring ports: {ring_ports(stack.stages)}; NB on the ring's lower rail (dnw) or on VSS (substrate)"]
+    if ring3_least:
+        if stack.rings < 3:
+            raise StackError(f"the ring3_min_width fault needs a ring 3; the stack has {stack.rings}")
+        lines += ring3_min_lines(stack, kit, command)
     levels_v = (0.0, *rail_v)
     ics = [f"v({rail(level)})={levels_v[level]:.4g}" for level in range(1, stack.levels + 1)]
     for ring, level, column in rings(stack):
         top, bottom = rail(level), rail(level - 1)
-        body_n = bottom if stack.bodies == "dnw" else "0"
         nodes = " ".join(node(ring, stage) for stage in range(1, stack.stages + 1))
-        lines.append(f"Xr{ring} {nodes} {top} {bottom} {body_n} {top} tub_ring")
+        cell = "tub_ring_least" if ring3_least and ring == 3 else "tub_ring"
+        lines.append(f"Xr{ring} {nodes} {top} {bottom} {body_n(stack, level)} {top} {cell}")
         ics += kick(stack, ring, levels_v[level - 1], levels_v[level], start)
     if coupling is not None:
-        check_coupling(stack, coupling)
-        side_um = mim_side_um(coupling.cap_ff, corner, kit)
-        plate = bottom_plate(coupling.cap_ff, corner, kit)
-        lines += [f"* coupling {coupling.name}: {MIM} {side_um:g} x {side_um:g} um ({coupling.cap_ff:g} fF) between "
-                  "corresponding nodes; top plate on the first ring of a pair, met3 bottom plate on the second",
-                  f"* bottom plate to substrate {plate.ff:.4g} fF, an estimate from {plate.source}"]
-        for a, b in coupling.pairs:
-            for stage in range(1, stack.stages + 1):
-                lines.append(f"XC{a}_{b}_{stage} {node(a, stage)} {node(b, stage)} {MIM} w={side_um:g} l={side_um:g}")
-                lines.append(f"CB{a}_{b}_{stage} {node(b, stage)} 0 {plate.ff:.4g}f")
+        lines += coupling_lines(stack, coupling, corner, kit, command)
     if load:
         lines.append(load)
-    lines += [f"* the bench's ideal current into rail{stack.levels}; no supply: the stack takes its own voltage",
-              f"Ib 0 {rail(stack.levels)} dc {bias_a:.6g}",
-              ".ic " + " ".join(ics), ""]
-    return "\n".join(lines)
+    top = rail(stack.levels)
+    if mirror is None:
+        lines += [f"* the bench's ideal current into rail{stack.levels}; the stack takes its own voltage",
+                  f"Ib 0 {top} dc {bias_a:.6g}"]
+        if coupling is not None and coupling.needs_vdd:
+            lines.append(f"Vdd vdd 0 dc {vdd_v:g}")
+    else:
+        if mirror.ratio < 1 or not (mirror.unit_w_um > 0 and mirror.l_um > 0):
+            raise StackError(f"mirror {mirror} has no unit or ratio")
+        supply = f"pwl(0 0 {ramp_s:.6g} {vdd_v:g})" if ramp_s > 0 else f"dc {vdd_v:g}"
+        lines += [f"* tub_mirror from VDD: P2 carries {mirror.ratio} times the bias sunk from P1",
+                  device("P1", "vbp", "vbp", "vdd", "vdd", PFET, mirror.unit_w_um, mirror.l_um, 1),
+                  device("P2", top, "vbp", "vdd", "vdd", PFET, mirror.unit_w_um * mirror.ratio, mirror.l_um,
+                         mirror.ratio),
+                  f"Ibias vbp 0 dc {bias_a / mirror.ratio:.6g}",
+                  f"Vdd vdd 0 {supply}"]
+    if ic is None:
+        if coupling is not None and coupling.injection is not None:
+            for _, target, stage in injections(stack, coupling.injection):
+                level = (target - 1) // stack.columns + 1
+                ics.append(f"v({injecting_input(target, stage)})={(levels_v[level - 1] + levels_v[level]) / 2:.4g}")
+        lines.append(".ic " + " ".join(ics))
+    elif ic:
+        lines.append(".ic " + " ".join(f"v({name})={value:.4g}" for name, value in ic.items()))
+    return "\n".join(lines + [""])
 
 
 def deck_head(kit: Kit, corner: str, temp_c: float, title: str) -> list[str]:
@@ -429,6 +611,7 @@ def window_block(stack: Stack, t0: str, prefix: str = "") -> list[str]:
     cyc_r{i} whole periods between its first and last rising crossing of node n1 through the mean of its two rails,
     period_r{i}_ns their mean, and late_r{i}_ns that of the later half of them. A ring with fewer than two
     crossings gets a period of 0 and no meas is run for it (a failed meas is an ngspice error).
+    Where a ring has a period, tb_r{i} (never prefixed, s) is its last rising crossing in the window.
 
     The count of crossings is made on the sampled waveform as meas makes it: k0 rises end before t0, kt rises in
     all; meas `rise=k` counts from the run's start, so the window's crossings are k0+1 .. kt.

@@ -66,3 +66,21 @@ periods = 300
 ref_wp_um = 2.0
 ref_wn_um = 1.0
 ref_l_um = 0.15
+
+[modes]
+seed = 1
+screen_samples = 1
+chosen_samples = 1
+finalists = 1
+attempts = 1
+settle_periods = 40
+window_periods = 20
+power_ups = [["tt", 27]]
+random = [["tt", 27]]
+staggered = ["levels"]
+
+# ties alone, so that the candidate fits whatever shape of two or more columns the short search picks
+[[modes.candidate]]
+name = "ties"
+bodies = "substrate"
+tie = {kind = "tgate", w_um = 0.42, l_um = 0.15}

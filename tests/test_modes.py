@@ -1,0 +1,260 @@
+import math
+import re
+
+import pytest
+
+from tubrik.design import Design
+from tubrik.netlist.cells import tub_inj, tub_tie
+from tubrik.size.candidate import Inverter, Stack
+from tubrik.size.lock import Sample
+from tubrik.size.modes import (Candidate, ModesError, Outcome, Point, area_um2, candidate_of, devices, finalist_key,
+                               mim_pairs, phase_summary, random_start, ranking_key, sample_circuit, staggered_start,
+                               Setup)
+from tubrik.size.stack import (BiasPoint, Coupling, Injection, Mirror, StackError, Tie, mim_rules_um, mim_side_um,
+                               stack_netlist)
+from tubrik.kit import Kit
+
+INV = Inverter(1.9, 1.16, 0.15, 0.15)
+BASE = Stack(2, 2, 3, INV, "dnw")
+TIE = {"kind": "tgate", "w_um": 0.42, "l_um": 0.15}
+INJECTION = {"stages": "one", "direction": "up", "scale": 1.0, "cap_ff": 20.0, "dc": "pfet", "dc_w_um": 0.42,
+             "dc_l_um": 1.0}
+RAILS = (0.6, 1.2)
+
+
+def injected(**change):
+    return candidate_of({"name": "inj", "bodies": "dnw", "tie": TIE, "injection": {**INJECTION, **change}}, BASE,
+                        "test")
+
+
+def cards(text, prefix):
+    return {line.split()[0]: line.split()[1:] for line in text.splitlines() if line.startswith(prefix)}
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# Candidates from the sizing file
+
+
+def test_mim_topologies_of_a_two_by_two_stack():
+    assert mim_pairs(BASE, "grid") == ((1, 2), (1, 3), (2, 4), (3, 4))
+    # the tree drops the grid's closing pair 2-4, so no loop of couplings is left
+    assert mim_pairs(BASE, "tree") == ((1, 2), (1, 3), (3, 4))
+    assert mim_pairs(BASE, "levels") == ((1, 3), (2, 4))
+    assert mim_pairs(BASE, "none") == ()
+    with pytest.raises(ModesError, match="unknown"):
+        mim_pairs(BASE, "ring")
+
+
+def test_candidate_reads_tie_and_injection():
+    candidate = injected()
+    coupling = candidate.coupling
+    assert candidate.bodies == "dnw" and coupling.pairs == ()
+    assert coupling.tie == Tie("tgate", 0.42, 0.15, "every")
+    assert coupling.injection == Injection("one", "up", 1.0, 20.0, "pfet", 0.42, 1.0)
+
+
+@pytest.mark.parametrize("entry, match", [
+    ({"name": "x", "tie": {"kind": "tgate", "w_um": 0.42}}, "'l_um' missing"),
+    ({"name": "x", "tie": {**TIE, "kind": "fuse"}}, "not a tie"),
+    ({"name": "x", "injection": {**INJECTION, "dc": "nokit"}}, "not one tubrik knows"),
+    ({"name": "x", "injection": {**INJECTION, "cap_ff": 0}}, "not positive"),
+    ({"name": "x", "bodies": "soi", "tie": TIE}, "neither dnw nor substrate"),
+    ({"name": "x", "tie": TIE, "colour": "red"}, "keys the study does not know"),
+    ({"name": "x", "mims": "grid"}, "'mim_ff' missing"),
+    ({"name": "x"}, "without pairs, ties or injection"),
+    ({"tie": TIE}, "'name' missing"),
+])
+def test_garbled_candidate_fails(entry, match):
+    with pytest.raises(ModesError, match=match):
+        candidate_of(entry, BASE, "test")
+
+
+def test_injection_on_one_level_and_ties_on_one_column_fail():
+    with pytest.raises(ModesError, match="one level"):
+        candidate_of({"name": "x", "injection": INJECTION}, Stack(1, 4, 3, INV, "dnw"), "test")
+    with pytest.raises(ModesError, match="one column"):
+        candidate_of({"name": "x", "tie": TIE}, Stack(2, 1, 3, INV, "dnw"), "test")
+
+
+def test_device_count_and_area_by_hand():
+    coupling = injected().coupling
+    # ties: two levels x three nodes x (nfet + pfet); injection: inverter, pfet DC device, one MIM
+    assert devices(BASE, coupling) == {"fets": 12 + 3, "mims": 1, "resistors": 0}
+    assert devices(BASE, injected(dc="poly").coupling) == {"fets": 12 + 2, "mims": 1, "resistors": 1}
+    assert devices(BASE, injected(stages="every", direction="both").coupling)["fets"] == 12 + 2 * 3 * 3
+    kit = Kit()
+    plate = mim_side_um(20.0, "tt", kit) + 2 * mim_rules_um(kit)["capm.3"]
+    hand = 12 * 0.42 * 0.15 + plate ** 2 + (1.9 + 1.16) * 0.15 + 0.42 * 1.0
+    assert area_um2(BASE, coupling, kit) == pytest.approx(hand, rel=1e-9)
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# Starts
+
+
+def test_random_start_repeats_for_a_seed_and_stays_between_the_rails():
+    coupling = injected().coupling
+    first = random_start(BASE, coupling, RAILS, 7)
+    assert first == random_start(BASE, coupling, RAILS, 7)
+    assert first != random_start(BASE, coupling, RAILS, 8)
+    assert first["rail1"] == 0.6 and first["rail2"] == 1.2
+    for ring, (low, high) in ((1, (0, 0.6)), (2, (0, 0.6)), (3, (0.6, 1.2)), (4, (0.6, 1.2))):
+        assert low <= first[f"r{ring}_n1"] <= high
+        assert first[f"r{ring}_n2"] == pytest.approx(low + high - first[f"r{ring}_n1"])
+        assert first[f"r{ring}_n3"] == pytest.approx((low + high) / 2)
+    # the one injecting input sits in level 2
+    assert [name for name in first if "_x" in name] == ["r3_x1"]
+    assert 0.6 <= first["r3_x1"] <= 1.2
+
+
+def test_levels_start_opposes_level_two():
+    start = staggered_start(BASE, None, RAILS, "levels")
+    # ring 1 at the top of its swing, ring 3 at the bottom of its own, ring 2 with ring 1, ring 4 with ring 3
+    assert start["r1_n1"] == pytest.approx(0.3 + 0.45 * 0.6)
+    assert start["r3_n1"] == pytest.approx(0.9 - 0.45 * 0.6)
+    assert start["r2_n1"] == start["r1_n1"] and start["r4_n1"] == start["r3_n1"]
+    # node 2 trails node 1 by 240 degrees
+    assert start["r1_n2"] == pytest.approx(0.3 + 0.27 * math.cos(-2 * math.pi * 2 / 3))
+
+
+def test_quarter_start_turns_each_ring_a_quarter():
+    start = staggered_start(BASE, None, RAILS, "quarter")
+    assert start["r2_n1"] == pytest.approx(0.3)     # cos of a quarter turn
+    assert start["r3_n1"] == pytest.approx(0.9 - 0.27)
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# The netlist of the coupling
+
+
+def test_injecting_inverter_parallels_stage_one_of_ring_three():
+    text = stack_netlist(BASE, injected().coupling, RAILS, 2e-7)
+    (xi,) = cards(text, "XI").values()
+    # driving node r1_n3, input r3_x1, output r3_n1, DC to r3_n3 (the paralleled stage's input), level 2's rails,
+    # nfet body on rail1 over deep n-well, pfet body on rail2
+    assert xi == ["r1_n3", "r3_x1", "r3_n1", "r3_n3", "rail2", "rail1", "rail1", "rail2", "vdd", "0", "tub_inj"]
+    ties = cards(text, "XT")
+    assert ties["XT1_2_1"] == ["r1_n1", "r2_n1", "vdd", "0", "0", "rail1", "tub_tie"]
+    assert ties["XT3_4_3"] == ["r3_n3", "r4_n3", "vdd", "0", "rail1", "rail2", "tub_tie"]
+    assert "Vdd vdd 0 dc 1.8" in text
+    # the kicks of an in-phase start hold the injecting input at its level's middle
+    assert "v(r3_x1)=0.9" in text
+
+
+def test_substrate_bodies_put_every_nfet_body_on_vss():
+    text = stack_netlist(Stack(2, 2, 3, INV, "substrate"), injected().coupling, RAILS, 2e-7)
+    assert cards(text, "XI")["XI3_1"][6] == "0"
+    assert cards(text, "XT")["XT3_4_1"][4] == "0"
+
+
+def test_mirror_feed_power_up_and_explicit_start():
+    mirror = Mirror(4.0, 1.0, 14)
+    text = stack_netlist(BASE, injected().coupling, RAILS, 2.8e-7, mirror=mirror, ramp_s=1e-6, ic={})
+    assert "Ib " not in text and ".ic" not in text
+    assert "Ibias vbp 0 dc 2e-08" in text and "Vdd vdd 0 pwl(0 0 1e-06 1.8)" in text
+    xp2 = cards(text, "XP2")["XP2"]
+    assert xp2[:4] == ["rail2", "vbp", "vdd", "vdd"] and "m=14" in xp2 and "w=4" in xp2
+    text = stack_netlist(BASE, None, RAILS, 2e-7, mirror=mirror, ic={"r1_n1": 0.25})
+    assert re.search(r"^\.ic v\(r1_n1\)=0\.25$", text, re.M)
+
+
+def test_ring_three_fault_narrows_its_first_inverter_only():
+    text = stack_netlist(BASE, None, RAILS, 2e-7, ring3_least=True)
+    assert cards(text, "Xr")["Xr3"][-1] == "tub_ring_least"
+    assert cards(text, "Xr")["Xr4"][-1] == "tub_ring"
+    least = text[text.index(".subckt tub_inv_least"):text.index(".ends tub_inv_least")]
+    assert "w=0.42" in least and "w=1.9" not in least
+    body = text[text.index(".subckt tub_ring_least"):text.index(".ends tub_ring_least")]
+    assert [line.split()[-1] for line in body.splitlines() if line.startswith("X")] == \
+        ["tub_inv_least", "tub_inv", "tub_inv"]
+    with pytest.raises(StackError, match="ring 3"):
+        stack_netlist(Stack(1, 2, 3, INV, "dnw"), None, (0.6,), 2e-7, ring3_least=True)
+
+
+def test_tie_and_injection_cells():
+    design = Design(None, "wakeclk", "sky130A", 3, {
+        "tub_inv": INV.cell(), "tub_tie": {"kind": "pres", "w_um": 0.42, "l_um": 1.0},
+        "tub_inj": injected(dc="poly", dc_w_um=0.35, dc_l_um=135.0).coupling.injection.cell(3.012)})
+    tie = tub_tie(design, "test")
+    assert ".subckt tub_tie A B VDD VSS NB PB" in tie
+    assert cards(tie, "XM") == {"XMA": ["A", "A", "m", "PB", "sky130_fd_pr__pfet_01v8", "w=0.42", "l=1", "m=1",
+                                        "ad=0.1176", "as=0.1176", "pd=1.4", "ps=1.4"],
+                                "XMB": ["B", "B", "m", "PB", "sky130_fd_pr__pfet_01v8", "w=0.42", "l=1", "m=1",
+                                        "ad=0.1176", "as=0.1176", "pd=1.4", "ps=1.4"]}
+    inj = tub_inj(design, "test")
+    assert ".subckt tub_inj A X Y R TOP BOT NB PB VDD VSS" in inj
+    assert "XC X A sky130_fd_pr__cap_mim_m3_1 w=3.012 l=3.012" in inj
+    assert "XR X R VSS sky130_fd_pr__res_xhigh_po w=0.35 l=135" in inj
+    design.cells["tub_tie"]["kind"] = "nokit"
+    with pytest.raises(ValueError, match="unknown"):
+        tub_tie(design, "test")
+
+
+def test_power_up_circuit_reads_the_nominal_corner_and_a_random_one_the_mismatch_section(tmp_path):
+    setup = Setup(BASE, Mirror(4.0, 1.0, 14), "", 200, 40, tmp_path, Kit())
+    bias = BiasPoint(2.5e-7, 10.0, RAILS, 0.0, 0.0, 3, tmp_path, 1.0)
+    coupling = injected().coupling
+    up = sample_circuit(setup, BASE, coupling, Point("ff", 85, 10.0), bias, False, None)
+    assert re.search(r"^\.lib \S+ ff$", up, re.M) and ".temp 85" in up and ".ic" not in up
+    drawn = sample_circuit(setup, BASE, coupling, Point("ss", -40, 10.0), bias, True,
+                           random_start(BASE, coupling, RAILS, 3))
+    assert re.search(r"^\.lib \S+ ss_mm$", drawn, re.M) and "v(r3_x1)=" in drawn
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# Scoring
+
+
+def sample(seed, locked, phases=(0.0, 10.0, 10.0)):
+    return Sample(seed, (100.0,) * 4, (100.0,) * 4, (40,) * 4, 4, 0.0, 0.0, locked, 1.0, phases,
+                  max(abs(value) for value in phases))
+
+
+def outcome(name, low, high, ups=(True, True, True), fault=True, fets=15):
+    """An outcome with these locked flags a seed at 3 and at 10 MHz, tt 27 C."""
+    result = Outcome(Candidate(name, "dnw", injected().coupling), BASE, devices={"fets": fets})
+    result.random[Point("tt", 27, 3.0)] = {seed: sample(seed, value) for seed, value in enumerate(low, 1)}
+    result.random[Point("tt", 27, 10.0)] = {seed: sample(seed, value) for seed, value in enumerate(high, 1)}
+    result.power_ups = {Point(corner, temp, 10.0): sample(1, value)
+                        for (corner, temp), value in zip((("tt", 27), ("ss", -40), ("ff", 85)), ups)}
+    return result
+
+
+def test_a_sample_is_in_phase_only_at_both_biases():
+    result = outcome("a", (True, False, True), (True, True, False))
+    assert result.seeds_in_phase("tt", 27, (3.0, 10.0)) == (1, 3)
+    assert result.seeds_in_phase("tt", 27, (10.0,)) == (2, 3)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_ranking_prefers_more_starts_in_phase_in_either_order(order):
+    better = outcome("b", (True,) * 3, (True, True, True), fets=30)
+    worse = outcome("a", (True,) * 3, (True, True, False), fets=3)
+    pair = [better, worse] if order == 0 else [worse, better]
+    screen = Point("tt", 27, 10.0)
+    assert sorted(pair, key=lambda item: ranking_key(item, screen))[0] is better
+    assert sorted(pair, key=lambda item: finalist_key(item, (("tt", 27),), (3.0, 10.0)))[0] is better
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_ties_broken_by_power_ups_then_devices_in_either_order(order):
+    screen = Point("tt", 27, 10.0)
+    stalled = outcome("a", (True,) * 3, (True,) * 3, ups=(True, False, True), fets=3)
+    started = outcome("b", (True,) * 3, (True,) * 3, fets=30)
+    fewer = outcome("c", (True,) * 3, (True,) * 3, fets=20)
+    items = [stalled, started, fewer] if order == 0 else [fewer, started, stalled]
+    assert [item.candidate.name for item in sorted(items, key=lambda item: ranking_key(item, screen))] == \
+        ["c", "b", "a"]
+
+
+def test_level_two_phase_over_the_samples_in_phase():
+    result = outcome("a", (True,) * 3, (True, False, True))
+    result.random[Point("tt", 27, 10.0)][3] = sample(3, True, (0.0, -12.0, -12.0))
+    assert phase_summary(result, Point("tt", 27, 10.0)) == (-1.0, -12.0, 10.0)
+    assert phase_summary(result, Point("ss", -40, 10.0)) is None
+
+
+def test_inputs_low_start_puts_the_injecting_input_a_level_down():
+    start = staggered_start(BASE, injected().coupling, RAILS, "inputs_low")
+    assert start["r3_x1"] == pytest.approx(0.3)
+    assert start["r1_n1"] == pytest.approx(0.57) and start["r3_n1"] == pytest.approx(1.17)

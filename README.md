@@ -10,8 +10,8 @@ the ring inverter `tub_inv` and the ring `tub_ring` (layout in klayout.db, SPICE
 sign-off; the gm/ID engine (`src/tubrik/devices/`: device tables over corners and temperatures, their lookup,
 subthreshold fits, the kit's threshold mismatch, and the single-ring headroom study, written up in doc/devices.md);
 `tub size` (`src/tubrik/size/`: the ring model of equations (1) and (2), the lock and phase-noise models with their
-simulated points, the level shifter's first cut, the optuna search), which writes the design point
-`designs/wakeclk.toml` and doc/sizing.md. Everything the specification still needs is listed, a row each, in
+simulated points, the level shifter's first cut, the optuna search, and the start-mode study that chooses the rings'
+coupling from random starts and power-ups), which writes the design point `designs/wakeclk.toml` and doc/sizing.md. Everything the specification still needs is listed, a row each, in
 `signoff/pending`.
 
 ## Set-up on a fresh machine

@@ -9,4 +9,4 @@ that it is reported the day it passes). A case leaves this list when it passes.
 | tests/test_netlist.py::test_a_two_finger_card_shows_the_mismatch_of_its_whole_area | 100 two-finger nfet cards (2 x 1 um, L 0.5 um) of the netlister in tt_mm show sigma Vth 7.0 mV against 5.05 mV for their area | the netlister writes nf fingers as m = nf, which leaves the kit's mult at 1: ngspice gives the nf copies one shared draw, sqrt(nf) times too much mismatch in every schematic Monte Carlo of a multi-finger device. The extracted netlist has one device a finger and is not affected. Mending the card (mult = nf beside m = nf, or one card a finger) waits for the Monte Carlo benches, where LVS of the changed card can be run with it |
 | tests/test_headroom.py::test_review_deck_ends_its_three_mhz_search_within_one_percent | the design review's study deck benches/review/ring_voltage_3_10mhz.sp, run on the netlister's cards (with drawn diffusion areas), ends its 3 MHz search at 3.56 MHz (0.3728 uA), 19 % off, and checks nothing | its `.ic v(n1)=0` under `uic` kicks nothing (every node starts at 0), so the ring's start-up glitches fall inside its window of rises 10-30. On the deck's own cards its figures settle (0.3747 uA at 3 MHz, against 0.3736 uA from src/tubrik/devices/headroom.py on the netlister's). Mending the deck (a real kick, a check of its last step) re-runs the case-4 figures of doc/design_review.rst, left for the step that next uses that deck |
 | tests/test_noise.py::test_bench_source_at_zero_vds_is_thermal_noise | the noise model's simulated point puts 2 q \|Id\| across each device; at Vds = 0 a conducting channel has 2 q (If + Ir) = 4 kT gds, and the case's figure is that, not zero | the settled node's kT/C noise is left out of tub size's simulated point and of its correction alpha (estimated 0.1-0.4 dB, not simulated); the pn bench's trnoise sizing from operating points (architecture, section 6, "Noise") is the step that brings thermal noise at Vds = 0 |
-| tests/test_lock.py::test_coupled_rings_kicked_at_staggered_phases_run_in_phase | a 2 x 2 stack with a chain of 10 fF MIMs between corresponding nodes, kicked at staggered phases at its in-phase 10 MHz bias, locks at about 2.1 MHz instead; in tt_mm with staggered kicks 15 of 30 samples of the chain lock and 2 of 30 of the grid | capacitive coupling between corresponding nodes has stable modes besides the in-phase one; tub size's lock figures (doc/sizing.md) start every ring in phase, which the block's own power-up has not been shown to do. The lock bench's `.ic` kicks and the power-up runs of `make long` are the steps that must show which mode the block reaches |
+| tests/test_lock.py::test_coupled_rings_kicked_at_staggered_phases_run_in_phase | a 2 x 2 stack with a chain of 10 fF MIMs between corresponding nodes, kicked at staggered phases at its in-phase 10 MHz bias, locks at about 2.1 MHz instead; in tt_mm with staggered kicks 15 of 30 samples of the chain lock and 2 of 30 of the grid | capacitive coupling between corresponding nodes has stable modes besides the in-phase one. The start-mode study of tub size (doc/sizing.md, "Start modes and the coupling") scores every candidate coupling from random starts and power-ups and lists each slow mode it finds; this case keeps the MIM chain's mode on record and passes only if the chain itself stops reaching it |
