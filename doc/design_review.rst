@@ -235,14 +235,23 @@ holds (or the reason for none), the test or run that covers it, and its state.
        injection
      - ``tub size --spec specs/wakeclk.toml --corners tt,ss,ff --temps -40,27,85`` (doc/sizing.md, the
        start-mode study); ``signoff sim signoff/wakeclk.toml lock`` from random starts
-     - open: step 3 (the start-mode study of tub size); RESULT PENDING
+     - shown in tub size's start-mode study (doc/sizing.md, "Start modes and the coupling"): from random
+       starts at tt 27 C, 10 MHz the 20 fF grid ends in phase in 27 of 30, the other 3 slower than a quarter of
+       10 MHz; the chosen coupling (ties within levels, injection from level 1 into level 2 at every stage,
+       deep n-well) ends in phase in 100 of 100 at tt 27 C and at ss -40 C, at both biases. Open on the
+       extracted block: step 6 (the lock bench from random starts)
    * - R20
      - Seed 6 of R19 runs its four rings at 1.3197 MHz with a spread of 0.000 % and phases of 171, 15 and
        -137 degrees, so a lock judged by the spread alone reads locked.
      - high: a stack in a slow mode passes the lock row
      - ``locked = 1`` only where every ring is also within 30 degrees of ring 1 (6)
      - the lock bench's test: an antiphase pair of equal periods reads ``locked = 0``
-     - open: step 3 (the start-mode study of tub size); RESULT PENDING
+     - shown for tub size's lock measure (tubrik.size.lock): tests/test_lock.py reads an antiphase ring and
+       level at equal periods, and the review's seed 6 (171, 15 and -137 degrees), as ``locked = 0``, and a
+       pulse deck with rings at +25 and -35 degrees reads them within 0.5 degree. In the start-mode study the
+       one-stage injections left runs at the nominal frequency with equal periods but level 2 beyond 30
+       degrees (30-36 degrees for the base at tt 27 C), all read unlocked. Open: step 6 (the lock bench
+       reuses the measure)
    * - R21
      - At 10 MHz, ss -40 C the chosen stack leaves the mirror 139 mV of Vsd. 3.3 fF more on each ring node
        (three quarters of the node's own 4.4 fF) takes it under 4 Vt, and the extracted wiring, the
@@ -281,7 +290,10 @@ holds (or the reason for none), the test or run that covers it, and its state.
        and ss -40 C, and staggered starts checked for slow modes that hold (4)
      - ``tub size --spec specs/wakeclk.toml --corners tt,ss,ff --temps -40,27,85`` (doc/sizing.md, the
        start-mode table)
-     - open: step 3 (the start-mode study of tub size); RESULT PENDING
+     - shown in tub size's start-mode study: every sample scored at the 3 MHz and the 10 MHz bias; the
+       chosen coupling has none out of phase in 100 samples at tt 27 C and 100 at ss -40 C, and the staggered
+       starts (columns opposed, levels opposed, quarter turns) end in phase at both corners and both biases,
+       12 of 12. Open on the extracted block: step 6
    * - R25
      - A lock line of 1,300 at full settle, a ring-3 copy that never ends early, and noise sources at 3-11 s a
        simulated microsecond (80 devices) put the budget near 12,800 core-seconds, 107 minutes on 2 cores.
@@ -329,7 +341,12 @@ holds (or the reason for none), the test or run that covers it, and its state.
        noise sources and the budget (1, 2, 4, 6, 7)
      - ``tub size --spec specs/wakeclk.toml --corners tt,ss,ff --temps -40,27,85`` (doc/sizing.md, the
        start-mode table and the chosen point's 100 samples at tt 27 C and ss -40 C)
-     - open: step 3 (the start-mode study of tub size); RESULT PENDING
+     - shown in tub size's start-mode study: injection at every stage of ring 3 from ring 1 (one way), with
+       tgate ties and deep n-well bodies, ends every start in phase at tt 27 C and ss -40 C (100 of 100 at
+       each, scored at both biases); at one stage it locks every sample in frequency but leaves level 2 30-36
+       degrees behind in 8 of 30 (tt 27 C, 10 MHz). Stack current for 10 MHz at tt 27 C 0.334 uA against the grid's 0.243 uA, and
+       0.44 uA at ss -40 C, where the stack and mirror take 1.73 V on the schematic. Its devices in the
+       noise sources and the budget: open, steps 6-8
    * - R30
      - Ring 3's first inverter at W 0.42/0.42 with 50 kOhm ties to ring 4: the tie carries about 170 nA at
        about 8.5 mV, under 1 degree at 10 MHz, the four periods stay within 0.0002 % and ring 3 moves from
@@ -339,7 +356,11 @@ holds (or the reason for none), the test or run that covers it, and its state.
        its own merits, never weakened for the fault, and a fault it hides stays listed with its reason (4)
      - ``tub size --spec specs/wakeclk.toml --corners tt,ss,ff --temps -40,27,85`` (the start-mode table);
        the faults check of ``signoff run signoff/wakeclk.toml`` and signoff/pending
-     - open: step 3 (the start-mode study of tub size); RESULT PENDING
+     - shown in tub size's start-mode study: every coupling with tgate ties, the chosen one included, keeps
+       locked = 1 with the fault (8 degrees at tt 27 C, 3 and 10 MHz), and so do the MIM grid and tree; only
+       candidates that fail lock without the fault read it. The coupling was chosen on its own merits; the
+       fault stays on signoff/pending (tubrik:fault:ring3_min_width) with this reason. Open: step 6 (the
+       fault entry with the lock bench)
    * - R31
      - Uncharged MIMs leave each injecting input about 0.7 V from its operating point. A pseudo-resistor as
        DC device held every ring still at ss -40 C up to 30 us. With the nfet DC device 6 of 6 power-ups are
@@ -352,7 +373,11 @@ holds (or the reason for none), the test or run that covers it, and its state.
        corner and still passes 3 MHz (4, 6)
      - ``tub size --spec specs/wakeclk.toml --corners tt,ss,ff --temps -40,27,85`` (the start-mode table's
        power-up columns); ``signoff sim signoff/wakeclk.toml lock`` (nominal power-ups at the corners)
-     - open: step 3 (the start-mode study of tub size); RESULT PENDING
+     - shown in tub size's start-mode study: the chosen coupling's DC device (a pfet W 0.42 L 1 from the
+       injecting input to its stage's input, gate on VSS) brings its inputs back from power-ups at tt 27 C,
+       ss -40 C and ff 85 C (6 of 6 in phase, both biases) and from every input started a level low (6 of
+       6); an nfet gated by VDD (L 8) left every random start and power-up out of phase. Open: step 6 (the lock
+       bench's nominal power-ups on the extracted block)
    * - R32
      - 27 transistors and 6 MIMs added to the rings' 24 transistors made a 20 us run 1.4 times as long. Lock
        about 1,100, tune 150, pn about 600 (44 noisy devices) and a ring-3 copy that is not caught running

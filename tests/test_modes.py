@@ -258,3 +258,27 @@ def test_inputs_low_start_puts_the_injecting_input_a_level_down():
     start = staggered_start(BASE, injected().coupling, RAILS, "inputs_low")
     assert start["r3_x1"] == pytest.approx(0.3)
     assert start["r1_n1"] == pytest.approx(0.57) and start["r3_n1"] == pytest.approx(1.17)
+
+
+@pytest.fixture(scope="module")
+def models():
+    from conftest import CASES
+    from tubrik.devices.table import Tables
+    from tubrik.size import junction
+    from tubrik.size.ring import DeviceModels
+    return DeviceModels(Tables(CASES / "tables"), junction.read_table(CASES / "size" / "junction.tsv"))
+
+
+def test_coupling_load_scales_with_what_is_drawn(models):
+    from tubrik.size.modes import coupling_load_f
+    ties = candidate_of({"name": "t", "tie": TIE}, BASE, "test").coupling
+    one, every = injected().coupling, injected(stages="every").coupling
+    tie_f = coupling_load_f(models, BASE, ties)
+    one_f, every_f = coupling_load_f(models, BASE, one), coupling_load_f(models, BASE, every)
+    # a tie a node, two channels' junctions on each node, spread over the level's two rings
+    assert 0.1e-15 < tie_f < 2e-15
+    # injection at every stage carries three times the injection at one, beside the same ties
+    assert every_f - tie_f == pytest.approx(3 * (one_f - tie_f), rel=1e-9)
+    # both ways loads each level with an input and an output: more than one way, less than twice
+    both_f = coupling_load_f(models, BASE, injected(direction="both").coupling)
+    assert one_f < both_f < 2 * one_f

@@ -8,14 +8,17 @@ import time
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
+import numpy as np
+
 from tubrik.devices.ngspice import in_parallel
-from tubrik.kit import Kit, KitError
+from tubrik.kit import NFET, PFET, Kit, KitError
 from tubrik.size import lock
-from tubrik.size.candidate import Stack
+from tubrik.size.candidate import Inverter, Stack
+from tubrik.size.ring import SWING_POINTS, node_cap_f
 from tubrik.size.lock import LockError, Sample
 from tubrik.size.spec import Spec, SpecError
-from tubrik.size.stack import (BiasPoint, Coupling, Injection, Mirror, StackError, Tie, bias_for_mhz, check_coupling,
-                               deck_head,
+from tubrik.size.stack import (BiasPoint, Coupling, Injection, Mirror, StackError, Tie, bias_for_mhz, bottom_plate,
+                               check_coupling, deck_head,
                                injecting_input, injections, mim_rules_um, mim_side_um, node, rail, ring_number,
                                rings, stack_netlist)
 
@@ -24,6 +27,8 @@ MIM_TOPOLOGIES = ("none", "grid", "tree", "levels")
 STAGGERED = ("columns", "levels", "quarter")
 # a run whose rings share a frequency within this share of the nominal one is in the nominal mode
 NEAR_NOMINAL = 0.2
+# the supply on the ties' gates in the load estimate
+VDD_V = 1.8
 # VDD's ramp at a power-up, from every node at 0 V
 RAMP_S = 1e-6
 # transient steps a nominal period; crossings are interpolated, so 200 keep the phase within a degree
@@ -270,6 +275,59 @@ def area_um2(stack: Stack, coupling: Coupling, kit: Kit) -> float:
                 + injection.dc_w_um * injection.dc_l_um)
         total += each * sum(1 for _ in injections(stack, injection))
     return total
+
+
+def coupling_load_f(models, stack: Stack, coupling: Coupling, corner: str = "tt", temp_c: int = 27,
+                    ring_v: float = 0.6) -> float:
+    """The ties' and the injection's capacitance, averaged over the nodes of a level's rings, F, for the level that
+    carries more of it: each tie's two channels' junctions on both nodes it joins; each injecting inverter's
+    output load (twice its gate-drain capacitance and its drain junctions) on its ring node, its input (its gate
+    in series with its MIM) and the MIM's bottom plate on the driving node, and the DC device's junction on the
+    stage's input node. Ties share a level's rings, so the level's load is spread over all of them."""
+    per_level = [0.0] * (stack.levels + 1)
+    junction_n = models.junction(NFET, corner, temp_c)
+    junction_p = models.junction(PFET, corner, temp_c)
+    tie = coupling.tie
+    if tie is not None:
+        ties = (stack.stages if tie.nodes == "every" else 1) * (stack.columns - 1)
+        each = 2 * (junction_n.mean_drain_f(tie.w_um, 1, ring_v) + junction_p.mean_drain_f(tie.w_um, 1, ring_v))
+        if tie.kind == "tgate":
+            # the nfet's channel, on with its gate on VDD, hangs its gate capacitance on the two nodes it joins
+            table = models.table(NFET, corner, temp_c)
+            vgs_v = min(VDD_V - ring_v / 2, table.grid["vgs_v"][-1])
+            each += table.value("cgg_f_um", tie.l_um, vgs_v, table.grid["vds_v"][0]) * tie.w_um
+        for level in range(1, stack.levels + 1):
+            per_level[level] += ties * each
+    injection = coupling.injection
+    if injection is not None:
+        inv = stack.inverter
+        scaled = Inverter(inv.wp_um * injection.scale, inv.wn_um * injection.scale, inv.lp_um, inv.ln_um)
+        gate = gate_f(models, scaled, corner, temp_c, ring_v)
+        output = node_cap_f(models, scaled, corner, temp_c, ring_v, 0.0) - gate
+        # the input swings against the output: its gate-drain capacitance counts once more (Miller)
+        gate += (output - junction_n.mean_drain_f(scaled.wn_um, 1, ring_v)
+                 - junction_p.mean_drain_f(scaled.wp_um, 1, ring_v)) / 2
+        mim = injection.cap_ff * 1e-15
+        plate = bottom_plate(injection.cap_ff, corner).ff * 1e-15
+        dc = (junction_p if injection.dc == "pfet" else junction_n).mean_drain_f(injection.dc_w_um, 1, ring_v)
+        for source, target, _ in injections(stack, injection):
+            per_level[(target - 1) // stack.columns + 1] += output + dc
+            per_level[(source - 1) // stack.columns + 1] += gate * mim / (gate + mim) + plate
+    return max(per_level) / (stack.columns * stack.stages)
+
+
+def gate_f(models, inverter, corner: str, temp_c: int, ring_v: float) -> float:
+    """An inverter's input capacitance over its swing, F: the gate part of tubrik.size.ring's node capacitance."""
+    table_n = models.table(NFET, corner, temp_c)
+    table_p = models.table(PFET, corner, temp_c)
+    inputs = np.linspace(0.0, ring_v, SWING_POINTS)
+    vgs = table_n.grid["vgs_v"]
+    vds = min(max(ring_v / 2, table_n.grid["vds_v"][0]), table_n.grid["vds_v"][-1])
+
+    def mean(table, l_um, at):
+        return float(np.mean(np.interp(at, vgs, table._slice("cgg_f_um", l_um, vds, 0.0))))
+    return (mean(table_n, inverter.ln_um, inputs) * inverter.wn_um
+            + mean(table_p, inverter.lp_um, ring_v - inputs) * inverter.wp_um)
 
 
 def sample_circuit(setup: Setup, stack: Stack, coupling: Coupling, point: Point, bias: BiasPoint, mc: bool,

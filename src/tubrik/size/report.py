@@ -205,8 +205,10 @@ def document(result, judge: Judge, plot: Path) -> str:
               "within the settle is not seen, and one still present at the window is counted as holding. Its "
               "samples run at tt 27 C and ss -40 C only; ff 85 C is seen through its nominal power-ups.",
               "- The lock model of the search and the feasibility table above take a MIM coupling of the search's "
-              "own; the chosen coupling's load enters only the simulated biases of the start-mode study and the "
-              "model check, not the design point's model predictions.",
+              "own. At the chosen point the lock yield is the start-mode study's share in phase, and the model "
+              "takes the chosen coupling's load from an estimate of its capacitances (ties' channels and "
+              "junctions, the injecting inverters' outputs and inputs, the DC devices' junctions), not from a "
+              "simulation; the model check above holds it to the schematic at tt 27 C.",
               "- The level shifter's load on ls_in is its input pair's gates with their drains held (no Miller part); "
               "the other cells of the level shifter, the mirror and the supply are bench sources here: the stack is "
               "fed by an ideal current, and its headroom adds the model's mirror saturation voltage.",

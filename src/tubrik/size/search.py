@@ -35,12 +35,15 @@ class Candidate:
     coupling_ff: float      # drawn coupling capacitor between corresponding nodes (0: none)
     topology: str           # which rings the capacitors couple (tubrik.size.stack)
     shifter: str            # the level shifter's first-cut option (tubrik.size.shifter)
+    load_f: float = 0.0     # ties' and injection's load a ring node, F (tubrik.size.modes.coupling_load_f)
+    lock_share: float | None = None     # a simulated share in phase that stands for the lock model's yield
 
     @property
     def name(self) -> str:
         s = self.stack
         return (f"{s.levels}x{s.columns} n{s.stages} {s.inverter.name} {s.bodies} k{self.k} "
-                f"cc{self.coupling_ff:g}{self.topology[0] if self.coupling_ff else ''} {self.shifter}")
+                f"cc{self.coupling_ff:g}{self.topology[0] if self.coupling_ff else ''} {self.shifter}"
+                + (f" load{self.load_f * 1e15:.2f}f" if self.load_f else ""))
 
 
 @dataclass(frozen=True)
@@ -90,10 +93,10 @@ class Judge:
         substrate (tubrik.size.stack), one a pair on the pair's second ring; in-phase lock moves no charge through
         the capacitors themselves (tubrik.size.noise)."""
         if not candidate.coupling_ff:
-            return 0.0
+            return candidate.load_f
         coupling = Coupling.of(candidate.topology, candidate.coupling_ff, candidate.stack)
         plates = max(sum(1 for _, b in coupling.pairs if b == ring) for ring in range(1, candidate.stack.rings + 1))
-        return plates * bottom_plate(candidate.coupling_ff).ff * 1e-15
+        return plates * bottom_plate(candidate.coupling_ff).ff * 1e-15 + candidate.load_f
 
     @lru_cache(maxsize=4096)
     def point(self, stack: Stack, corner: str, temp_c: int, f_hz: float, extra_f: float) -> StackPoint:
@@ -179,7 +182,7 @@ class Judge:
         for target in (low, high):
             at = self.point(stack, corner, temp_c, target * MHZ, extra).levels[0]
             yields.append(self.lock_yield(candidate, at.ring_v, at.node_cap_f, corner, temp_c))
-        figures["lock_yield"] = min(yields)
+        figures["lock_yield"] = min(yields) if candidate.lock_share is None else candidate.lock_share
         locked = stack.rings if figures["lock_yield"] >= limits.lock_min else 1
         ring = self.point(stack, corner, temp_c, high * MHZ, extra).levels[0]
         figures["pn_100k_dbc"] = noise_model.pn_dbc(high * MHZ, self.offset_hz, ring.current_a, locked,

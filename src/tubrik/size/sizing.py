@@ -266,10 +266,16 @@ def run(spec: Spec, command: str, tables: Path, headroom: Path, out: Path, jobs:
     found = modes.study(spec, pick.candidate.stack, mirror_of(spec, pick), shifter_load(pick, spec), out / "modes",
                         jobs, log)
     timings["start modes"] = time.monotonic() - began
-    bodies = found.chosen.candidate.bodies
-    if bodies != pick.candidate.stack.bodies:
-        log(f"the start-mode study chose bodies {bodies}: the chosen point's models again on them")
-        pick = judge.evaluate(replace(pick.candidate, stack=replace(pick.candidate.stack, bodies=bodies)))
+    # the chosen point's models again with the chosen coupling: its bodies, its MIMs, its ties' and injection's load
+    coupling = found.chosen.candidate.coupling
+    stack = replace(pick.candidate.stack, bodies=found.chosen.candidate.bodies)
+    ring_v = pick.points[("tt", 27, spec.number("targets", "f_high_mhz"))]["ring_v"][0]
+    load_f = modes.coupling_load_f(models, stack, coupling, "tt", 27, ring_v)
+    log(f"the chosen coupling {found.chosen.candidate.name}: bodies {stack.bodies}, {load_f * 1e15:.3g} fF a node")
+    shares = [found.chosen.share(corner, temp_c, found.targets) for corner, temp_c in found.setup.random]
+    pick = judge.evaluate(replace(pick.candidate, stack=stack, coupling_ff=coupling.cap_ff if coupling.pairs else 0.0,
+                                  topology=coupling.topology if coupling.pairs else pick.candidate.topology,
+                                  load_f=load_f, lock_share=min(shares)))
     began = time.monotonic()
     check = model_check(models, spec, pick, out, found.chosen.candidate.coupling)
     timings["model check"] = time.monotonic() - began

@@ -46,10 +46,10 @@ One ring of the reference inverter at 90.36 nA, tt 27 C, with modulated shot noi
 
 | case | stack | coupling | target MHz | bias uA (tt 27 C, schematic) | share within 0.5 % | median spread % | max spread % | model share, free-running | fitted lock range % | s |
 |---|---|---|---|---|---|---|---|---|---|---|
-| series | 2 x 1 w2_1_l0.15_0.15 | none | 10 | 0.0904 | 0.000 (0 of 30) | 1.372 | 5.268 | 0.207 | 0.033 | 33 |
-| shared | 1 x 2 w2_1_l0.15_0.15 | none | 10 | 0.1807 | 0.000 (0 of 30) | 17.780 | 68.678 | 0.024 | 0.364 | 38 |
-| coupled_chain | 2 x 2 w2_1_l0.15_0.15 | 10 fF chain | 10 | 0.1940 | 0.900 (27 of 30) | 0.000 | 0.085 | 0.000 | 38.010 | 54 |
-| coupled_grid | 2 x 2 w2_1_l0.15_0.15 | 10 fF grid | 10 | 0.1981 | 1.000 (30 of 30) | 0.000 | 0.064 | 0.000 | 51.243 | 50 |
+| series | 2 x 1 w2_1_l0.15_0.15 | none | 10 | 0.0904 | 0.000 (0 of 30) | 1.372 | 5.268 | 0.207 | 0.033 | 28 |
+| shared | 1 x 2 w2_1_l0.15_0.15 | none | 10 | 0.1807 | 0.000 (0 of 30) | 17.780 | 68.678 | 0.024 | 0.364 | 29 |
+| coupled_chain | 2 x 2 w2_1_l0.15_0.15 | 10 fF chain | 10 | 0.1940 | 0.900 (27 of 30) | 0.000 | 0.085 | 0.000 | 38.010 | 43 |
+| coupled_grid | 2 x 2 w2_1_l0.15_0.15 | 10 fF grid | 10 | 0.1981 | 1.000 (30 of 30) | 0.000 | 0.064 | 0.000 | 51.243 | 44 |
 
 Fitted: series lock range 0.033 %, shared-rail lock range 0.364 %; beta of the coupling capacitor: chain 0.55, grid 0.744. Budget terms not simulated here: divider 20 nA (tables, tt 27 C), EA 11 nA (sizing file).
 
@@ -59,42 +59,42 @@ The chosen ring sizing at one to four levels (2 columns, k 14), from the model a
 
 | levels x columns | corner | temp C | stack V at 10 MHz (with mirror) | model margin V | headroom V | bias 3 MHz uA | bias 10 MHz uA | fits | lock yield (model, tt 27 C) |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 x 2 | tt | -40 | 0.795 | 0.074 | +0.931 | 0.0048 | 0.0177 | yes | 0.984 |
-| 1 x 2 | tt | 27 | 0.635 | 0.074 | +1.091 | 0.0036 | 0.0137 | yes | 0.984 |
-| 1 x 2 | tt | 85 | 0.565 | 0.074 | +1.161 | 0.0030 | 0.0116 | yes | 0.984 |
-| 1 x 2 | ss | -40 | 0.857 | 0.074 | +0.869 | 0.0054 | 0.0195 | yes | 0.984 |
-| 1 x 2 | ss | 27 | 0.688 | 0.074 | +1.038 | 0.0040 | 0.0152 | yes | 0.984 |
-| 1 x 2 | ss | 85 | 0.607 | 0.074 | +1.119 | 0.0033 | 0.0128 | yes | 0.984 |
-| 1 x 2 | ff | -40 | 0.718 | 0.074 | +1.007 | 0.0042 | 0.0155 | yes | 0.984 |
-| 1 x 2 | ff | 27 | 0.577 | 0.074 | +1.149 | 0.0032 | 0.0120 | yes | 0.984 |
-| 1 x 2 | ff | 85 | 0.525 | 0.074 | +1.201 | 0.0026 | 0.0104 | yes | 0.984 |
-| 2 x 2 | tt | -40 | 1.505 | 0.148 | +0.147 | 0.0054 | 0.0199 | yes | 0.979 |
-| 2 x 2 | tt | 27 | 1.177 | 0.148 | +0.474 | 0.0041 | 0.0154 | yes | 0.979 |
-| 2 x 2 | tt | 85 | 1.018 | 0.148 | +0.633 | 0.0033 | 0.0130 | yes | 0.979 |
-| 2 x 2 | ss | -40 | 1.628 | 0.148 | +0.024 | 0.0060 | 0.0219 | yes | 0.979 |
-| 2 x 2 | ss | 27 | 1.285 | 0.148 | +0.366 | 0.0045 | 0.0171 | yes | 0.979 |
-| 2 x 2 | ss | 85 | 1.102 | 0.148 | +0.550 | 0.0037 | 0.0144 | yes | 0.979 |
-| 2 x 2 | ff | -40 | 1.352 | 0.148 | +0.300 | 0.0048 | 0.0175 | yes | 0.979 |
-| 2 x 2 | ff | 27 | 1.060 | 0.148 | +0.591 | 0.0036 | 0.0135 | yes | 0.979 |
-| 2 x 2 | ff | 85 | 0.937 | 0.148 | +0.715 | 0.0030 | 0.0117 | yes | 0.979 |
-| 3 x 2 | tt | -40 | 2.209 | 0.222 | -0.631 | 0.0054 | 0.0199 | no | 0.974 |
-| 3 x 2 | tt | 27 | 1.714 | 0.222 | -0.137 | 0.0041 | 0.0154 | no | 0.974 |
-| 3 x 2 | tt | 85 | 1.466 | 0.222 | +0.112 | 0.0033 | 0.0130 | yes | 0.974 |
-| 3 x 2 | ss | -40 | 2.394 | 0.222 | -0.816 | 0.0060 | 0.0219 | no | 0.974 |
-| 3 x 2 | ss | 27 | 1.876 | 0.222 | -0.298 | 0.0045 | 0.0171 | no | 0.974 |
-| 3 x 2 | ss | 85 | 1.591 | 0.222 | -0.014 | 0.0037 | 0.0144 | no | 0.974 |
-| 3 x 2 | ff | -40 | 1.980 | 0.222 | -0.402 | 0.0048 | 0.0175 | no | 0.974 |
-| 3 x 2 | ff | 27 | 1.539 | 0.222 | +0.039 | 0.0036 | 0.0135 | yes | 0.974 |
-| 3 x 2 | ff | 85 | 1.343 | 0.222 | +0.234 | 0.0030 | 0.0117 | yes | 0.974 |
-| 4 x 2 | tt | -40 | 2.913 | 0.297 | -1.409 | 0.0054 | 0.0199 | no | 0.967 |
-| 4 x 2 | tt | 27 | 2.251 | 0.297 | -0.748 | 0.0041 | 0.0154 | no | 0.967 |
-| 4 x 2 | tt | 85 | 1.913 | 0.297 | -0.410 | 0.0033 | 0.0130 | no | 0.967 |
-| 4 x 2 | ss | -40 | 3.160 | 0.297 | -1.656 | 0.0060 | 0.0219 | no | 0.967 |
-| 4 x 2 | ss | 27 | 2.466 | 0.297 | -0.963 | 0.0045 | 0.0171 | no | 0.967 |
-| 4 x 2 | ss | 85 | 2.080 | 0.297 | -0.577 | 0.0037 | 0.0144 | no | 0.967 |
-| 4 x 2 | ff | -40 | 2.607 | 0.297 | -1.104 | 0.0048 | 0.0175 | no | 0.967 |
-| 4 x 2 | ff | 27 | 2.018 | 0.297 | -0.514 | 0.0036 | 0.0135 | no | 0.967 |
-| 4 x 2 | ff | 85 | 1.750 | 0.297 | -0.247 | 0.0030 | 0.0117 | no | 0.967 |
+| 1 x 2 | tt | -40 | 0.788 | 0.074 | +0.937 | 0.0042 | 0.0156 | yes | 0.015 |
+| 1 x 2 | tt | 27 | 0.628 | 0.074 | +1.097 | 0.0032 | 0.0120 | yes | 0.015 |
+| 1 x 2 | tt | 85 | 0.559 | 0.074 | +1.167 | 0.0026 | 0.0102 | yes | 0.015 |
+| 1 x 2 | ss | -40 | 0.850 | 0.074 | +0.875 | 0.0047 | 0.0172 | yes | 0.015 |
+| 1 x 2 | ss | 27 | 0.681 | 0.074 | +1.045 | 0.0035 | 0.0134 | yes | 0.015 |
+| 1 x 2 | ss | 85 | 0.600 | 0.074 | +1.126 | 0.0029 | 0.0113 | yes | 0.015 |
+| 1 x 2 | ff | -40 | 0.712 | 0.074 | +1.014 | 0.0037 | 0.0136 | yes | 0.015 |
+| 1 x 2 | ff | 27 | 0.571 | 0.074 | +1.155 | 0.0028 | 0.0105 | yes | 0.015 |
+| 1 x 2 | ff | 85 | 0.518 | 0.074 | +1.207 | 0.0023 | 0.0091 | yes | 0.015 |
+| 2 x 2 | tt | -40 | 1.481 | 0.148 | +0.171 | 0.0042 | 0.0156 | yes | 0 |
+| 2 x 2 | tt | 27 | 1.153 | 0.148 | +0.498 | 0.0032 | 0.0120 | yes | 0 |
+| 2 x 2 | tt | 85 | 0.994 | 0.148 | +0.658 | 0.0026 | 0.0102 | yes | 0 |
+| 2 x 2 | ss | -40 | 1.605 | 0.148 | +0.047 | 0.0047 | 0.0172 | yes | 0 |
+| 2 x 2 | ss | 27 | 1.259 | 0.148 | +0.393 | 0.0035 | 0.0134 | yes | 0 |
+| 2 x 2 | ss | 85 | 1.076 | 0.148 | +0.575 | 0.0029 | 0.0113 | yes | 0 |
+| 2 x 2 | ff | -40 | 1.329 | 0.148 | +0.323 | 0.0037 | 0.0136 | yes | 0 |
+| 2 x 2 | ff | 27 | 1.039 | 0.148 | +0.613 | 0.0028 | 0.0105 | yes | 0 |
+| 2 x 2 | ff | 85 | 0.914 | 0.148 | +0.738 | 0.0023 | 0.0091 | yes | 0 |
+| 3 x 2 | tt | -40 | 2.174 | 0.222 | -0.596 | 0.0042 | 0.0156 | no | 0 |
+| 3 x 2 | tt | 27 | 1.678 | 0.222 | -0.101 | 0.0032 | 0.0120 | no | 0 |
+| 3 x 2 | tt | 85 | 1.429 | 0.222 | +0.148 | 0.0026 | 0.0102 | yes | 0 |
+| 3 x 2 | ss | -40 | 2.359 | 0.222 | -0.781 | 0.0047 | 0.0172 | no | 0 |
+| 3 x 2 | ss | 27 | 1.837 | 0.222 | -0.259 | 0.0035 | 0.0134 | no | 0 |
+| 3 x 2 | ss | 85 | 1.553 | 0.222 | +0.025 | 0.0029 | 0.0113 | yes | 0 |
+| 3 x 2 | ff | -40 | 1.946 | 0.222 | -0.368 | 0.0037 | 0.0136 | no | 0 |
+| 3 x 2 | ff | 27 | 1.506 | 0.222 | +0.071 | 0.0028 | 0.0105 | yes | 0 |
+| 3 x 2 | ff | 85 | 1.309 | 0.222 | +0.269 | 0.0023 | 0.0091 | yes | 0 |
+| 4 x 2 | tt | -40 | 2.866 | 0.297 | -1.363 | 0.0042 | 0.0156 | no | 0 |
+| 4 x 2 | tt | 27 | 2.203 | 0.297 | -0.700 | 0.0032 | 0.0120 | no | 0 |
+| 4 x 2 | tt | 85 | 1.864 | 0.297 | -0.361 | 0.0026 | 0.0102 | no | 0 |
+| 4 x 2 | ss | -40 | 3.113 | 0.297 | -1.610 | 0.0047 | 0.0172 | no | 0 |
+| 4 x 2 | ss | 27 | 2.415 | 0.297 | -0.911 | 0.0035 | 0.0134 | no | 0 |
+| 4 x 2 | ss | 85 | 2.029 | 0.297 | -0.526 | 0.0029 | 0.0113 | no | 0 |
+| 4 x 2 | ff | -40 | 2.562 | 0.297 | -1.059 | 0.0037 | 0.0136 | no | 0 |
+| 4 x 2 | ff | 27 | 1.974 | 0.297 | -0.470 | 0.0028 | 0.0105 | no | 0 |
+| 4 x 2 | ff | 85 | 1.704 | 0.297 | -0.200 | 0.0023 | 0.0091 | no | 0 |
 
 ## Search
 
@@ -136,10 +136,10 @@ The chosen ring sizing at one to four levels (2 columns, k 14), from the model a
 
 ## The chosen point
 
-The least current on the front with pn_100k at least 3 dB under its limit: **2x2 n3 w2.3_1.16_l0.15_0.15 dnw k14 cc20g long_input**.
+The least current on the front with pn_100k at least 3 dB under its limit: **2x2 n3 w2.3_1.16_l0.15_0.15 dnw k14 cc0 long_input load2.49f**.
 
-- Current at 10 MHz, tt 27 C (model): stack 0.215 uA, mirror branch 0.015 uA, starved inverter 0.135 uA, buffer 0.201 uA, divider 0.0200 uA, EA 0.0110 uA: **0.598 uA** against 4 uA.
-- pn_100k (model) -87.5 dBc/Hz; lock yield (model) 0.979; worst headroom +0.024 V.
+- Current at 10 MHz, tt 27 C (model): stack 0.256 uA, mirror branch 0.018 uA, starved inverter 0.135 uA, buffer 0.201 uA, divider 0.0200 uA, EA 0.0110 uA: **0.642 uA** against 4 uA.
+- pn_100k (model) -88.3 dBc/Hz; lock yield (model) 1.000; worst headroom +0.007 V.
 
 ### Start modes and the coupling
 
@@ -191,333 +191,109 @@ Staggered starts on the chosen coupling, nominal devices (columns: the last colu
 
 | start | point | end state |
 |---|---|---|
-| columns | ss -40 C 10 MHz | locked 1, 9.44 MHz, phase 2 deg |
-| columns | ss -40 C 3 MHz | locked 1, 2.88 MHz, phase 1 deg |
-| columns | tt 27 C 10 MHz | locked 1, 9.92 MHz, phase 14 deg |
-| columns | tt 27 C 3 MHz | locked 1, 3 MHz, phase 13 deg |
-| levels | ss -40 C 10 MHz | locked 1, 9.44 MHz, phase 2 deg |
-| levels | ss -40 C 3 MHz | locked 1, 2.88 MHz, phase 1 deg |
-| levels | tt 27 C 10 MHz | locked 1, 9.92 MHz, phase 14 deg |
-| levels | tt 27 C 3 MHz | locked 1, 3 MHz, phase 13 deg |
-| quarter | ss -40 C 10 MHz | locked 1, 9.44 MHz, phase 2 deg |
-| quarter | ss -40 C 3 MHz | locked 1, 2.88 MHz, phase 1 deg |
-| quarter | tt 27 C 10 MHz | locked 1, 9.92 MHz, phase 14 deg |
-| quarter | tt 27 C 3 MHz | locked 1, 3 MHz, phase 13 deg |
+| inputs_low | ff 85 C 10 MHz | locked 1, 10 MHz, phase 6 deg |
+| inputs_low | ff 85 C 3 MHz | locked 1, 3.04 MHz, phase 7 deg |
+| inputs_low | ss -40 C 10 MHz | locked 1, 9.44 MHz, phase 2 deg |
+| inputs_low | ss -40 C 3 MHz | locked 1, 2.88 MHz, phase 1 deg |
+| inputs_low | tt 27 C 10 MHz | locked 1, 9.92 MHz, phase 14 deg |
+| inputs_low | tt 27 C 3 MHz | locked 1, 3 MHz, phase 13 deg |
 
-Every run that did not end in phase, with its mode in the window after the settle (phases of rings 2 on against ring 1, degrees). Each was still there after the whole settle, so none of these decayed within the lock bench's settle window; a mode that decays within it ends in phase and is not listed:
+Runs that ended at the nominal frequency, the rings' periods within 0.5 %, but with a ring beyond 30 degrees of ring 1 (level 2 lagging; each such run counts as out of phase):
 
-| candidate | point | start | end state | ring phases deg | spread % |
-|---|---|---|---|---|---|
-| grid | tt 27 C 10 MHz | random, seed 2 | 0 of 4 rings run | - | - |
-| grid | tt 27 C 10 MHz | random, seed 6 | 0 of 4 rings run | - | - |
-| grid | tt 27 C 10 MHz | random, seed 22 | 0 of 4 rings run | - | - |
-| tree | ss -40 C 10 MHz | random, seed 23 | locked 0, 10.3 MHz, phase 31 deg | 31, 4, 29 | 0.227 |
-| tree | ss -40 C 3 MHz | random, seed 23 | locked 0, 3.18 MHz, phase 51 deg | -51, 10, -40 | 0.386 |
-| tree | tt 27 C 10 MHz | random, seed 1 | 2 of 4 rings run | - | - |
-| ties_mims | tt 27 C 10 MHz | random, seed 2 | 0 of 4 rings run | - | - |
-| ties_mims | tt 27 C 10 MHz | random, seed 6 | 0 of 4 rings run | - | - |
-| inj | tt 27 C 10 MHz | random, seed 4 | locked 0, 10.1 MHz, phase 32 deg | 0, 32, 32 | 0.000253 |
-| inj | tt 27 C 10 MHz | random, seed 5 | locked 0, 10.1 MHz, phase 34 deg | 0, 34, 34 | 0.000263 |
-| inj | tt 27 C 10 MHz | random, seed 9 | locked 0, 9.19 MHz, phase 33 deg | 0, 33, 33 | 0.000276 |
-| inj | tt 27 C 10 MHz | random, seed 11 | locked 0, 10.6 MHz, phase 30 deg | 0, 30, 30 | 5.28e-05 |
-| inj | tt 27 C 10 MHz | random, seed 22 | locked 0, 10.7 MHz, phase 31 deg | 0, 31, 30 | 0 |
-| inj | tt 27 C 10 MHz | random, seed 23 | locked 0, 11.2 MHz, phase 36 deg | 0, 36, 36 | 0.000505 |
-| inj | tt 27 C 10 MHz | random, seed 26 | locked 0, 9.29 MHz, phase 30 deg | 0, 30, 30 | 0.000464 |
-| inj | tt 27 C 10 MHz | random, seed 28 | locked 0, 10.3 MHz, phase 32 deg | 0, 32, 31 | 0.000257 |
-| inj | ss -40 C 10 MHz | power-up | locked 0, 9.5 MHz, phase 43 deg | 0, 43, 43 | 0.000285 |
-| inj_substrate | tt 27 C 10 MHz | random, seed 1 | locked 0, 10.5 MHz, phase 33 deg | 0, 33, 33 | 0.000263 |
-| inj_substrate | tt 27 C 10 MHz | random, seed 4 | locked 0, 10.1 MHz, phase 31 deg | 0, 31, 31 | 0.000253 |
-| inj_substrate | tt 27 C 10 MHz | random, seed 5 | locked 0, 10.1 MHz, phase 34 deg | 0, 34, 34 | 0.000263 |
-| inj_substrate | tt 27 C 10 MHz | random, seed 6 | locked 0, 10 MHz, phase 30 deg | 0, 30, 30 | 0.00025 |
-| inj_substrate | tt 27 C 10 MHz | random, seed 9 | locked 0, 9.18 MHz, phase 32 deg | 0, 32, 32 | 0.000276 |
-| inj_substrate | tt 27 C 10 MHz | random, seed 11 | locked 0, 10.5 MHz, phase 32 deg | -0, 32, 32 | 0.000348 |
-| inj_substrate | tt 27 C 10 MHz | random, seed 13 | locked 0, 10.6 MHz, phase 31 deg | 0, 31, 30 | 0.000264 |
-| inj_substrate | tt 27 C 10 MHz | random, seed 14 | locked 0, 10.3 MHz, phase 32 deg | 0, 32, 32 | 0 |
-| inj_substrate | tt 27 C 10 MHz | random, seed 18 | locked 0, 9.52 MHz, phase 31 deg | 0, 31, 31 | 9.52e-05 |
-| inj_substrate | tt 27 C 10 MHz | random, seed 19 | locked 0, 9.38 MHz, phase 32 deg | 0, 32, 32 | 0 |
-| inj_substrate | tt 27 C 10 MHz | random, seed 20 | locked 0, 10.5 MHz, phase 30 deg | 0, 30, 30 | 0.000262 |
-| inj_substrate | tt 27 C 10 MHz | random, seed 22 | locked 0, 10.7 MHz, phase 33 deg | 0, 33, 33 | 0.000246 |
-| inj_substrate | tt 27 C 10 MHz | random, seed 23 | locked 0, 11.2 MHz, phase 34 deg | 0, 34, 33 | 0.000258 |
-| inj_substrate | tt 27 C 10 MHz | random, seed 24 | locked 0, 8.36 MHz, phase 32 deg | 0, 32, 31 | 0.000251 |
-| inj_substrate | tt 27 C 10 MHz | random, seed 25 | locked 0, 10.5 MHz, phase 31 deg | 0, 31, 30 | 0.000251 |
-| inj_substrate | tt 27 C 10 MHz | random, seed 26 | locked 0, 9.26 MHz, phase 31 deg | 0, 31, 31 | 0 |
-| inj_substrate | tt 27 C 10 MHz | random, seed 27 | locked 0, 8.96 MHz, phase 32 deg | 0, 32, 32 | 0.000269 |
-| inj_substrate | tt 27 C 10 MHz | random, seed 28 | locked 0, 10.3 MHz, phase 34 deg | 0, 34, 33 | 0.000257 |
-| inj_substrate | tt 27 C 10 MHz | random, seed 29 | locked 0, 9.3 MHz, phase 31 deg | 0, 31, 31 | 0.000186 |
-| inj_substrate | tt 27 C 10 MHz | random, seed 30 | locked 0, 8.96 MHz, phase 32 deg | 0, 32, 32 | 0 |
-| inj_substrate | tt 27 C 10 MHz | power-up | locked 0, 9.89 MHz, phase 31 deg | 0, 31, 30 | 0.000297 |
-| inj_substrate | ss -40 C 10 MHz | power-up | locked 0, 9.51 MHz, phase 44 deg | 0, 44, 44 | 0 |
-| inj_half | tt 27 C 10 MHz | random, seed 5 | locked 0, 10.1 MHz, phase 32 deg | 0, 32, 32 | 0 |
-| inj_half | tt 27 C 10 MHz | random, seed 9 | locked 0, 9.17 MHz, phase 31 deg | 0, 31, 31 | 0.000183 |
-| inj_half | tt 27 C 10 MHz | random, seed 23 | locked 0, 11.2 MHz, phase 34 deg | 0, 34, 34 | 0.000258 |
-| inj_half | ss -40 C 10 MHz | power-up | locked 0, 9.48 MHz, phase 38 deg | 0, 38, 38 | 0.000285 |
-| inj_double | tt 27 C 10 MHz | random, seed 1 | locked 0, 10.5 MHz, phase 35 deg | 0, 35, 34 | 0.000253 |
-| inj_double | tt 27 C 10 MHz | random, seed 2 | locked 0, 10 MHz, phase 32 deg | -0, 32, 32 | 0.000261 |
-| inj_double | tt 27 C 10 MHz | random, seed 4 | locked 0, 10.1 MHz, phase 36 deg | 0, 36, 36 | 0.000264 |
-| inj_double | tt 27 C 10 MHz | random, seed 5 | locked 0, 10.1 MHz, phase 39 deg | 0, 39, 39 | 0.000253 |
-| inj_double | tt 27 C 10 MHz | random, seed 6 | locked 0, 10.1 MHz, phase 30 deg | 0, 30, 30 | 0.000261 |
-| inj_double | tt 27 C 10 MHz | random, seed 7 | locked 0, 10.4 MHz, phase 34 deg | 0, 34, 34 | 0.000458 |
-| inj_double | tt 27 C 10 MHz | random, seed 8 | locked 0, 9.6 MHz, phase 30 deg | 0, 30, 30 | 0.000192 |
-| inj_double | tt 27 C 10 MHz | random, seed 9 | locked 0, 9.21 MHz, phase 36 deg | 0, 36, 36 | 0.000276 |
-| inj_double | tt 27 C 10 MHz | random, seed 10 | locked 0, 9.41 MHz, phase 33 deg | 0, 33, 32 | 0.000188 |
-| inj_double | tt 27 C 10 MHz | random, seed 11 | locked 0, 10.6 MHz, phase 35 deg | 0, 35, 35 | 0 |
-| inj_double | tt 27 C 10 MHz | random, seed 12 | locked 0, 9.79 MHz, phase 30 deg | 0, 30, 30 | 0.000783 |
-| inj_double | tt 27 C 10 MHz | random, seed 13 | locked 0, 10.6 MHz, phase 33 deg | 0, 33, 33 | 0 |
-| inj_double | tt 27 C 10 MHz | random, seed 14 | locked 0, 10.4 MHz, phase 35 deg | 0, 35, 35 | 0 |
-| inj_double | tt 27 C 10 MHz | random, seed 15 | locked 0, 10 MHz, phase 31 deg | 0, 31, 31 | 0 |
-| inj_double | tt 27 C 10 MHz | random, seed 17 | locked 0, 9.5 MHz, phase 31 deg | 0, 31, 31 | 0.000285 |
-| inj_double | tt 27 C 10 MHz | random, seed 18 | locked 0, 9.56 MHz, phase 33 deg | 0, 33, 33 | 0.000287 |
-| inj_double | tt 27 C 10 MHz | random, seed 19 | locked 0, 9.42 MHz, phase 32 deg | 0, 32, 32 | 0.000471 |
-| inj_double | tt 27 C 10 MHz | random, seed 20 | locked 0, 10.5 MHz, phase 33 deg | 0, 33, 33 | 0.000252 |
-| inj_double | tt 27 C 10 MHz | random, seed 22 | locked 0, 10.7 MHz, phase 35 deg | 0, 35, 35 | 0.000268 |
-| inj_double | tt 27 C 10 MHz | random, seed 23 | locked 0, 11.2 MHz, phase 41 deg | 0, 41, 40 | 0.000258 |
-| inj_double | tt 27 C 10 MHz | random, seed 24 | locked 0, 8.38 MHz, phase 33 deg | 0, 33, 33 | 0.000251 |
-| inj_double | tt 27 C 10 MHz | random, seed 25 | locked 0, 10.5 MHz, phase 32 deg | 0, 32, 32 | 0.000252 |
-| inj_double | tt 27 C 10 MHz | random, seed 26 | locked 0, 9.29 MHz, phase 35 deg | 0, 35, 35 | 0.000279 |
-| inj_double | tt 27 C 10 MHz | random, seed 27 | locked 0, 9 MHz, phase 34 deg | 0, 34, 34 | 0.00027 |
-| inj_double | tt 27 C 10 MHz | random, seed 28 | locked 0, 10.3 MHz, phase 37 deg | 0, 37, 36 | 0.000257 |
-| inj_double | tt 27 C 10 MHz | random, seed 29 | locked 0, 9.34 MHz, phase 33 deg | 0, 33, 33 | 0 |
-| inj_double | tt 27 C 10 MHz | random, seed 30 | locked 0, 8.98 MHz, phase 34 deg | 0, 34, 33 | 0 |
-| inj_double | tt 27 C 10 MHz | power-up | locked 0, 9.91 MHz, phase 33 deg | 0, 33, 33 | 0.000297 |
-| inj_double | ss -40 C 10 MHz | power-up | locked 0, 9.53 MHz, phase 49 deg | 0, 49, 49 | 0.000191 |
-| inj_mim10 | tt 27 C 10 MHz | random, seed 1 | locked 0, 10.5 MHz, phase 44 deg | 0, 44, 44 | 0.000517 |
-| inj_mim10 | tt 27 C 10 MHz | random, seed 2 | locked 0, 10 MHz, phase 40 deg | -0, 40, 39 | 0.000261 |
-| inj_mim10 | tt 27 C 10 MHz | random, seed 3 | locked 0, 8.56 MHz, phase 38 deg | 0, 38, 38 | 0.000513 |
-| inj_mim10 | tt 27 C 10 MHz | random, seed 4 | locked 0, 10.1 MHz, phase 43 deg | 0, 43, 43 | 0 |
-| inj_mim10 | tt 27 C 10 MHz | random, seed 5 | locked 0, 10.1 MHz, phase 46 deg | 0, 46, 46 | 0.000212 |
-| inj_mim10 | tt 27 C 10 MHz | random, seed 6 | locked 0, 10.1 MHz, phase 38 deg | 0, 38, 38 | 0.000524 |
-| inj_mim10 | tt 27 C 10 MHz | random, seed 7 | locked 0, 10.4 MHz, phase 41 deg | 0, 41, 40 | 0.00026 |
-| inj_mim10 | tt 27 C 10 MHz | random, seed 8 | locked 0, 9.61 MHz, phase 40 deg | 0, 40, 40 | 0 |
-| inj_mim10 | tt 27 C 10 MHz | random, seed 9 | locked 0, 9.19 MHz, phase 43 deg | -0, 43, 43 | 0.000276 |
-| inj_mim10 | tt 27 C 10 MHz | random, seed 10 | locked 0, 9.42 MHz, phase 39 deg | 0, 39, 39 | 0.000188 |
-| inj_mim10 | tt 27 C 10 MHz | random, seed 11 | locked 0, 10.6 MHz, phase 42 deg | 0, 42, 42 | 0.000254 |
-| inj_mim10 | tt 27 C 10 MHz | random, seed 12 | locked 0, 9.8 MHz, phase 38 deg | 0, 38, 38 | 0.000294 |
-| inj_mim10 | tt 27 C 10 MHz | random, seed 13 | locked 0, 10.6 MHz, phase 40 deg | 0, 40, 40 | 0 |
-| inj_mim10 | tt 27 C 10 MHz | random, seed 14 | locked 0, 10.4 MHz, phase 42 deg | 0, 42, 41 | 0.000259 |
-| inj_mim10 | tt 27 C 10 MHz | random, seed 15 | locked 0, 10 MHz, phase 38 deg | 0, 38, 38 | 0.00026 |
-| inj_mim10 | tt 27 C 10 MHz | random, seed 16 | locked 0, 10.4 MHz, phase 36 deg | -0, 36, 36 | 0.000509 |
-| inj_mim10 | tt 27 C 10 MHz | random, seed 17 | locked 0, 9.51 MHz, phase 38 deg | 0, 38, 38 | 0.000285 |
-| inj_mim10 | tt 27 C 10 MHz | random, seed 18 | locked 0, 9.56 MHz, phase 41 deg | 0, 41, 41 | 0.000287 |
-| inj_mim10 | tt 27 C 10 MHz | random, seed 19 | locked 0, 9.44 MHz, phase 41 deg | 0, 41, 40 | 0.000283 |
-| inj_mim10 | tt 27 C 10 MHz | random, seed 20 | locked 0, 10.5 MHz, phase 39 deg | 0, 39, 39 | 0.000263 |
-| inj_mim10 | tt 27 C 10 MHz | random, seed 21 | locked 0, 9.84 MHz, phase 40 deg | 0, 40, 39 | 0.000197 |
-| inj_mim10 | tt 27 C 10 MHz | random, seed 22 | locked 0, 10.7 MHz, phase 44 deg | 0, 44, 44 | 0.000247 |
-| inj_mim10 | tt 27 C 10 MHz | random, seed 23 | locked 0, 11.2 MHz, phase 46 deg | 0, 46, 46 | 0.000213 |
-| inj_mim10 | tt 27 C 10 MHz | random, seed 24 | locked 0, 8.37 MHz, phase 43 deg | 0, 43, 43 | 0.000502 |
-| inj_mim10 | tt 27 C 10 MHz | random, seed 25 | locked 0, 10.5 MHz, phase 40 deg | 0, 40, 40 | 0.000252 |
-| inj_mim10 | tt 27 C 10 MHz | random, seed 26 | locked 0, 9.29 MHz, phase 44 deg | 0, 44, 44 | 0.000186 |
-| inj_mim10 | tt 27 C 10 MHz | random, seed 27 | locked 0, 9 MHz, phase 42 deg | 0, 42, 42 | 0.00027 |
-| inj_mim10 | tt 27 C 10 MHz | random, seed 28 | locked 0, 10.3 MHz, phase 44 deg | 0, 44, 44 | 6.18e-05 |
-| inj_mim10 | tt 27 C 10 MHz | random, seed 29 | locked 0, 9.34 MHz, phase 40 deg | 0, 40, 40 | 0.000187 |
-| inj_mim10 | tt 27 C 10 MHz | random, seed 30 | locked 0, 8.98 MHz, phase 42 deg | 0, 42, 41 | 0.000898 |
-| inj_mim10 | tt 27 C 10 MHz | power-up | locked 0, 9.92 MHz, phase 41 deg | 0, 41, 41 | 9.92e-05 |
-| inj_mim10 | ss -40 C 10 MHz | power-up | locked 0, 9.57 MHz, phase 63 deg | 0, 63, 62 | 0 |
-| inj_mim10 | ff 85 C 10 MHz | power-up | locked 0, 10.1 MHz, phase 32 deg | 0, 32, 32 | 0.000263 |
-| inj_mim40 | ss -40 C 10 MHz | random, seed 1 | locked 0, 10.2 MHz, phase 31 deg | 0, 31, 30 | 0.000255 |
-| inj_mim40 | ss -40 C 10 MHz | random, seed 2 | locked 0, 9.59 MHz, phase 30 deg | -0, 30, 30 | 0.000288 |
-| inj_mim40 | ss -40 C 10 MHz | random, seed 4 | locked 0, 9.75 MHz, phase 37 deg | 0, 37, 36 | 0 |
-| inj_mim40 | ss -40 C 10 MHz | random, seed 5 | locked 0, 9.71 MHz, phase 38 deg | 0, 38, 38 | 0.000291 |
-| inj_mim40 | ss -40 C 10 MHz | random, seed 7 | locked 0, 10 MHz, phase 32 deg | 0, 32, 32 | 0.000521 |
-| inj_mim40 | ss -40 C 10 MHz | random, seed 9 | locked 0, 8.7 MHz, phase 36 deg | 0, 36, 36 | 0 |
-| inj_mim40 | ss -40 C 10 MHz | random, seed 11 | locked 0, 10.2 MHz, phase 38 deg | 0, 38, 38 | 0.000256 |
-| inj_mim40 | ss -40 C 10 MHz | random, seed 13 | locked 0, 10.2 MHz, phase 36 deg | -0, 36, 36 | 0.000256 |
-| inj_mim40 | ss -40 C 10 MHz | random, seed 14 | locked 0, 9.93 MHz, phase 32 deg | 0, 32, 32 | 0 |
-| inj_mim40 | ss -40 C 10 MHz | random, seed 15 | locked 0, 9.62 MHz, phase 40 deg | 0, 40, 40 | 9.62e-05 |
-| inj_mim40 | ss -40 C 10 MHz | random, seed 16 | locked 0, 10.1 MHz, phase 34 deg | 0, 34, 33 | 0.000262 |
-| inj_mim40 | ss -40 C 10 MHz | random, seed 18 | locked 0, 9.09 MHz, phase 35 deg | -0, 35, 35 | 0.000273 |
-| inj_mim40 | ss -40 C 10 MHz | random, seed 20 | locked 0, 10.1 MHz, phase 33 deg | 0, 33, 33 | 0.000253 |
-| inj_mim40 | ss -40 C 10 MHz | random, seed 21 | locked 0, 9.41 MHz, phase 31 deg | 0, 31, 31 | 0 |
-| inj_mim40 | ss -40 C 10 MHz | random, seed 22 | locked 0, 10.4 MHz, phase 33 deg | 0, 33, 33 | 0.000249 |
-| inj_mim40 | ss -40 C 10 MHz | random, seed 23 | locked 0, 11 MHz, phase 43 deg | 0, 43, 43 | 0.000253 |
-| inj_mim40 | ss -40 C 10 MHz | random, seed 24 | locked 0, 7.82 MHz, phase 40 deg | 0, 40, 40 | 0 |
-| inj_mim40 | ss -40 C 10 MHz | random, seed 26 | locked 0, 8.83 MHz, phase 39 deg | 0, 39, 39 | 0.000177 |
-| inj_mim40 | ss -40 C 10 MHz | random, seed 28 | locked 0, 9.95 MHz, phase 40 deg | 0, 40, 40 | 0 |
-| inj_mim40 | ss -40 C 10 MHz | random, seed 30 | locked 0, 8.45 MHz, phase 32 deg | 0, 32, 31 | 0 |
-| inj_mim40 | ss -40 C 3 MHz | random, seed 4 | locked 0, 2.98 MHz, phase 35 deg | 0, 35, 35 | 8.93e-05 |
-| inj_mim40 | ss -40 C 3 MHz | random, seed 5 | locked 0, 2.96 MHz, phase 38 deg | 0, 38, 38 | 5.92e-05 |
-| inj_mim40 | ss -40 C 3 MHz | random, seed 7 | locked 0, 3.06 MHz, phase 32 deg | 0, 31, 32 | 6.13e-05 |
-| inj_mim40 | ss -40 C 3 MHz | random, seed 9 | locked 0, 2.65 MHz, phase 35 deg | 0, 35, 35 | 5.29e-05 |
-| inj_mim40 | ss -40 C 3 MHz | random, seed 11 | locked 0, 3.12 MHz, phase 37 deg | 0, 37, 36 | 6.24e-05 |
-| inj_mim40 | ss -40 C 3 MHz | random, seed 13 | locked 0, 3.12 MHz, phase 35 deg | 0, 35, 34 | 9.36e-05 |
-| inj_mim40 | ss -40 C 3 MHz | random, seed 14 | locked 0, 3.03 MHz, phase 31 deg | 0, 31, 31 | 9.09e-05 |
-| inj_mim40 | ss -40 C 3 MHz | random, seed 15 | locked 0, 2.94 MHz, phase 40 deg | 0, 40, 40 | 8.81e-05 |
-| inj_mim40 | ss -40 C 3 MHz | random, seed 16 | locked 0, 3.07 MHz, phase 33 deg | -0, 33, 32 | 9.21e-05 |
-| inj_mim40 | ss -40 C 3 MHz | random, seed 18 | locked 0, 2.77 MHz, phase 33 deg | -0, 33, 33 | 0.000554 |
-| inj_mim40 | ss -40 C 3 MHz | random, seed 20 | locked 0, 3.09 MHz, phase 31 deg | 0, 31, 31 | 0.000155 |
-| inj_mim40 | ss -40 C 3 MHz | random, seed 22 | locked 0, 3.17 MHz, phase 32 deg | 0, 32, 32 | 0 |
-| inj_mim40 | ss -40 C 3 MHz | random, seed 23 | locked 0, 3.35 MHz, phase 41 deg | 0, 41, 41 | 0.000168 |
-| inj_mim40 | ss -40 C 3 MHz | random, seed 24 | locked 0, 2.37 MHz, phase 38 deg | 0, 38, 38 | 4.74e-05 |
-| inj_mim40 | ss -40 C 3 MHz | random, seed 26 | locked 0, 2.69 MHz, phase 38 deg | 0, 38, 38 | 0.000565 |
-| inj_mim40 | ss -40 C 3 MHz | random, seed 28 | locked 0, 3.03 MHz, phase 39 deg | 0, 39, 39 | 9.1e-05 |
-| inj_mim40 | ss -40 C 10 MHz | power-up | locked 0, 9.47 MHz, phase 33 deg | 0, 33, 33 | 0.000284 |
-| inj_mim40 | ss -40 C 3 MHz | power-up | locked 0, 2.89 MHz, phase 32 deg | 0, 32, 32 | 0.000693 |
-| inj_tie_pres | tt 27 C 10 MHz | random, seed 1 | locked 0, 10.6 MHz, phase 88 deg | -1, 12, 88 | 13.5 |
-| inj_tie_pres | tt 27 C 10 MHz | random, seed 2 | locked 0, 9.99 MHz, phase 114 deg | 114, 18, 45 | 10.1 |
-| inj_tie_pres | tt 27 C 10 MHz | random, seed 3 | locked 0, 8.51 MHz, phase 164 deg | -99, 11, -164 | 21.1 |
-| inj_tie_pres | tt 27 C 10 MHz | random, seed 4 | locked 0, 9.93 MHz, phase 153 deg | -87, -8, 153 | 38.4 |
-| inj_tie_pres | tt 27 C 10 MHz | random, seed 5 | locked 0, 10 MHz, phase 153 deg | 22, 13, -153 | 30.3 |
-| inj_tie_pres | tt 27 C 10 MHz | random, seed 6 | locked 0, 10 MHz, phase 143 deg | -76, -8, -143 | 16 |
-| inj_tie_pres | tt 27 C 10 MHz | random, seed 7 | locked 0, 10.3 MHz, phase 141 deg | 141, 42, -93 | 21.1 |
-| inj_tie_pres | tt 27 C 10 MHz | random, seed 8 | locked 0, 9.4 MHz, phase 152 deg | 152, 25, -109 | 22.7 |
-| inj_tie_pres | tt 27 C 10 MHz | random, seed 9 | locked 0, 9.19 MHz, phase 150 deg | 54, 38, -150 | 22.2 |
-| inj_tie_pres | tt 27 C 10 MHz | random, seed 10 | locked 0, 9.4 MHz, phase 143 deg | -143, 9, -64 | 15.8 |
-| inj_tie_pres | tt 27 C 10 MHz | random, seed 11 | locked 0, 10.5 MHz, phase 169 deg | -169, 30, 150 | 29.4 |
-| inj_tie_pres | tt 27 C 10 MHz | random, seed 12 | locked 0, 9.79 MHz, phase 152 deg | 152, 24, 50 | 26 |
-| inj_tie_pres | tt 27 C 10 MHz | random, seed 13 | locked 0, 10.4 MHz, phase 84 deg | 84, -5, 55 | 37.5 |
-| inj_tie_pres | tt 27 C 10 MHz | random, seed 14 | locked 0, 10.4 MHz, phase 112 deg | 112, 31, 72 | 10.2 |
-| inj_tie_pres | tt 27 C 10 MHz | random, seed 15 | locked 0, 9.77 MHz, phase 28 deg | -4, -28, -10 | 30.5 |
-| inj_tie_pres | tt 27 C 10 MHz | random, seed 16 | locked 0, 10.4 MHz, phase 175 deg | 21, 18, 175 | 18.1 |
-| inj_tie_pres | tt 27 C 10 MHz | random, seed 17 | locked 0, 9.46 MHz, phase 173 deg | 97, 10, -173 | 8.09 |
-| inj_tie_pres | tt 27 C 10 MHz | random, seed 18 | locked 0, 9.51 MHz, phase 178 deg | 44, 12, 178 | 22.9 |
-| inj_tie_pres | tt 27 C 10 MHz | random, seed 19 | locked 0, 9.41 MHz, phase 141 deg | -126, 12, 141 | 15.7 |
-| inj_tie_pres | tt 27 C 10 MHz | random, seed 20 | locked 0, 10.5 MHz, phase 86 deg | -60, 20, 86 | 5.21 |
-| inj_tie_pres | tt 27 C 10 MHz | random, seed 21 | locked 0, 9.75 MHz, phase 105 deg | -105, 28, 47 | 21.5 |
-| inj_tie_pres | tt 27 C 10 MHz | random, seed 22 | locked 0, 10.7 MHz, phase 150 deg | -150, 37, -121 | 10.2 |
-| inj_tie_pres | tt 27 C 10 MHz | random, seed 23 | locked 0, 11.1 MHz, phase 129 deg | 86, 13, 129 | 26.7 |
-| inj_tie_pres | tt 27 C 10 MHz | random, seed 24 | locked 0, 8.18 MHz, phase 143 deg | -59, -19, 143 | 35 |
-| inj_tie_pres | tt 27 C 10 MHz | random, seed 25 | locked 0, 10.4 MHz, phase 92 deg | 53, 11, -92 | 9.29 |
-| inj_tie_pres | tt 27 C 10 MHz | random, seed 26 | locked 0, 9.17 MHz, phase 112 deg | 36, 18, 112 | 27.9 |
-| inj_tie_pres | tt 27 C 10 MHz | random, seed 27 | locked 0, 9.06 MHz, phase 179 deg | -179, 38, -64 | 21.7 |
-| inj_tie_pres | tt 27 C 10 MHz | random, seed 28 | locked 0, 10.4 MHz, phase 134 deg | -134, 58, -65 | 15.6 |
-| inj_tie_pres | tt 27 C 10 MHz | random, seed 29 | locked 0, 9.33 MHz, phase 180 deg | -128, 30, -180 | 7.62 |
-| inj_tie_pres | tt 27 C 10 MHz | random, seed 30 | locked 0, 8.91 MHz, phase 126 deg | 101, 7, 126 | 25.6 |
-| inj_tie_pres | tt 27 C 10 MHz | power-up | locked 0, 9.92 MHz, phase 115 deg | 62, 24, -115 | 18.3 |
-| inj_tie_pres | ff 85 C 10 MHz | power-up | locked 0, 10 MHz, phase 146 deg | -49, 7, 146 | 16.5 |
-| inj_tie_pres | ss -40 C 10 MHz | power-up | locked 0, 9.42 MHz, phase 167 deg | -167, 64, 143 | 28.4 |
-| inj_tie_node1 | tt 27 C 10 MHz | random, seed 1 | locked 0, 9.41 MHz, phase 47 deg | 0, 47, 47 | 0.000282 |
-| inj_tie_node1 | tt 27 C 10 MHz | random, seed 3 | locked 0, 10.3 MHz, phase 42 deg | 0, 42, 42 | 0 |
-| inj_tie_node1 | tt 27 C 10 MHz | random, seed 4 | locked 0, 10.3 MHz, phase 67 deg | -0, 67, 67 | 0.000259 |
-| inj_tie_node1 | tt 27 C 10 MHz | random, seed 5 | locked 0, 9.7 MHz, phase 129 deg | -0, 129, 129 | 10.1 |
-| inj_tie_node1 | tt 27 C 10 MHz | random, seed 6 | locked 0, 9.82 MHz, phase 67 deg | -0, 67, 67 | 0.000196 |
-| inj_tie_node1 | tt 27 C 10 MHz | random, seed 8 | locked 0, 10.5 MHz, phase 31 deg | 0, 31, 31 | 0.000251 |
-| inj_tie_node1 | tt 27 C 10 MHz | random, seed 9 | locked 0, 9.84 MHz, phase 43 deg | 0, 43, 43 | 0.000197 |
-| inj_tie_node1 | tt 27 C 10 MHz | random, seed 11 | locked 0, 10.4 MHz, phase 64 deg | -0, 64, 64 | 0.00025 |
-| inj_tie_node1 | tt 27 C 10 MHz | random, seed 12 | locked 0, 10.4 MHz, phase 51 deg | -0, 51, 51 | 0.000261 |
-| inj_tie_node1 | tt 27 C 10 MHz | random, seed 13 | locked 0, 10.6 MHz, phase 74 deg | 0, 74, 74 | 4.94 |
-| inj_tie_node1 | tt 27 C 10 MHz | random, seed 14 | locked 0, 9.11 MHz, phase 37 deg | 0, 37, 37 | 0 |
-| inj_tie_node1 | tt 27 C 10 MHz | random, seed 15 | locked 0, 10.2 MHz, phase 69 deg | -0, 68, 69 | 4.08e-05 |
-| inj_tie_node1 | tt 27 C 10 MHz | random, seed 16 | locked 0, 9.81 MHz, phase 33 deg | -0, 33, 33 | 0.000196 |
-| inj_tie_node1 | tt 27 C 10 MHz | random, seed 17 | locked 0, 11.1 MHz, phase 38 deg | 0, 38, 38 | 6.67e-05 |
-| inj_tie_node1 | tt 27 C 10 MHz | random, seed 18 | locked 0, 8.62 MHz, phase 65 deg | -0, 65, 65 | 0.000517 |
-| inj_tie_node1 | tt 27 C 10 MHz | random, seed 19 | locked 0, 9.76 MHz, phase 70 deg | -0, 70, 70 | 0.000195 |
-| inj_tie_node1 | tt 27 C 10 MHz | random, seed 20 | locked 0, 9.94 MHz, phase 37 deg | 0, 37, 37 | 0.000199 |
-| inj_tie_node1 | tt 27 C 10 MHz | random, seed 21 | locked 0, 10.1 MHz, phase 55 deg | 0, 55, 55 | 0.000262 |
-| inj_tie_node1 | tt 27 C 10 MHz | random, seed 23 | locked 0, 10.2 MHz, phase 55 deg | 0, 55, 55 | 0 |
-| inj_tie_node1 | tt 27 C 10 MHz | random, seed 24 | locked 0, 8.96 MHz, phase 121 deg | -0, 121, 121 | 8.84 |
-| inj_tie_node1 | tt 27 C 10 MHz | random, seed 25 | locked 0, 10.8 MHz, phase 57 deg | -0, 57, 57 | 0 |
-| inj_tie_node1 | tt 27 C 10 MHz | random, seed 26 | locked 0, 9.01 MHz, phase 137 deg | -0, -137, -137 | 13.7 |
-| inj_tie_node1 | tt 27 C 10 MHz | random, seed 27 | locked 0, 8.76 MHz, phase 31 deg | 0, 31, 31 | 0.00105 |
-| inj_tie_node1 | tt 27 C 10 MHz | random, seed 30 | locked 0, 9.82 MHz, phase 79 deg | -0, 79, 79 | 0 |
-| inj_tie_node1 | tt 27 C 10 MHz | power-up | locked 0, 9.94 MHz, phase 47 deg | -0, 47, 47 | 0.000199 |
-| inj_tie_node1 | ss -40 C 10 MHz | power-up | locked 0, 9.59 MHz, phase 65 deg | 0, 65, 64 | 0 |
-| inj_tie_node1 | ff 85 C 10 MHz | power-up | locked 0, 10.1 MHz, phase 46 deg | -0, 46, 46 | 0.000253 |
-| inj_dc_short | tt 27 C 10 MHz | random, seed 5 | locked 0, 10.1 MHz, phase 33 deg | 0, 33, 33 | 0.000253 |
-| inj_dc_short | tt 27 C 10 MHz | random, seed 9 | locked 0, 9.19 MHz, phase 31 deg | 0, 31, 31 | 0.000184 |
-| inj_dc_short | tt 27 C 10 MHz | random, seed 23 | locked 0, 11.2 MHz, phase 35 deg | 0, 35, 35 | 0.000258 |
-| inj_dc_short | ss -40 C 10 MHz | power-up | locked 0, 9.51 MHz, phase 42 deg | 0, 42, 42 | 0 |
-| inj_dc_long | tt 27 C 10 MHz | random, seed 1 | locked 0, 10.5 MHz, phase 37 deg | 0, 37, 37 | 0.000253 |
-| inj_dc_long | tt 27 C 10 MHz | random, seed 2 | locked 0, 10 MHz, phase 33 deg | 0, 33, 33 | 0.00025 |
-| inj_dc_long | tt 27 C 10 MHz | random, seed 3 | locked 0, 8.56 MHz, phase 31 deg | 0, 31, 30 | 0.000257 |
-| inj_dc_long | tt 27 C 10 MHz | random, seed 4 | locked 0, 10.1 MHz, phase 37 deg | 0, 37, 37 | 3.04e-05 |
-| inj_dc_long | tt 27 C 10 MHz | random, seed 5 | locked 0, 10.1 MHz, phase 39 deg | 0, 39, 39 | 0.000263 |
-| inj_dc_long | tt 27 C 10 MHz | random, seed 6 | locked 0, 10.1 MHz, phase 33 deg | 0, 33, 33 | 0.000262 |
-| inj_dc_long | tt 27 C 10 MHz | random, seed 7 | locked 0, 10.4 MHz, phase 34 deg | 0, 34, 34 | 0.00026 |
-| inj_dc_long | tt 27 C 10 MHz | random, seed 8 | locked 0, 9.59 MHz, phase 33 deg | 0, 33, 33 | 0.000192 |
-| inj_dc_long | tt 27 C 10 MHz | random, seed 9 | locked 0, 9.18 MHz, phase 37 deg | 0, 37, 37 | 0.000184 |
-| inj_dc_long | tt 27 C 10 MHz | random, seed 10 | locked 0, 9.41 MHz, phase 33 deg | 0, 33, 33 | 0.000282 |
-| inj_dc_long | tt 27 C 10 MHz | random, seed 11 | locked 0, 10.5 MHz, phase 36 deg | 0, 36, 36 | 0.000253 |
-| inj_dc_long | tt 27 C 10 MHz | random, seed 12 | locked 0, 9.78 MHz, phase 31 deg | -0, 31, 31 | 0.000293 |
-| inj_dc_long | tt 27 C 10 MHz | random, seed 13 | locked 0, 10.6 MHz, phase 35 deg | 0, 35, 35 | 0.000253 |
-| inj_dc_long | tt 27 C 10 MHz | random, seed 14 | locked 0, 10.4 MHz, phase 36 deg | 0, 36, 35 | 0.000259 |
-| inj_dc_long | tt 27 C 10 MHz | random, seed 15 | locked 0, 9.98 MHz, phase 31 deg | 0, 31, 31 | 0.000299 |
-| inj_dc_long | tt 27 C 10 MHz | random, seed 16 | locked 0, 10.4 MHz, phase 30 deg | -0, 30, 30 | 0 |
-| inj_dc_long | tt 27 C 10 MHz | random, seed 17 | locked 0, 9.52 MHz, phase 31 deg | 0, 31, 31 | 0.000285 |
-| inj_dc_long | tt 27 C 10 MHz | random, seed 18 | locked 0, 9.55 MHz, phase 34 deg | -0, 34, 34 | 0.000287 |
-| inj_dc_long | tt 27 C 10 MHz | random, seed 19 | locked 0, 9.42 MHz, phase 35 deg | 0, 35, 34 | 0.000283 |
-| inj_dc_long | tt 27 C 10 MHz | random, seed 20 | locked 0, 10.5 MHz, phase 34 deg | 0, 34, 34 | 0.000262 |
-| inj_dc_long | tt 27 C 10 MHz | random, seed 21 | locked 0, 9.82 MHz, phase 32 deg | 0, 32, 31 | 0.000196 |
-| inj_dc_long | tt 27 C 10 MHz | random, seed 22 | locked 0, 10.7 MHz, phase 38 deg | 0, 38, 37 | 0.000257 |
-| inj_dc_long | tt 27 C 10 MHz | random, seed 23 | locked 0, 11.2 MHz, phase 41 deg | 0, 41, 41 | 0.000257 |
-| inj_dc_long | tt 27 C 10 MHz | random, seed 24 | locked 0, 8.36 MHz, phase 35 deg | 0, 35, 35 | 0 |
-| inj_dc_long | tt 27 C 10 MHz | random, seed 25 | locked 0, 10.5 MHz, phase 34 deg | 0, 34, 34 | 0 |
-| inj_dc_long | tt 27 C 10 MHz | random, seed 26 | locked 0, 9.29 MHz, phase 36 deg | 0, 36, 36 | 0.000186 |
-| inj_dc_long | tt 27 C 10 MHz | random, seed 27 | locked 0, 9 MHz, phase 36 deg | 0, 36, 36 | 0.00054 |
-| inj_dc_long | tt 27 C 10 MHz | random, seed 28 | locked 0, 10.3 MHz, phase 38 deg | 0, 38, 38 | 0.000257 |
-| inj_dc_long | tt 27 C 10 MHz | random, seed 29 | locked 0, 9.33 MHz, phase 34 deg | 0, 34, 34 | 0.000187 |
-| inj_dc_long | tt 27 C 10 MHz | random, seed 30 | locked 0, 8.98 MHz, phase 35 deg | 0, 35, 35 | 0.000269 |
-| inj_dc_long | tt 27 C 10 MHz | power-up | locked 0, 9.91 MHz, phase 34 deg | 0, 34, 34 | 0.000297 |
-| inj_dc_long | ss -40 C 10 MHz | power-up | locked 0, 9.51 MHz, phase 50 deg | 0, 50, 50 | 0.000285 |
-| inj_dc_nfet | tt 27 C 10 MHz | random, seed 1 | locked 0, 10.4 MHz, phase 45 deg | 0, 45, 45 | 0.199 |
-| inj_dc_nfet | tt 27 C 10 MHz | random, seed 2 | locked 0, 10 MHz, phase 42 deg | -0, 42, 42 | 0.505 |
-| inj_dc_nfet | tt 27 C 10 MHz | random, seed 3 | locked 0, 7.71 MHz, phase 99 deg | 0, 99, 99 | 23.5 |
-| inj_dc_nfet | tt 27 C 10 MHz | random, seed 4 | locked 0, 9.28 MHz, phase 39 deg | 0, 39, 39 | 23.4 |
-| inj_dc_nfet | tt 27 C 10 MHz | random, seed 5 | locked 0, 9.93 MHz, phase 62 deg | 0, 62, 61 | 0.176 |
-| inj_dc_nfet | tt 27 C 10 MHz | random, seed 6 | locked 0, 9.54 MHz, phase 35 deg | 0, 35, 35 | 8 |
-| inj_dc_nfet | tt 27 C 10 MHz | random, seed 7 | locked 0, 10.6 MHz, phase 41 deg | 0, 41, 41 | 0.00412 |
-| inj_dc_nfet | tt 27 C 10 MHz | random, seed 8 | locked 0, 9.59 MHz, phase 58 deg | 0, 58, 58 | 0.11 |
-| inj_dc_nfet | tt 27 C 10 MHz | random, seed 9 | locked 0, 8.4 MHz, phase 23 deg | 0, 23, 23 | 20.1 |
-| inj_dc_nfet | tt 27 C 10 MHz | random, seed 10 | locked 0, 8.46 MHz, phase 42 deg | 0, 42, 42 | 23.8 |
-| inj_dc_nfet | tt 27 C 10 MHz | random, seed 11 | locked 0, 10.5 MHz, phase 42 deg | 0, 42, 42 | 0.339 |
-| inj_dc_nfet | tt 27 C 10 MHz | random, seed 12 | locked 0, 9.95 MHz, phase 41 deg | 0, 41, 41 | 0.0434 |
-| inj_dc_nfet | tt 27 C 10 MHz | random, seed 13 | locked 0, 10.6 MHz, phase 52 deg | -0, 52, 52 | 0.438 |
-| inj_dc_nfet | tt 27 C 10 MHz | random, seed 14 | locked 0, 10.4 MHz, phase 55 deg | 0, 55, 55 | 0.074 |
-| inj_dc_nfet | tt 27 C 10 MHz | random, seed 15 | locked 0, 10.3 MHz, phase 42 deg | 0, 42, 42 | 0.000256 |
-| inj_dc_nfet | tt 27 C 10 MHz | random, seed 16 | locked 0, 10.6 MHz, phase 38 deg | -0, 38, 38 | 0.00207 |
-| inj_dc_nfet | tt 27 C 10 MHz | random, seed 17 | locked 0, 9.32 MHz, phase 62 deg | 0, 62, 61 | 0.0101 |
-| inj_dc_nfet | tt 27 C 10 MHz | random, seed 18 | locked 0, 9.42 MHz, phase 47 deg | 0, 47, 47 | 0.0879 |
-| inj_dc_nfet | tt 27 C 10 MHz | random, seed 19 | locked 0, 9.15 MHz, phase 75 deg | 0, 75, 74 | 3.14 |
-| inj_dc_nfet | tt 27 C 10 MHz | random, seed 20 | locked 0, 10.6 MHz, phase 38 deg | 0, 38, 38 | 0.0183 |
-| inj_dc_nfet | tt 27 C 10 MHz | random, seed 21 | locked 0, 10.1 MHz, phase 44 deg | 0, 44, 44 | 0.0259 |
-| inj_dc_nfet | tt 27 C 10 MHz | random, seed 22 | locked 0, 10.7 MHz, phase 118 deg | 0, 118, 118 | 0.000513 |
-| inj_dc_nfet | tt 27 C 10 MHz | random, seed 23 | locked 0, 11 MHz, phase 73 deg | 0, 73, 73 | 0.204 |
-| inj_dc_nfet | tt 27 C 10 MHz | random, seed 24 | locked 0, 8.26 MHz, phase 45 deg | 0, 45, 45 | 0.00033 |
-| inj_dc_nfet | tt 27 C 10 MHz | random, seed 25 | locked 0, 10.5 MHz, phase 41 deg | 0, 41, 41 | 0.171 |
-| inj_dc_nfet | tt 27 C 10 MHz | random, seed 26 | locked 0, 9.13 MHz, phase 40 deg | 0, 40, 40 | 0.00292 |
-| inj_dc_nfet | tt 27 C 10 MHz | random, seed 27 | locked 0, 7.71 MHz, phase 59 deg | 0, -59, -59 | 34.1 |
-| inj_dc_nfet | tt 27 C 10 MHz | random, seed 28 | locked 0, 10.1 MHz, phase 43 deg | 0, 43, 43 | 0.0625 |
-| inj_dc_nfet | tt 27 C 10 MHz | random, seed 29 | locked 0, 9.13 MHz, phase 39 deg | 0, 39, 39 | 0.000274 |
-| inj_dc_nfet | tt 27 C 10 MHz | random, seed 30 | locked 0, 7.91 MHz, phase 31 deg | 0, 31, 31 | 28.1 |
-| inj_dc_nfet | tt 27 C 10 MHz | power-up | locked 0, 9.84 MHz, phase 43 deg | 0, 43, 43 | 0.188 |
-| inj_dc_nfet | ff 85 C 10 MHz | power-up | locked 0, 10.1 MHz, phase 32 deg | 0, 32, 32 | 0.000333 |
-| inj_dc_nfet | ss -40 C 10 MHz | power-up | locked 0, 9.5 MHz, phase 39 deg | 0, 39, 39 | 0 |
-| inj_dc_poly | tt 27 C 10 MHz | random, seed 1 | locked 0, 10.3 MHz, phase 41 deg | 0, 41, 41 | 0.000257 |
-| inj_dc_poly | tt 27 C 10 MHz | random, seed 2 | locked 0, 10.5 MHz, phase 37 deg | 0, 37, 37 | 0.000252 |
-| inj_dc_poly | tt 27 C 10 MHz | random, seed 3 | locked 0, 9.49 MHz, phase 35 deg | 0, 35, 35 | 0.000285 |
-| inj_dc_poly | tt 27 C 10 MHz | random, seed 4 | locked 0, 10.4 MHz, phase 38 deg | 0, 38, 38 | 0.000249 |
-| inj_dc_poly | tt 27 C 10 MHz | random, seed 5 | locked 0, 11 MHz, phase 42 deg | 0, 42, 42 | 0.000265 |
-| inj_dc_poly | tt 27 C 10 MHz | random, seed 6 | locked 0, 9.51 MHz, phase 37 deg | 0, 37, 37 | 0 |
-| inj_dc_poly | tt 27 C 10 MHz | random, seed 7 | locked 0, 9.99 MHz, phase 37 deg | 0, 37, 37 | 0 |
-| inj_dc_poly | tt 27 C 10 MHz | random, seed 8 | locked 0, 9.53 MHz, phase 38 deg | 0, 38, 38 | 0 |
-| inj_dc_poly | tt 27 C 10 MHz | random, seed 9 | locked 0, 9.95 MHz, phase 40 deg | 0, 40, 40 | 0 |
-| inj_dc_poly | tt 27 C 10 MHz | random, seed 10 | locked 0, 8.55 MHz, phase 35 deg | 0, 35, 35 | 0.000256 |
-| inj_dc_poly | tt 27 C 10 MHz | random, seed 11 | locked 0, 8.74 MHz, phase 38 deg | 0, 38, 37 | 0.000262 |
-| inj_dc_poly | tt 27 C 10 MHz | random, seed 12 | locked 0, 9.17 MHz, phase 34 deg | 0, 34, 34 | 0.000275 |
-| inj_dc_poly | tt 27 C 10 MHz | random, seed 13 | locked 0, 10.4 MHz, phase 37 deg | 0, 37, 37 | 0.00025 |
-| inj_dc_poly | tt 27 C 10 MHz | random, seed 14 | locked 0, 9.13 MHz, phase 38 deg | 0, 38, 38 | 0 |
-| inj_dc_poly | tt 27 C 10 MHz | random, seed 15 | locked 0, 9.36 MHz, phase 34 deg | 0, 34, 34 | 0.000187 |
-| inj_dc_poly | tt 27 C 10 MHz | random, seed 16 | locked 0, 10.2 MHz, phase 32 deg | 0, 32, 32 | 0.000275 |
-| inj_dc_poly | tt 27 C 10 MHz | random, seed 17 | locked 0, 9.07 MHz, phase 34 deg | 0, 34, 34 | 0.000272 |
-| inj_dc_poly | tt 27 C 10 MHz | random, seed 18 | locked 0, 9.41 MHz, phase 39 deg | 0, 39, 39 | 0 |
-| inj_dc_poly | tt 27 C 10 MHz | random, seed 19 | locked 0, 11.2 MHz, phase 40 deg | 0, 40, 40 | 0.000257 |
-| inj_dc_poly | tt 27 C 10 MHz | random, seed 20 | locked 0, 11 MHz, phase 36 deg | 0, 36, 36 | 0.000264 |
-| inj_dc_poly | tt 27 C 10 MHz | random, seed 21 | locked 0, 9.48 MHz, phase 36 deg | 0, 36, 36 | 0 |
-| inj_dc_poly | tt 27 C 10 MHz | random, seed 22 | locked 0, 9.4 MHz, phase 42 deg | 0, 42, 42 | 0 |
-| inj_dc_poly | tt 27 C 10 MHz | random, seed 23 | locked 0, 10.2 MHz, phase 41 deg | -0, 41, 41 | 0.000511 |
-| inj_dc_poly | tt 27 C 10 MHz | random, seed 24 | locked 0, 8.78 MHz, phase 40 deg | 0, 40, 40 | 0.000263 |
-| inj_dc_poly | tt 27 C 10 MHz | random, seed 25 | locked 0, 10.1 MHz, phase 37 deg | 0, 37, 37 | 0 |
-| inj_dc_poly | tt 27 C 10 MHz | random, seed 26 | locked 0, 10.5 MHz, phase 39 deg | 0, 39, 39 | 0.000252 |
-| inj_dc_poly | tt 27 C 10 MHz | random, seed 27 | locked 0, 8.96 MHz, phase 41 deg | 0, 41, 41 | 0 |
-| inj_dc_poly | tt 27 C 10 MHz | random, seed 28 | locked 0, 11 MHz, phase 43 deg | 0, 43, 42 | 0 |
-| inj_dc_poly | tt 27 C 10 MHz | random, seed 29 | locked 0, 9.64 MHz, phase 38 deg | 0, 38, 38 | 0.000289 |
-| inj_dc_poly | tt 27 C 10 MHz | random, seed 30 | locked 0, 9.23 MHz, phase 39 deg | 0, 39, 39 | 0.000277 |
-| inj_dc_poly | tt 27 C 10 MHz | power-up | locked 0, 9.92 MHz, phase 37 deg | 0, 37, 37 | 0.000198 |
-| inj_dc_poly | ss -40 C 10 MHz | power-up | locked 0, 9.54 MHz, phase 52 deg | 0, 52, 52 | 0 |
+| candidate | point | runs | greatest phase deg |
+|---|---|---|---|
+| tree | ss -40 C 10 MHz | 1 | 31 |
+| tree | ss -40 C 3 MHz | 1 | 51 |
+| inj | tt 27 C 10 MHz | 8 | 36 |
+| inj | ss -40 C 10 MHz | 1 | 43 |
+| inj_substrate | tt 27 C 10 MHz | 21 | 34 |
+| inj_substrate | ss -40 C 10 MHz | 1 | 44 |
+| inj_half | tt 27 C 10 MHz | 3 | 34 |
+| inj_half | ss -40 C 10 MHz | 1 | 38 |
+| inj_double | tt 27 C 10 MHz | 28 | 41 |
+| inj_double | ss -40 C 10 MHz | 1 | 49 |
+| inj_mim10 | tt 27 C 10 MHz | 31 | 46 |
+| inj_mim10 | ff 85 C 10 MHz | 1 | 32 |
+| inj_mim10 | ss -40 C 10 MHz | 1 | 63 |
+| inj_mim40 | ss -40 C 10 MHz | 20 | 43 |
+| inj_mim40 | ss -40 C 3 MHz | 16 | 41 |
+| inj_tie_node1 | tt 27 C 10 MHz | 21 | 79 |
+| inj_tie_node1 | ss -40 C 10 MHz | 1 | 65 |
+| inj_tie_node1 | ff 85 C 10 MHz | 1 | 46 |
+| inj_dc_short | tt 27 C 10 MHz | 3 | 35 |
+| inj_dc_short | ss -40 C 10 MHz | 1 | 42 |
+| inj_dc_long | tt 27 C 10 MHz | 31 | 41 |
+| inj_dc_long | ss -40 C 10 MHz | 1 | 50 |
+| inj_dc_nfet | tt 27 C 10 MHz | 22 | 118 |
+| inj_dc_nfet | ss -40 C 10 MHz | 1 | 39 |
+| inj_dc_nfet | ff 85 C 10 MHz | 1 | 32 |
+| inj_dc_poly | tt 27 C 10 MHz | 31 | 43 |
+| inj_dc_poly | ss -40 C 10 MHz | 1 | 52 |
+
+Every other run that did not end in phase: a slow mode, rings apart, or rings stopped, with the mode in the window after the settle (phases of rings 2 on against ring 1, degrees; a ring with fewer than 10 periods in the window runs slower than a quarter of the nominal frequency or not at all). Each was still there after the whole settle, so none of these decayed within the lock bench's settle window; a mode that decays within it ends in phase and is not listed:
+
+| candidate | point | start | MHz (nominal) | periods in the window | ring phases deg | spread % |
+|---|---|---|---|---|---|---|
+| grid | tt 27 C 10 MHz | random, seed 2 | 1.45 (10) | 5, 4, 5, 4 | - | - |
+| grid | tt 27 C 10 MHz | random, seed 6 | 1.31 (10) | 4, 4, 5, 4 | - | - |
+| grid | tt 27 C 10 MHz | random, seed 22 | 1.39 (10) | 5, 4, 4, 5 | - | - |
+| tree | tt 27 C 10 MHz | random, seed 1 | 1.93 (10) | 5, 5, 16, 10 | - | - |
+| ties_mims | tt 27 C 10 MHz | random, seed 2 | 1.38 (10) | 4, 4, 5, 5 | - | - |
+| ties_mims | tt 27 C 10 MHz | random, seed 6 | 1.23 (10) | 4, 4, 4, 4 | - | - |
+| inj_mim40 | ss -40 C 10 MHz | random, seed 24 | 7.82 (10) | 31, 31, 31, 31 | 0, 40, 40 | 0 |
+| inj_mim40 | ss -40 C 3 MHz | random, seed 24 | 2.37 (3) | 30, 30, 31, 31 | 0, 38, 38 | 4.74e-05 |
+| inj_tie_pres | tt 27 C 10 MHz | random, seed 1 | 10.6 (10) | 39, 45, 39, 42 | -1, 12, 88 | 13.5 |
+| inj_tie_pres | tt 27 C 10 MHz | random, seed 2 | 9.99 (10) | 38, 41, 37, 39 | 114, 18, 45 | 10.1 |
+| inj_tie_pres | tt 27 C 10 MHz | random, seed 3 | 8.51 (10) | 30, 39, 30, 34 | -99, 11, -164 | 21.1 |
+| inj_tie_pres | tt 27 C 10 MHz | random, seed 4 | 9.93 (10) | 34, 51, 34, 41 | -87, -8, 153 | 38.4 |
+| inj_tie_pres | tt 27 C 10 MHz | random, seed 5 | 10 (10) | 34, 47, 34, 43 | 22, 13, -153 | 30.3 |
+| inj_tie_pres | tt 27 C 10 MHz | random, seed 6 | 10 (10) | 38, 44, 38, 39 | -76, -8, -143 | 16 |
+| inj_tie_pres | tt 27 C 10 MHz | random, seed 7 | 10.3 (10) | 42, 35, 43, 42 | 141, 42, -93 | 21.1 |
+| inj_tie_pres | tt 27 C 10 MHz | random, seed 8 | 9.4 (10) | 39, 39, 39, 31 | 152, 25, -109 | 22.7 |
+| inj_tie_pres | tt 27 C 10 MHz | random, seed 9 | 9.19 (10) | 32, 40, 32, 41 | 54, 38, -150 | 22.2 |
+| inj_tie_pres | tt 27 C 10 MHz | random, seed 10 | 9.4 (10) | 34, 39, 34, 40 | -143, 9, -64 | 15.8 |
+| inj_tie_pres | tt 27 C 10 MHz | random, seed 11 | 10.5 (10) | 36, 49, 36, 46 | -169, 30, 150 | 29.4 |
+| inj_tie_pres | tt 27 C 10 MHz | random, seed 12 | 9.79 (10) | 33, 43, 34, 44 | 152, 24, 50 | 26 |
+| inj_tie_pres | tt 27 C 10 MHz | random, seed 13 | 10.4 (10) | 35, 51, 35, 46 | 84, -5, 55 | 37.5 |
+| inj_tie_pres | tt 27 C 10 MHz | random, seed 14 | 10.4 (10) | 39, 42, 39, 43 | 112, 31, 72 | 10.2 |
+| inj_tie_pres | tt 27 C 10 MHz | random, seed 15 | 9.77 (10) | 37, 47, 37, 34 | -4, -28, -10 | 30.5 |
+| inj_tie_pres | tt 27 C 10 MHz | random, seed 16 | 10.4 (10) | 37, 46, 37, 43 | 21, 18, 175 | 18.1 |
+| inj_tie_pres | tt 27 C 10 MHz | random, seed 17 | 9.46 (10) | 37, 39, 37, 36 | 97, 10, -173 | 8.09 |
+| inj_tie_pres | tt 27 C 10 MHz | random, seed 18 | 9.51 (10) | 34, 43, 34, 38 | 44, 12, 178 | 22.9 |
+| inj_tie_pres | tt 27 C 10 MHz | random, seed 19 | 9.41 (10) | 36, 40, 36, 34 | -126, 12, 141 | 15.7 |
+| inj_tie_pres | tt 27 C 10 MHz | random, seed 20 | 10.5 (10) | 40, 42, 40, 42 | -60, 20, 86 | 5.21 |
+| inj_tie_pres | tt 27 C 10 MHz | random, seed 21 | 9.75 (10) | 35, 45, 35, 39 | -105, 28, 47 | 21.5 |
+| inj_tie_pres | tt 27 C 10 MHz | random, seed 22 | 10.7 (10) | 42, 40, 42, 45 | -150, 37, -121 | 10.2 |
+| inj_tie_pres | tt 27 C 10 MHz | random, seed 23 | 11.1 (10) | 39, 52, 39, 45 | 86, 13, 129 | 26.7 |
+| inj_tie_pres | tt 27 C 10 MHz | random, seed 24 | 8.18 (10) | 28, 43, 28, 31 | -59, -19, 143 | 35 |
+| inj_tie_pres | tt 27 C 10 MHz | random, seed 25 | 10.4 (10) | 43, 40, 42, 39 | 53, 11, -92 | 9.29 |
+| inj_tie_pres | tt 27 C 10 MHz | random, seed 26 | 9.17 (10) | 33, 45, 33, 34 | 36, 18, 112 | 27.9 |
+| inj_tie_pres | tt 27 C 10 MHz | random, seed 27 | 9.06 (10) | 32, 36, 32, 42 | -179, 38, -64 | 21.7 |
+| inj_tie_pres | tt 27 C 10 MHz | random, seed 28 | 10.4 (10) | 40, 38, 40, 45 | -134, 58, -65 | 15.6 |
+| inj_tie_pres | tt 27 C 10 MHz | random, seed 29 | 9.33 (10) | 37, 35, 37, 37 | -128, 30, -180 | 7.62 |
+| inj_tie_pres | tt 27 C 10 MHz | random, seed 30 | 8.91 (10) | 32, 42, 32, 36 | 101, 7, 126 | 25.6 |
+| inj_tie_pres | tt 27 C 10 MHz | power-up | 9.92 (10) | 36, 43, 36, 41 | 62, 24, -115 | 18.3 |
+| inj_tie_pres | ff 85 C 10 MHz | power-up | 10 (10) | 37, 44, 37, 40 | -49, 7, 146 | 16.5 |
+| inj_tie_pres | ss -40 C 10 MHz | power-up | 9.42 (10) | 32, 43, 32, 42 | -167, 64, 143 | 28.4 |
+| inj_tie_node1 | tt 27 C 10 MHz | random, seed 5 | 9.7 (10) | 40, 40, 35, 35 | -0, 129, 129 | 10.1 |
+| inj_tie_node1 | tt 27 C 10 MHz | random, seed 13 | 10.6 (10) | 42, 42, 40, 40 | 0, 74, 74 | 4.94 |
+| inj_tie_node1 | tt 27 C 10 MHz | random, seed 24 | 8.96 (10) | 36, 36, 33, 33 | -0, 121, 121 | 8.84 |
+| inj_tie_node1 | tt 27 C 10 MHz | random, seed 26 | 9.01 (10) | 37, 37, 33, 33 | -0, -137, -137 | 13.7 |
+| inj_dc_nfet | tt 27 C 10 MHz | random, seed 2 | 10 (10) | 38, 38, 39, 39 | -0, 42, 42 | 0.505 |
+| inj_dc_nfet | tt 27 C 10 MHz | random, seed 3 | 7.71 (10) | 34, 34, 27, 27 | 0, 99, 99 | 23.5 |
+| inj_dc_nfet | tt 27 C 10 MHz | random, seed 4 | 9.28 (10) | 41, 41, 32, 32 | 0, 39, 39 | 23.4 |
+| inj_dc_nfet | tt 27 C 10 MHz | random, seed 6 | 9.54 (10) | 39, 39, 36, 36 | 0, 35, 35 | 8 |
+| inj_dc_nfet | tt 27 C 10 MHz | random, seed 9 | 8.4 (10) | 37, 37, 30, 30 | 0, 23, 23 | 20.1 |
+| inj_dc_nfet | tt 27 C 10 MHz | random, seed 10 | 8.46 (10) | 37, 37, 29, 29 | 0, 42, 42 | 23.8 |
+| inj_dc_nfet | tt 27 C 10 MHz | random, seed 19 | 9.15 (10) | 36, 36, 35, 35 | 0, 75, 74 | 3.14 |
+| inj_dc_nfet | tt 27 C 10 MHz | random, seed 27 | 7.71 (10) | 37, 37, 26, 26 | 0, -59, -59 | 34.1 |
+| inj_dc_nfet | tt 27 C 10 MHz | random, seed 30 | 7.91 (10) | 36, 36, 27, 27 | 0, 31, 31 | 28.1 |
 
 ### The model against one transient of the schematic
 
-tt 27 C, the stack as tubrik.size.stack writes it, one ngspice run (build/size/check): at the model's current for 10 MHz (0.2150 uA) the schematic runs at 6.749 MHz; it needs 0.3343 uA for 10.000 MHz; its ring voltages there are 0.615, 0.602 V against the model's 0.537, 0.537 V. Within the check's bounds (a ratio of 1.4 in frequency and current, 0.1 V a ring): f NO, current NO, ring_v yes.
+tt 27 C, the stack as tubrik.size.stack writes it, one ngspice run (build/size/check): at the model's current for 10 MHz (0.2558 uA) the schematic runs at 7.878 MHz; it needs 0.3343 uA for 10.000 MHz; its ring voltages there are 0.615, 0.602 V against the model's 0.545, 0.545 V. Within the check's bounds (a ratio of 1.4 in frequency and current, 0.1 V a ring): f yes, current yes, ring_v yes.
 
-Headroom on the schematic where the model leaves the least, ss -40 C at 10 MHz (build/size/headroom): the stack's top rail sits at 1.637 V (model 1.532 V) at 0.4395 uA; with the mirror's 0.096 V that is 1.733 V against 1.8 V: fits.
+Headroom on the schematic where the model leaves the least, ss -40 C at 10 MHz (build/size/headroom): the stack's top rail sits at 1.637 V (model 1.548 V) at 0.4395 uA; with the mirror's 0.096 V that is 1.734 V against 1.8 V: fits.
 
 ## The four-ring decision
 
@@ -526,15 +302,16 @@ Four rings: **2 levels x 2 columns** (4 rings), bodies dnw, with the coupling in
 ## What this study does not show
 
 - The start-mode study runs a fixed settle and scores the state at its end: a slow mode that decays within the settle is not seen, and one still present at the window is counted as holding. Its samples run at tt 27 C and ss -40 C only; ff 85 C is seen through its nominal power-ups.
-- The lock model of the search and the feasibility table above take a MIM coupling of the search's own; the chosen coupling's load enters only the simulated biases of the start-mode study and the model check, not the design point's model predictions.
+- The lock model of the search and the feasibility table above take a MIM coupling of the search's own. At the chosen point the lock yield is the start-mode study's share in phase, and the model takes the chosen coupling's load from an estimate of its capacitances (ties' channels and junctions, the injecting inverters' outputs and inputs, the DC devices' junctions), not from a simulation; the model check above holds it to the schematic at tt 27 C.
 - The level shifter's load on ls_in is its input pair's gates with their drains held (no Miller part); the other cells of the level shifter, the mirror and the supply are bench sources here: the stack is fed by an ideal current, and its headroom adds the model's mirror saturation voltage.
 - The lock model is fitted on the reference inverter's cases, and the noise model's alpha on one ring at tt 27 C with white shot noise only: no flicker noise, no noise from the feed, no noise of the coupling's devices.
 - The MIM's bottom plate is an estimate from Magic's extraction rules until tub_ccap is drawn and extracted; the extracted block's figures come from the benches of the later steps.
 
 ## Run time
 
-- junction and model check: 10 s
-- simulated points: 307 s
-- search: 213 s
-- start modes: 2376 s
-- model check: 42 s
+- junction and model check: 9 s
+- simulated points: 270 s
+- search: 191 s
+- start modes: 157 s
+- model check: 37 s
+- The start-mode study's 1112 runs include 1112 read again from an identical earlier run in their folder (same deck and circuit, byte for byte), whose time is not in the figure above.
