@@ -14,6 +14,7 @@ main at the commit that built tub_inv and tub_ring, with an empty HOME.
 | the same, after the review decks' tests joined pytest (3 cases, about 12 s) | `taskset -c 0,1 env HOME= .ci/run` on a clean clone beside the shared folder | 50 |
 | the same, after the device tables' tests joined pytest (176 cases and 3 listed misses, 72 s of pytest) | `taskset -c 0,1 env HOME= .ci/run` on clean clones beside the shared folder, at commits 0d240c8 (101) and 7643a56 (109) | 101 and 109 |
 | the same, after tub size's tests joined pytest (409 cases and 5 listed misses, 490 s of pytest; tests/test_size_run.py took 226 s when run alone earlier) | `taskset -c 0,1 env HOME= .ci/run` on a clean clone beside the shared folder, at commit 313dbc4 | 524 (make test 524 s of it; the whole run 8 min 44 s) |
+| the same, after the start-mode study joined tub size and its tests (503 cases and 5 listed misses, 396 s of pytest) | `taskset -c 0,1 env HOME= CI=true bash .ci/run` on a clean clone beside the shared folder, at commit 8355741 | 423 (make test; the whole run 7 min 4 s) |
 | signoff whole: lock, drc, lvs and pex of tub_inv and tub_ring; spec rows open without benches | `signoff run signoff/wakeclk.toml` | 4.4 (median of 5 runs; 4.0 to 5.5) |
 | its drc item (KLayout deck and Magic's full rules, two cells) | as above, from the run's report | 5 (the check's own figure; the checks overlap in time) |
 | its lvs and pex items | as above | 1 each |
@@ -32,6 +33,15 @@ build/size2/wakeclk.toml --doc build/size2/doc`, took 1526 s wall (25.4 minutes;
 other runs used the other six: 12 level-shifter runs, the noise point, 4 lock cases and 2 verifications of 30
 samples each, 600 trials of the search, and the two check transients. Its figures are the same, line for line, as
 those of the -j 6 run that wrote doc/sizing.md; only the run times differ.
+
+With the start-mode study, `tub size` takes far longer. The first whole run with it, `make -j8 size` (`tub size
+--spec specs/wakeclk.toml --corners tt,ss,ff --temps -40,27,85 -j 8`, 8 ngspice runs at once on this machine's 8
+cores, at commit efa9d11), spent 2376 s in the study (17 candidates, 1112 runs of 240 nominal periods, 48 bias
+searches of the screen and more for the finalists) and about 570 s in the other steps: 49 minutes in all. It was
+not run on 2 cores; at the same cost a run it would take about four times as long there, some three hours. The
+later runs that wrote doc/sizing.md read every start-mode run again from its run folder (the same deck and circuit,
+byte for byte, so the same result), and their "Run time" sections show only the time of what ran again. A fresh
+clone on which make decides that tub size must run again pays the whole cost.
 
 `make review` (the design review's study decks) is not part of CI: the eight older decks take 81 s with `make -j4`,
 the three pres_duty decks 130 s with `make -j3`, and pres_free_ss 732 s on one core.
