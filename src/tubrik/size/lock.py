@@ -3,7 +3,7 @@
 Follows "tubrik: architecture", section 4 ("Noise and lock models": series rings current-fed, same-level rings
 voltage-fed, each case run as a 30-sample tt Monte Carlo) and section 1 (the coupled candidates), with the lock
 measure of section 6 (rings kicked by `.ic`, spread = (max - min) / mean of their periods, a ring short of crossings
-gives locked = 0 and the count of rings that oscillate, design review R8). A sample is locked only where node 1 of
+gives locked = 0 and the count of rings that oscillate). A sample is locked only where node 1 of
 every ring also crosses within 30 degrees of ring 1's: coupled rings have slow modes with equal periods and the
 rings opposed, which the spread alone reads as locked. One ngspice run a sample, each in its own run folder: the
 circuit in net.cir (stack_netlist of tubrik.size.stack, corner tt_mm for tt), the deck only `setseed seed+k`,

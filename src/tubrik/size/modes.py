@@ -8,13 +8,11 @@ import time
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-import numpy as np
-
 from tubrik.devices.ngspice import in_parallel
 from tubrik.kit import NFET, PFET, Kit, KitError
 from tubrik.size import lock
 from tubrik.size.candidate import Inverter, Stack
-from tubrik.size.ring import SWING_POINTS, node_cap_f
+from tubrik.size.ring import node_parts_f
 from tubrik.size.lock import LockError, Sample
 from tubrik.size.spec import Spec, SpecError
 from tubrik.size.stack import (BiasPoint, Coupling, Injection, Mirror, StackError, Tie, bias_for_mhz, bottom_plate,
@@ -302,11 +300,10 @@ def coupling_load_f(models, stack: Stack, coupling: Coupling, corner: str = "tt"
     if injection is not None:
         inv = stack.inverter
         scaled = Inverter(inv.wp_um * injection.scale, inv.wn_um * injection.scale, inv.lp_um, inv.ln_um)
-        gate = gate_f(models, scaled, corner, temp_c, ring_v)
-        output = node_cap_f(models, scaled, corner, temp_c, ring_v, 0.0) - gate
+        gate, overlap, junctions = node_parts_f(models, scaled, corner, temp_c, ring_v, 0.0)
+        output = 2 * overlap + junctions
         # the input swings against the output: its gate-drain capacitance counts once more (Miller)
-        gate += (output - junction_n.mean_drain_f(scaled.wn_um, 1, ring_v)
-                 - junction_p.mean_drain_f(scaled.wp_um, 1, ring_v)) / 2
+        gate += overlap
         mim = injection.cap_ff * 1e-15
         plate = bottom_plate(injection.cap_ff, corner).ff * 1e-15
         dc = (junction_p if injection.dc == "pfet" else junction_n).mean_drain_f(injection.dc_w_um, 1, ring_v)
@@ -314,20 +311,6 @@ def coupling_load_f(models, stack: Stack, coupling: Coupling, corner: str = "tt"
             per_level[(target - 1) // stack.columns + 1] += output + dc
             per_level[(source - 1) // stack.columns + 1] += gate * mim / (gate + mim) + plate
     return max(per_level) / (stack.columns * stack.stages)
-
-
-def gate_f(models, inverter, corner: str, temp_c: int, ring_v: float) -> float:
-    """An inverter's input capacitance over its swing, F: the gate part of tubrik.size.ring's node capacitance."""
-    table_n = models.table(NFET, corner, temp_c)
-    table_p = models.table(PFET, corner, temp_c)
-    inputs = np.linspace(0.0, ring_v, SWING_POINTS)
-    vgs = table_n.grid["vgs_v"]
-    vds = min(max(ring_v / 2, table_n.grid["vds_v"][0]), table_n.grid["vds_v"][-1])
-
-    def mean(table, l_um, at):
-        return float(np.mean(np.interp(at, vgs, table._slice("cgg_f_um", l_um, vds, 0.0))))
-    return (mean(table_n, inverter.ln_um, inputs) * inverter.wn_um
-            + mean(table_p, inverter.lp_um, ring_v - inputs) * inverter.wp_um)
 
 
 def sample_circuit(setup: Setup, stack: Stack, coupling: Coupling, point: Point, bias: BiasPoint, mc: bool,

@@ -87,9 +87,10 @@ def on_currents_a(models: DeviceModels, inverter: Inverter, corner: str, temp_c:
             float(fit_p.id_a_um(ring_v, ring_v)) * inverter.wp_um)
 
 
-def node_cap_f(models: DeviceModels, inverter: Inverter, corner: str, temp_c: int, ring_v: float,
-               vsb_n_v: float, extra_f: float = 0.0) -> float:
-    """The capacitance of one ring node, F: next gate, own gate-drain twice, own drain junctions, and extra_f."""
+def node_parts_f(models: DeviceModels, inverter: Inverter, corner: str, temp_c: int, ring_v: float,
+                 vsb_n_v: float) -> tuple[float, float, float]:
+    """(gate, gate-drain, drain junctions) of an inverter over a ring's swing, F: what it hangs on the node that
+    drives it (gate) and on the node it drives (gate-drain twice, junctions)."""
     table_n = models.table(NFET, corner, temp_c)
     table_p = models.table(PFET, corner, temp_c)
     # the input at v: the nfet sees Vgs = v, the pfet Vsg = V - v; the output sits mid-way through the edge
@@ -107,6 +108,13 @@ def node_cap_f(models: DeviceModels, inverter: Inverter, corner: str, temp_c: in
                + mean(table_p, "cgd_f_um", inverter.lp_um, 0.0, ring_v - inputs) * inverter.wp_um)
     junctions = (models.junction(NFET, corner, temp_c).mean_drain_f(inverter.wn_um, inverter.nfn, ring_v)
                  + models.junction(PFET, corner, temp_c).mean_drain_f(inverter.wp_um, inverter.nfp, ring_v))
+    return gate, overlap, junctions
+
+
+def node_cap_f(models: DeviceModels, inverter: Inverter, corner: str, temp_c: int, ring_v: float,
+               vsb_n_v: float, extra_f: float = 0.0) -> float:
+    """The capacitance of one ring node, F: next gate, own gate-drain twice, own drain junctions, and extra_f."""
+    gate, overlap, junctions = node_parts_f(models, inverter, corner, temp_c, ring_v, vsb_n_v)
     return gate + 2 * overlap + junctions + extra_f
 
 
