@@ -10,7 +10,7 @@ PY := PYTHONPATH=src $(VENV)/bin/python
 # ngspice runs at once: make's own -j, else one
 JOBS ?= $(or $(patsubst -j%,%,$(filter -j%,$(MAKEFLAGS))),1)
 
-.PHONY: all venv build test review tables headroom devices size clean
+.PHONY: all venv build test review tables headroom devices size budget clean
 
 all: tables size build
 
@@ -55,6 +55,11 @@ size: $(DESIGN)
 
 $(DESIGN): $(SIZE_SOURCES) | build/tables/done build/headroom/headroom.tsv
 	$(TUB) size --spec specs/wakeclk.toml --corners tt,ss,ff --temps -40,27,85 -j $(JOBS)
+
+# The cost probe of the CI budget (doc/budget.md): CPU seconds a simulated microsecond of the design point's stack
+# with its coupling, one ngspice run a core; its figures in build/budget/budget.txt.
+budget: venv
+	$(PY) -m tubrik.size.budget --design $(DESIGN) --spec specs/wakeclk.toml -j $(JOBS) --out build/budget
 
 # pytest, then the build and the whole sign-off on it; only its last line SIGNOFF PASS is signed off.
 test: venv

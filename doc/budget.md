@@ -51,3 +51,107 @@ the three pres_duty decks 130 s with `make -j3`, and pres_free_ss 732 s on one c
 | tune, current, duty, lock, pn benches | not built yet |
 | faults ring3_min_width, ea_inputs_swapped, trnoise_doubled, guard_ring_removed, starved_output_open | not built yet |
 | guard-ring check, layout of tub_core and wakeclk | not built yet |
+
+## Measured cost of the chosen coupling
+
+`make budget` (tubrik.size.budget) writes the decks of designs/wakeclk.toml with its chosen coupling (tgate ties
+W 0.42 L 0.15 at every node of a level's two rings, and injection up from level 1 into ring 3 at every stage, scale
+1, 20 fF MIM, a DC pfet W 0.42 L 1) and the level shifter's input pair on ls_in, at tt 27 C, and times them. Each
+run is one ngspice process with `set num_threads=1` in its own folder under build/budget/runs, two at once. We
+time a run by the process's own CPU time (user and system, from wait4), not by ngspice's `rusage`: its "Transient
+analysis time" is wall time (two copies of one deck on one core each read 20.7 s for 10.4 s of CPU). Beside each
+run we time a load run, the same circuit and deck with a transient of two and a half steps. Its CPU time is the
+run's model load, and the rest of the run's CPU time over its simulated microseconds is the cost of a microsecond.
+Every length is a count of nominal periods.
+
+The command was `taskset -c 6,7 make -j2 budget` (the machine otherwise idle, cores 6 and 7 so as to stay off the
+cores others use), at the commit that added the probe. It took 8 min 3 s wall and 792 s of CPU. The biases come
+from `stack.bias_for_mhz` with the coupling and the shifter's input pair, each search started from the design
+point's prediction: 0.0863 uA for 3 MHz and 0.334 uA for 10 MHz with the coupling, 0.217 uA for 10 MHz without it,
+each in 3 steps (56 s of CPU for the three searches).
+
+The lock-style runs are the lock bench's sample: tt_mm with `setseed`, the block's mirror from VDD, a random start
+drawn by `modes.random_start`, the lock deck's step of a period over 400, then the lock bench's whole settle
+(200 periods) and window (100 periods). We ran seeds 1 to 3 at each bias, each also at 200 points a period, and
+cost the line at the greatest of the three seeds.
+
+| run | periods | s a simulated us | load s |
+|---|---|---|---|
+| lock, 3 MHz, 400 points a period (seeds 1-3) | 300 | 0.317-0.383 | 3.6-4.4 |
+| lock, 10 MHz, 400 points a period (seeds 1-3) | 300 | 1.17-1.29 | 4.0-5.3 |
+| lock, 3 MHz, 200 points a period | 300 | 0.169-0.191 | 3.8-4.8 |
+| lock, 10 MHz, 200 points a period | 300 | 0.543-0.626 | 4.3-5.6 |
+| ring3_min_width, 3 MHz, seed 1 | 300 | 0.343 | 4.0 |
+| ring3_min_width, 10 MHz, seed 1 | 300 | 1.235 | 4.5 |
+| bare stack (no coupling), 10 MHz, seed 1 | 300 | 0.593 | 7.3 |
+| pn stand-in, 10 MHz, 38 noisy devices, 1 ns step | 100 | 16.7 | 6.8 |
+
+- The coupling costs 2.18 times the bare stack's microsecond at 10 MHz (1.293 against 0.593 s), against 1.4 in the
+  review's stand-in. The comparison flatters the bare stack: from its random start it did not lock (spread 15 %,
+  rings 169 degrees apart at the window's end), while every coupled run did.
+- The ring3_min_width fault costs what the healthy stack costs. The ties hide it: both fault runs end within
+  0.0001 % and 5.3 degrees.
+- Every coupled run ends in phase, and by the lock bench's count its settle would end after 36 to 39 periods
+  (20 periods in a row within 0.5 % and 30 degrees, counted on ring 1's rising crossings). The fault runs too end
+  after 36 and 38 periods. The bench's early end thus shortens the fault's copy as much as the lock line. The copy
+  is costed below at its whole settle all the same, since the lock bench that applies the early end has not landed.
+- The pn run is a cost stand-in, not a noise figure. Each noisy device has a 0 V sense source in its drain and a
+  B-source across drain and source that follows its current and its vds. The white part comes from one trrandom
+  source and the flicker part from one trrandom source through one RC lag section a decade from 1 kHz to 100 MHz (poles at 1 kHz to 10 MHz, each zero half a decade above its pole).
+  The amplitudes are not the noise model. The design point has 38 noisy devices, not 44: the chosen injection
+  drives only ring 3 (three injecting inverters, 6 transistors), so the stack adds 6 injecting transistors, 12 tie
+  transistors, 3 DC pfets and 3 MIMs to the rings' 24 transistors. The starved inverter and the buffer (8 devices)
+  come from the design point's tub_sinv and tub_buf by shifter.py's cells, with vref at 0.66 V.
+
+Halving the points a period moved no figure the lock bench reads. Over the three seeds at each bias the window's
+spread moved by at most 0.00007 points (tolerance 0.05), the phases by under 0.05 degrees, the verdicts not at
+all, and ring 1's window frequency by at most 0.007 %. A window of the last 50 periods read the same spreads
+within 0.0001 points.
+
+## The budget table with measured lines
+
+The lines of architecture section 7 that the probe does not measure keep their targets and are marked so. The
+measured lines take the greatest seed's cost a microsecond and load, 30 samples, and one process a run.
+
+| run | count | core-seconds | source |
+|---|---|---|---|
+| tune: 2 biases at 9 points, 3 search steps of 50 periods | 18 searches | 434 | measured rate; 3 steps as here |
+| duty | 9 points | 770 | target |
+| duty step run | 1 | 240 | target |
+| duty_mc | 30 samples | 600 | target |
+| lock: 30 samples x 2 biases, settle ended by count after 39 periods, 100-period window | 60 | 1,354 | measured |
+| current | 1 | 60 | target |
+| pn: 1,000 periods at 10 MHz, 38 noisy devices | 1 | 1,676 | measured (stand-in) |
+| noisecheck | 1 | 500 | target |
+| ring3_min_width copy: the whole lock bench, 200-period settle, 100-period window | 60 | 2,395 | measured |
+| the four other faults | 4 | 1,000 | target (the old line for all five) |
+| DRC, LVS and extraction | 1 | 300 | target |
+| total | | 9,329 (78 minutes on 2 cores) | |
+
+The lock line at its whole settle would be 2,602. The search's own CPU time agrees with the tune line's rate: the
+three searches here took 56 s against 65 s by the formula.
+
+### Cuts
+
+The table breaks the 4,800 core-seconds of 40 minutes on 2 cores by 4,529. We cut only iterations, windows and
+time step, and no corner, bias or sample.
+
+| cut | measured effect | line before | line after |
+|---|---|---|---|
+| lock: 200 points a period instead of 400 | spread within 0.00007 points, frequency within 0.007 %, verdicts unchanged | 1,354 | 837 |
+| lock: window of 50 periods instead of 100 | spread within 0.0001 points | 837 | 647 |
+| ring3_min_width copy: the same two cuts | the lock bench's own | 2,395 | 1,262 |
+| tune: 200 points a period in the search | frequency within 0.007 % in the lock runs; the search deck itself was not rerun | 434 | 265 |
+
+With the cuts the total is 7,320 core-seconds, 61 minutes on 2 cores. It still breaks the budget by 2,520
+core-seconds (21 minutes on 2 cores), and it cannot close by these cuts alone, for three reasons.
+- The pn stand-in costs 16.7 s a microsecond, so its 1,000 periods take 1,676 core-seconds alone. Its step
+  (1 ns) is the step noisecheck must prove, and no stand-in can show a coarser step's effect on phase noise.
+- The ring3_min_width copy at its whole settle costs twice the lock line. The fault runs settle in phase after
+  36 to 38 periods, so with the bench's early end it would cost 647 like the lock line, and the total would be
+  6,705 (56 minutes).
+- The lines still at their targets assume 0.5 s a microsecond at 10 MHz. Stack runs with the coupling take 1.2 to
+  1.3 s at 400 points a period, so those lines are probably low too.
+
+Closing the budget therefore needs a change to the plan before the benches land: a pn bench of fewer periods or
+fewer noisy devices, the duty and noisecheck lines measured, or a budget of more than 40 minutes.
