@@ -50,7 +50,8 @@ devices: tables headroom
 
 # tub size: the ring stack sized from the models and its simulated points; writes the design point and doc/sizing.md
 # (doc/sizing.md, "Run time"). Its runs go to build/size; the device tables and the ring study come first.
-SIZE_SOURCES := specs/wakeclk.toml signoff/wakeclk.limits.toml $(wildcard src/tubrik/size/*.py)
+# the cost probe (budget.py) does not feed the design point
+SIZE_SOURCES := specs/wakeclk.toml signoff/wakeclk.limits.toml $(filter-out src/tubrik/size/budget.py,$(wildcard src/tubrik/size/*.py))
 size: $(DESIGN)
 
 $(DESIGN): $(SIZE_SOURCES) | build/tables/done build/headroom/headroom.tsv
