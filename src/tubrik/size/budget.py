@@ -71,7 +71,8 @@ VREF_V = 0.66
 NOISY = {"tub_inv": ("MP", "MN"), "tub_inj": ("MP", "MN"), "shifter_sinv": ("P11", "P10", "N3", "N4"),
          "shifter_buf": ("PB1", "NB1", "PB2", "NB2")}
 
-# THE BUDGET TABLE: architecture, section 7; lines the probe does not measure stay at their targets
+# THE BUDGET TABLE
+# lines the probe does not measure stay at their targets
 TARGET_LINES = {"tune": 110, "duty": 770, "duty step": 240, "duty_mc": 600, "lock": 800, "current": 60, "pn": 400,
                 "noisecheck": 500, "faults": 1000, "DRC, LVS and extraction": 300}
 BUDGET_CORE_S = 4800

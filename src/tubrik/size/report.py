@@ -163,7 +163,9 @@ def document(result, judge: Judge, plot: Path) -> str:
               "from the model at every corner and temperature; 'fits' means the stack with the mirror's "
               f"saturation voltage and the model's margin fits under {limits.vdd_v:g} V and the bias is within its "
               f"limit. The margin is {judge.ring_margin_v * 1000:.0f} mV a level: the ring model's largest "
-              "under-estimate of a ring's voltage against the single-ring study above.", ""]
+              "under-estimate of a ring's voltage against the single-ring study above. Every ring node of this "
+              f"table and of the search carries the layout allowance of {judge.allowance_f * 1e15:g} fF (the sizing "
+              "file's [layout] node_ff), with the coupling's own load.", ""]
     lines += feasibility_rows(result, judge)
     feasible = [e for e in result.evaluations if e.feasible]
     lines += ["", "## Search", "",
@@ -184,7 +186,8 @@ def document(result, judge: Judge, plot: Path) -> str:
     check = result.model_check
     agrees = check["agrees"]
     lines += ["### The model against one transient of the schematic", "",
-              f"tt 27 C, the stack as tubrik.size.stack writes it, one ngspice run ({check['folder']}): at the "
+              f"tt 27 C, the stack as tubrik.size.stack writes it with the model's layout allowance of "
+              f"{check['model_allowance_ff']:g} fF on every ring node, one ngspice run ({check['folder']}): at the "
               f"model's current for {check['f_model_mhz']:g} MHz ({check['bias_model_ua']:.4f} uA) the schematic "
               f"runs at {check['f_sim_mhz']:.3f} MHz; it needs {check['bias_sim_ua']:.4f} uA for "
               f"{check['f_final_mhz']:.3f} MHz; its ring voltages there are "
@@ -192,13 +195,7 @@ def document(result, judge: Judge, plot: Path) -> str:
               + ", ".join(f"{v:.3f}" for v in check["ring_model_v"]) + " V. Within the check's bounds "
               "(a ratio of 1.4 in frequency and current, 0.1 V a ring): "
               + ", ".join(f"{name} {'yes' if ok else 'NO'}" for name, ok in agrees.items()) + ".", ""]
-    edge = check["headroom"]
-    lines += [f"Headroom on the schematic where the model leaves the least, {edge['corner']} {edge['temp_c']} C at "
-              f"{check['f_model_mhz']:g} MHz ({edge['folder']}): the stack's top rail sits at "
-              f"{edge['top_sim_v']:.3f} V "
-              f"(model {edge['top_model_v']:.3f} V) at {edge['bias_sim_ua']:.4f} uA; with the mirror's "
-              f"{edge['mirror_v']:.3f} V that is {edge['top_sim_v'] + edge['mirror_v']:.3f} V against "
-              f"{limits.vdd_v:g} V: {'fits' if edge['fits'] else 'DOES NOT FIT'}.", ""]
+    lines += headroom_lines(check, limits.vdd_v)
     lines += ["## The four-ring decision", "", result.four_rings, "",
               "## What this study does not show", "",
               "- The start-mode study runs a fixed settle and scores the state at its end: a slow mode that decays "
@@ -216,7 +213,11 @@ def document(result, judge: Judge, plot: Path) -> str:
               "at tt 27 C with white shot noise only: no flicker noise, no noise from the feed, no noise of the "
               "coupling's devices.",
               "- The MIM's bottom plate is an estimate from Magic's extraction rules until tub_ccap is drawn and "
-              "extracted; the extracted block's figures come from the benches of the later steps.", "",
+              "extracted; the extracted block's figures come from the benches of the later steps.",
+              "- The layout allowance takes each extracted capacitor as grounded, including those between two ring "
+              "nodes, and the extracted cells as drawn for the design point before this run: wider devices of a "
+              "moved point draw longer wiring, so the cells are extracted again at the new point. ls_in's wiring to "
+              "the starved inverter is not in it until that cell is drawn.", "",
               "## Run time", ""] + [f"- {name}: {seconds:.0f} s" for name, seconds in result.timings.items()]
     runs, kept = result.modes.runs()
     lines += [f"- The start-mode study's {runs} runs include {kept} read again from an identical earlier run in "
@@ -234,6 +235,46 @@ def _state(sample) -> str:
     if sample.spread_pct is None:
         return f"{sample.rings} of {len(sample.period_ns)} rings run"
     return f"locked {int(sample.locked)}, {sample.f_mhz:.3g} MHz, phase {sample.phase_deg:.0f} deg"
+
+
+def headroom_lines(check: dict, vdd_v: float) -> list[str]:
+    """The headroom runs where the model leaves the least: the bare schematic, then with the layout allowance."""
+    edge = check["headroom"]
+    lines = [f"Headroom on the schematic where the model leaves the least, {edge['corner']} {edge['temp_c']} C at "
+             f"{check['f_model_mhz']:g} MHz and {vdd_v:g} V, the stack fed by an ideal current into its top rail. The "
+             "mirror's Vsd is the supply less the top rail; it fits where that is at least the mirror's saturation "
+             "voltage, max(2 / (gm/ID), 4 Vt) of its output device at the simulated current (tubrik.size.ring). "
+             "The model's top rail in brackets carries the model's load: none on the first row, the search's "
+             "allowance on every ring node on the second.", "",
+             "| ring node load | run folder | stack uA | top rail V (model) | mirror Vsd mV | 4 Vt mV | "
+             "saturation mV | fits |", "|---|---|---|---|---|---|---|---|"]
+    rows = [("level shifter's input on ls_in only", edge)]
+    laid = check.get("layout")
+    if laid is not None:
+        values = laid["node_ff"].values()
+        rows.append((f"and {laid['factor']:g} times the extracted wiring, {min(values):.2f}-{max(values):.2f} fF "
+                     "a node", laid))
+    for label, row in rows:
+        lines.append(f"| {label} | {row['folder']} | {row['bias_sim_ua']:.4f} | {row['top_sim_v']:.3f} "
+                     f"({row['top_model_v']:.3f}) | {1000 * row['vsd_v']:.0f} | {1000 * row['four_vt_v']:.0f} | "
+                     f"{1000 * row['mirror_v']:.0f} | {'yes' if row['fits'] else 'NO'} |")
+    lines.append("")
+    if laid is None:
+        return lines + ["The layout allowance was not run.", ""]
+    cells = "; ".join(f"{path} placed once a {per}, from `{run}`" for path, run, per in laid["cells"])
+    lines += [f"The allowance comes from the extracted cells ({cells}): each ring node's wiring is the sum of every "
+              "capacitor of the extraction that touches it, and the run puts "
+              f"{laid['factor']:g} times that on the node as a grounded capacitor (tubrik.size.allowance). The "
+              f"search's model carries {check['model_allowance_ff']:g} fF on every ring node (the sizing file's "
+              "[layout] node_ff).", ""]
+    if laid["fits"]:
+        lines.append(f"With the allowance the mirror keeps {1000 * laid['vsd_v']:.0f} mV of Vsd against "
+                     f"{1000 * laid['mirror_v']:.0f} mV: the headroom for layout is met.")
+    else:
+        lines.append(f"With the allowance the mirror keeps {1000 * laid['vsd_v']:.0f} mV of Vsd against "
+                     f"{1000 * laid['mirror_v']:.0f} mV: **the headroom for layout is unmet** at "
+                     f"{laid['corner']} {laid['temp_c']} C, and the point must move.")
+    return lines + [""]
 
 
 def modes_section(result) -> list[str]:

@@ -14,6 +14,7 @@ import optuna
 
 from tubrik.devices.table import TableError
 from tubrik.kit import NFET, PFET
+from tubrik.size.allowance import layout_of
 from tubrik.size.candidate import Inverter, Stack
 from tubrik.size.ring import DeviceModels, RingModelError, StackPoint, mirror_vsd_sat_v, stack_point
 from tubrik.size.spec import BODIES, TOPOLOGIES, Spec
@@ -86,17 +87,19 @@ class Judge:
         self.offset_hz = spec.number("targets", "pn_offset_khz", low=0.0) * 1e3
         self.mirror_w_um = spec.number("mirror", "unit_w_um", low=0.0)
         self.mirror_l_um = spec.number("mirror", "l_um", low=0.0)
+        # room for layout on every ring node (tubrik.size.allowance)
+        self.allowance_f = layout_of(spec).node_ff * 1e-15
 
     @lru_cache(maxsize=256)
     def extra_f(self, candidate: Candidate) -> float:
         """The load that coupling capacitors add to the most loaded ring node: their met3 bottom plates to the
         substrate (tubrik.size.stack), one a pair on the pair's second ring; in-phase lock moves no charge through
-        the capacitors themselves (tubrik.size.noise)."""
+        the capacitors themselves (tubrik.size.noise). The layout allowance comes on top."""
         if not candidate.coupling_ff:
-            return candidate.load_f
+            return candidate.load_f + self.allowance_f
         coupling = Coupling.of(candidate.topology, candidate.coupling_ff, candidate.stack)
         plates = max(sum(1 for _, b in coupling.pairs if b == ring) for ring in range(1, candidate.stack.rings + 1))
-        return plates * bottom_plate(candidate.coupling_ff).ff * 1e-15 + candidate.load_f
+        return plates * bottom_plate(candidate.coupling_ff).ff * 1e-15 + candidate.load_f + self.allowance_f
 
     @lru_cache(maxsize=4096)
     def point(self, stack: Stack, corner: str, temp_c: int, f_hz: float, extra_f: float) -> StackPoint:
@@ -132,9 +135,9 @@ class Judge:
     def evaluate(self, candidate: Candidate) -> Evaluation:
         stack, limits = candidate.stack, self.limits
         violations = {name: 0.0 for name in CONSTRAINTS}
-        figures: dict = {"rings": stack.rings}
         points = {}
         extra = self.extra_f(candidate)
+        figures: dict = {"rings": stack.rings, "extra_ff": extra * 1e15}
         try:
             for corner in self.spec.corners:
                 for temp_c in self.spec.temps_c:

@@ -4,8 +4,9 @@
 cuts at each corner (tubrik.size.shifter); the noise model's simulated point (tubrik.size.noise); the lock model's
 simulated cases, two rings in series and two rings of one level, then the coupled reference (tubrik.size.lock);
 the optuna search on the models (tubrik.size.search); the chosen point's Monte Carlo lock at both biases, the coupling
-capacitor stepped up while it fails; the model against one transient of the schematic at the chosen point; the
-design point and the report.
+capacitor stepped up while it fails; the model against one transient of the schematic at the chosen point, and its
+headroom at the worst corner bare and with the layout allowance (tubrik.size.allowance); the design point and the
+report.
 """
 from __future__ import annotations
 
@@ -15,14 +16,15 @@ import time
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
+from tubrik.devices.fit import vt_v
 from tubrik.devices.headroom import read_table as read_headroom
 from tubrik.devices.table import Tables
 from tubrik.kit import NFET, PFET
 from tubrik.netlist.cells import device
-from tubrik.size import junction, lock, modes, noise, shifter, spread
+from tubrik.size import allowance, junction, lock, modes, noise, shifter, spread
 from tubrik.size import stack as stack_deck
 from tubrik.size.candidate import Inverter, Stack
-from tubrik.size.ring import DeviceModels, RingModelError, ring_point, stack_point
+from tubrik.size.ring import DeviceModels, RingModelError, mirror_vsd_sat_v, ring_point, stack_point
 from tubrik.size.search import Calibration, Judge, chosen, least_breach, pareto, run_search
 from tubrik.size.search import ls_level as search_ls_level
 from tubrik.size.spec import Spec
@@ -36,7 +38,7 @@ class SizingError(Exception):
 
 # Every way a step of the sizing can fail; tub size reports it and exits 1.
 ERRORS = (SizingError, RingModelError, spread.SpreadError, junction.JunctionError, shifter.ShifterError,
-          noise.NoiseError, lock.LockError, stack_deck.StackError, modes.ModesError)
+          noise.NoiseError, lock.LockError, stack_deck.StackError, modes.ModesError, allowance.AllowanceError)
 
 
 @dataclass
@@ -192,37 +194,76 @@ def check_agrees(model: dict) -> dict:
                 abs(a - b) <= CHECK_RING_V for a, b in zip(model["ring_sim_v"], model["ring_model_v"]))}
 
 
-def model_check(models: DeviceModels, spec: Spec, evaluation, out: Path,
-                coupling: stack_deck.Coupling | None = None) -> dict:
+def model_check(models: DeviceModels, spec: Spec, evaluation, out: Path, coupling: stack_deck.Coupling | None = None,
+                layout: allowance.Layout | None = None, wiring: list | None = None) -> dict:
     """The model at the chosen point against one transient of the schematic, tt 27 C, the high target: the
     frequency that the model's current gives (the search's first step runs at it), the current that the target
-    needs, and each level's ring voltage there."""
+    needs, and each level's ring voltage there; the schematic carries the model's layout allowance. Then the
+    headroom where the model leaves the least, on the bare schematic and with the layout allowance of the extracted
+    cells on every ring node."""
     candidate = evaluation.candidate
+    stack = candidate.stack
     high = spec.number("targets", "f_high_mhz")
+    load = shifter_load(evaluation, spec)
+    model_load = load
+    if layout is not None:
+        model_load = "\n".join([load, allowance.load_lines(allowance.uniform_ff(stack, layout.node_ff),
+                                                             f"the search model's layout allowance, "
+                                                             f"{layout.node_ff:g} fF a ring node")])
     predicted = evaluation.points[("tt", 27, high)]
-    model_a = predicted["column_ua"] * candidate.stack.columns * 1e-6
-    found = stack_deck.bias_for_mhz(candidate.stack, coupling, high, "tt", 27, out / "check", guess_a=model_a,
-                                    load=shifter_load(evaluation, spec))
+    model_a = predicted["column_ua"] * stack.columns * 1e-6
+    found = stack_deck.bias_for_mhz(stack, coupling, high, "tt", 27, out / "check", guess_a=model_a,
+                                    load=model_load)
     first = STEP_ZERO.search((Path(found.folder) / "run.log").read_text())
     if first is None:
         raise SizingError(f"{found.folder}: the transient at the model's current gave no frequency (too few periods)")
     ring_v = [b - a for a, b in zip((0.0,) + tuple(found.rail_v[:-1]), found.rail_v)]
     figures = {"f_model_mhz": high, "f_sim_mhz": float(first[2]) / 1e6, "bias_model_ua": model_a * 1e6,
                "bias_sim_ua": found.bias_a * 1e6, "stack_current_model_ua": model_a * 1e6, "ring_sim_v": ring_v,
-               "ring_model_v": predicted["ring_v"], "f_final_mhz": found.f_mhz, "folder": str(found.folder)}
+               "ring_model_v": predicted["ring_v"], "f_final_mhz": found.f_mhz, "folder": str(found.folder),
+               "model_allowance_ff": layout.node_ff if layout is not None else 0.0}
     figures["agrees"] = check_agrees(figures)
     # the headroom on the schematic at the point where the model leaves the least: the stack's top rail at the high
-    # target plus the model's mirror saturation voltage, against the supply
+    # target, the mirror's Vsd left under the supply against its saturation voltage at the simulated current
     (corner, temp_c, _), worst = min(((key, row) for key, row in evaluation.points.items() if key[2] == high),
                                      key=lambda item: spec.limits.vdd_v - item[1]["stack_v"] - item[1]["margin_v"])
-    guess = worst["column_ua"] * candidate.stack.columns * 1e-6
-    edge = stack_deck.bias_for_mhz(candidate.stack, coupling, high, corner, temp_c, out / "headroom",
-                                   guess_a=guess, load=shifter_load(evaluation, spec))
-    figures["headroom"] = {"corner": corner, "temp_c": temp_c, "top_sim_v": edge.rail_v[-1],
-                           "top_model_v": worst["stack_v"] - worst["mirror_v"], "mirror_v": worst["mirror_v"],
-                           "bias_sim_ua": edge.bias_a * 1e6, "folder": str(edge.folder),
-                           "fits": edge.rail_v[-1] + worst["mirror_v"] <= spec.limits.vdd_v}
+    mirror = mirror_of(spec, evaluation)
+    # the model's top rail without the allowance, for the bare schematic
+    bare_f = evaluation.figures["extra_ff"] * 1e-15 - figures["model_allowance_ff"] * 1e-15
+    bare = stack_point(models, stack, corner, temp_c, high * MHZ, bare_f)
+    guess = bare.column_a * stack.columns
+    edge = stack_deck.bias_for_mhz(stack, coupling, high, corner, temp_c, out / "headroom", guess_a=guess, load=load)
+    figures["headroom"] = headroom_row(models, spec, mirror, edge, corner, temp_c, bare.top_v)
+    if layout is not None:
+        per_node = allowance.node_allowance_ff(layout, stack, wiring)
+        lines = allowance.load_lines(per_node, f"layout allowance: {layout.factor:g} times the extracted wiring of "
+                                               "each ring node")
+        # from the bare run's bias, raised as the model's current rises with the allowance
+        guess = edge.bias_a * worst["column_ua"] * 1e-6 / bare.column_a
+        laid = stack_deck.bias_for_mhz(stack, coupling, high, corner, temp_c, out / "headroom_layout",
+                                       guess_a=guess, load="\n".join([load, lines]))
+        figures["layout"] = {**headroom_row(models, spec, mirror, laid, corner, temp_c,
+                                            worst["stack_v"] - worst["mirror_v"]),
+                             "factor": layout.factor, "node_ff": per_node,
+                             "cells": [(str(cell.netlist), cell.run, cell.per) for cell in layout.cells]}
     return figures
+
+
+def mirror_fits(vsd_v: float, vsat_v: float) -> bool:
+    """The mirror's output in saturation: its Vsd at least its saturation voltage, max(2 / (gm/ID), 4 Vt)."""
+    return vsd_v >= vsat_v
+
+
+def headroom_row(models: DeviceModels, spec: Spec, mirror: stack_deck.Mirror, found: stack_deck.BiasPoint, corner: str,
+                 temp_c: int, top_model_v: float) -> dict:
+    """One headroom run's figures: the top rail, the mirror's Vsd under the supply, 4 Vt, the mirror's saturation
+    voltage at the simulated stack current (tubrik.size.ring.mirror_vsd_sat_v) and whether it fits."""
+    top_v = found.rail_v[-1]
+    vsd_v = spec.limits.vdd_v - top_v
+    vsat_v = mirror_vsd_sat_v(models, corner, temp_c, found.bias_a, mirror.unit_w_um * mirror.ratio, mirror.l_um)
+    return {"corner": corner, "temp_c": temp_c, "top_sim_v": top_v, "top_model_v": top_model_v, "vsd_v": vsd_v,
+            "four_vt_v": 4 * vt_v(temp_c), "mirror_v": vsat_v, "bias_sim_ua": found.bias_a * 1e6,
+            "f_mhz": found.f_mhz, "folder": str(found.folder), "fits": mirror_fits(vsd_v, vsat_v)}
 
 
 def headroom_check(models: DeviceModels, path: Path) -> list:
@@ -238,6 +279,9 @@ def headroom_check(models: DeviceModels, path: Path) -> list:
 def run(spec: Spec, command: str, tables: Path, headroom: Path, out: Path, jobs: int, log=print,
         junction_table: Path | None = None) -> Result:
     timings = {}
+    # the extracted cells first: a missing or garbled one fails before the hour of runs
+    layout = allowance.layout_of(spec)
+    wiring = allowance.cell_wiring_ff(layout)
     began = time.monotonic()
     if junction_table is None:
         junction_table = junction.run_all(out / "junction", jobs, f"{command} (its junction step)",
@@ -262,6 +306,9 @@ def run(spec: Spec, command: str, tables: Path, headroom: Path, out: Path, jobs:
         if pick is None:
             raise SizingError(f"the models gave no figures for any of {len(result.evaluations)} trials")
         log(f"no feasible candidate keeps the phase-noise margin; the least breach: {pick.candidate.name}")
+    # the extracted cells must cover the chosen stack's ring nodes, and the model's allowance their worst ring
+    allowance.check_model_covers(layout, allowance.node_allowance_ff(layout, pick.candidate.stack, wiring),
+                                 pick.candidate.stack)
     began = time.monotonic()
     found = modes.study(spec, pick.candidate.stack, mirror_of(spec, pick), shifter_load(pick, spec), out / "modes",
                         jobs, log)
@@ -277,7 +324,7 @@ def run(spec: Spec, command: str, tables: Path, headroom: Path, out: Path, jobs:
                                   topology=coupling.topology if coupling.pairs else pick.candidate.topology,
                                   load_f=load_f, lock_share=min(shares)))
     began = time.monotonic()
-    check = model_check(models, spec, pick, out, found.chosen.candidate.coupling)
+    check = model_check(models, spec, pick, out, found.chosen.candidate.coupling, layout, wiring)
     timings["model check"] = time.monotonic() - began
     outcome = Result(spec, command, result.evaluations, front, pick, calibration, cases, found, shifter_rows,
                      noise_point, check, checks, timings, "met" if found.met else "unmet")
@@ -332,6 +379,7 @@ def four_rings_text(result) -> str:
     if not edge["fits"]:
         context += (f" On the schematic at {edge['corner']} {edge['temp_c']} C the stack and mirror take "
                     f"{edge['top_sim_v'] + edge['mirror_v']:.3f} V, over the supply: the headroom is unmet there.")
+    context += layout_text(result.model_check)
     coupling = f"the coupling {found.chosen.candidate.name} ({found.chosen.candidate.coupling.name})"
     if result.four_rings == "met" and stack.rings >= limits.rings_min and edge["fits"]:
         return (f"Four rings: **{stack.levels} levels x {stack.columns} columns** ({stack.rings} rings), bodies "
@@ -339,6 +387,17 @@ def four_rings_text(result) -> str:
     return (f"The chosen point ({stack.levels} x {stack.columns}, bodies {stack.bodies}, {coupling}) did not end in "
             f"phase from every start: {figures}. {context} These are recorded attempts of the rings and lock rows, "
             f"which stay unmet with these figures.")
+
+
+def layout_text(check: dict) -> str:
+    """A sentence where the headroom with the layout allowance is unmet; none where it fits."""
+    laid = check.get("layout")
+    if laid is None or laid["fits"]:
+        return ""
+    return (f" With the layout allowance ({laid['factor']:g} times the extracted wiring on every ring node) at "
+            f"{laid['corner']} {laid['temp_c']} C the mirror keeps {1000 * laid['vsd_v']:.0f} mV of Vsd against its "
+            f"saturation voltage of {1000 * laid['mirror_v']:.0f} mV: the headroom for layout is unmet there, and "
+            "the point must move.")
 
 
 def shifter_cells(option: str) -> dict:

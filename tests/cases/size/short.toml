@@ -45,6 +45,15 @@ divider_w_um = 1.0
 divider_l_um = 0.8
 ea_na = 11.0
 
+[layout]
+factor = 2.0
+node_ff = 3.6
+[[layout.cell]]
+netlist = "tests/fixtures/extracted/tub_ring.spice"
+run = "make build && signoff extract signoff/wakeclk.toml tub_ring (commit 4df6076)"
+per = "ring"
+nets = {n1 = "n1", n2 = "n2", n3 = "n3"}
+
 [shifter]
 ref_wp_um = 2.0
 ref_wn_um = 1.0

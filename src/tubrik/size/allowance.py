@@ -1,0 +1,240 @@
+"""The layout allowance on the ring nodes: each node's wiring capacitance from flat extracted netlists, as load.
+
+The chosen point must reach the high target at the worst corner with twice the extracted wiring load on every
+ring node. The sizing file's [layout] table names the extracted
+cells, how each is placed (once a ring or once a level) and which of its nets is which ring node; the search's
+model takes the table's node_ff on every ring node.
+
+A net's wiring capacitance is the sum of every capacitor that touches it, whatever the other net. Nets joined by
+parasitic resistors are one node: their capacitors add, and one between two parts of the node is left out.
+"""
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from tubrik.size.candidate import Stack
+from tubrik.size.stack import node, ring_number
+
+COMMAND = "tubrik.size.allowance"
+PLACEMENTS = ("ring", "level")
+# Element letters of a flat extracted netlist that carry no wiring capacitance and are passed over.
+DEVICES = ("X", "M", "D", "Q")
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
+         "a": 1e-18}
+NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|[tgkmunpfa])?", re.I)
+CELL_NODE = {"ring": re.compile(r"n(\d+)"), "level": re.compile(r"c(\d+)_n(\d+)")}
+
+
+class AllowanceError(Exception):
+    """An extracted netlist missing or garbled, a net not in it, a [layout] table that can't be read, a ring node
+    left without its allowance."""
+
+
+def spice_number(text: str, where: str) -> float:
+    found = NUMBER.fullmatch(text)
+    if not found:
+        raise AllowanceError(f"{where}: {text!r} is not a number")
+    return float(found[1]) * SCALE.get((found[2] or "").lower(), 1.0)
+
+
+def statements(text: str, where: str) -> list[tuple[int, str]]:
+    """(line number, statement) with continuation lines joined and comments and blank lines dropped."""
+    joined: list[tuple[int, str]] = []
+    for number, line in enumerate(text.splitlines(), 1):
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not joined:
+                raise AllowanceError(f"{where}:{number}: a continuation line with nothing to continue")
+            joined[-1] = (joined[-1][0], joined[-1][1] + " " + stripped[1:])
+            continue
+        joined.append((number, stripped))
+    return joined
+
+
+def wiring_ff(path: Path, nets) -> dict[str, float]:
+    """Each named net's wiring capacitance in a flat extracted netlist, fF.
+
+    A named net not in the netlist, or one that no capacitor touches, fails; so do a capacitor or resistor line
+    that is not two nets and a positive value, a second subcircuit, and any line of a kind not known here.
+    """
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise AllowanceError(f"extracted netlist {path} unreadable: {error}") from None
+    known: set[str] = set()
+    capacitors: list[tuple[str, str, float]] = []
+    parent: dict[str, str] = {}
+
+    def root(net: str) -> str:
+        while parent.get(net, net) != net:
+            net = parent[net]
+        return net
+
+    subckts = 0
+    for number, statement in statements(text, str(path)):
+        where = f"{path}:{number}"
+        words = statement.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            subckts += 1
+            if subckts > 1:
+                raise AllowanceError(f"{where}: a second .subckt: the allowance reads flat netlists only")
+            known.update(words[2:])
+        elif head in (".ends", ".end"):
+            continue
+        elif head[0] in "cr":
+            if len(words) != 4:
+                raise AllowanceError(f"{where}: {statement!r} is not NAME NET NET VALUE")
+            a, b = words[1], words[2]
+            value = spice_number(words[3], where)
+            if not value > 0 or a == b:
+                raise AllowanceError(f"{where}: {statement!r} is not an element between two nets")
+            known.update((a, b))
+            if head[0] == "c":
+                capacitors.append((a, b, value * 1e15))
+            else:
+                parent[root(a)] = root(b)
+        elif words[0][0].upper() in DEVICES:
+            # nets, then the model or subcircuit, then its parameters
+            known.update([word for word in words[1:] if "=" not in word][:-1])
+        else:
+            raise AllowanceError(f"{where}: {statement!r} is a line the allowance does not read")
+    found = {}
+    for net in nets:
+        if net not in known:
+            raise AllowanceError(f"{path}: no net {net}")
+        total = sum(value for a, b, value in capacitors
+                    if (root(a) == root(net)) != (root(b) == root(net)))
+        if not total > 0:
+            raise AllowanceError(f"{path}: no wiring capacitor touches net {net}")
+        found[net] = total
+    return found
+
+
+@dataclass(frozen=True)
+class Cell:
+    """One extracted cell: its netlist, the run that wrote it, where it is placed (once a ring or once a level), and
+    which of its nets is which node: n{stage} of its ring, or c{column}_n{stage} of its level."""
+    netlist: Path
+    run: str
+    per: str
+    nets: dict
+
+    def targets(self) -> dict[str, tuple[int, int]]:
+        """Each mapped net's (column, stage); column 0 where the cell is placed once a ring."""
+        out = {}
+        for net, name in self.nets.items():
+            found = CELL_NODE[self.per].fullmatch(name)
+            if not found:
+                raise AllowanceError(f"cell {self.netlist}: {net} = {name!r} is not a node of a {self.per} "
+                                     f"({'n{stage}' if self.per == 'ring' else 'c{column}_n{stage}'})")
+            numbers = tuple(int(value) for value in found.groups())
+            out[net] = (0, numbers[0]) if self.per == "ring" else numbers
+        return out
+
+
+@dataclass(frozen=True)
+class Layout:
+    """The [layout] table: the schematic check's factor on the extracted wiring, the search's node_ff, the cells."""
+    factor: float
+    node_ff: float
+    cells: tuple
+
+
+def layout_of(spec) -> Layout:
+    """The sizing file's [layout] table; a missing or garbled key fails."""
+    table = spec.data.get("layout")
+    where = f"{spec.path} [layout]"
+    if not isinstance(table, dict):
+        raise AllowanceError(f"{spec.path}: no [layout] table (the extracted cells and the ring nodes' allowance)")
+    numbers = {}
+    for key in ("factor", "node_ff"):
+        value = table.get(key)
+        if isinstance(value, int) and not isinstance(value, bool):
+            value = float(value)
+        if not isinstance(value, float) or not value >= 0:
+            raise AllowanceError(f"{where}: '{key}' missing or not a number of at least 0 (found {value!r})")
+        numbers[key] = value
+    entries = table.get("cell")
+    if not isinstance(entries, list) or not entries:
+        raise AllowanceError(f"{where}: no [[layout.cell]]")
+    cells = []
+    for n, entry in enumerate(entries, 1):
+        label = f"{where} cell {n}"
+        if not isinstance(entry, dict) or set(entry) != {"netlist", "run", "per", "nets"}:
+            raise AllowanceError(f"{label}: needs exactly netlist, run, per and nets")
+        if entry["per"] not in PLACEMENTS:
+            raise AllowanceError(f"{label}: per {entry['per']!r} is neither ring nor level")
+        nets = entry["nets"]
+        if (not isinstance(nets, dict) or not nets or not all(isinstance(value, str) for value in nets.values())
+                or not all(isinstance(value, str) and value for value in (entry["netlist"], entry["run"]))):
+            raise AllowanceError(f"{label}: netlist and run must be names, nets a table of names")
+        cell = Cell(Path(entry["netlist"]), entry["run"], entry["per"], dict(nets))
+        cell.targets()
+        cells.append(cell)
+    return Layout(numbers["factor"], numbers["node_ff"], tuple(cells))
+
+
+def cell_wiring_ff(layout: Layout) -> list[dict[str, float]]:
+    """Each cell's mapped nets' wiring, fF, in the order of the cells."""
+    return [wiring_ff(cell.netlist, cell.nets) for cell in layout.cells]
+
+
+def node_allowance_ff(layout: Layout, stack: Stack, wiring: list | None = None) -> dict[str, float]:
+    """factor times the extracted wiring on every ring node r{i}_n{j} of the stack, fF; a node that no cell covers,
+    or a cell node that the stack has not, fails."""
+    wiring = wiring if wiring is not None else cell_wiring_ff(layout)
+    found = {node(ring_number(stack, level, column), stage): 0.0
+             for level in range(1, stack.levels + 1) for column in range(1, stack.columns + 1)
+             for stage in range(1, stack.stages + 1)}
+    covered = set()
+    for cell, nets in zip(layout.cells, wiring):
+        for net, (column, stage) in cell.targets().items():
+            if stage > stack.stages or column > stack.columns:
+                raise AllowanceError(f"{cell.netlist}: {net} stands for column {column} stage {stage}, outside a "
+                                     f"stack of {stack.columns} columns of {stack.stages} stages")
+            for level in range(1, stack.levels + 1):
+                columns = range(1, stack.columns + 1) if column == 0 else (column,)
+                for each in columns:
+                    name = node(ring_number(stack, level, each), stage)
+                    found[name] += layout.factor * nets[net]
+                    covered.add(name)
+    missing = [name for name in found if name not in covered]
+    if missing:
+        raise AllowanceError(f"no extracted cell covers ring node{'s' if len(missing) > 1 else ''} "
+                             f"{', '.join(missing)}")
+    return found
+
+
+def worst_ring_mean_ff(allowance: dict[str, float], stack: Stack) -> float:
+    """The greatest of the rings' mean allowance a node, fF: what one load on every node of the model stands for."""
+    means = []
+    for ring in range(1, stack.rings + 1):
+        means.append(sum(allowance[node(ring, stage)] for stage in range(1, stack.stages + 1)) / stack.stages)
+    return max(means)
+
+
+def check_model_covers(layout: Layout, allowance: dict[str, float], stack: Stack) -> None:
+    """The search's node_ff must be at least the worst ring's mean allowance, or its model is looser than the
+    schematic check."""
+    worst = worst_ring_mean_ff(allowance, stack)
+    if layout.node_ff < worst - 5e-4:
+        raise AllowanceError(f"[layout] node_ff {layout.node_ff:g} fF is under the worst ring's mean allowance "
+                             f"{worst:.3f} fF from the extracted cells: raise it to the extraction's figure")
+
+
+def load_lines(allowance: dict[str, float], title: str) -> str:
+    """One grounded capacitor on each ring node, for stack.stack_netlist's load."""
+    lines = [f"* {title}, written by {COMMAND}"]
+    lines += [f"Clay_{name} {name} 0 {value:.5g}f" for name, value in allowance.items()]
+    return "\n".join(lines)
+
+
+def uniform_ff(stack: Stack, value_ff: float) -> dict[str, float]:
+    """The same allowance on every ring node: the search model's node_ff."""
+    return {node(ring, stage): value_ff for ring in range(1, stack.rings + 1) for stage in range(1, stack.stages + 1)}
