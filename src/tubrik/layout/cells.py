@@ -69,48 +69,72 @@ def tap_row(drawing: Drawing, width: int, y_centre: int, kind: str, net: str):
     drawing.label("met1", net, width // 2, y_centre)
 
 
+@dataclass
+class RowFrame:
+    """y of the parts that every row cell shares with tub_inv, so that cells abut into a level's row (nm)."""
+    height: int
+    y_nb: int        # centre of the p-tap row
+    y_bot: int       # BOT rail's lower edge
+    y_n0: int        # nfet row: ndiff lower and upper edge of tub_inv
+    y_n1: int
+    y_p0: int        # pfet row: pdiff lower and upper edge of tub_inv
+    y_p1: int
+    y_top: int       # TOP rail's lower edge
+    y_pb: int        # centre of the n-tap row
+
+
+def row_frame(design: Design) -> RowFrame:
+    sizes = inverter_sizes(design)
+    nf = sizes["nfn"]
+    wfn, wfp = nm(sizes["wn_um"] / nf), nm(sizes["wp_um"] / nf)
+    y_nb = TAP_H // 2 + nm(rule("psd.5a"))
+    y_bot = y_nb + RAIL_H // 2 + M1_SP
+    y_n0 = y_bot + RAIL_H + M1_SP + STRIPE_OVERHANG          # drain met1 keeps m1.2 to BOT
+    y_n1 = y_n0 + wfn
+    y_p0 = y_n1 + BAND
+    y_p1 = y_p0 + wfp
+    y_top = y_p1 + STRIPE_OVERHANG + M1_SP
+    y_pb = y_top + RAIL_H + M1_SP + RAIL_H // 2
+    height = y_pb + TAP_H // 2 + nm(rule("difftap.10"))
+    height += -height % 10
+    return RowFrame(height, y_nb, y_bot, y_n0, y_n1, y_p0, y_p1, y_top, y_pb)
+
+
+def draw_row_frame(drawing: Drawing, frame: RowFrame, width: int):
+    """Wells, implants, tap rows and rails over the full width, so that abutted cells share them."""
+    drawing.box("nwell.drawing", 0, frame.y_p0 - nm(rule("difftap.8")), width, frame.height)
+    drawing.box("psdm.drawing", 0, frame.y_p0 - nm(rule("psd.5a")), width, frame.y_p1 + nm(rule("psd.5a")))
+    drawing.box("nsdm.drawing", 0, frame.y_n0 - nm(rule("nsd.5a")), width, frame.y_n1 + nm(rule("nsd.5a")))
+    tap_row(drawing, width, frame.y_nb, "p", "NB")
+    tap_row(drawing, width, frame.y_pb, "n", "PB")
+    drawing.box("met1.drawing", 0, frame.y_bot, width, frame.y_bot + RAIL_H)
+    drawing.label("met1", "BOT", width // 2, frame.y_bot + RAIL_H // 2)
+    drawing.box("met1.drawing", 0, frame.y_top, width, frame.y_top + RAIL_H)
+    drawing.label("met1", "TOP", width // 2, frame.y_top + RAIL_H // 2)
+
+
 def draw_inverter(kit: Kit, design: Design) -> tuple[Drawing, InvGeometry]:
     sizes = inverter_sizes(design)
     nf, length = sizes["nfn"], nm(sizes["ln_um"])
-    wfn, wfp = nm(sizes["wn_um"] / nf), nm(sizes["wp_um"] / nf)
     device_w = nf * length + (nf + 1) * SD
     width = DEVICE_X0 + device_w + EDGE_X
     width += -width % 10
     drawing = Drawing(kit)
+    frame = row_frame(design)
 
-    y_nb = TAP_H // 2 + nm(rule("psd.5a"))
-    y_bot = y_nb + RAIL_H // 2 + M1_SP                       # BOT rail's lower edge
-    y_n0 = y_bot + RAIL_H + M1_SP + STRIPE_OVERHANG          # ndiff lower edge: drain met1 keeps m1.2 to BOT
-    y_n1 = y_n0 + wfn
-    y_p0 = y_n1 + BAND
-    y_p1 = y_p0 + wfp
-    y_top = y_p1 + STRIPE_OVERHANG + M1_SP                   # TOP rail's lower edge
-    y_pb = y_top + RAIL_H + M1_SP + RAIL_H // 2
-    height = y_pb + TAP_H // 2 + nm(rule("difftap.10"))
-    height += -height % 10
-
-    nfet = draw_mos(drawing, NFET, sizes["wn_um"], sizes["ln_um"], nf, DEVICE_X0, y_n0, gate="top", well=False)
-    pfet = draw_mos(drawing, PFET, sizes["wp_um"], sizes["lp_um"], nf, DEVICE_X0, y_p0, gate="bottom", well=False)
+    nfet = draw_mos(drawing, NFET, sizes["wn_um"], sizes["ln_um"], nf, DEVICE_X0, frame.y_n0, gate="top", well=False)
+    pfet = draw_mos(drawing, PFET, sizes["wp_um"], sizes["lp_um"], nf, DEVICE_X0, frame.y_p0, gate="bottom",
+                    well=False)
     if nfet.strap != pfet.strap:
         raise LayoutError("pfet and nfet gate straps do not coincide")
     y_band = nfet.gate_li.center().y
-
-    # wells and implants over the full width, so that abutted cells share them
-    drawing.box("nwell.drawing", 0, y_p0 - nm(rule("difftap.8")), width, height)
-    drawing.box("psdm.drawing", 0, y_p0 - nm(rule("psd.5a")), width, y_p1 + nm(rule("psd.5a")))
-    drawing.box("nsdm.drawing", 0, y_n0 - nm(rule("nsd.5a")), width, y_n1 + nm(rule("nsd.5a")))
-    tap_row(drawing, width, y_nb, "p", "NB")
-    tap_row(drawing, width, y_pb, "n", "PB")
-    drawing.box("met1.drawing", 0, y_bot, width, y_bot + RAIL_H)
-    drawing.label("met1", "BOT", width // 2, y_bot + RAIL_H // 2)
-    drawing.box("met1.drawing", 0, y_top, width, y_top + RAIL_H)
-    drawing.label("met1", "TOP", width // 2, y_top + RAIL_H // 2)
+    draw_row_frame(drawing, frame, width)
 
     # sources to their rails, drains joined across the band
     for box in nfet.sources:
-        drawing.box("met1.drawing", box.left, y_bot, box.right, box.top)
+        drawing.box("met1.drawing", box.left, frame.y_bot, box.right, box.top)
     for box in pfet.sources:
-        drawing.box("met1.drawing", box.left, box.bottom, box.right, y_top + RAIL_H)
+        drawing.box("met1.drawing", box.left, box.bottom, box.right, frame.y_top + RAIL_H)
     for low, high in zip(nfet.drains, pfet.drains):
         drawing.box("met1.drawing", low.left, low.bottom, low.right, high.top)
     if len(nfet.drains) > 1:
@@ -131,10 +155,10 @@ def draw_inverter(kit: Kit, design: Design) -> tuple[Drawing, InvGeometry]:
     drawing.box("met1.drawing", PAD_X0, y_band - PAD_H // 2, PAD_X0 + PAD_W, y_band + PAD_H // 2)
     drawing.label("met1", "A", x_a, y_band)
 
-    drawing.box("prBoundary.boundary", 0, 0, width, height)
+    drawing.box("prBoundary.boundary", 0, 0, width, frame.height)
     y_return = pfet.drains[0].center().y
     y_return -= y_return % 5
-    return drawing, InvGeometry(width, height, y_band, y_return, x_a, x_y)
+    return drawing, InvGeometry(width, frame.height, y_band, y_return, x_a, x_y)
 
 
 def via(drawing: Drawing, x: int, y: int):
