@@ -134,8 +134,8 @@ def test_injecting_inverter_parallels_stage_one_of_ring_three():
     # nfet body on rail1 over deep n-well, pfet body on rail2
     assert xi == ["r1_n3", "r3_x1", "r3_n1", "r3_n3", "rail2", "rail1", "rail1", "rail2", "vdd", "0", "tub_inj"]
     ties = cards(text, "XT")
-    assert ties["XT1_2_1"] == ["r1_n1", "r2_n1", "vdd", "0", "0", "rail1", "tub_tie"]
-    assert ties["XT3_4_3"] == ["r3_n3", "r4_n3", "vdd", "0", "rail1", "rail2", "tub_tie"]
+    assert ties["XT1_2_1"] == ["r1_n1", "r2_n1", "vdd", "0", "0", "rail1", "rail1", "0", "tub_tie"]
+    assert ties["XT3_4_3"] == ["r3_n3", "r4_n3", "vdd", "0", "rail1", "rail2", "rail2", "rail1", "tub_tie"]
     assert "Vdd vdd 0 dc 1.8" in text
     # the kicks of an in-phase start hold the injecting input at its level's middle
     assert "v(r3_x1)=0.9" in text
@@ -176,7 +176,7 @@ def test_tie_and_injection_cells():
         "tub_inv": INV.cell(), "tub_tie": {"kind": "pres", "w_um": 0.42, "l_um": 1.0},
         "tub_inj": injected(dc="poly", dc_w_um=0.35, dc_l_um=135.0).coupling.injection.cell(3.012)})
     tie = tub_tie(design, "test")
-    assert ".subckt tub_tie A B VDD VSS NB PB" in tie
+    assert ".subckt tub_tie A B VDD VSS NB PB TOP BOT\n" in tie
     assert cards(tie, "XM") == {"XMA": ["A", "A", "m", "PB", "sky130_fd_pr__pfet_01v8", "w=0.42", "l=1", "m=1",
                                         "ad=0.1176", "as=0.1176", "pd=1.4", "ps=1.4"],
                                 "XMB": ["B", "B", "m", "PB", "sky130_fd_pr__pfet_01v8", "w=0.42", "l=1", "m=1",

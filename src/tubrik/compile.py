@@ -1,7 +1,7 @@
 """tub compile: the design point to SPICE subcircuits and GDS, one pair of files a cell under OUT/cells.
 
-It builds the leaf cell tub_inv and the ring tub_ring, and the SPICE alone of the coupling cells tub_tie and tub_inj
-where the design point has them; the tiler does not yet draw those, tub_core or the whole block.
+It builds the leaf cell tub_inv, the ring tub_ring and, where the design point has it, the tie tub_tie, and the SPICE
+alone of the injecting cell tub_inj; the tiler does not yet draw that, tub_core or the whole block.
 """
 from __future__ import annotations
 
@@ -12,9 +12,8 @@ import klayout.db as db
 from tubrik import design as design_point
 from tubrik.kit import Kit
 from tubrik.layout.cells import build_cells
+from tubrik.layout.coupling import draw_tie
 from tubrik.netlist import cells as netlist
-
-CELLS = ("tub_inv", "tub_ring")
 
 
 def compile_cells(design_path, out) -> list[Path]:
@@ -27,18 +26,20 @@ def compile_cells(design_path, out) -> list[Path]:
     written = []
     texts = {"tub_inv": netlist.tub_inv(design, command), "tub_ring": netlist.tub_ring(design, command)}
     layout = build_cells(kit, design)
-    for name in CELLS:
+    if "tub_tie" in design.cells:
+        texts["tub_tie"] = netlist.tub_tie(design, command)
+        draw_tie(kit, design).write(layout, "tub_tie")
+    for name, text in texts.items():
         spice = folder / f"{name}.spice"
-        spice.write_text(texts[name])
+        spice.write_text(text)
         gds = folder / f"{name}.gds"
         options = db.SaveLayoutOptions()
         options.format = "GDS2"
         options.select_cell(layout.cell(name).cell_index())
         layout.write(str(gds), options)
         written += [spice, gds]
-    for name, write in (("tub_tie", netlist.tub_tie), ("tub_inj", netlist.tub_inj)):
-        if name in design.cells:
-            spice = folder / f"{name}.spice"
-            spice.write_text(write(design, command))
-            written.append(spice)
+    if "tub_inj" in design.cells:
+        spice = folder / "tub_inj.spice"
+        spice.write_text(netlist.tub_inj(design, command))
+        written.append(spice)
     return written

@@ -42,6 +42,7 @@ RULES_UM = {
     "licon.14": 0.19,    # min poly licon spacing to diffusion
     "licon.15": 0.10,    # min npc enclosure of poly licon
     "npc.1": 0.27,       # min npc width
+    "npc.2": 0.27,       # min npc spacing
     "li.1": 0.17,        # min li width
     "li.3": 0.17,        # min li spacing
     "li.5": 0.08,        # min li enclosure of licon in one direction

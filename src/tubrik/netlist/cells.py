@@ -62,7 +62,8 @@ def tub_ring(design: Design, command: str) -> str:
     return "\n".join(lines + [".ends tub_ring", ""])
 
 
-TIE_PORTS = "A B VDD VSS NB PB"
+# the level's rails pass through the drawn tie, so they are ports that no device uses
+TIE_PORTS = "A B VDD VSS NB PB TOP BOT"
 INJ_PORTS = "A X Y R TOP BOT NB PB VDD VSS"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 POLY_RES = "sky130_fd_pr__res_xhigh_po"

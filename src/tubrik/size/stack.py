@@ -499,7 +499,7 @@ def coupling_lines(stack: Stack, coupling: Coupling, corner: str, kit: Kit, comm
                 a, b = ring_number(stack, level, column), ring_number(stack, level, column + 1)
                 for stage in stages:
                     lines.append(f"XT{a}_{b}_{stage} {node(a, stage)} {node(b, stage)} vdd 0 {body_n(stack, level)} "
-                                 f"{rail(level)} tub_tie")
+                                 f"{rail(level)} {rail(level)} {rail(level - 1)} tub_tie")
     if injection is not None:
         plate = bottom_plate(injection.cap_ff, corner, kit)
         lines += [tub_inj(design, command),

@@ -1,0 +1,21 @@
+# A design point for the tests, written for them: tub size's ring inverter of the chosen point (W 2.3/1.16 um,
+# L 0.15 um) and its transmission-gate tie between a level's two rings.
+block = "wakeclk"
+kit = "sky130A"
+
+[stack]
+stages = 3
+
+[cell.tub_inv]
+wp_um = 2.3
+wn_um = 1.16
+lp_um = 0.15
+ln_um = 0.15
+nfp = 1
+nfn = 1
+
+[cell.tub_tie]
+kind = "tgate"
+w_um = 0.42
+l_um = 0.15
+nodes = "every"
