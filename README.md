@@ -6,8 +6,8 @@ duty-cycle calibrated level shifter after "A sub-uW 3-10 MHz Stacked Oscillator 
 Level Shifter"; its second is a capless LDO that feeds the ring stack.
 
 What is built so far: the kit description (`src/tubrik/kit.py`), the MOS generator (`src/tubrik/layout/mos.py`),
-the ring inverter `tub_inv` and the ring `tub_ring` (layout in klayout.db, SPICE from the netlister), and their
-sign-off; the gm/ID engine (`src/tubrik/devices/`: device tables over corners and temperatures, their lookup,
+the ring inverter `tub_inv`, the ring `tub_ring` and the tie `tub_tie` between a level's rings (layout in klayout.db,
+SPICE from the netlister), and their sign-off; the gm/ID engine (`src/tubrik/devices/`: device tables over corners and temperatures, their lookup,
 subthreshold fits, the kit's threshold mismatch, and the single-ring headroom study, written up in doc/devices.md);
 `tub size` (`src/tubrik/size/`: the ring model of equations (1) and (2), the lock and phase-noise models with their
 simulated points, the level shifter's first cut, the optuna search, and the start-mode study that chooses the rings'

@@ -18,6 +18,7 @@ main at the commit that built tub_inv and tub_ring, with an empty HOME.
 | signoff whole: lock, drc, lvs and pex of tub_inv and tub_ring; spec rows open without benches | `signoff run signoff/wakeclk.toml` | 4.4 (median of 5 runs; 4.0 to 5.5) |
 | its drc item (KLayout deck and Magic's full rules, two cells) | as above, from the run's report | 5 (the check's own figure; the checks overlap in time) |
 | its lvs and pex items | as above | 1 each |
+| signoff whole with tub_tie as a third cell | `taskset -c 3 signoff run signoff/wakeclk.toml`, one core beside other runs | 5.7 (median of 3 runs; 5.6 to 5.9; drc 5.0 to 5.3, lvs and pex 1.8 to 2.1 each) |
 
 `make tables` (the device tables: 18 ngspice runs of about 5 s, two at once) is not part of CI, which tests on the
 committed slice. `rm -f build/tables/done; taskset -c 0,1 make -j2 tables` on this machine: 52.3 s wall with the
