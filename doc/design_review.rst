@@ -261,7 +261,15 @@ holds (or the reason for none), the test or run that covers it, and its state.
        the mirror at 4 Vt of Vsd or more (4)
      - ``tub size --spec specs/wakeclk.toml --corners tt,ss,ff --temps -40,27,85`` (its headroom check with
        the extraction allowance); ``signoff sim signoff/wakeclk.toml tune`` on the extracted block
-     - open: step 3 (the headroom allowance, redone on the first sized point), step 6 (tune bench)
+     - open: step 3. tub size now carries the allowance (a [layout] table of the sizing file, twice the
+       extracted wiring on every ring node in the search's model and on the schematic at ss -40 C). With
+       tub_ring's extraction on every ring (3.27, 3.22 and 4.31 fF on n1, n2 and n3), the chosen point ran at
+       1.688 V on its top rail at 0.622 uA, leaving the mirror 112 mV of Vsd against 80 mV of 4 Vt and its
+       96 mV saturation voltage (a one-off run of the point's decks at ss -40 C, 10 MHz). The drawn coupling
+       cells add more (``signoff extract signoff/wakeclk.toml tub_inj tub_tie``): 1.88 fF of MIM plate on the
+       injecting ring-1 node, 1.08 fF on the injected node, about 0.5 fF a tie side. The search's model already
+       rejects the point at 3.6 fF a node, so the full tub size run must move it. That run is not made yet.
+       Step 6 (tune bench)
    * - R22
      - One ring at 10 MHz, tt 27 C reads -70.1 dBc/Hz at 100 kHz with noise sources held at one operating
        point against -81.4 with sources modulated by the current. trnoise gave a different record for the
@@ -387,8 +395,10 @@ holds (or the reason for none), the test or run that covers it, and its state.
        weighed in its choice (an injection at one stage of a ring has a third of the devices); the table
        closed again with measured lines when the coupling is chosen (6, 7)
      - doc/budget.md against a timed ``signoff run -j 2``
-     - open: step 3 (the device count in the coupling's choice), steps 6-8 (measured lines), step 9
-       (``make long``)
+     - open. ``make budget`` measured the chosen coupling on 2 cores (doc/budget.md): a simulated microsecond at
+       10 MHz costs 2.18 times the bare stack's, and the table with measured tune, lock, pn and ring-3 lines comes
+       to 9,329 core-seconds, 7,320 after the cuts that runs showed harmless, 2,520 over 40 minutes on 2 cores.
+       Steps 6-8 (benches), step 9 (``make long``)
    * - R33
      - A slow mode with the levels opposed has equal periods, so 20 agreeing periods arrive after 12-17 us
        and the settle ends there, while the start-mode study accepts a mode that decays within 200 periods

@@ -50,3 +50,29 @@ def test_tie_just_too_wide_for_its_own_gate_strap_in_the_nfet_row_is_refused(tmp
 def test_design_without_a_tie_writes_no_tie_cell(tmp_path):
     written = {path.name for path in compile_cells(PAPER, tmp_path)}
     assert not {"tub_tie.gds", "tub_tie.spice"} & written
+
+
+def capm_sides_um(path, cell, kit):
+    layout = db.Layout()
+    layout.read(str(path))
+    region = db.Region(layout.cell(cell).begin_shapes_rec(layout.layer(*kit.layer("capm.drawing"))))
+    return [(box.width() / 1000, box.height() / 1000) for box in (polygon.bbox() for polygon in region.merged())]
+
+
+def test_injecting_cell_drawn_with_its_mim_on_the_grid(tmp_path):
+    written = {path.name for path in compile_cells(TIE, tmp_path)}
+    assert {"tub_inj.gds", "tub_inj.spice", "tub_ccap.gds", "tub_ccap.spice"} <= written
+    kit = Kit()
+    folder = tmp_path / "cells"
+    assert labels_in(folder / "tub_inj.gds", "tub_inj", kit) == {"X", "Y", "R", "TOP", "BOT", "NB", "PB"}
+    assert capm_sides_um(folder / "tub_inj.gds", "tub_inj", kit) == [(3.01, 3.01)]
+    assert "w=3.01 l=3.01" in (folder / "tub_inj.spice").read_text()
+    assert sorted(gates_in(folder / "tub_inj.gds", "tub_inj", kit, within="nwell")) == [(0.15, 2.3), (1.0, 0.42)]
+    assert boundary(folder / "tub_inj.gds", "tub_inj").height() == boundary(folder / "tub_inv.gds", "tub_inv").height()
+
+
+def test_scaled_injecting_inverter_is_refused(tmp_path):
+    design = tmp_path / "wakeclk.toml"
+    design.write_text(TIE.read_text().replace("scale = 1", "scale = 2"))
+    with pytest.raises(LayoutError, match="scale 1"):
+        compile_cells(design, tmp_path)

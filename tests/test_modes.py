@@ -183,7 +183,7 @@ def test_tie_and_injection_cells():
                                         "ad=0.1176", "as=0.1176", "pd=1.4", "ps=1.4"]}
     inj = tub_inj(design, "test")
     assert ".subckt tub_inj A X Y R TOP BOT NB PB VDD VSS" in inj
-    assert "XC X A sky130_fd_pr__cap_mim_m3_1 w=3.012 l=3.012" in inj
+    assert "XC X A sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01" in inj
     assert "XR X R VSS sky130_fd_pr__res_xhigh_po w=0.35 l=135" in inj
     design.cells["tub_tie"]["kind"] = "nokit"
     with pytest.raises(ValueError, match="unknown"):

@@ -1,7 +1,7 @@
 """tub compile: the design point to SPICE subcircuits and GDS, one pair of files a cell under OUT/cells.
 
-It builds the leaf cell tub_inv, the ring tub_ring and, where the design point has it, the tie tub_tie, and the SPICE
-alone of the injecting cell tub_inj; the tiler does not yet draw that, tub_core or the whole block.
+It builds the leaf cell tub_inv, the ring tub_ring and, where the design point has them, the tie tub_tie and the
+injecting cell tub_inj with its MIM tub_ccap; the tiler does not yet draw tub_core or the whole block.
 """
 from __future__ import annotations
 
@@ -13,6 +13,7 @@ from tubrik import design as design_point
 from tubrik.kit import Kit
 from tubrik.layout.cells import build_cells
 from tubrik.layout.coupling import draw_tie
+from tubrik.layout.injection import build_injection
 from tubrik.netlist import cells as netlist
 
 
@@ -29,6 +30,10 @@ def compile_cells(design_path, out) -> list[Path]:
     if "tub_tie" in design.cells:
         texts["tub_tie"] = netlist.tub_tie(design, command)
         draw_tie(kit, design).write(layout, "tub_tie")
+    if "tub_inj" in design.cells:
+        texts["tub_ccap"] = netlist.tub_ccap(design, command)
+        texts["tub_inj"] = netlist.tub_inj(design, command)
+        build_injection(kit, design, layout)
     for name, text in texts.items():
         spice = folder / f"{name}.spice"
         spice.write_text(text)
@@ -38,8 +43,4 @@ def compile_cells(design_path, out) -> list[Path]:
         options.select_cell(layout.cell(name).cell_index())
         layout.write(str(gds), options)
         written += [spice, gds]
-    if "tub_inj" in design.cells:
-        spice = folder / "tub_inj.spice"
-        spice.write_text(netlist.tub_inj(design, command))
-        written.append(spice)
     return written

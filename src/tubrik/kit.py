@@ -63,6 +63,28 @@ RULES_UM = {
     "m2.4": 0.055,       # min met2 enclosure of via
     "m2.5": 0.085,       # min met2 enclosure of via in one direction
     "m2.6": 0.0676,      # min met2 area (um2)
+    "via2.1a": 0.2,      # via2 size
+    "via2.2": 0.2,       # min via2 spacing
+    "via2.4": 0.04,      # min met2 enclosure of via2
+    "via2.5": 0.085,     # min met2 enclosure of via2 in one direction
+    "met3.1": 0.3,       # min met3 width
+    "met3.2": 0.3,       # min met3 spacing
+    "met3.4": 0.065,     # min met3 enclosure of via2
+    "met3.6": 0.24,      # min met3 area (um2)
+    "via3.1": 0.2,       # via3 size
+    "via3.2": 0.2,       # min via3 spacing
+    "via3.4": 0.06,      # min met3 enclosure of via3
+    "via3.5": 0.09,      # min met3 enclosure of via3 in one direction
+    "met4.1": 0.3,       # min met4 width
+    "met4.2": 0.3,       # min met4 spacing
+    "met4.3": 0.065,     # min met4 enclosure of via3
+    "met4.4a": 0.24,     # min met4 area (um2)
+    "capm.1": 1.0,       # min MIM (capm) width
+    "capm.2a": 0.84,     # min capm spacing
+    "capm.3": 0.14,      # min met3 enclosure of capm
+    "capm.4": 0.14,      # min capm enclosure of via3
+    "capm.5": 0.14,      # min capm spacing to via3
+    "capm.11": 1.34,     # min capm spacing to unrelated met3 (Magic's deck holds 1.34)
     "nsd.1": 0.38,       # min n-implant width
     "nsd.2": 0.38,       # min n-implant spacing
     "nsd.5a": 0.125,     # min n-implant enclosure of diffusion

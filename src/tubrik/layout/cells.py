@@ -43,6 +43,7 @@ class InvGeometry:
     y_pfet: int      # centre of the first pfet drain stripe's met1 (return track)
     x_a: int         # centre of the A pad
     x_y: int         # centre of the first drain stripe (Y)
+    y_pdiff: int     # lower edge of the pfet's diffusion
 
 
 def inverter_sizes(design: Design) -> dict:
@@ -113,12 +114,17 @@ def draw_row_frame(drawing: Drawing, frame: RowFrame, width: int):
     drawing.label("met1", "TOP", width // 2, frame.y_top + RAIL_H // 2)
 
 
-def draw_inverter(kit: Kit, design: Design) -> tuple[Drawing, InvGeometry]:
+def draw_inverter(kit: Kit, design: Design, frame_width: int = 0, input_net: str = "A") -> tuple[Drawing, InvGeometry]:
+    """The ring inverter at the left of a row cell frame_width wide (nm; 0: the inverter's own), input pad input_net."""
     sizes = inverter_sizes(design)
     nf, length = sizes["nfn"], nm(sizes["ln_um"])
     device_w = nf * length + (nf + 1) * SD
     width = DEVICE_X0 + device_w + EDGE_X
     width += -width % 10
+    if frame_width:
+        if frame_width < width:
+            raise LayoutError(f"a row cell of {frame_width} nm is narrower than its inverter ({width} nm)")
+        width = frame_width
     drawing = Drawing(kit)
     frame = row_frame(design)
 
@@ -153,12 +159,12 @@ def draw_inverter(kit: Kit, design: Design) -> tuple[Drawing, InvGeometry]:
     x_a = PAD_X0 + PAD_W // 2
     drawing.box("mcon.drawing", x_a - MCON // 2, y_band - MCON // 2, x_a + MCON // 2, y_band + MCON // 2)
     drawing.box("met1.drawing", PAD_X0, y_band - PAD_H // 2, PAD_X0 + PAD_W, y_band + PAD_H // 2)
-    drawing.label("met1", "A", x_a, y_band)
+    drawing.label("met1", input_net, x_a, y_band)
 
     drawing.box("prBoundary.boundary", 0, 0, width, frame.height)
     y_return = pfet.drains[0].center().y
     y_return -= y_return % 5
-    return drawing, InvGeometry(width, frame.height, y_band, y_return, x_a, x_y)
+    return drawing, InvGeometry(width, frame.height, y_band, y_return, x_a, x_y, frame.y_p0)
 
 
 def via(drawing: Drawing, x: int, y: int):
