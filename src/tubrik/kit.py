@@ -67,18 +67,18 @@ RULES_UM = {
     "via2.2": 0.2,       # min via2 spacing
     "via2.4": 0.04,      # min met2 enclosure of via2
     "via2.5": 0.085,     # min met2 enclosure of via2 in one direction
-    "met3.1": 0.3,       # min met3 width
-    "met3.2": 0.3,       # min met3 spacing
-    "met3.4": 0.065,     # min met3 enclosure of via2
-    "met3.6": 0.24,      # min met3 area (um2)
+    "m3.1": 0.3,       # min met3 width
+    "m3.2": 0.3,       # min met3 spacing
+    "m3.4": 0.065,     # min met3 enclosure of via2
+    "m3.6": 0.24,      # min met3 area (um2)
     "via3.1": 0.2,       # via3 size
     "via3.2": 0.2,       # min via3 spacing
     "via3.4": 0.06,      # min met3 enclosure of via3
     "via3.5": 0.09,      # min met3 enclosure of via3 in one direction
-    "met4.1": 0.3,       # min met4 width
-    "met4.2": 0.3,       # min met4 spacing
-    "met4.3": 0.065,     # min met4 enclosure of via3
-    "met4.4a": 0.24,     # min met4 area (um2)
+    "m4.1": 0.3,       # min met4 width
+    "m4.2": 0.3,       # min met4 spacing
+    "m4.3": 0.065,     # min met4 enclosure of via3
+    "m4.4a": 0.24,     # min met4 area (um2)
     "capm.1": 1.0,       # min MIM (capm) width
     "capm.2a": 0.84,     # min capm spacing
     "capm.3": 0.14,      # min met3 enclosure of capm

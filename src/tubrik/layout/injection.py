@@ -21,10 +21,10 @@ GRID = nm(0.005)
 VIA2, VIA3 = nm(rule("via2.1a")), nm(rule("via3.1"))
 # a via stack met1 -> met4: each metal's island holds the directional enclosure on every side
 M2_ISLAND = nm(max(rule("via.1a") + 2 * rule("m2.5"), rule("via2.1a") + 2 * rule("via2.5")))
-M3_ISLAND = nm(snap_um(max(rule("via3.1") + 2 * rule("via3.5"), rule("met3.6") ** 0.5)))
+M3_ISLAND = nm(snap_um(max(rule("via3.1") + 2 * rule("via3.5"), rule("m3.6") ** 0.5)))
 M1_VIA_PAD = (nm(rule("via.1a") + 2 * rule("via.5a")), nm(rule("via.1a") + 2 * rule("via.4a")))
-TRACK_W = nm(max(rule("met3.1"), rule("via2.1a") + 2 * rule("met3.4")))
-M4_W = nm(max(rule("met4.1"), rule("via3.1") + 2 * rule("met4.3")))    # as wide as a via3's met4, so no jogs
+TRACK_W = nm(max(rule("m3.1"), rule("via2.1a") + 2 * rule("m3.4")))
+M4_W = nm(max(rule("m4.1"), rule("via3.1") + 2 * rule("m4.3")))    # as wide as a via3's met4, so no jogs
 NWELL_BELOW_MIM = nm(0.28)       # n-well past the MIM's plate, so the capm never straddles a well edge
 
 
@@ -74,7 +74,7 @@ def via_stack(drawing: Drawing, x: int, y: int, with_via1: bool = True):
     half = M3_ISLAND // 2
     drawing.box("met3.drawing", x - half, y - half, x + half, y + half)
     drawing.box("via3.drawing", x - VIA3 // 2, y - VIA3 // 2, x + VIA3 // 2, y + VIA3 // 2)
-    half = VIA3 // 2 + nm(rule("met4.3"))
+    half = VIA3 // 2 + nm(rule("m4.3"))
     drawing.box("met4.drawing", x - half, y - half, x + half, y + half)
 
 
