@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from tubrik.kit import NFET, PFET, RULES_UM, Kit, KitError, rule, snap_um
+from tubrik.kit import NFET, PFET, RULES_UM, Kit, KitError, nearest_grid_um, rule, snap_um
 
 # Rules that neither Magic's technology file nor KLayout's deck of the kit states with a value: both generate or
 # skip these layers (npc, implants), so they come from the periphery rule manual alone.
@@ -108,3 +108,8 @@ def test_generator_defaults_read_the_kit_and_refuse_what_it_lacks():
         kit.generator_defaults("nokit", ("wmin",))
     with pytest.raises(KitError, match="no nokit_key of"):
         kit.generator_defaults("sky130_fd_pr__nfet_01v8", ("nokit_key",))
+
+
+@pytest.mark.parametrize("value, nearest", [(3.012, 3.01), (3.0126, 3.015), (2.08607, 2.085), (1.0, 1.0)])
+def test_nearest_grid_point_on_either_side(value, nearest):
+    assert nearest_grid_um(value) == nearest

@@ -105,7 +105,7 @@ def test_one_mim_a_coupled_node_pair():
     assert len(mims) == 3 * 3
     assert {tuple(card[1:4]) for card in mims} == {
         (f"r{a}_n{j}", f"r{b}_n{j}", MIM) for a, b in ((1, 2), (2, 3), (3, 4)) for j in (1, 2, 3)}
-    assert all(card[4:6] == ["w=2.086", "l=2.086"] for card in mims)
+    assert all(card[4:6] == ["w=2.085", "l=2.085"] for card in mims)
     # the bottom plate's load on the second ring of each pair, to VSS
     assert {tuple(card[1:3]) for card in cards(text, "CB")} == {
         (f"r{b}_n{j}", "0") for b in (2, 3, 4) for j in (1, 2, 3)}
@@ -136,9 +136,9 @@ def test_tt_constants_are_the_kits():
 
 
 def test_ten_ff_side_by_hand():
-    # C = 2 fF/um2 (s + 0.15 um)^2: s = sqrt(10 / 2) - 0.15 = 2.08607 um, rounded to 2.086
-    assert mim_side_um(10) == 2.086
-    assert mim_ff(2.086) == pytest.approx(2 * (2.086 + 0.15) ** 2, rel=1e-12)
+    # C = 2 fF/um2 (s + 0.15 um)^2: s = sqrt(10 / 2) - 0.15 = 2.08607 um, on the 5 nm grid 2.085
+    assert mim_side_um(10) == 2.085
+    assert mim_ff(2.085) == pytest.approx(2 * (2.085 + 0.15) ** 2, rel=1e-12)
     assert mim_ff(mim_side_um(10)) == pytest.approx(10, rel=1e-3)
 
 
@@ -153,9 +153,9 @@ def test_rules_read_from_magic():
                               "generator_wmin": 2.0, "generator_wmax": 30.0}
 
 
-@pytest.mark.parametrize("cap_ff, side_um", [(2.65, 1.001), (2.64, None)])
+@pytest.mark.parametrize("cap_ff, side_um", [(2.64, 1.0), (2.63, None)])
 def test_side_just_either_side_of_capm1(cap_ff, side_um):
-    # capm.1: 1 um, 2 (1 + 0.15)^2 = 2.645 fF
+    # capm.1: 1 um, 2 (1 + 0.15)^2 = 2.645 fF; 2.64 fF is 0.9989 um, on the grid 1.0; 2.63 fF is 0.995 um
     if side_um is None:
         with pytest.raises(StackError, match="under capm.1"):
             mim_side_um(cap_ff)
@@ -177,11 +177,11 @@ def test_capacitance_not_positive_fails(cap_ff):
 
 
 def test_ten_ff_bottom_plate_by_hand():
-    # met3 of 2.086 + 2 x 0.14 um: 12.37 aF/um2 x 2.366^2 + 40.99 aF/um x 4 x 2.366 = 69.25 + 387.93 aF
+    # met3 of 2.085 + 2 x 0.14 um: 12.37 aF/um2 x 2.365^2 + 40.99 aF/um x 4 x 2.365 = 69.19 + 387.77 aF
     plate = bottom_plate(10)
-    assert plate.plate_um == pytest.approx(2.366)
-    assert plate.ff == pytest.approx(1e-3 * (12.37 * 2.366 ** 2 + 40.99 * 4 * 2.366), rel=1e-9)
-    assert plate.ff == pytest.approx(0.4572, abs=1e-4)
+    assert plate.plate_um == pytest.approx(2.365)
+    assert plate.ff == pytest.approx(1e-3 * (12.37 * 2.365 ** 2 + 40.99 * 4 * 2.365), rel=1e-9)
+    assert plate.ff == pytest.approx(0.4570, abs=1e-4)
 
 
 def test_hh_bottom_plate_reads_the_maximum_variant():
@@ -218,7 +218,7 @@ def test_copied_kit_reads_as_the_kit(tmp_path):
 def test_a_changed_area_capacitance_moves_the_side(tmp_path):
     kit = fake_kit(tmp_path, "libs.tech/combined/continuous/parameters_cap_nom.spice", "sw_cap_mim_ca = {2e-15",
                    "sw_cap_mim_ca = {4e-15")
-    assert mim_side_um(10, kit=kit) == round(math.sqrt(2.5) - 0.15, 3)
+    assert mim_side_um(10, kit=kit) == 1.43  # sqrt(2.5) - 0.15 = 1.4311 um, on the 5 nm grid
 
 
 GARBLED = {

@@ -196,3 +196,8 @@ def snap_um(value: float) -> float:
     """Round up to the manufacturing grid, so a derived size never falls under the rule it came from."""
     steps = round(value / GRID_UM, 6)
     return round(-(-steps // 1) * GRID_UM, 4)
+
+
+def nearest_grid_um(value: float) -> float:
+    """The nearest point of the manufacturing grid, for a size that is drawn as near its value as the grid allows."""
+    return round(round(value / GRID_UM) * GRID_UM, 4)

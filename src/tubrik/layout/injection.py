@@ -12,12 +12,12 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from tubrik.design import Design
-from tubrik.kit import PFET, Kit, rule, snap_um
+from tubrik.kit import GRID_UM, PFET, Kit, nearest_grid_um, rule, snap_um
 from tubrik.layout.cells import EDGE_X, draw_inverter, via
 from tubrik.layout.draw import Drawing, nm
 from tubrik.layout.mos import SD, LayoutError, draw_mos, row
 
-GRID = nm(0.005)
+GRID = nm(GRID_UM)
 VIA2, VIA3 = nm(rule("via2.1a")), nm(rule("via3.1"))
 # a via stack met1 -> met4: each metal's island holds the directional enclosure on every side
 M2_ISLAND = nm(max(rule("via.1a") + 2 * rule("m2.5"), rule("via2.1a") + 2 * rule("via2.5")))
@@ -36,7 +36,7 @@ class CcapGeometry:
 
 def side_nm(side_um: float) -> int:
     """The MIM's side on the manufacturing grid (nearest), nm."""
-    side = round(nm(side_um) / GRID) * GRID
+    side = nm(nearest_grid_um(side_um))
     if side < nm(rule("capm.1")):
         raise LayoutError(f"MIM side {side_um} um is under capm.1 ({rule('capm.1')} um)")
     return side

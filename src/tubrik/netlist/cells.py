@@ -5,7 +5,7 @@ The schematic is written apart from the layout, so that LVS holds one against th
 from __future__ import annotations
 
 from tubrik.design import Design
-from tubrik.kit import NFET, PFET
+from tubrik.kit import NFET, PFET, nearest_grid_um
 from tubrik.layout.mos import SD
 
 INV_PORTS = "A Y TOP BOT NB PB"
@@ -88,16 +88,11 @@ def tub_tie(design: Design, command: str) -> str:
     return "\n".join(lines + [".ends tub_tie", ""])
 
 
-def drawn_side_um(side_um: float) -> float:
-    """A MIM's side as drawn: the nearest point of the 5 nm manufacturing grid."""
-    return round(round(side_um / 0.005) * 0.005, 3)
-
-
 CCAP_PORTS = "T B"
 
 
 def tub_ccap(design: Design, command: str) -> str:
-    side_um = drawn_side_um(design.cell("tub_inj")["side_um"])
+    side_um = nearest_grid_um(design.cell("tub_inj")["side_um"])
     return "\n".join([header("tub_ccap", command), "* MIM: top plate T on met4, bottom plate B on met3",
                       f".subckt tub_ccap {CCAP_PORTS}", f"XC T B {MIM} w={side_um:g} l={side_um:g}",
                       ".ends tub_ccap", ""])
@@ -105,7 +100,7 @@ def tub_ccap(design: Design, command: str) -> str:
 
 def tub_inj(design: Design, command: str) -> str:
     ring, sizes = design.cell("tub_inv"), design.cell("tub_inj")
-    scale, side_um = sizes["scale"], drawn_side_um(sizes["side_um"])
+    scale, side_um = sizes["scale"], nearest_grid_um(sizes["side_um"])
     lines = [header("tub_inj", command),
              "* injecting inverter X -> Y beside a ring stage; X is AC coupled from node A of the level below and",
              "* held at DC to R, the input of the stage it parallels",

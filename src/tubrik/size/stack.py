@@ -24,7 +24,7 @@ from pathlib import Path
 from tubrik.devices.headroom import HeadroomError, figures
 from tubrik.devices.mismatch import Scope, parse, statements
 from tubrik.devices.ngspice import NgspiceError, run_deck
-from tubrik.kit import Kit, KitError, rule
+from tubrik.kit import Kit, KitError, nearest_grid_um, rule
 from tubrik.design import Design
 from tubrik.kit import NFET, PFET
 from tubrik.netlist.cells import DC_KINDS, TIE_KINDS, device, ring_ports, tub_inj, tub_inv, tub_ring, tub_tie
@@ -214,7 +214,7 @@ def mim_side_um(cap_ff: float, corner: str = "tt", kit: Kit | None = None) -> fl
     if not (cap_ff > 0 and math.isfinite(cap_ff)):
         raise StackError(f"coupling capacitance {cap_ff!r} fF is not a positive number")
     constants = mim_constants(corner, kit)
-    side_um = round(math.sqrt(cap_ff * 1e-15 / constants.ca_f_um2) - constants.dw_um, 3)
+    side_um = nearest_grid_um(math.sqrt(cap_ff * 1e-15 / constants.ca_f_um2) - constants.dw_um)
     rules = mim_rules_um(kit)
     if side_um < rules["capm.1"]:
         raise StackError(f"{cap_ff:g} fF needs a MIM side of {side_um:g} um, under capm.1 ({rules['capm.1']:g} um)")
