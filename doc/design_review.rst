@@ -265,7 +265,8 @@ holds (or the reason for none), the test or run that covers it, and its state.
        extracted wiring on every ring node in the search's model and on the schematic at ss -40 C). With
        tub_ring's extraction on every ring (3.27, 3.22 and 4.31 fF on n1, n2 and n3), the chosen point ran at
        1.688 V on its top rail at 0.622 uA, leaving the mirror 112 mV of Vsd against 80 mV of 4 Vt and its
-       96 mV saturation voltage (a one-off run of the point's decks at ss -40 C, 10 MHz). The drawn coupling
+       96 mV saturation voltage (tubrik.size.stack's bias search at ss -40 C, 10 MHz, on the committed point
+       with its coupling, run once from a script that is not in the repository). The drawn coupling
        cells add more (``signoff extract signoff/wakeclk.toml tub_inj tub_tie``): 1.88 fF of MIM plate on the
        injecting ring-1 node, 1.08 fF on the injected node, about 0.5 fF a tie side. The search's model already
        rejects the point at 3.6 fF a node, so the full tub size run must move it. That run is not made yet.

@@ -76,3 +76,15 @@ def test_scaled_injecting_inverter_is_refused(tmp_path):
     design.write_text(TIE.read_text().replace("scale = 1", "scale = 2"))
     with pytest.raises(LayoutError, match="scale 1"):
         compile_cells(design, tmp_path)
+
+
+@pytest.mark.parametrize("side_um, fits", [(3.07, True), (3.075, False)])
+def test_mim_just_too_tall_for_the_row_between_its_supply_tracks_is_refused(tmp_path, side_um, fits):
+    # 6.51 um row: tracks 0.05-0.38 and 6.13-6.46 um, capm.11 1.34 um from each, so 3.07 um of MIM at most
+    design = tmp_path / "wakeclk.toml"
+    design.write_text(TIE.read_text().replace("side_um = 3.012", f"side_um = {side_um}"))
+    if fits:
+        compile_cells(design, tmp_path)
+    else:
+        with pytest.raises(LayoutError, match="does not fit between the supply tracks"):
+            compile_cells(design, tmp_path)
