@@ -16,8 +16,7 @@ from tubrik.size.ring import DeviceModels
 from tubrik.size.spec import load
 from tubrik.size.stack import deck_head, stack_netlist
 
-# signoff's extraction of tub_ring (tests/fixtures/extracted/README.md)
-TUB_RING = ROOT / "tests" / "fixtures" / "extracted" / "tub_ring.spice"
+TUB_RING = CASES / "allowance" / "ring.spice"
 LEVEL = CASES / "allowance" / "level.spice"
 RING = Cell(TUB_RING, "signoff extract", "ring", {"n1": "n1", "n2": "n2", "n3": "n3"})
 SHORT = CASES / "size" / "short.toml"
@@ -28,7 +27,7 @@ def spec_of(tmp_path, old="", new="", corners=None, temps_c=None):
     text = SHORT.read_text()
     assert text.count(old) == 1, old
     text = text.replace(old, new).replace('"signoff/wakeclk.limits.toml"', f'"{LIMITS}"')
-    text = text.replace('"tests/fixtures/', f'"{ROOT}/tests/fixtures/')
+    text = text.replace('"tests/fixtures/', f'"{ROOT}/tests/fixtures/').replace('"tests/cases/', f'"{ROOT}/tests/cases/')
     path = tmp_path / "spec.toml"
     path.write_text(text)
     return load(path, corners, temps_c)
@@ -43,11 +42,10 @@ def written(tmp_path, text):
 # --- the reader
 
 def test_node_wiring_is_every_capacitor_touching_it_by_hand():
-    # n1's six lines of the extraction: to BOT, NB, PB, TOP, n2, n3
-    by_hand = 0.3297 + 0.18678 + 0.1592 + 0.60243 + 0.13639 + 0.21892
+    # n1's six lines: to BOT, NB, PB, TOP, n2, n3
     found = wiring_ff(TUB_RING, ["n1", "n2", "n3"])
-    assert found["n1"] == pytest.approx(by_hand, rel=1e-9)
-    assert found["n3"] == pytest.approx(0.25532 + 0.64384 + 0.20498 + 0.6439 + 0.21892 + 0.18772, rel=1e-9)
+    assert found["n1"] == pytest.approx(0.3 + 0.2 + 0.15 + 0.6 + 0.14 + 0.2, rel=1e-9)
+    assert found["n3"] == pytest.approx(0.25 + 0.65 + 0.2 + 0.65 + 0.2 + 0.2, rel=1e-9)
 
 
 def test_missing_net_fails():
@@ -56,16 +54,16 @@ def test_missing_net_fails():
 
 
 @pytest.mark.parametrize("line, match", [
-    ("Cw3 BOT n1 3.297e-16x", "not a number"),
+    ("Cw3 BOT n1 3e-16x", "not a number"),
     ("Cw3 BOT n1", "not NAME NET NET VALUE"),
-    ("Cw3 BOT n1 -3.297e-16", "not an element between two nets"),
-    ("Cw3 n1 n1 3.297e-16", "not an element between two nets"),
+    ("Cw3 BOT n1 -3e-16", "not an element between two nets"),
+    ("Cw3 n1 n1 3e-16", "not an element between two nets"),
 ])
 def test_garbled_capacitor_line_fails(tmp_path, line, match):
     text = TUB_RING.read_text()
-    assert text.count("Cw3 BOT n1 3.297e-16") == 1
+    assert text.count("Cw3 BOT n1 3e-16") == 1
     with pytest.raises(AllowanceError, match=match):
-        wiring_ff(written(tmp_path, text.replace("Cw3 BOT n1 3.297e-16", line)), ["n1"])
+        wiring_ff(written(tmp_path, text.replace("Cw3 BOT n1 3e-16", line)), ["n1"])
 
 
 def test_unknown_line_and_missing_file_fail(tmp_path):
@@ -109,6 +107,39 @@ def test_level_cell_maps_its_columns():
     assert found["r2_n1"] == found["r4_n3"] == pytest.approx(5.0)
 
 
+def test_stack_cell_stands_at_each_listed_place():
+    # level.spice placed twice: a{j} on ring 1 then ring 3, b{j} on ring 2 then ring 4, ring 3's stages rotated
+    stack = Stack(2, 2, 3, Inverter(2.3, 1.16, 0.15, 0.15))
+    nets = {f"a{j}": [f"r1_n{j}", f"r3_n{j % 3 + 1}"] for j in range(1, 4)}
+    nets |= {f"b{j}": [f"r2_n{j}", f"r4_n{j}"] for j in range(1, 4)}
+    found = allowance.node_allowance_ff(Layout(2.0, 3.6, (Cell(LEVEL, "hand", "stack", nets),)), stack)
+    assert found["r1_n1"] == found["r3_n2"] == pytest.approx(3.0)
+    assert found["r2_n3"] == found["r4_n1"] == pytest.approx(5.0)
+    # the same cell twice on one node adds
+    doubled = Cell(LEVEL, "hand", "stack", {net: names[0] for net, names in nets.items()})
+    found = allowance.node_allowance_ff(Layout(2.0, 3.6, (doubled, doubled)), Stack(1, 2, 3, stack.inverter))
+    assert found["r1_n2"] == pytest.approx(6.0)
+
+
+@pytest.mark.parametrize("nets, match", [
+    ({"a1": ["r1_n1", "r3_n1"], "b1": ["r2_n1"]}, "every net a list of one length"),
+    ({"a1": ["r1_n1"], "b1": "r2_n1"}, "every net a list of one length"),
+    ({"a1": []}, "every net a list of one length"),
+    ({"a1": "r5_n1"}, "outside a stack of 4 rings"),
+    ({"a1": "r1_n0"}, "outside a stack of 4 rings"),
+    ({"a1": "c1_n1"}, "not a node of a stack"),
+])
+def test_garbled_stack_cell_fails(nets, match):
+    stack = Stack(2, 2, 3, Inverter(2.3, 1.16, 0.15, 0.15))
+    with pytest.raises(AllowanceError, match=match):
+        allowance.node_allowance_ff(Layout(2.0, 3.6, (RING, Cell(LEVEL, "hand", "stack", nets))), stack)
+
+
+def test_list_of_nodes_in_a_ring_cell_fails():
+    with pytest.raises(AllowanceError, match="lists of nodes are for a stack cell"):
+        Cell(TUB_RING, "hand", "ring", {"n1": ["n1", "n2"]}).targets()
+
+
 def test_a_ring_node_without_a_cell_fails():
     stack = Stack(1, 1, 5, Inverter(2.3, 1.16, 0.15, 0.15))
     with pytest.raises(AllowanceError, match="r1_n4, r1_n5"):
@@ -133,7 +164,7 @@ def test_model_allowance_just_under_the_worst_ring_fails(node_ff, covers):
 @pytest.mark.parametrize("old, new, match", [
     ("[layout]\nfactor = 2.0\nnode_ff = 3.6\n[[layout.cell]]", "[other]", "no \\[layout\\] table"),
     ("node_ff = 3.6", 'node_ff = "3.6"', "'node_ff' missing"),
-    ('per = "ring"', 'per = "column"', "neither ring nor level"),
+    ('per = "ring"', 'per = "column"', "none of ring, level, stack"),
     ('nets = {n1 = "n1", n2 = "n2", n3 = "n3"}', 'nets = {n1 = "stage1"}', "not a node of a ring"),
 ])
 def test_garbled_layout_table_fails(tmp_path, old, new, match):
@@ -143,7 +174,7 @@ def test_garbled_layout_table_fails(tmp_path, old, new, match):
 
 def test_tub_size_fails_at_once_on_a_missing_extraction(tmp_path, capsys):
     from tubrik.cli import main
-    spec_of(tmp_path, "tests/fixtures/extracted/tub_ring.spice", "tests/fixtures/extracted/none.spice")
+    spec_of(tmp_path, "tests/cases/allowance/ring.spice", "tests/cases/allowance/none.spice")
     assert main(["size", "--spec", str(tmp_path / "spec.toml"), "--tables", str(tmp_path / "none"),
                  "--out", str(tmp_path / "size")]) == 1
     assert "none.spice unreadable" in capsys.readouterr().err

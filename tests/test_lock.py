@@ -352,7 +352,8 @@ def test_an_ngspice_error_fails(tmp_path):
 
 def test_same_seed_repeats_and_another_differs(tmp_path):
     shared = Stack(1, 2, 3, INV)
-    kwargs = dict(f_mhz=10.0, rail_v=(0.59,), jobs=2)
+    # a short settle and window: the seed, not the lock, is under test
+    kwargs = dict(f_mhz=10.0, rail_v=(0.59,), jobs=2, settle_periods=20, window_periods=20)
     first = mc_lock(shared, None, 1.807e-7, samples=2, seed=11, out=tmp_path / "a", **kwargs)
     again = mc_lock(shared, None, 1.807e-7, samples=2, seed=11, out=tmp_path / "b", **kwargs)
     other = mc_lock(shared, None, 1.807e-7, samples=1, seed=13, out=tmp_path / "c", **kwargs)

@@ -1,9 +1,9 @@
 """The layout allowance on the ring nodes: each node's wiring capacitance from flat extracted netlists, as load.
 
 The chosen point must reach the high target at the worst corner with twice the extracted wiring load on every
-ring node. The sizing file's [layout] table names the extracted
-cells, how each is placed (once a ring or once a level) and which of its nets is which ring node; the search's
-model takes the table's node_ff on every ring node.
+ring node. The sizing file's [layout] table names the extracted cells, how each is placed (once a ring, once a
+level, or at named nodes of the stack) and which of its nets is which ring node; the search's model takes the
+table's node_ff on every ring node.
 
 A net's wiring capacitance is the sum of every capacitor that touches it, whatever the other net. Nets joined by
 parasitic resistors are one node: their capacitors add, and one between two parts of the node is left out.
@@ -18,13 +18,15 @@ from tubrik.size.candidate import Stack
 from tubrik.size.stack import node, ring_number
 
 COMMAND = "tubrik.size.allowance"
-PLACEMENTS = ("ring", "level")
+PLACEMENTS = ("ring", "level", "stack")
 # Element letters of a flat extracted netlist that carry no wiring capacitance and are passed over.
 DEVICES = ("X", "M", "D", "Q")
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
          "a": 1e-18}
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|[tgkmunpfa])?", re.I)
-CELL_NODE = {"ring": re.compile(r"n(\d+)"), "level": re.compile(r"c(\d+)_n(\d+)")}
+CELL_NODE = {"ring": re.compile(r"n(\d+)"), "level": re.compile(r"c(\d+)_n(\d+)"),
+             "stack": re.compile(r"r(\d+)_n(\d+)")}
+NODE_FORM = {"ring": "n{stage}", "level": "c{column}_n{stage}", "stack": "r{ring}_n{stage}"}
 
 
 class AllowanceError(Exception):
@@ -118,23 +120,40 @@ def wiring_ff(path: Path, nets) -> dict[str, float]:
 
 @dataclass(frozen=True)
 class Cell:
-    """One extracted cell: its netlist, the run that wrote it, where it is placed (once a ring or once a level), and
-    which of its nets is which node: n{stage} of its ring, or c{column}_n{stage} of its level."""
+    """One extracted cell: its netlist, the run that wrote it, where it is placed, and which of its nets is which
+    node: n{stage} of each ring, c{column}_n{stage} of each level, or r{ring}_n{stage} of the stack. A stack cell's
+    net may name a list of nodes, one for each place the cell stands; its lists are of one length."""
     netlist: Path
     run: str
     per: str
     nets: dict
 
-    def targets(self) -> dict[str, tuple[int, int]]:
-        """Each mapped net's (column, stage); column 0 where the cell is placed once a ring."""
-        out = {}
-        for net, name in self.nets.items():
-            found = CELL_NODE[self.per].fullmatch(name)
-            if not found:
-                raise AllowanceError(f"cell {self.netlist}: {net} = {name!r} is not a node of a {self.per} "
-                                     f"({'n{stage}' if self.per == 'ring' else 'c{column}_n{stage}'})")
-            numbers = tuple(int(value) for value in found.groups())
-            out[net] = (0, numbers[0]) if self.per == "ring" else numbers
+    def places(self) -> list[dict[str, str]]:
+        """Each place's map of net to node name: one place unless the nets name lists."""
+        lengths = {len(name) for name in self.nets.values() if isinstance(name, list)}
+        if lengths and (self.per != "stack" or len(lengths) > 1 or 0 in lengths
+                        or not all(isinstance(name, list) for name in self.nets.values())):
+            raise AllowanceError(f"cell {self.netlist}: lists of nodes are for a stack cell, every net a list of "
+                                 f"one length")
+        count = lengths.pop() if lengths else 0
+        if not count:
+            return [dict(self.nets)]
+        return [{net: names[place] for net, names in self.nets.items()} for place in range(count)]
+
+    def targets(self) -> list[dict[str, tuple[int, int]]]:
+        """Each place's mapped nets as (column, stage) for a ring or level cell (column 0 once a ring), or as
+        (ring, stage) for a stack cell."""
+        out = []
+        for place in self.places():
+            found_place = {}
+            for net, name in place.items():
+                found = CELL_NODE[self.per].fullmatch(name) if isinstance(name, str) else None
+                if not found:
+                    raise AllowanceError(f"cell {self.netlist}: {net} = {name!r} is not a node of a {self.per} "
+                                         f"({NODE_FORM[self.per]})")
+                numbers = tuple(int(value) for value in found.groups())
+                found_place[net] = (0, numbers[0]) if self.per == "ring" else numbers
+            out.append(found_place)
         return out
 
 
@@ -169,11 +188,12 @@ def layout_of(spec) -> Layout:
         if not isinstance(entry, dict) or set(entry) != {"netlist", "run", "per", "nets"}:
             raise AllowanceError(f"{label}: needs exactly netlist, run, per and nets")
         if entry["per"] not in PLACEMENTS:
-            raise AllowanceError(f"{label}: per {entry['per']!r} is neither ring nor level")
+            raise AllowanceError(f"{label}: per {entry['per']!r} is none of {', '.join(PLACEMENTS)}")
         nets = entry["nets"]
-        if (not isinstance(nets, dict) or not nets or not all(isinstance(value, str) for value in nets.values())
+        if (not isinstance(nets, dict) or not nets
+                or not all(isinstance(value, (str, list)) for value in nets.values())
                 or not all(isinstance(value, str) and value for value in (entry["netlist"], entry["run"]))):
-            raise AllowanceError(f"{label}: netlist and run must be names, nets a table of names")
+            raise AllowanceError(f"{label}: netlist and run must be names, nets a table of names or lists of names")
         cell = Cell(Path(entry["netlist"]), entry["run"], entry["per"], dict(nets))
         cell.targets()
         cells.append(cell)
@@ -182,7 +202,7 @@ def layout_of(spec) -> Layout:
 
 def cell_wiring_ff(layout: Layout) -> list[dict[str, float]]:
     """Each cell's mapped nets' wiring, fF, in the order of the cells."""
-    return [wiring_ff(cell.netlist, cell.nets) for cell in layout.cells]
+    return [wiring_ff(cell.netlist, list(cell.nets)) for cell in layout.cells]
 
 
 def node_allowance_ff(layout: Layout, stack: Stack, wiring: list | None = None) -> dict[str, float]:
@@ -193,15 +213,23 @@ def node_allowance_ff(layout: Layout, stack: Stack, wiring: list | None = None) 
              for level in range(1, stack.levels + 1) for column in range(1, stack.columns + 1)
              for stage in range(1, stack.stages + 1)}
     covered = set()
+    rings = stack.levels * stack.columns
     for cell, nets in zip(layout.cells, wiring):
-        for net, (column, stage) in cell.targets().items():
-            if stage > stack.stages or column > stack.columns:
-                raise AllowanceError(f"{cell.netlist}: {net} stands for column {column} stage {stage}, outside a "
-                                     f"stack of {stack.columns} columns of {stack.stages} stages")
-            for level in range(1, stack.levels + 1):
-                columns = range(1, stack.columns + 1) if column == 0 else (column,)
-                for each in columns:
-                    name = node(ring_number(stack, level, each), stage)
+        for place in cell.targets():
+            for net, (first, stage) in place.items():
+                if cell.per == "stack":
+                    if not 1 <= stage <= stack.stages or not 1 <= first <= rings:
+                        raise AllowanceError(f"{cell.netlist}: {net} stands for ring {first} stage {stage}, outside "
+                                             f"a stack of {rings} rings of {stack.stages} stages")
+                    names = [node(first, stage)]
+                else:
+                    if not 1 <= stage <= stack.stages or first > stack.columns:
+                        raise AllowanceError(f"{cell.netlist}: {net} stands for column {first} stage {stage}, "
+                                             f"outside a stack of {stack.columns} columns of {stack.stages} stages")
+                    columns = range(1, stack.columns + 1) if first == 0 else (first,)
+                    names = [node(ring_number(stack, level, each), stage)
+                             for level in range(1, stack.levels + 1) for each in columns]
+                for name in names:
                     found[name] += layout.factor * nets[net]
                     covered.add(name)
     missing = [name for name in found if name not in covered]

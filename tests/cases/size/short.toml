@@ -49,8 +49,8 @@ ea_na = 11.0
 factor = 2.0
 node_ff = 3.6
 [[layout.cell]]
-netlist = "tests/fixtures/extracted/tub_ring.spice"
-run = "make build && signoff extract signoff/wakeclk.toml tub_ring (commit 4df6076)"
+netlist = "tests/cases/allowance/ring.spice"
+run = "a hand-written ring cell in the form of signoff's extraction"
 per = "ring"
 nets = {n1 = "n1", n2 = "n2", n3 = "n3"}
 
