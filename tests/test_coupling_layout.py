@@ -88,3 +88,17 @@ def test_mim_just_too_tall_for_the_row_between_its_supply_tracks_is_refused(tmp_
     else:
         with pytest.raises(LayoutError, match="does not fit between the supply tracks"):
             compile_cells(design, tmp_path)
+
+
+def test_top_plate_route_lands_on_the_mim_in_a_tall_row(tmp_path):
+    # W 10.44/4.75 makes an 18.24 um row: the MIM moves up to the DC pfet's height, so X's met4 is one piece
+    design = tmp_path / "wakeclk.toml"
+    design.write_text(TIE.read_text().replace("wp_um = 2.3\n", "wp_um = 10.44\n").replace("wn_um = 1.16\n", "wn_um = 4.75\n"))
+    compile_cells(design, tmp_path)
+    kit = Kit()
+    layout = db.Layout()
+    layout.read(str(tmp_path / "cells" / "tub_inj.gds"))
+    cell = layout.cell("tub_inj")
+    assert cell.bbox().height() == 18240
+    met4 = db.Region(cell.begin_shapes_rec(layout.layer(*kit.layer("met4.drawing")))).merged()
+    assert met4.count() == 1

@@ -111,26 +111,38 @@ def build_injection(kit: Kit, design: Design, layout: db.Layout) -> tuple[db.Cel
     drawing, inverter = draw_inverter(kit, design, frame_width=width, input_net="X")
     height = inverter.height
 
-    # the MIM between the met3 tracks, capm.11 from each
-    track_vss = (nm(0.05), nm(0.05) + TRACK_W)
-    track_vdd = (height - nm(0.05) - TRACK_W, height - nm(0.05))
-    capm_y0 = track_vss[1] + nm(rule("capm.11"))
-    capm_y0 += -capm_y0 % GRID
-    if capm_y0 + ccap.capm + nm(rule("capm.11")) > track_vdd[0]:
-        raise LayoutError(f"a MIM of side {ccap.capm / 1000} um does not fit between the supply tracks of a "
-                          f"{height / 1000} um row")
-    plate_y0 = capm_y0 - nm(rule("capm.3"))
-    drawing.place(ccap_cell, plate_x0, plate_y0)
-    drawing.box("nwell.drawing", plate_x0 - NWELL_BELOW_MIM, plate_y0 - NWELL_BELOW_MIM, width,
-                inverter.y_pdiff)
-    drawing.box("met3.drawing", plate_x0, plate_y0, plate_x0 + nm(rule("capm.3")), plate_y0 + nm(rule("capm.3")))
-    drawing.label("met3", "A", plate_x0 + nm(rule("capm.3")) // 2, plate_y0 + nm(rule("capm.3")) // 2,
-                  half=nm(rule("capm.3")) // 2)
-
     # DC pfet beside the inverter's pfet, its gate strap in the shared band
     dc = draw_mos(drawing, PFET, sizes["dc_w_um"], sizes["dc_l_um"], 1, dc_x0, inverter.y_pdiff, gate="bottom",
                   gate_met1=True, well=False)
     y_dc = dc.diff.center().y
+
+    # the MIM between the met3 tracks, capm.11 from each, centred on the DC pfet where the row is tall enough,
+    # so that the top plate's met4 route at the pfet's height lands on it
+    track_vss = (nm(0.05), nm(0.05) + TRACK_W)
+    track_vdd = (height - nm(0.05) - TRACK_W, height - nm(0.05))
+    lowest = track_vss[1] + nm(rule("capm.11"))
+    lowest += -lowest % GRID
+    highest = track_vdd[0] - nm(rule("capm.11")) - ccap.capm
+    highest -= highest % GRID
+    if highest < lowest:
+        raise LayoutError(f"a MIM of side {ccap.capm / 1000} um does not fit between the supply tracks of a "
+                          f"{height / 1000} um row")
+    capm_y0 = y_dc - ccap.capm // 2
+    capm_y0 -= capm_y0 % GRID
+    capm_y0 = min(max(capm_y0, lowest), highest)
+    if not capm_y0 + M4_W // 2 <= y_dc <= capm_y0 + ccap.capm - M4_W // 2:
+        raise LayoutError(f"the DC pfet's height {y_dc / 1000} um misses the MIM's top plate "
+                          f"({capm_y0 / 1000}-{(capm_y0 + ccap.capm) / 1000} um)")
+    plate_y0 = capm_y0 - nm(rule("capm.3"))
+    drawing.place(ccap_cell, plate_x0, plate_y0)
+    nwell_y0 = inverter.y_pdiff - nm(rule("difftap.8"))
+    if plate_y0 - NWELL_BELOW_MIM < nwell_y0:
+        drawing.box("nwell.drawing", plate_x0 - NWELL_BELOW_MIM, plate_y0 - NWELL_BELOW_MIM, width,
+                    inverter.y_pdiff)
+    drawing.box("met3.drawing", plate_x0, plate_y0, plate_x0 + nm(rule("capm.3")), plate_y0 + nm(rule("capm.3")))
+    drawing.label("met3", "A", plate_x0 + nm(rule("capm.3")) // 2, plate_y0 + nm(rule("capm.3")) // 2,
+                  half=nm(rule("capm.3")) // 2)
+
     drawing.label("met1", "R", x_r, y_dc)
 
     # X: the inverter's input pad, the DC pfet's drain and the MIM's top plate on met4
