@@ -1,7 +1,8 @@
 """tub compile: the design point to SPICE subcircuits and GDS, one pair of files a cell under OUT/cells.
 
 It builds the leaf cell tub_inv, the ring tub_ring and, where the design point has them, the tie tub_tie and the
-injecting cell tub_inj with its MIM tub_ccap; the tiler does not yet draw tub_core or the whole block.
+injecting cell tub_inj with its MIM tub_ccap, and the level cells tub_level (two rings tied) and tub_level_inj (the
+same, ring 1 injected); the tiler does not yet draw tub_core or the whole block.
 """
 from __future__ import annotations
 
@@ -14,6 +15,7 @@ from tubrik.kit import Kit
 from tubrik.layout.cells import build_cells
 from tubrik.layout.coupling import draw_tie
 from tubrik.layout.injection import build_injection
+from tubrik.layout.level import build_level
 from tubrik.netlist import cells as netlist
 
 
@@ -34,6 +36,12 @@ def compile_cells(design_path, out) -> list[Path]:
         texts["tub_ccap"] = netlist.tub_ccap(design, command)
         texts["tub_inj"] = netlist.tub_inj(design, command)
         build_injection(kit, design, layout)
+    if "tub_tie" in design.cells:
+        texts["tub_level"] = netlist.tub_level(design, command)
+        build_level(kit, design, layout, injected=False)
+        if "tub_inj" in design.cells:
+            texts["tub_level_inj"] = netlist.tub_level(design, command, injected=True)
+            build_level(kit, design, layout, injected=True)
     for name, text in texts.items():
         spice = folder / f"{name}.spice"
         spice.write_text(text)

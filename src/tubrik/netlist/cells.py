@@ -119,3 +119,28 @@ def tub_inj(design: Design, command: str) -> str:
     else:
         raise ValueError(f"tub_inj dc device {dc!r} unknown (known: {', '.join(DC_KINDS)})")
     return "\n".join(lines + [".ends tub_inj", ""])
+
+
+def level_ports(stages: int, injected: bool) -> str:
+    nodes = [f"c{column}_n{stage}" for column in (1, 2) for stage in range(1, stages + 1)]
+    driving = [f"d_n{stage}" for stage in range(1, stages + 1)] if injected else []
+    return " ".join(nodes + ["TOP", "BOT", "NB", "PB", "VDD", "VSS"] + driving)
+
+
+def tub_level(design: Design, command: str, injected: bool = False) -> str:
+    """A level's two rings (c1, c2) tied node to node; injected: ring 1 driven at every stage from d_n."""
+    name = "tub_level_inj" if injected else "tub_level"
+    stages = design.stages
+    lines = [header(name, command),
+             "* a level's two rings, corresponding nodes tied; inverter k drives node n_k from n_{k-1}"]
+    if injected:
+        lines.append("* ring 1 injected at every stage: X of stage k AC coupled from d_n_{k-1}, held at DC to c1_n_{k-1}")
+    lines.append(f".subckt {name} {level_ports(stages, injected)}")
+    for stage in range(1, stages + 1):
+        before = stage - 1 if stage > 1 else stages
+        for column in (1, 2):
+            lines.append(f"X{column}_{stage} c{column}_n{before} c{column}_n{stage} TOP BOT NB PB tub_inv")
+        lines.append(f"XT{stage} c1_n{stage} c2_n{stage} VDD VSS NB PB TOP BOT tub_tie")
+        if injected:
+            lines.append(f"XI{stage} d_n{before} x{stage} c1_n{stage} c1_n{before} TOP BOT NB PB VDD VSS tub_inj")
+    return "\n".join(lines + [f".ends {name}", ""])
