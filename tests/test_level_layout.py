@@ -1,0 +1,83 @@
+import re
+
+import klayout.db as db
+import pytest
+
+from conftest import CASES, PAPER
+from tubrik.compile import compile_cells
+from tubrik.kit import Kit
+from tubrik.layout.mos import LayoutError
+
+TIE = CASES / "design" / "tie.toml"
+RINGS = {f"c{column}_n{stage}" for column in (1, 2) for stage in (1, 2, 3)}
+LEVEL_PORTS = RINGS | {"TOP", "BOT", "NB", "PB", "VDD", "VSS"}
+
+
+def top_labels(path, cell, kit):
+    """Labels on met1, met2 and met3 of the cell itself (not of its instances): {text: metal}."""
+    layout = db.Layout()
+    layout.read(str(path))
+    found = {}
+    for metal in ("met1", "met2", "met3"):
+        index = layout.layer(*kit.layer(f"{metal}.label"))
+        for shape in layout.cell(cell).shapes(index).each(db.Shapes.STexts):
+            found[shape.text.string] = metal
+    return found
+
+
+def test_level_cells_carry_every_port_label_on_metal(tmp_path):
+    written = {path.name for path in compile_cells(TIE, tmp_path)}
+    assert {"tub_level.gds", "tub_level.spice", "tub_level_inj.gds", "tub_level_inj.spice"} <= written
+    kit, folder = Kit(), tmp_path / "cells"
+    assert set(top_labels(folder / "tub_level.gds", "tub_level", kit)) == LEVEL_PORTS
+    injected = top_labels(folder / "tub_level_inj.gds", "tub_level_inj", kit)
+    assert set(injected) == LEVEL_PORTS | {"d_n1", "d_n2", "d_n3"}
+    assert {injected[net] for net in ("d_n1", "d_n2", "d_n3")} == {"met2"}
+
+
+def test_d_n_pins_stand_on_the_lower_edge_under_their_stage_columns(tmp_path):
+    compile_cells(TIE, tmp_path)
+    layout = db.Layout()
+    layout.read(str(tmp_path / "cells" / "tub_level_inj.gds"))
+    cell = layout.cell("tub_level_inj")
+    index = layout.layer(*Kit().layer("met2.label"))
+    pins = {shape.text.string: (shape.text.x, shape.text.y) for shape in cell.shapes(index).each(db.Shapes.STexts)
+            if shape.text.string.startswith("d_n")}
+    assert all(y < 500 for _, y in pins.values())
+    assert pins["d_n3"][0] < pins["d_n1"][0] < pins["d_n2"][0]
+
+
+def test_injected_level_wires_each_stage_as_the_stack_netlist_does(tmp_path):
+    # stage j: A on the driving ring's node j - 1, Y on ring 1's node j, R on ring 1's node j - 1
+    compile_cells(TIE, tmp_path)
+    text = (tmp_path / "cells" / "tub_level_inj.spice").read_text()
+    cards = {match[0]: match[1].split() for match in re.findall(r"^(XI\d) (.*) tub_inj$", text, re.M)}
+    assert {name: ports[:4] for name, ports in cards.items()} == {
+        "XI1": ["d_n3", "x1", "c1_n1", "c1_n3"], "XI2": ["d_n1", "x2", "c1_n2", "c1_n1"],
+        "XI3": ["d_n2", "x3", "c1_n3", "c1_n2"]}
+
+
+def test_design_without_ties_builds_no_level_cell(tmp_path):
+    written = {path.name for path in compile_cells(PAPER, tmp_path)}
+    assert not {name for name in written if name.startswith("tub_level")}
+
+
+def test_ties_without_injection_build_the_plain_level_only(tmp_path):
+    design = tmp_path / "wakeclk.toml"
+    design.write_text(TIE.read_text().split("[cell.tub_inj]")[0])
+    written = {path.name for path in compile_cells(design, tmp_path)}
+    assert "tub_level.gds" in written and "tub_level_inj.gds" not in written
+
+
+def test_level_refuses_a_tie_kind_the_layout_does_not_draw(tmp_path):
+    design = tmp_path / "wakeclk.toml"
+    design.write_text(TIE.read_text().replace('kind = "tgate"', 'kind = "pres"'))
+    with pytest.raises(LayoutError, match="draws kind tgate"):
+        compile_cells(design, tmp_path)
+
+
+def test_injected_level_refuses_injection_at_one_stage_only(tmp_path):
+    design = tmp_path / "wakeclk.toml"
+    design.write_text(TIE.read_text().replace('stages = "every"', 'stages = "one"'))
+    with pytest.raises(LayoutError, match="every stage of ring 1"):
+        compile_cells(design, tmp_path)
