@@ -81,3 +81,11 @@ def test_injected_level_refuses_injection_at_one_stage_only(tmp_path):
     design.write_text(TIE.read_text().replace('stages = "every"', 'stages = "one"'))
     with pytest.raises(LayoutError, match="every stage of ring 1"):
         compile_cells(design, tmp_path)
+
+
+def test_level_refuses_an_inverter_whose_row_it_is_not_drawn_for(tmp_path):
+    # a wider pfet makes the row taller, and the ring tracks would land off the stripes
+    design = tmp_path / "wakeclk.toml"
+    design.write_text(TIE.read_text().replace("wp_um = 2.3", "wp_um = 2.8"))
+    with pytest.raises(LayoutError, match="routing is drawn for a row 6510 nm high"):
+        compile_cells(design, tmp_path)

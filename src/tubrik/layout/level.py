@@ -117,6 +117,27 @@ def plate_origin(inj: db.Cell) -> tuple[int, int]:
     raise LayoutError("tub_inj holds no tub_ccap instance")
 
 
+# where the routing above expects each leaf cell's labels: {cell: {label: (x, y)}}, y None where any height does
+EXPECTED_LABELS = {"tub_inv": {"A": (PAD_X, BAND_Y), "Y": (OUT_X, None)},
+                   "tub_tie": {"VDD": (PAD_X, TIE_VDD_Y), "VSS": (PAD_X, BAND_Y), "B": (TIE_B_X, None),
+                               "A": (OUT_X, None)},
+                   "tub_inj": {"X": (PAD_X, BAND_Y), "Y": (OUT_X, None), "R": (INJ_R_X, INJ_R_Y)}}
+ROW_HEIGHT = 6510
+
+
+def check_leaf_pins(layout: db.Layout, kit: Kit, names):
+    """Refuse leaf cells whose pins moved: the level's tracks are drawn for the rows of the chosen inverter."""
+    index = layout.layer(*kit.layer("met1.label"))
+    for name in names:
+        found = {shape.text.string: (shape.text.x, shape.text.y)
+                 for shape in layout.cell(name).shapes(index).each(db.Shapes.STexts)}
+        for label, (x, y) in EXPECTED_LABELS[name].items():
+            at = found.get(label)
+            if at is None or at[0] != x or (y is not None and at[1] != y):
+                raise LayoutError(f"{name}: pin {label} at {at}, not at ({x}, {y}) nm where the level cells' "
+                                  "routing is drawn")
+
+
 def build_level(kit: Kit, design: Design, layout: db.Layout, injected: bool) -> db.Cell:
     """tub_level, or tub_level_inj where injected, from tub_inv, tub_tie and tub_inj already in layout."""
     name = "tub_level_inj" if injected else "tub_level"
@@ -130,6 +151,9 @@ def build_level(kit: Kit, design: Design, layout: db.Layout, injected: bool) -> 
     if inv is None or tie is None or (injected and inj is None):
         raise LayoutError(f"{name} is placed from tub_inv, tub_tie and tub_inj, which are drawn first")
     frame = row_frame(design)
+    if frame.height != ROW_HEIGHT:
+        raise LayoutError(f"{name}: the routing is drawn for a row {ROW_HEIGHT} nm high, not {frame.height} nm")
+    check_leaf_pins(layout, kit, ["tub_inv", "tub_tie"] + (["tub_inj"] if injected else []))
     height, cell_w = frame.height, inv.bbox().width()
     if tie.bbox().width() != cell_w or inv.bbox().height() != height or tie.bbox().height() != height:
         raise LayoutError(f"{name}: tub_tie and tub_inv must share one width and the row's height")
