@@ -180,6 +180,23 @@ def met2(drawing: Drawing, x0: int, y0: int, x1: int, y1: int):
         drawing.box("met2.drawing", x0 - half, min(y0, y1) - end, x0 + half, max(y0, y1) + end)
 
 
+def draw_ring(drawing: Drawing, inv_cell: db.Cell, inv: InvGeometry, stages: int, x0: int = 0, y0: int = 0):
+    """`stages` inverters abutted from (x0, y0) with the ring's node routes on met2."""
+    for stage in range(stages):
+        drawing.place(inv_cell, x0 + stage * inv.width, y0)
+    for stage in range(stages - 1):
+        x_from, x_to = x0 + stage * inv.width + inv.x_y, x0 + (stage + 1) * inv.width + inv.x_a
+        via(drawing, x_from, y0 + inv.y_band)
+        via(drawing, x_to, y0 + inv.y_band)
+        met2(drawing, x_from, y0 + inv.y_band, x_to, y0 + inv.y_band)
+    # the last node returns over the pfets and drops onto the first inverter's A pad
+    x_first, x_last = x0 + inv.x_a, x0 + (stages - 1) * inv.width + inv.x_y
+    via(drawing, x_last, y0 + inv.y_pfet)
+    via(drawing, x_first, y0 + inv.y_band)
+    met2(drawing, x_first, y0 + inv.y_pfet, x_last, y0 + inv.y_pfet)
+    met2(drawing, x_first, y0 + inv.y_band, x_first, y0 + inv.y_pfet)
+
+
 def build_cells(kit: Kit, design: Design) -> db.Layout:
     """A layout holding tub_inv and tub_ring."""
     layout = db.Layout()
@@ -189,19 +206,7 @@ def build_cells(kit: Kit, design: Design) -> db.Layout:
 
     stages = design.stages
     ring = Drawing(kit)
-    for stage in range(stages):
-        ring.place(inv_cell, stage * inv.width, 0)
-    for stage in range(stages - 1):
-        x_from, x_to = stage * inv.width + inv.x_y, (stage + 1) * inv.width + inv.x_a
-        via(ring, x_from, inv.y_band)
-        via(ring, x_to, inv.y_band)
-        met2(ring, x_from, inv.y_band, x_to, inv.y_band)
-    # the last node returns over the pfets and drops onto the first inverter's A pad
-    x_last = (stages - 1) * inv.width + inv.x_y
-    via(ring, x_last, inv.y_pfet)
-    via(ring, inv.x_a, inv.y_band)
-    met2(ring, inv.x_a, inv.y_pfet, x_last, inv.y_pfet)
-    met2(ring, inv.x_a, inv.y_band, inv.x_a, inv.y_pfet)
+    draw_ring(ring, inv_cell, inv, stages)
     for stage in range(stages):
         ring.label("met1", f"n{stage + 1}", stage * inv.width + inv.x_y, inv.y_band - PAD_H)
     width = stages * inv.width

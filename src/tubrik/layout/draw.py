@@ -22,7 +22,7 @@ class Drawing:
         self.kit = kit
         self.regions: dict[str, db.Region] = defaultdict(db.Region)
         self.texts: list[tuple[str, str, int, int]] = []
-        self.instances: list[tuple[db.Cell, int, int, bool]] = []
+        self.instances: list[tuple[db.Cell, int, int, int]] = []
 
     def box(self, layer: str, x0: int, y0: int, x1: int, y1: int) -> db.Box:
         self.kit.layer(layer)
@@ -35,9 +35,12 @@ class Drawing:
         self.texts.append((f"{metal}.label", text, x, y))
         self.box(f"{metal}.pin", x - half, y - half, x + half, y + half)
 
-    def place(self, cell: db.Cell, x: int, y: int, mirror_x: bool = False):
-        """An instance of cell at (x, y); mirror_x flips it about the x axis before moving it."""
-        self.instances.append((cell, x, y, mirror_x))
+    def place(self, cell: db.Cell, x: int, y: int, mirror_x: bool = False, mirror_y: bool = False):
+        """An instance of cell at (x, y); mirror_x flips it about the x axis, mirror_y about the y axis, before
+        moving it."""
+        turn = {(False, False): db.Trans.R0, (True, False): db.Trans.M0, (False, True): db.Trans.M90,
+                (True, True): db.Trans.R180}[(mirror_x, mirror_y)]
+        self.instances.append((cell, x, y, turn))
 
     def write(self, layout: db.Layout, name: str) -> db.Cell:
         cell = layout.create_cell(name)
@@ -47,6 +50,6 @@ class Drawing:
         for layer, text, x, y in self.texts:
             index = layout.layer(*self.kit.layer(layer))
             cell.shapes(index).insert(db.Text(text, db.Trans(x, y)))
-        for child, x, y, mirror in self.instances:
-            cell.insert(db.CellInstArray(child.cell_index(), db.Trans(db.Trans.M0 if mirror else db.Trans.R0, x, y)))
+        for child, x, y, turn in self.instances:
+            cell.insert(db.CellInstArray(child.cell_index(), db.Trans(turn, x, y)))
         return cell

@@ -1,12 +1,14 @@
-"""The level cells tub_level and tub_level_inj: a level's two rings with their ties, placed as tub_core places them.
+"""The level cells tub_level and tub_level_inj: a level's two rings, their ties, and in tub_level_inj ring 1's
+injection, drawn so that each ring node carries as little wiring as the leaf cells allow.
 
-Two rows mirrored about their shared TOP rail: ring 1 (column 1) in the lower row, ring 2 in the upper row. Stage j
-of both rings sits in one stage column: ring 1's inverter with its tub_inj (or row fill) to the right, and above it
-ring 2's inverter with its tie to the right. Node j of each ring runs on met2 from its stage column to the next and
-the last node back to the first column. A tie's A comes down to ring 1's node on met4 over both rows. Both level
-cells share one pitch, so that tub_core stacks the rings of both levels at one x and the d_n pins of tub_level_inj
-stand where the level below's ring 1 nodes drop to their inverters. A column at the right holds the met2 straps that
-join the two rows' rails and supplies.
+Rows, each mirrored on its neighbours so that they share tap rows. The two rings are drawn as tub_ring draws them;
+between them a row of ties stands tie k over inverter k of both rings, so that the tie's A and B reach the drain
+stripes of the two inverters that drive its nodes by one hop each across a tap row. tub_level puts ring 1 in its
+top row, facing the injected level above; tub_level_inj puts ring 1 at the bottom, above a row of tub_inj cells
+that faces the level below. Stage 3's tub_inj stands in ring 1's row beside inverter 3, stage 1's (turned about
+its y axis) and stage 2's under inverters 1 and 2, so that Y hops straight up to its inverter's drain stripe and
+R reaches the node before it without crossing another node. A column at the right holds the straps that join
+the rows' rails and supply tracks.
 """
 from __future__ import annotations
 
@@ -14,45 +16,44 @@ import klayout.db as db
 
 from tubrik.design import Design
 from tubrik.kit import Kit, rule
-from tubrik.layout.cells import draw_row_frame, row_frame
+from tubrik.layout.cells import draw_inverter, draw_ring, draw_row_frame, row_frame
 from tubrik.layout.draw import Drawing, nm
 from tubrik.layout.mos import LayoutError
 
-VIA1, VIA2, VIA3 = nm(rule("via.1a")), nm(rule("via2.1a")), nm(rule("via3.1"))
+VIA1, VIA2 = nm(rule("via.1a")), nm(rule("via2.1a"))
 M2_W = VIA1 + 2 * nm(rule("m2.4"))
 # islands around a via: (across, along) the direction that takes the one-direction enclosure
 M2_VIA1 = (VIA1 + 2 * nm(rule("m2.4")), VIA1 + 2 * nm(rule("m2.5")))
 M2_VIA2 = (VIA2 + 2 * nm(rule("via2.4")), VIA2 + 2 * nm(rule("via2.5")))
 M3_W = max(nm(rule("m3.1")), VIA2 + 2 * nm(rule("m3.4")))
-M4_W = max(nm(rule("m4.1")), VIA3 + 2 * nm(rule("m4.3")))
-# a lone via stack's met3 and met4 islands: square, of the least area
-M3_ISLAND = max(M3_W, VIA3 + 2 * nm(rule("via3.5")), nm(rule("m3.6") ** 0.5) + 10)
-M4_ISLAND = max(M4_W, nm(rule("m4.4a") ** 0.5) + 10)
 
 # Pins of the leaf cells, x from the left of the cell and y in the row's own frame (nm)
-PAD_X = 210              # tub_inv's A pad, tub_tie's gate pads
-OUT_X = 1070             # tub_inv's drain stripe (Y), tub_tie's A stripe
+PAD_X = 210              # tub_inv's A pad, tub_tie's gate pads, tub_inj's X pad
+OUT_X = 1070             # tub_inv's and tub_inj's drain stripe (Y), tub_tie's A stripe
 TIE_B_X = 640
 INJ_R_X = 1710           # tub_inj's DC pfet source (R)
 BAND_Y = 2635            # the gate band: A pads, the tie's VSS pad
 INJ_R_Y = 3165
 TIE_VDD_Y = 1895
-STRIPE_END_Y = 3165      # near the band's end of the tie's stripes
+ROW_HEIGHT = 6510
+# where a via lands on a drain stripe: its nfet end (inverter and tie alike), the inverter's pfet end, the tie's
+FOOT_Y = 1440
+INV_HEAD_Y = 4990
+TIE_HEAD_Y = 3165
 
-# Tracks, y in the row's own frame. Ring 1 in the pfet row: two alternating tracks for the forward nodes and one
-# for the last node, clear of tub_inj's met2 (below 3.35 um) and of the ties' landings at 4.45 um.
-FORWARD_Y = (3650, 4050)
-RETURN_Y = 4950
-LANDING_Y = 4450
-U_Y = 2000               # ring 1's last node under the band, from its first inverter to tub_inj's R
-RING2_FORWARD_Y = 3565
-RING2_RETURN_Y = 3965
-VSS_TRACK_Y = 215        # the ties' supplies on met3 over the upper row's p-tap row and BOT rail
-VDD_TRACK_Y = 845
-DN_Y = 865               # d_n: met2 up from the lower edge, met3 from x DN_VIA_X to the plate's foot
-DN_VIA_X = 1600
+# Level tracks in a row's own frame
+INJ_VSS_Y, INJ_VDD_Y = 215, 6295     # tub_inj's own met3 tracks
+INJ_TRACK_HALF = 165
+R_UNDER_Y = 1900         # stage 1's R under ring 1's gate band to inverter 1's A pad
+Y_LINK_Y = 1800          # inverter 3's Y to stage 3's tub_inj in one row
+R_ROW_Y = 3700           # stage 2's R along its row to stage 1's Y stripe (tub_inj's frame)
+X_GAP = 200              # between the X pads of stages 1 and 2: m3.2 between their met3 islands
+DN_VIA_Y = 865           # d_n: met2 up from the lower edge under the VDD track, via2 above it (level's y)
+DN_RING_VIA_Y = 940      # stage 3's d_n: via2 over the VSS band, in ring 1's frame
+DN_IN_X = 400            # d_n's met3 into the plate, from the plate's edge nearer the ring
 STRAP_PITCH = 450
-STRAP_COLUMN = 6 * STRAP_PITCH
+STRAP_NETS = ("TOP", "BOT", "NB", "PB", "VDD", "VSS")
+STRAP_COLUMN = (len(STRAP_NETS) + 1) * STRAP_PITCH
 
 
 def box(drawing: Drawing, layer: str, x0: int, y0: int, x1: int, y1: int):
@@ -82,18 +83,29 @@ def via1(drawing: Drawing, x: int, y: int, vertical: bool = True):
 
 
 def via2(drawing: Drawing, x: int, y: int, vertical: bool = True):
-    """via2 with its met2 island and a met3 square; a lone met3 needs via3's island (stack) or a track over it."""
+    """via2 with its met2 island and a met3 square."""
     square(drawing, "via2", x, y, VIA2)
     island(drawing, "met2", x, y, M2_VIA2, vertical)
     square(drawing, "met3", x, y, M3_W)
 
 
-def stack(drawing: Drawing, x: int, y: int):
-    """via2 and via3 at one point, from met2 to met4."""
-    via2(drawing, x, y)
-    square(drawing, "via3", x, y, VIA3)
-    square(drawing, "met3", x, y, M3_ISLAND)
-    square(drawing, "met4", x, y, M4_ISLAND)
+def track(drawing: Drawing, x0: int, x1: int, y: int):
+    """A met3 supply track between x0 and x1, centred on y."""
+    box(drawing, "met3", x0, y - M3_W // 2, x1, y + M3_W // 2)
+
+
+def path(drawing: Drawing, points: list[tuple[int, int]]):
+    """met2 through points, each leg along x or y."""
+    for (x0, y0), (x1, y1) in zip(points, points[1:]):
+        wire(drawing, "met2", x0, y0, x1, y1, M2_W)
+
+
+def hop(drawing: Drawing, start: tuple[int, int], end: tuple[int, int], jog_y: int):
+    """A node's met2 from one stripe's via to another's: up or down at the start's x, across at jog_y."""
+    (x0, y0), (x1, y1) = start, end
+    via1(drawing, x0, y0)
+    via1(drawing, x1, y1)
+    path(drawing, [start, (x0, jog_y), (x1, jog_y), end])
 
 
 def fill_cell(kit: Kit, design: Design, layout: db.Layout, width: int) -> db.Cell:
@@ -109,11 +121,28 @@ def fill_cell(kit: Kit, design: Design, layout: db.Layout, width: int) -> db.Cel
     return drawing.write(layout, name)
 
 
-def plate_origin(inj: db.Cell) -> tuple[int, int]:
-    """Lower-left corner of tub_inj's MIM plate (its tub_ccap instance) in tub_inj."""
+def gap_cell(kit: Kit, design: Design, layout: db.Layout, width: int) -> db.Cell:
+    """A row frame too narrow for its own contacts: wells, implants, the p-tap, li and rails that join its
+    neighbours' (their n-taps stop short of their edges, so the gap holds none)."""
+    name = f"tub_row_gap_{width}"
+    existing = layout.cell(name)
+    if existing is not None:
+        return existing
+    drawing = Drawing(kit)
+    frame = row_frame(design)
+    draw_row_frame(drawing, frame, width)
+    for layer in ("licon1.drawing", "mcon.drawing"):
+        drawing.regions.pop(layer, None)
+    drawing.regions["tap.drawing"] &= db.Region(db.Box(0, 0, width, frame.height // 2))
+    drawing.box("prBoundary.boundary", 0, 0, width, frame.height)
+    return drawing.write(layout, name)
+
+
+def plate_box(inj: db.Cell) -> db.Box:
+    """tub_inj's MIM plate (its tub_ccap instance) in tub_inj."""
     for instance in inj.each_inst():
         if instance.cell.name == "tub_ccap":
-            return instance.trans.disp.x, instance.trans.disp.y
+            return instance.cell.bbox().transformed(instance.trans)
     raise LayoutError("tub_inj holds no tub_ccap instance")
 
 
@@ -122,7 +151,6 @@ EXPECTED_LABELS = {"tub_inv": {"A": (PAD_X, BAND_Y), "Y": (OUT_X, None)},
                    "tub_tie": {"VDD": (PAD_X, TIE_VDD_Y), "VSS": (PAD_X, BAND_Y), "B": (TIE_B_X, None),
                                "A": (OUT_X, None)},
                    "tub_inj": {"X": (PAD_X, BAND_Y), "Y": (OUT_X, None), "R": (INJ_R_X, INJ_R_Y)}}
-ROW_HEIGHT = 6510
 
 
 def check_leaf_pins(layout: db.Layout, kit: Kit, names):
@@ -136,6 +164,36 @@ def check_leaf_pins(layout: db.Layout, kit: Kit, names):
             if at is None or at[0] != x or (y is not None and at[1] != y):
                 raise LayoutError(f"{name}: pin {label} at {at}, not at ({x}, {y}) nm where the level cells' "
                                   "routing is drawn")
+
+
+class Rows:
+    """Row cells placed in rows of one height, row r mirrored where mirrored[r], and the level's y of a point in a
+    row's own frame."""
+
+    def __init__(self, drawing: Drawing, height: int, mirrored: list[bool]):
+        self.drawing, self.height, self.mirrored = drawing, height, mirrored
+        self.spans: list[list[tuple[int, int]]] = [[] for _ in mirrored]
+
+    def y(self, row: int, y: int) -> int:
+        return (row + 1) * self.height - y if self.mirrored[row] else row * self.height + y
+
+    def place(self, cell: db.Cell, row: int, x: int, turned: bool = False):
+        """cell with its left edge at x; turned: about its own y axis, so its right end comes first."""
+        width = cell.bbox().width()
+        y = (row + 1) * self.height if self.mirrored[row] else row * self.height
+        self.drawing.place(cell, x + width if turned else x, y, mirror_x=self.mirrored[row], mirror_y=turned)
+        self.spans[row].append((x, x + width))
+
+    def fill(self, width: int, cells):
+        """Fill every stretch of every row that no cell covers, up to width."""
+        for row, spans in enumerate(self.spans):
+            edge = 0
+            for x0, x1 in sorted(spans) + [(width, width)]:
+                if x0 < edge:
+                    raise LayoutError(f"row {row}: cells overlap at x {x0} nm")
+                if x0 > edge:
+                    self.place(cells(x0 - edge), row, edge)
+                edge = max(edge, x1)
 
 
 def build_level(kit: Kit, design: Design, layout: db.Layout, injected: bool) -> db.Cell:
@@ -157,145 +215,173 @@ def build_level(kit: Kit, design: Design, layout: db.Layout, injected: bool) -> 
     height, cell_w = frame.height, inv.bbox().width()
     if tie.bbox().width() != cell_w or inv.bbox().height() != height or tie.bbox().height() != height:
         raise LayoutError(f"{name}: tub_tie and tub_inv must share one width and the row's height")
-    # with injection in the design point both levels take tub_inj's pitch, else three cells a stage column
-    pitch = cell_w + inj.bbox().width() if inj is not None else 3 * cell_w
     stages = design.stages
-    last = stages - 1
-    straps = stages * pitch
-    width = straps + STRAP_COLUMN
-    total = 2 * height
-    tie_a_x, tie_b_x, gate_x = 2 * cell_w + OUT_X, 2 * cell_w + TIE_B_X, 2 * cell_w + PAD_X
-    inj_y_x, inj_r_x = cell_w + OUT_X, cell_w + INJ_R_X
-
-    def up(y: int) -> int:
-        """y of the upper (mirrored) row's own frame in the level."""
-        return total - y
+    if injected and stages != 3:
+        raise LayoutError(f"{name} places the injection of a three-stage ring, not of {stages} stages")
+    _, geometry = draw_inverter(kit, design)
 
     drawing = Drawing(kit)
-    fill_lower = fill_cell(kit, design, layout, pitch - cell_w)
-    fill_left = fill_cell(kit, design, layout, cell_w)
-    fill_strap = fill_cell(kit, design, layout, STRAP_COLUMN)
-    fill_right = fill_cell(kit, design, layout, pitch - 3 * cell_w) if pitch > 3 * cell_w else None
-    for stage in range(stages):
-        x0 = stage * pitch
-        drawing.place(inv, x0, 0)
-        drawing.place(inj if injected else fill_lower, x0 + cell_w, 0)
-        drawing.place(fill_left, x0, total, mirror_x=True)
-        drawing.place(inv, x0 + cell_w, total, mirror_x=True)
-        drawing.place(tie, x0 + 2 * cell_w, total, mirror_x=True)
-        if fill_right is not None:
-            drawing.place(fill_right, x0 + 3 * cell_w, total, mirror_x=True)
-    drawing.place(fill_strap, straps, 0)
-    drawing.place(fill_strap, straps, total, mirror_x=True)
+    if injected:
+        # rows from the bottom: tub_inj, ring 1, ties, ring 2
+        rows = Rows(drawing, height, [True, False, True, False])
+        ring_rows, tie_row = {1: 1, 2: 3}, 2
+        inj_w = inj.bbox().width()
+        x_ring = inj_w - cell_w
+    else:
+        # rows from the bottom: ring 2, ties, ring 1
+        rows = Rows(drawing, height, [False, True, False])
+        ring_rows, tie_row = {1: 2, 2: 0}, 1
+        x_ring = 0
+    content = x_ring + stages * cell_w
+    if injected:
+        content += inj_w
+    width = content + STRAP_COLUMN
 
-    # RING 1 (lower row)
-    for stage in range(stages):
-        x0, x1 = stage * pitch, (stage + 1) * pitch
-        outputs = [x0 + OUT_X] + ([x0 + inj_y_x] if injected else [])
-        if stage < last:
-            y = FORWARD_Y[stage % 2]
-            wire(drawing, "met2", x0 + OUT_X, y, x1 + (inj_r_x if injected else PAD_X), y, M2_W)
-            # down to the next stage's A pad (and tub_inj's R)
-            wire(drawing, "met2", x1 + PAD_X, y, x1 + PAD_X, BAND_Y, M2_W)
-            via1(drawing, x1 + PAD_X, BAND_Y)
-            if injected:
-                wire(drawing, "met2", x1 + inj_r_x, y, x1 + inj_r_x, INJ_R_Y, M2_W)
-                via1(drawing, x1 + inj_r_x, INJ_R_Y)
-            wire(drawing, "met2", x0 + tie_a_x, y, x0 + tie_a_x, LANDING_Y, M2_VIA2[0])
-            landing = LANDING_Y
-        else:
-            y = RETURN_Y
-            wire(drawing, "met2", PAD_X, y, x0 + tie_a_x, y, M2_W)
-            wire(drawing, "met2", PAD_X, BAND_Y, PAD_X, y, M2_W)
-            via1(drawing, PAD_X, BAND_Y)
-            if injected:
-                # under the gate band to tub_inj's R, clear of its input island
-                wire(drawing, "met2", PAD_X, U_Y, PAD_X, BAND_Y, M2_W)
-                wire(drawing, "met2", PAD_X, U_Y, inj_r_x, U_Y, M2_W)
-                wire(drawing, "met2", inj_r_x, U_Y, inj_r_x, INJ_R_Y, M2_W)
-                via1(drawing, inj_r_x, INJ_R_Y)
-            landing = RETURN_Y
-        for x in outputs:
-            via1(drawing, x, y, vertical=False)
-        # the tie's A on met4 from the upper row
-        stack(drawing, x0 + tie_a_x, landing)
-        tie_top = up(STRIPE_END_Y) + 245
-        via1(drawing, x0 + tie_a_x, tie_top)
-        stack(drawing, x0 + tie_a_x, tie_top)
-        wire(drawing, "met4", x0 + tie_a_x, landing, x0 + tie_a_x, tie_top, M4_W)
+    def column(stage: int) -> int:
+        """x of stage's inverter column (stage from 1)."""
+        return x_ring + (stage - 1) * cell_w
 
-    # RING 2 (upper row)
-    for stage in range(stages):
-        x0, x1 = stage * pitch, (stage + 1) * pitch
-        out_x, b_x = x0 + cell_w + OUT_X, x0 + tie_b_x
-        if stage < last:
-            y = up(RING2_FORWARD_Y)
-            drop_x = x1 + cell_w + PAD_X
-            wire(drawing, "met2", out_x, y, drop_x, y, M2_W)
-        else:
-            y = up(RING2_RETURN_Y)
-            drop_x = cell_w + PAD_X
-            wire(drawing, "met2", drop_x, y, b_x, y, M2_W)
-        via1(drawing, out_x, y, vertical=False)
-        wire(drawing, "met2", b_x, y, b_x, up(STRIPE_END_Y), M2_W)
-        via1(drawing, b_x, up(STRIPE_END_Y))
-        wire(drawing, "met2", drop_x, y, drop_x, up(BAND_Y), M2_W)
-        via1(drawing, drop_x, up(BAND_Y))
+    # RINGS AND TIES
+    for ring, row in ring_rows.items():
+        draw_ring(drawing, inv, geometry, stages, x_ring, row * height)
+        rows.spans[row].append((x_ring, x_ring + stages * cell_w))
+    for stage in range(1, stages + 1):
+        rows.place(tie, tie_row, column(stage))
 
-        # the tie's gates: VDD straight out to its track, VSS round it over the B stripe to the outer track
-        gate = x0 + gate_x
-        via1(drawing, gate, up(TIE_VDD_Y))
-        wire(drawing, "met2", gate, up(TIE_VDD_Y), gate, up(VDD_TRACK_Y), M2_W)
-        via2(drawing, gate, up(VDD_TRACK_Y))
-        via1(drawing, gate, up(BAND_Y), vertical=False)
-        wire(drawing, "met2", gate, up(BAND_Y), b_x, up(BAND_Y), M2_W)
-        wire(drawing, "met2", b_x, up(BAND_Y), b_x, up(VSS_TRACK_Y), M2_W)
-        via2(drawing, b_x, up(VSS_TRACK_Y))
+    # a tie's A and B to its inverters' drain stripes: the ring below by the tie's pfet end, the ring above by its
+    # nfet end; A stands over the drain stripe, B one stripe pitch to its left
+    below = 1 if injected else 2
+    for stage in range(1, stages + 1):
+        x0 = column(stage)
+        for ring, row in ring_rows.items():
+            stripe_x = x0 + (OUT_X if ring == 1 else TIE_B_X)
+            if ring == below:
+                start = (stripe_x, rows.y(tie_row, TIE_HEAD_Y))
+                end = (x0 + OUT_X, rows.y(row, INV_HEAD_Y))
+            else:
+                start = (stripe_x, rows.y(tie_row, FOOT_Y))
+                end = (x0 + OUT_X, rows.y(row, FOOT_Y))
+            hop(drawing, start, end, end[1])
+
+    # the ties' gates: a via stack on each pad under a met3 track along the row, which crosses the ties' stripes
+    # on met3 and leaves met2 to the hops
+    tracks = {"VDD": [rows.y(tie_row, TIE_VDD_Y)], "VSS": [rows.y(tie_row, BAND_Y)]}
+    for stage in range(1, stages + 1):
+        gate = column(stage) + PAD_X
+        for pad_y in (TIE_VDD_Y, BAND_Y):
+            via1(drawing, gate, rows.y(tie_row, pad_y))
+            via2(drawing, gate, rows.y(tie_row, pad_y))
+    for centres in tracks.values():
+        track(drawing, column(1), width, centres[0])
+
+    if injected:
+        inject(drawing, rows, inj, x_ring, cell_w, width, tracks)
+        rows.fill(content, lambda w: fill_cell(kit, design, layout, w) if w >= cell_w else
+                  gap_cell(kit, design, layout, w))
+    else:
+        rows.fill(content, lambda w: fill_cell(kit, design, layout, w))
+    strap = fill_cell(kit, design, layout, STRAP_COLUMN)
+    for row in range(len(rows.mirrored)):
+        rows.place(strap, row, content)
 
     # SUPPLIES AND RAILS
-    for net, y in (("VDD", VDD_TRACK_Y), ("VSS", VSS_TRACK_Y)):
-        box(drawing, "met3", 0, up(y) - M3_W // 2, width, up(y) + M3_W // 2)
-        drawing.label("met3", net, width - STRAP_PITCH // 2, up(y))
-    # the two rows' n-tap rows share one met1 band and one n-implant
-    box(drawing, "met1", 0, frame.y_pb - 170, width, up(frame.y_pb) + 170)
-    box(drawing, "nsdm", 0, frame.y_pb, width, up(frame.y_pb))
-    drawing.label("met1", "PB", straps + STRAP_PITCH // 2, frame.y_pb)
-    rails = {"TOP": frame.y_top + 170, "BOT": frame.y_bot + 170, "NB": frame.y_nb}
-    for index, (net, y) in enumerate(rails.items()):
-        x = straps + (index + 1) * STRAP_PITCH
-        wire(drawing, "met2", x, y, x, up(y), M2_W)
-        via1(drawing, x, y)
-        via1(drawing, x, up(y))
-        drawing.label("met1", net, straps + STRAP_PITCH // 2, y)
-    if injected:
-        # tub_inj's own tracks (VSS along the lower edge, VDD at the middle) over the full width, strapped up
-        box(drawing, "met3", 0, 50, width, 380)
-        box(drawing, "met3", 0, height - 380, width, height - 50)
-        for index, (low, high) in enumerate(((height - 215, up(VDD_TRACK_Y)), (215, up(VSS_TRACK_Y)))):
-            x = straps + (index + 4) * STRAP_PITCH
-            wire(drawing, "met2", x, low, x, high, M2_W)
-            via2(drawing, x, low)
-            via2(drawing, x, high)
-
-        # d_n{k}: from the lower edge under the stage column that the level below's node k drops into, to the foot
-        # of the MIM plate that it drives (tub_inj of stage k + 1)
-        plate_x, plate_y = plate_origin(inj)
-        for k in range(1, stages + 1):
-            x0 = (k % stages) * pitch
-            foot_x = x0 + cell_w + plate_x + M3_W // 2      # flush with the plate's left edge
-            wire(drawing, "met2", x0 + PAD_X, M2_W // 2, x0 + PAD_X, DN_Y, M2_W)
-            wire(drawing, "met2", x0 + PAD_X, DN_Y, x0 + DN_VIA_X, DN_Y, M2_W)
-            via2(drawing, x0 + DN_VIA_X, DN_Y, vertical=False)
-            wire(drawing, "met3", x0 + DN_VIA_X, DN_Y, foot_x, DN_Y, M3_W)
-            # into the plate's margin, short of the capm
-            wire(drawing, "met3", foot_x, DN_Y, foot_x, plate_y + 100 - M3_W // 2, M3_W)
-            drawing.label("met2", f"d_n{k}", x0 + PAD_X, M2_W)
+    for net, centres in tracks.items():
+        drawing.label("met3", net, content + STRAP_PITCH // 2, centres[0])
+    # mirrored neighbours share their tap rows: the n-tap rows one n-implant, the p-tap rows one diffusion
+    rails = {"TOP": [], "BOT": [], "NB": [], "PB": []}
+    for row in range(len(rows.mirrored)):
+        for net, y in (("TOP", frame.y_top + 170), ("BOT", frame.y_bot + 170), ("NB", frame.y_nb),
+                       ("PB", frame.y_pb)):
+            rails[net].append(rows.y(row, y))
+    for row in range(1, len(rows.mirrored)):
+        edge = row * height
+        if rows.y(row, height) == edge and rows.y(row - 1, height) == edge:
+            box(drawing, "nsdm", 0, rows.y(row - 1, frame.y_pb), width, rows.y(row, frame.y_pb))
+        elif rows.y(row, 0) == edge and rows.y(row - 1, 0) == edge:
+            box(drawing, "tap", 0, edge - nm(rule("psd.5a")), width, edge + nm(rule("psd.5a")))
+    for index, net in enumerate(STRAP_NETS):
+        x = content + (index + 1) * STRAP_PITCH
+        centres = rails.get(net) or tracks[net]
+        if len(centres) > 1:
+            wire(drawing, "met2", x, min(centres), x, max(centres), M2_W)
+            for y in centres:
+                (via1 if net in rails else via2)(drawing, x, y)
+        if net in rails:
+            drawing.label("met1", net, content + STRAP_PITCH // 2, centres[0])
 
     # NODE LABELS
-    for stage in range(stages):
-        x0 = stage * pitch
-        y1, y2 = (FORWARD_Y[stage % 2], up(RING2_FORWARD_Y)) if stage < last else (RETURN_Y, up(RING2_RETURN_Y))
-        drawing.label("met2", f"c1_n{stage + 1}", x0 + OUT_X + 600, y1)
-        drawing.label("met2", f"c2_n{stage + 1}", x0 + cell_w + OUT_X + 600, y2)
-    drawing.box("prBoundary.boundary", 0, 0, width, total)
+    for ring, row in ring_rows.items():
+        for stage in range(1, stages):
+            x = (column(stage) + OUT_X + column(stage + 1) + PAD_X) // 2
+            drawing.label("met2", f"c{ring}_n{stage}", x, rows.y(row, geometry.y_band))
+        drawing.label("met2", f"c{ring}_n{stages}", (column(1) + PAD_X + column(stages) + OUT_X) // 2,
+                      rows.y(row, geometry.y_pfet))
+    drawing.box("prBoundary.boundary", 0, 0, width, len(rows.mirrored) * height)
     return drawing.write(layout, name)
+
+
+def inject(drawing: Drawing, rows: Rows, inj: db.Cell, x_ring: int, cell_w: int, width: int, tracks: dict):
+    """Ring 1's tub_inj cells (rows 0 and 1), their Y, R and d_n routes, and their supply tracks into tracks."""
+    inj_w = inj.bbox().width()
+    x1, x2, x3 = x_ring, x_ring + cell_w, x_ring + 2 * cell_w
+    plate = plate_box(inj)
+
+    # stage 1 turned under inverter 1 (its X end at inverter 2's column), stage 2 under inverter 2 past the X gap,
+    # stage 3 beside inverter 3 in ring 1's row
+    rows.place(inj, 0, x2 - inj_w, turned=True)
+    x_inj2, x_inj3 = x2 + X_GAP, x3 + cell_w
+    rows.place(inj, 0, x_inj2)
+    rows.place(inj, 1, x_inj3)
+    y0, y1 = rows.y(0, 0), rows.y(1, 0)
+    if y0 != y1:
+        raise LayoutError("tub_level_inj: the tub_inj row must share its tap row with ring 1's")
+
+    def turned(x: int) -> int:
+        """x of stage 1's tub_inj, from its cell's left edge."""
+        return x2 - x
+
+    # Y of stages 1 and 2 straight up to their inverters' drain stripes, across under the nfets (the shared tap row
+    # carries the VSS track)
+    for inj_x, out_x in ((turned(OUT_X), x1 + OUT_X), (x_inj2 + OUT_X, x2 + OUT_X)):
+        hop(drawing, (inj_x, rows.y(0, FOOT_Y)), (out_x, rows.y(1, FOOT_Y)), rows.y(1, FOOT_Y))
+    # stage 1's R (ring 1's last node) up beside it and under the gate band to inverter 1's A pad
+    r1 = (turned(INJ_R_X), rows.y(0, INJ_R_Y))
+    via1(drawing, *r1)
+    path(drawing, [r1, (r1[0], rows.y(1, R_UNDER_Y)), (x1 + PAD_X, rows.y(1, R_UNDER_Y)),
+                   (x1 + PAD_X, rows.y(1, BAND_Y))])
+    # stage 2's R (node 1) along its row to stage 1's Y stripe
+    r2 = (x_inj2 + INJ_R_X, rows.y(0, INJ_R_Y))
+    hop(drawing, r2, (turned(OUT_X), rows.y(0, R_ROW_Y)), rows.y(0, R_ROW_Y))
+    # stage 3 in ring 1's row: Y from inverter 3's drain stripe, R over both drain stripes to inverter 3's A pad
+    hop(drawing, (x3 + OUT_X, rows.y(1, Y_LINK_Y)), (x_inj3 + OUT_X, rows.y(1, Y_LINK_Y)), rows.y(1, Y_LINK_Y))
+    r3 = (x_inj3 + INJ_R_X, rows.y(1, INJ_R_Y))
+    via1(drawing, *r3)
+    path(drawing, [r3, (x3 + PAD_X, r3[1]), (x3 + PAD_X, rows.y(1, BAND_Y))])
+
+    # tub_inj's tracks on to the straps, not over the ring: VDD along each row's n-tap edge; VSS bridged between
+    # stages 1 and 2 and merged with stage 3's where rows 0 and 1 both hold tub_inj cells
+    end_2 = x_inj2 + inj_w
+    vdd_0, vdd_1, vss_0 = rows.y(0, INJ_VDD_Y), rows.y(1, INJ_VDD_Y), rows.y(0, INJ_VSS_Y)
+    track(drawing, end_2, width, vdd_0)
+    track(drawing, x_inj3 + inj_w, width, vdd_1)
+    track(drawing, x2, x_inj2, vdd_0)
+    track(drawing, x2, x_inj2, vss_0)
+    box(drawing, "met3", x_inj3, rows.y(0, INJ_VSS_Y + INJ_TRACK_HALF), width, rows.y(1, INJ_VSS_Y + INJ_TRACK_HALF))
+    tracks["VDD"] += [vdd_0, vdd_1]
+    tracks["VSS"].append(y0)
+
+    # d_n{k} drives stage k + 1: met2 up from the lower edge under the VDD track to a via2, met3 on into the
+    # plate's margin (short of the MIM), at the plate's edge nearer the ring
+    reach = nm(rule("capm.3")) - 40
+    ends = {3: (turned(plate.left) - DN_IN_X, DN_VIA_Y, rows.y(0, plate.top - reach)),
+            1: (x_inj2 + plate.left + DN_IN_X, DN_VIA_Y, rows.y(0, plate.top - reach)),
+            # stage 3's plate stands in ring 1's row: up past stage 2's plate, not under it
+            2: (x_inj2 + plate.right + 2 * M2_W, rows.y(1, DN_RING_VIA_Y), rows.y(1, plate.bottom + reach))}
+    if ends[2][0] > x_inj3 + plate.right - M3_W:
+        raise LayoutError("tub_level_inj: stage 3's plate does not reach past stage 2's")
+    for k, (x, via_y, foot_y) in ends.items():
+        path(drawing, [(x, M2_W // 2), (x, via_y)])
+        via2(drawing, x, via_y)
+        wire(drawing, "met3", x, via_y, x, foot_y - M3_W // 2, M3_W)
+        drawing.label("met2", f"d_n{k}", x, M2_W)
+
