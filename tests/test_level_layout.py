@@ -89,3 +89,22 @@ def test_level_refuses_an_inverter_whose_row_it_is_not_drawn_for(tmp_path):
     design.write_text(TIE.read_text().replace("wp_um = 2.3", "wp_um = 2.8"))
     with pytest.raises(LayoutError, match="routing is drawn for a row 6510 nm high"):
         compile_cells(design, tmp_path)
+
+
+
+@pytest.mark.parametrize("name", ["tub_level", "tub_level_inj"])
+def test_each_tie_stands_between_the_two_inverters_that_drive_its_nodes(tmp_path, name):
+    # ring rows at tub_inv's own pitch, tie k in the column of inverter k of both rings, one row from each
+    compile_cells(TIE, tmp_path)
+    layout = db.Layout()
+    layout.read(str(tmp_path / "cells" / f"{name}.gds"))
+    placed = {}
+    for instance in layout.cell(name).each_inst():
+        box = instance.bbox()
+        placed.setdefault(instance.cell.name, set()).add((box.left, box.bottom))
+    width, height = layout.cell("tub_inv").bbox().width(), layout.cell("tub_inv").bbox().height()
+    columns = {x for x, _ in placed["tub_tie"]}
+    assert len(columns) == 3 and max(columns) - min(columns) == 2 * width
+    (tie_y,) = {y for _, y in placed["tub_tie"]}
+    assert {y for _, y in placed["tub_inv"]} == {tie_y - height, tie_y + height}
+    assert {x for x, _ in placed["tub_inv"]} == columns

@@ -1,14 +1,12 @@
 """The level cells tub_level and tub_level_inj: a level's two rings, their ties, and in tub_level_inj ring 1's
-injection, drawn so that each ring node carries as little wiring as the leaf cells allow.
+injection.
 
-Rows, each mirrored on its neighbours so that they share tap rows. The two rings are drawn as tub_ring draws them;
-between them a row of ties stands tie k over inverter k of both rings, so that the tie's A and B reach the drain
-stripes of the two inverters that drive its nodes by one hop each across a tap row. tub_level puts ring 1 in its
-top row, facing the injected level above; tub_level_inj puts ring 1 at the bottom, above a row of tub_inj cells
-that faces the level below. Stage 3's tub_inj stands in ring 1's row beside inverter 3, stage 1's (turned about
-its y axis) and stage 2's under inverters 1 and 2, so that Y hops straight up to its inverter's drain stripe and
-R reaches the node before it without crossing another node. A column at the right holds the straps that join
-the rows' rails and supply tracks.
+Rows mirrored on their neighbours so that they share tap rows. Each ring is drawn as tub_ring draws it, and the row
+between the rings holds tie k in the column of inverter k of both rings, so that a tie's A and B reach the two
+drain stripes by one hop across a tap row each. tub_level has ring 1 in its top row, towards the injected level
+above; tub_level_inj has ring 1 above a row of tub_inj cells on the side of the level below. Stage 3's tub_inj
+stands beside inverter 3 in ring 1's row, stages 1 (turned about its y axis) and 2 under inverters 1 and 2, so
+that no node's met2 crosses another's. A column at the right holds the straps of the rails and supply tracks.
 """
 from __future__ import annotations
 
@@ -340,10 +338,10 @@ def inject(drawing: Drawing, rows: Rows, inj: db.Cell, x_ring: int, cell_w: int,
         """x of stage 1's tub_inj, from its cell's left edge."""
         return x2 - x
 
-    # Y of stages 1 and 2 straight up to their inverters' drain stripes, across under the nfets (the shared tap row
-    # carries the VSS track)
+    # Y of stages 1 and 2 up to their inverters' drain stripes, across at the tub_inj's own nfet end: over its X
+    # gate, not over the ring inverter's gate (the node before) nor along the shared tap row's VSS track
     for inj_x, out_x in ((turned(OUT_X), x1 + OUT_X), (x_inj2 + OUT_X, x2 + OUT_X)):
-        hop(drawing, (inj_x, rows.y(0, FOOT_Y)), (out_x, rows.y(1, FOOT_Y)), rows.y(1, FOOT_Y))
+        hop(drawing, (inj_x, rows.y(0, FOOT_Y)), (out_x, rows.y(1, FOOT_Y)), rows.y(0, FOOT_Y))
     # stage 1's R (ring 1's last node) up beside it and under the gate band to inverter 1's A pad
     r1 = (turned(INJ_R_X), rows.y(0, INJ_R_Y))
     via1(drawing, *r1)
