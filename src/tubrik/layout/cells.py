@@ -180,21 +180,26 @@ def met2(drawing: Drawing, x0: int, y0: int, x1: int, y1: int):
         drawing.box("met2.drawing", x0 - half, min(y0, y1) - end, x0 + half, max(y0, y1) + end)
 
 
-def draw_ring(drawing: Drawing, inv_cell: db.Cell, inv: InvGeometry, stages: int, x0: int = 0, y0: int = 0):
-    """`stages` inverters abutted from (x0, y0) with the ring's node routes on met2."""
+def draw_ring(drawing: Drawing, inv_cell: db.Cell, inv: InvGeometry, stages: int, x0: int = 0, y0: int = 0,
+              mirrored: bool = False):
+    """`stages` inverters abutted from (x0, y0) with the ring's node routes on met2; mirrored: about the x axis,
+    y0 then the row's upper edge."""
+    def y(frame_y: int) -> int:
+        return y0 - frame_y if mirrored else y0 + frame_y
+
     for stage in range(stages):
-        drawing.place(inv_cell, x0 + stage * inv.width, y0)
+        drawing.place(inv_cell, x0 + stage * inv.width, y0, mirror_x=mirrored)
     for stage in range(stages - 1):
         x_from, x_to = x0 + stage * inv.width + inv.x_y, x0 + (stage + 1) * inv.width + inv.x_a
-        via(drawing, x_from, y0 + inv.y_band)
-        via(drawing, x_to, y0 + inv.y_band)
-        met2(drawing, x_from, y0 + inv.y_band, x_to, y0 + inv.y_band)
+        via(drawing, x_from, y(inv.y_band))
+        via(drawing, x_to, y(inv.y_band))
+        met2(drawing, x_from, y(inv.y_band), x_to, y(inv.y_band))
     # the last node returns over the pfets and drops onto the first inverter's A pad
     x_first, x_last = x0 + inv.x_a, x0 + (stages - 1) * inv.width + inv.x_y
-    via(drawing, x_last, y0 + inv.y_pfet)
-    via(drawing, x_first, y0 + inv.y_band)
-    met2(drawing, x_first, y0 + inv.y_pfet, x_last, y0 + inv.y_pfet)
-    met2(drawing, x_first, y0 + inv.y_band, x_first, y0 + inv.y_pfet)
+    via(drawing, x_last, y(inv.y_pfet))
+    via(drawing, x_first, y(inv.y_band))
+    met2(drawing, x_first, y(inv.y_pfet), x_last, y(inv.y_pfet))
+    met2(drawing, x_first, y(inv.y_band), x_first, y(inv.y_pfet))
 
 
 def build_cells(kit: Kit, design: Design) -> db.Layout:

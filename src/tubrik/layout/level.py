@@ -42,12 +42,10 @@ TIE_HEAD_Y = 3165
 # Level tracks in a row's own frame
 INJ_VSS_Y, INJ_VDD_Y = 215, 6295     # tub_inj's own met3 tracks
 INJ_TRACK_HALF = 165
-R_UNDER_Y = 1900         # stage 1's R under ring 1's gate band to inverter 1's A pad
-Y_LINK_Y = 1800          # inverter 3's Y to stage 3's tub_inj in one row
+Y_LINK_Y = 2100          # inverter 3's Y to stage 3's tub_inj in one row, clear of the tie's hop at the nfet end
 R_ROW_Y = 3700           # stage 2's R along its row to stage 1's Y stripe (tub_inj's frame)
 X_GAP = 200              # between the X pads of stages 1 and 2: m3.2 between their met3 islands
-DN_VIA_Y = 865           # d_n: met2 up from the lower edge under the VDD track, via2 above it (level's y)
-DN_RING_VIA_Y = 940      # stage 3's d_n: via2 over the VSS band, in ring 1's frame
+DN_VIA_Y = 865           # d_n: met2 up from a row's lower edge under its supply track, via2 above it
 DN_IN_X = 400            # d_n's met3 into the plate, from the plate's edge nearer the ring
 STRAP_PITCH = 450
 STRAP_NETS = ("TOP", "BOT", "NB", "PB", "VDD", "VSS")
@@ -221,7 +219,7 @@ def build_level(kit: Kit, design: Design, layout: db.Layout, injected: bool) -> 
     drawing = Drawing(kit)
     if injected:
         # rows from the bottom: tub_inj, ring 1, ties, ring 2
-        rows = Rows(drawing, height, [True, False, True, False])
+        rows = Rows(drawing, height, [False, True, False, True])
         ring_rows, tie_row = {1: 1, 2: 3}, 2
         inj_w = inj.bbox().width()
         x_ring = inj_w - cell_w
@@ -241,24 +239,22 @@ def build_level(kit: Kit, design: Design, layout: db.Layout, injected: bool) -> 
 
     # RINGS AND TIES
     for ring, row in ring_rows.items():
-        draw_ring(drawing, inv, geometry, stages, x_ring, row * height)
+        draw_ring(drawing, inv, geometry, stages, x_ring, rows.y(row, 0), rows.mirrored[row])
         rows.spans[row].append((x_ring, x_ring + stages * cell_w))
     for stage in range(1, stages + 1):
         rows.place(tie, tie_row, column(stage))
 
-    # a tie's A and B to its inverters' drain stripes: the ring below by the tie's pfet end, the ring above by its
-    # nfet end; A stands over the drain stripe, B one stripe pitch to its left
-    below = 1 if injected else 2
+    # a tie's A and B to its inverters' drain stripes, by their nfet ends across the shared p-tap row (ring 1, the
+    # shorter hop) and by their pfet ends across the shared n-tap row (ring 2); A stands over the drain stripe, B
+    # one stripe pitch to its left
     for stage in range(1, stages + 1):
         x0 = column(stage)
         for ring, row in ring_rows.items():
             stripe_x = x0 + (OUT_X if ring == 1 else TIE_B_X)
-            if ring == below:
-                start = (stripe_x, rows.y(tie_row, TIE_HEAD_Y))
-                end = (x0 + OUT_X, rows.y(row, INV_HEAD_Y))
+            if rows.y(row, 0) == rows.y(tie_row, 0):
+                start, end = (stripe_x, rows.y(tie_row, FOOT_Y)), (x0 + OUT_X, rows.y(row, FOOT_Y))
             else:
-                start = (stripe_x, rows.y(tie_row, FOOT_Y))
-                end = (x0 + OUT_X, rows.y(row, FOOT_Y))
+                start, end = (stripe_x, rows.y(tie_row, TIE_HEAD_Y)), (x0 + OUT_X, rows.y(row, INV_HEAD_Y))
             hop(drawing, start, end, end[1])
 
     # the ties' gates: a via stack on each pad under a met3 track along the row, which crosses the ties' stripes
@@ -273,7 +269,7 @@ def build_level(kit: Kit, design: Design, layout: db.Layout, injected: bool) -> 
         track(drawing, column(1), width, centres[0])
 
     if injected:
-        inject(drawing, rows, inj, x_ring, cell_w, width, tracks)
+        inject(drawing, rows, inj, x_ring, cell_w, geometry.y_pfet, width, tracks)
         rows.fill(content, lambda w: fill_cell(kit, design, layout, w) if w >= cell_w else
                   gap_cell(kit, design, layout, w))
     else:
@@ -318,7 +314,8 @@ def build_level(kit: Kit, design: Design, layout: db.Layout, injected: bool) -> 
     return drawing.write(layout, name)
 
 
-def inject(drawing: Drawing, rows: Rows, inj: db.Cell, x_ring: int, cell_w: int, width: int, tracks: dict):
+def inject(drawing: Drawing, rows: Rows, inj: db.Cell, x_ring: int, cell_w: int, y_return: int, width: int,
+           tracks: dict):
     """Ring 1's tub_inj cells (rows 0 and 1), their Y, R and d_n routes, and their supply tracks into tracks."""
     inj_w = inj.bbox().width()
     x1, x2, x3 = x_ring, x_ring + cell_w, x_ring + 2 * cell_w
@@ -330,23 +327,22 @@ def inject(drawing: Drawing, rows: Rows, inj: db.Cell, x_ring: int, cell_w: int,
     x_inj2, x_inj3 = x2 + X_GAP, x3 + cell_w
     rows.place(inj, 0, x_inj2)
     rows.place(inj, 1, x_inj3)
-    y0, y1 = rows.y(0, 0), rows.y(1, 0)
-    if y0 != y1:
-        raise LayoutError("tub_level_inj: the tub_inj row must share its tap row with ring 1's")
+    y0 = rows.y(0, rows.height)
+    if rows.y(1, rows.height) != y0:
+        raise LayoutError("tub_level_inj: the tub_inj row must share its n-tap row with ring 1's")
 
     def turned(x: int) -> int:
         """x of stage 1's tub_inj, from its cell's left edge."""
         return x2 - x
 
-    # Y of stages 1 and 2 up to their inverters' drain stripes, across at the tub_inj's own nfet end: over its X
-    # gate, not over the ring inverter's gate (the node before) nor along the shared tap row's VSS track
+    # Y of stages 1 and 2 up to their inverters' drain stripes by their pfet ends, across at the tub_inj's own:
+    # over its X gate, not over the ring inverter's gate (the node before) nor along the shared tap row's track
     for inj_x, out_x in ((turned(OUT_X), x1 + OUT_X), (x_inj2 + OUT_X, x2 + OUT_X)):
-        hop(drawing, (inj_x, rows.y(0, FOOT_Y)), (out_x, rows.y(1, FOOT_Y)), rows.y(0, FOOT_Y))
-    # stage 1's R (ring 1's last node) up beside it and under the gate band to inverter 1's A pad
+        hop(drawing, (inj_x, rows.y(0, INV_HEAD_Y)), (out_x, rows.y(1, INV_HEAD_Y)), rows.y(0, INV_HEAD_Y))
+    # stage 1's R (ring 1's last node) up beside it to the start of the ring's return track
     r1 = (turned(INJ_R_X), rows.y(0, INJ_R_Y))
     via1(drawing, *r1)
-    path(drawing, [r1, (r1[0], rows.y(1, R_UNDER_Y)), (x1 + PAD_X, rows.y(1, R_UNDER_Y)),
-                   (x1 + PAD_X, rows.y(1, BAND_Y))])
+    path(drawing, [r1, (r1[0], rows.y(1, y_return)), (x1 + PAD_X, rows.y(1, y_return))])
     # stage 2's R (node 1) along its row to stage 1's Y stripe
     r2 = (x_inj2 + INJ_R_X, rows.y(0, INJ_R_Y))
     hop(drawing, r2, (turned(OUT_X), rows.y(0, R_ROW_Y)), rows.y(0, R_ROW_Y))
@@ -356,25 +352,25 @@ def inject(drawing: Drawing, rows: Rows, inj: db.Cell, x_ring: int, cell_w: int,
     via1(drawing, *r3)
     path(drawing, [r3, (x3 + PAD_X, r3[1]), (x3 + PAD_X, rows.y(1, BAND_Y))])
 
-    # tub_inj's tracks on to the straps, not over the ring: VDD along each row's n-tap edge; VSS bridged between
+    # tub_inj's tracks on to the straps, not over the ring: VSS along each row's p-tap edge; VDD bridged between
     # stages 1 and 2 and merged with stage 3's where rows 0 and 1 both hold tub_inj cells
     end_2 = x_inj2 + inj_w
-    vdd_0, vdd_1, vss_0 = rows.y(0, INJ_VDD_Y), rows.y(1, INJ_VDD_Y), rows.y(0, INJ_VSS_Y)
-    track(drawing, end_2, width, vdd_0)
-    track(drawing, x_inj3 + inj_w, width, vdd_1)
-    track(drawing, x2, x_inj2, vdd_0)
+    vss_0, vss_1, vdd_0 = rows.y(0, INJ_VSS_Y), rows.y(1, INJ_VSS_Y), rows.y(0, INJ_VDD_Y)
+    track(drawing, end_2, width, vss_0)
+    track(drawing, x_inj3 + inj_w, width, vss_1)
     track(drawing, x2, x_inj2, vss_0)
-    box(drawing, "met3", x_inj3, rows.y(0, INJ_VSS_Y + INJ_TRACK_HALF), width, rows.y(1, INJ_VSS_Y + INJ_TRACK_HALF))
-    tracks["VDD"] += [vdd_0, vdd_1]
-    tracks["VSS"].append(y0)
+    track(drawing, x2, x_inj2, vdd_0)
+    box(drawing, "met3", x_inj3, rows.y(0, INJ_VDD_Y - INJ_TRACK_HALF), width, rows.y(1, INJ_VDD_Y - INJ_TRACK_HALF))
+    tracks["VSS"] += [vss_0, vss_1]
+    tracks["VDD"].append(y0)
 
     # d_n{k} drives stage k + 1: met2 up from the lower edge under the VDD track to a via2, met3 on into the
     # plate's margin (short of the MIM), at the plate's edge nearer the ring
     reach = nm(rule("capm.3")) - 40
-    ends = {3: (turned(plate.left) - DN_IN_X, DN_VIA_Y, rows.y(0, plate.top - reach)),
-            1: (x_inj2 + plate.left + DN_IN_X, DN_VIA_Y, rows.y(0, plate.top - reach)),
+    ends = {3: (turned(plate.left) - DN_IN_X, DN_VIA_Y, rows.y(0, plate.bottom + reach)),
+            1: (x_inj2 + plate.left + DN_IN_X, DN_VIA_Y, rows.y(0, plate.bottom + reach)),
             # stage 3's plate stands in ring 1's row: up past stage 2's plate, not under it
-            2: (x_inj2 + plate.right + 2 * M2_W, rows.y(1, DN_RING_VIA_Y), rows.y(1, plate.bottom + reach))}
+            2: (x_inj2 + plate.right + 2 * M2_W, y0 + DN_VIA_Y, rows.y(1, plate.top - reach))}
     if ends[2][0] > x_inj3 + plate.right - M3_W:
         raise LayoutError("tub_level_inj: stage 3's plate does not reach past stage 2's")
     for k, (x, via_y, foot_y) in ends.items():
