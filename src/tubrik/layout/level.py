@@ -6,7 +6,7 @@ between the rings holds tie k in the column of inverter k of both rings, so that
 drain stripes by one hop across a tap row each. tub_level has ring 1 in its top row, towards the injected level
 above; tub_level_inj has ring 1 above a row of tub_inj cells on the side of the level below. Stage 3's tub_inj
 stands beside inverter 3 in ring 1's row, stages 1 (turned about its y axis) and 2 under inverters 1 and 2, so
-that no node's met2 crosses another's. A column at the right holds the straps of the rails and supply tracks.
+that no node's met2 crosses another node's. A column at the right holds the straps of the rails and supply tracks.
 """
 from __future__ import annotations
 
@@ -41,7 +41,6 @@ TIE_HEAD_Y = 3165
 
 # Level tracks in a row's own frame
 INJ_VSS_Y, INJ_VDD_Y = 215, 6295     # tub_inj's own met3 tracks
-INJ_TRACK_HALF = 165
 Y_LINK_Y = 2100          # inverter 3's Y to stage 3's tub_inj in one row, clear of the tie's hop at the nfet end
 R_ROW_Y = 3700           # stage 2's R along its row to stage 1's Y stripe (tub_inj's frame)
 X_GAP = 200              # between the X pads of stages 1 and 2: m3.2 between their met3 islands
@@ -360,11 +359,11 @@ def inject(drawing: Drawing, rows: Rows, inj: db.Cell, x_ring: int, cell_w: int,
     track(drawing, x_inj3 + inj_w, width, vss_1)
     track(drawing, x2, x_inj2, vss_0)
     track(drawing, x2, x_inj2, vdd_0)
-    box(drawing, "met3", x_inj3, rows.y(0, INJ_VDD_Y - INJ_TRACK_HALF), width, rows.y(1, INJ_VDD_Y - INJ_TRACK_HALF))
+    box(drawing, "met3", x_inj3, rows.y(0, INJ_VDD_Y - M3_W // 2), width, rows.y(1, INJ_VDD_Y - M3_W // 2))
     tracks["VSS"] += [vss_0, vss_1]
     tracks["VDD"].append(y0)
 
-    # d_n{k} drives stage k + 1: met2 up from the lower edge under the VDD track to a via2, met3 on into the
+    # d_n{k} drives stage k + 1: met2 up from the lower edge under the supply tracks to a via2, met3 on into the
     # plate's margin (short of the MIM), at the plate's edge nearer the ring
     reach = nm(rule("capm.3")) - 40
     ends = {3: (turned(plate.left) - DN_IN_X, DN_VIA_Y, rows.y(0, plate.bottom + reach)),
