@@ -54,13 +54,15 @@ devices: tables headroom
 SIZE_SOURCES := specs/wakeclk.toml signoff/wakeclk.limits.toml $(filter-out src/tubrik/size/budget.py,$(wildcard src/tubrik/size/*.py))
 size: $(DESIGN)
 
-$(DESIGN): $(SIZE_SOURCES) | build/tables/done build/headroom/headroom.tsv build/extracted/tub_ring.spice
+# the cells whose wiring is the layout allowance ([layout] of specs/wakeclk.toml)
+LAYOUT_CELLS := tub_level tub_level_inj
+$(DESIGN): $(SIZE_SOURCES) | build/tables/done build/headroom/headroom.tsv $(LAYOUT_CELLS:%=build/extracted/%.spice)
 	$(TUB) size --spec specs/wakeclk.toml --corners tt,ss,ff --temps -40,27,85 -j $(JOBS)
 
-# the ring's wiring for the layout allowance: tub_ring of the committed design point, extracted by Magic
-build/extracted/tub_ring.spice: | venv
+# a cell of the committed design point, extracted by Magic
+build/extracted/%.spice: | venv
 	$(TUB) compile --design $(DESIGN) --out $(BUILD)
-	signoff extract signoff/wakeclk.toml tub_ring -D build=$(BUILD)
+	signoff extract signoff/wakeclk.toml $* -D build=$(BUILD)
 
 # The cost probe of the CI budget (doc/budget.md): CPU seconds a simulated microsecond of the design point's stack
 # with its coupling, one ngspice run a core; its figures in build/budget/budget.txt.

@@ -159,10 +159,26 @@ def test_model_allowance_just_under_the_worst_ring_fails(node_ff, covers):
                 allowance.check_model_covers(Layout(2.0, node_ff, ()), order, stack)
 
 
+@pytest.mark.parametrize("per_um, covers", [(0.199, False), (0.2001, True)])
+def test_model_allowance_grows_with_the_gate_width(per_um, covers):
+    # 2.0 fF + per_um x (2.3 + 1.7) um against a worst ring mean of 2.8 fF: 0.2 fF/um is the edge
+    stack = Stack(1, 1, 3, Inverter(2.3, 1.7, 0.15, 0.15))
+    layout = Layout(2.0, 2.0, (), per_um)
+    assert layout.model_ff(stack.inverter) == pytest.approx(2.0 + per_um * 4.0)
+    found = allowance.uniform_ff(stack, 2.8)
+    if covers:
+        allowance.check_model_covers(layout, found, stack)
+    else:
+        with pytest.raises(AllowanceError, match="fF/um x 4 um"):
+            allowance.check_model_covers(layout, found, stack)
+
+
 # --- the [layout] table
 
 @pytest.mark.parametrize("old, new, match", [
-    ("[layout]\nfactor = 2.0\nnode_ff = 3.6\n[[layout.cell]]", "[other]", "no \\[layout\\] table"),
+    ("[layout]\nfactor = 2.0\nnode_ff = 3.6\nnode_ff_per_um = 0.0\n[[layout.cell]]", "[other]", "no \\[layout\\] table"),
+    ("node_ff_per_um = 0.0\n", "", "'node_ff_per_um' missing"),
+    ("node_ff_per_um = 0.0", "node_ff_per_um = -0.1", "'node_ff_per_um' missing"),
     ("node_ff = 3.6", 'node_ff = "3.6"', "'node_ff' missing"),
     ('per = "ring"', 'per = "column"', "none of ring, level, stack"),
     ('nets = {n1 = "n1", n2 = "n2", n3 = "n3"}', 'nets = {n1 = "stage1"}', "not a node of a ring"),
@@ -183,7 +199,7 @@ def test_tub_size_fails_at_once_on_a_missing_extraction(tmp_path, capsys):
 
 def test_sizing_file_reads_its_own_extraction():
     layout = allowance.layout_of(load(ROOT / "specs" / "wakeclk.toml"))
-    assert layout.factor == 2.0 and layout.cells[0].netlist.name == "tub_ring.spice"
+    assert layout.factor == 2.0 and [cell.netlist.name for cell in layout.cells] == ["tub_level.spice", "tub_level_inj.spice"]
 
 
 # --- the search's model with the allowance
@@ -214,6 +230,19 @@ def test_allowance_costs_the_narrow_ring_more_headroom(tmp_path, models):
             before.points[("tt", 27, 10.0)]["node_cap_ff"] + 4.0, abs=0.3)
         lost[name] = before.figures["headroom_v"] - after.figures["headroom_v"]
     assert lost["narrow"] > lost["wide"] > 0
+
+
+def test_search_allowance_per_um_of_gate_width(tmp_path, models):
+    # 0.5 fF a um: the wide inverter (12 um of gate) carries 4.5 fF more than the narrow one (3 um)
+    spec = spec_of(tmp_path, "node_ff_per_um = 0.0", "node_ff_per_um = 0.5", ("tt",), (27,))
+    calibration = search.Calibration(0.003, 0.0, {"chain": 0.5}, 1.0, {"long": {c: {"sinv_ua": 0.5, "buf_ua": 0.5}
+                                                                                 for c in ("tt", "ss", "ff")}},
+                                     0.001, 0.011)
+    judge = search.Judge(spec, models, calibration)
+    narrow = search.Candidate(Stack(2, 2, 3, Inverter(2, 1, 0.15, 0.15)), 4, 0.0, "chain", "long")
+    wide = search.Candidate(Stack(2, 2, 3, Inverter(8, 4, 0.15, 0.15)), 4, 0.0, "chain", "long")
+    assert judge.extra_f(narrow) * 1e15 == pytest.approx(3.6 + 1.5)
+    assert judge.extra_f(wide) * 1e15 == pytest.approx(3.6 + 6.0)
 
 
 # --- the schematic headroom row and its text

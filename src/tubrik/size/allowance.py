@@ -2,8 +2,9 @@
 
 The chosen point must reach the high target at the worst corner with twice the extracted wiring load on every
 ring node. The sizing file's [layout] table names the extracted cells, how each is placed (once a ring, once a
-level, or at named nodes of the stack) and which of its nets is which ring node; the search's model takes the
-table's node_ff on every ring node.
+level, or at named nodes of the stack) and which of its nets is which ring node. The search's model puts
+node_ff plus node_ff_per_um times the ring inverter's total gate width (wp + wn) on every ring node: a node's wiring
+grows with its devices' stripes and straps.
 
 A net's wiring capacitance is the sum of every capacitor that touches it, whatever the other net. Nets joined by
 parasitic resistors are one node: their capacitors add, and one between two parts of the node is left out.
@@ -159,10 +160,16 @@ class Cell:
 
 @dataclass(frozen=True)
 class Layout:
-    """The [layout] table: the schematic check's factor on the extracted wiring, the search's node_ff, the cells."""
+    """The [layout] table: the schematic check's factor on the extracted wiring, the search model's allowance
+    (node_ff and node_ff_per_um), the cells."""
     factor: float
     node_ff: float
     cells: tuple
+    node_ff_per_um: float = 0.0
+
+    def model_ff(self, inverter) -> float:
+        """The search model's allowance on every ring node of a stack of this inverter, fF."""
+        return self.node_ff + self.node_ff_per_um * (inverter.wp_um + inverter.wn_um)
 
 
 def layout_of(spec) -> Layout:
@@ -172,7 +179,7 @@ def layout_of(spec) -> Layout:
     if not isinstance(table, dict):
         raise AllowanceError(f"{spec.path}: no [layout] table (the extracted cells and the ring nodes' allowance)")
     numbers = {}
-    for key in ("factor", "node_ff"):
+    for key in ("factor", "node_ff", "node_ff_per_um"):
         value = table.get(key)
         if isinstance(value, int) and not isinstance(value, bool):
             value = float(value)
@@ -197,7 +204,7 @@ def layout_of(spec) -> Layout:
         cell = Cell(Path(entry["netlist"]), entry["run"], entry["per"], dict(nets))
         cell.targets()
         cells.append(cell)
-    return Layout(numbers["factor"], numbers["node_ff"], tuple(cells))
+    return Layout(numbers["factor"], numbers["node_ff"], tuple(cells), numbers["node_ff_per_um"])
 
 
 def cell_wiring_ff(layout: Layout) -> list[dict[str, float]]:
@@ -248,12 +255,15 @@ def worst_ring_mean_ff(allowance: dict[str, float], stack: Stack) -> float:
 
 
 def check_model_covers(layout: Layout, allowance: dict[str, float], stack: Stack) -> None:
-    """The search's node_ff must be at least the worst ring's mean allowance, or its model is looser than the
-    schematic check."""
+    """The search model's allowance at the stack's inverter must be at least the worst ring's mean allowance, or its
+    model is looser than the schematic check."""
     worst = worst_ring_mean_ff(allowance, stack)
-    if layout.node_ff < worst - 5e-4:
-        raise AllowanceError(f"[layout] node_ff {layout.node_ff:g} fF is under the worst ring's mean allowance "
-                             f"{worst:.3f} fF from the extracted cells: raise it to the extraction's figure")
+    model = layout.model_ff(stack.inverter)
+    if model < worst - 5e-4:
+        raise AllowanceError(f"[layout] node_ff {layout.node_ff:g} fF + node_ff_per_um {layout.node_ff_per_um:g} "
+                             f"fF/um x {stack.inverter.wp_um + stack.inverter.wn_um:g} um = {model:.3f} fF is under "
+                             f"the worst ring's mean allowance {worst:.3f} fF from the extracted cells: raise it to "
+                             f"the extraction's figure")
 
 
 def load_lines(allowance: dict[str, float], title: str) -> str:

@@ -164,8 +164,10 @@ def document(result, judge: Judge, plot: Path) -> str:
               f"saturation voltage and the model's margin fits under {limits.vdd_v:g} V and the bias is within its "
               f"limit. The margin is {judge.ring_margin_v * 1000:.0f} mV a level: the ring model's largest "
               "under-estimate of a ring's voltage against the single-ring study above. Every ring node of this "
-              f"table and of the search carries the layout allowance of {judge.allowance_f * 1e15:g} fF (the sizing "
-              "file's [layout] node_ff), with the coupling's own load.", ""]
+              f"table and of the search carries the layout allowance of "
+              f"{judge.layout.model_ff(candidate.stack.inverter):.3g} fF (the sizing file's [layout] node_ff "
+              f"{judge.layout.node_ff:g} fF plus node_ff_per_um {judge.layout.node_ff_per_um:g} fF a um of the "
+              "inverter's total gate width), with the coupling's own load.", ""]
     lines += feasibility_rows(result, judge)
     feasible = [e for e in result.evaluations if e.feasible]
     lines += ["", "## Search", "",
@@ -187,7 +189,7 @@ def document(result, judge: Judge, plot: Path) -> str:
     agrees = check["agrees"]
     lines += ["### The model against one transient of the schematic", "",
               f"tt 27 C, the stack as tubrik.size.stack writes it with the model's layout allowance of "
-              f"{check['model_allowance_ff']:g} fF on every ring node, one ngspice run ({check['folder']}): at the "
+              f"{check['model_allowance_ff']:.4g} fF on every ring node, one ngspice run ({check['folder']}): at the "
               f"model's current for {check['f_model_mhz']:g} MHz ({check['bias_model_ua']:.4f} uA) the schematic "
               f"runs at {check['f_sim_mhz']:.3f} MHz; it needs {check['bias_sim_ua']:.4f} uA for "
               f"{check['f_final_mhz']:.3f} MHz; its ring voltages there are "
@@ -261,12 +263,13 @@ def headroom_lines(check: dict, vdd_v: float) -> list[str]:
     lines.append("")
     if laid is None:
         return lines + ["The layout allowance was not run.", ""]
-    cells = "; ".join(f"{path} placed once a {per}, from `{run}`" for path, run, per in laid["cells"])
+    cells = "; ".join(f"{path} placed {'at named nodes of the stack' if per == 'stack' else 'once a ' + per}, "
+                      f"from `{run}`" for path, run, per in laid["cells"])
     lines += [f"The allowance comes from the extracted cells ({cells}): each ring node's wiring is the sum of every "
               "capacitor of the extraction that touches it, and the run puts "
               f"{laid['factor']:g} times that on the node as a grounded capacitor (tubrik.size.allowance). The "
-              f"search's model carries {check['model_allowance_ff']:g} fF on every ring node (the sizing file's "
-              "[layout] node_ff).", ""]
+              f"search's model carries {check['model_allowance_ff']:.4g} fF on every ring node at this inverter (the "
+              "sizing file's [layout] node_ff and node_ff_per_um).", ""]
     if laid["fits"]:
         lines.append(f"With the allowance the mirror keeps {1000 * laid['vsd_v']:.0f} mV of Vsd against "
                      f"{1000 * laid['mirror_v']:.0f} mV: the headroom for layout is met.")

@@ -88,18 +88,19 @@ class Judge:
         self.mirror_w_um = spec.number("mirror", "unit_w_um", low=0.0)
         self.mirror_l_um = spec.number("mirror", "l_um", low=0.0)
         # room for layout on every ring node (tubrik.size.allowance)
-        self.allowance_f = layout_of(spec).node_ff * 1e-15
+        self.layout = layout_of(spec)
 
     @lru_cache(maxsize=256)
     def extra_f(self, candidate: Candidate) -> float:
         """The load that coupling capacitors add to the most loaded ring node: their met3 bottom plates to the
         substrate (tubrik.size.stack), one a pair on the pair's second ring; in-phase lock moves no charge through
         the capacitors themselves (tubrik.size.noise). The layout allowance comes on top."""
+        allowance_f = self.layout.model_ff(candidate.stack.inverter) * 1e-15
         if not candidate.coupling_ff:
-            return candidate.load_f + self.allowance_f
+            return candidate.load_f + allowance_f
         coupling = Coupling.of(candidate.topology, candidate.coupling_ff, candidate.stack)
         plates = max(sum(1 for _, b in coupling.pairs if b == ring) for ring in range(1, candidate.stack.rings + 1))
-        return plates * bottom_plate(candidate.coupling_ff).ff * 1e-15 + candidate.load_f + self.allowance_f
+        return plates * bottom_plate(candidate.coupling_ff).ff * 1e-15 + candidate.load_f + allowance_f
 
     @lru_cache(maxsize=4096)
     def point(self, stack: Stack, corner: str, temp_c: int, f_hz: float, extra_f: float) -> StackPoint:

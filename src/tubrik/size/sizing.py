@@ -207,9 +207,10 @@ def model_check(models: DeviceModels, spec: Spec, evaluation, out: Path, couplin
     load = shifter_load(evaluation, spec)
     model_load = load
     if layout is not None:
-        model_load = "\n".join([load, allowance.load_lines(allowance.uniform_ff(stack, layout.node_ff),
+        model_ff = layout.model_ff(stack.inverter)
+        model_load = "\n".join([load, allowance.load_lines(allowance.uniform_ff(stack, model_ff),
                                                              f"the search model's layout allowance, "
-                                                             f"{layout.node_ff:g} fF a ring node")])
+                                                             f"{model_ff:.4g} fF a ring node")])
     predicted = evaluation.points[("tt", 27, high)]
     model_a = predicted["column_ua"] * stack.columns * 1e-6
     found = stack_deck.bias_for_mhz(stack, coupling, high, "tt", 27, out / "check", guess_a=model_a,
@@ -221,7 +222,7 @@ def model_check(models: DeviceModels, spec: Spec, evaluation, out: Path, couplin
     figures = {"f_model_mhz": high, "f_sim_mhz": float(first[2]) / 1e6, "bias_model_ua": model_a * 1e6,
                "bias_sim_ua": found.bias_a * 1e6, "stack_current_model_ua": model_a * 1e6, "ring_sim_v": ring_v,
                "ring_model_v": predicted["ring_v"], "f_final_mhz": found.f_mhz, "folder": str(found.folder),
-               "model_allowance_ff": layout.node_ff if layout is not None else 0.0}
+               "model_allowance_ff": layout.model_ff(stack.inverter) if layout is not None else 0.0}
     figures["agrees"] = check_agrees(figures)
     # the headroom on the schematic at the point where the model leaves the least: the stack's top rail at the high
     # target, the mirror's Vsd left under the supply against its saturation voltage at the simulated current
