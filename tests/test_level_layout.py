@@ -83,19 +83,52 @@ def test_injected_level_refuses_injection_at_one_stage_only(tmp_path):
         compile_cells(design, tmp_path)
 
 
-def test_level_refuses_an_inverter_whose_row_it_is_not_drawn_for(tmp_path):
-    # a wider pfet makes the row taller, and the ring tracks would land off the stripes
+def sized(tmp_path, injected=True, **sizes):
+    """The tests' design point with the ring inverter's sizes replaced, without tub_inj unless injected."""
+    text = TIE.read_text() if injected else TIE.read_text().split("[cell.tub_inj]")[0]
+    for key, value in sizes.items():
+        text = re.sub(rf"^{key} = .*$", f"{key} = {value}", text, count=1, flags=re.M)
     design = tmp_path / "wakeclk.toml"
-    design.write_text(TIE.read_text().replace("wp_um = 2.3", "wp_um = 2.8"))
-    with pytest.raises(LayoutError, match="routing is drawn for a row 6510 nm high"):
+    design.write_text(text)
+    return design
+
+
+# an 18.24 um row, and a 6.85 um row of four fingers, each a candidate of the sizing
+TALL = {"wp_um": 10.44, "wn_um": 4.75}
+FINGERS = {"wp_um": 10.4, "wn_um": 4.8, "nfp": 4, "nfn": 4}
+
+
+@pytest.mark.parametrize("sizes", [TALL, FINGERS], ids=["tall_row", "four_fingers"])
+def test_level_cells_of_a_wider_inverter_carry_every_port_label(tmp_path, sizes):
+    compile_cells(sized(tmp_path, **sizes), tmp_path)
+    kit, folder = Kit(), tmp_path / "cells"
+    assert set(top_labels(folder / "tub_level.gds", "tub_level", kit)) == LEVEL_PORTS
+    injected = top_labels(folder / "tub_level_inj.gds", "tub_level_inj", kit)
+    assert set(injected) == LEVEL_PORTS | {"d_n1", "d_n2", "d_n3"}
+
+
+def test_level_refuses_a_ring_of_five_stages(tmp_path):
+    design = tmp_path / "wakeclk.toml"
+    design.write_text(TIE.read_text().replace("stages = 3", "stages = 5"))
+    with pytest.raises(LayoutError, match="three-stage ring, not of 5 stages"):
         compile_cells(design, tmp_path)
 
 
+def test_level_refuses_a_pfet_too_short_for_a_hop_beside_the_return_track(tmp_path):
+    # W 1.3 um leaves 345 nm between the hop's via and the return track; W 1.35 um is drawn (tub_inj's MIM
+    # needs a taller row than either, so the plain level alone)
+    with pytest.raises(LayoutError, match="345 nm apart, under the 430 nm"):
+        compile_cells(sized(tmp_path, injected=False, wp_um=1.3), tmp_path / "short")
+    drawn = compile_cells(sized(tmp_path, injected=False, wp_um=1.35), tmp_path / "drawn")
+    assert "tub_level.gds" in {path.name for path in drawn}
 
+
+@pytest.mark.parametrize("sizes", [{}, FINGERS], ids=["one_finger", "four_fingers"])
 @pytest.mark.parametrize("name", ["tub_level", "tub_level_inj"])
-def test_each_tie_stands_between_the_two_inverters_that_drive_its_nodes(tmp_path, name):
-    # ring rows at tub_inv's own pitch, tie k in the column of inverter k of both rings, one row from each
-    compile_cells(TIE, tmp_path)
+def test_each_tie_stands_between_the_two_inverters_that_drive_its_nodes(tmp_path, name, sizes):
+    # ring rows at tub_inv's own pitch, tie k in the column of inverter k of both rings, one row from each; a tie
+    # narrower than tub_inv stands at its column's left edge
+    compile_cells(sized(tmp_path, **sizes), tmp_path)
     layout = db.Layout()
     layout.read(str(tmp_path / "cells" / f"{name}.gds"))
     placed = {}

@@ -3,18 +3,21 @@ injection.
 
 Rows mirrored on their neighbours so that they share tap rows. Each ring is drawn as tub_ring draws it, and the row
 between the rings holds tie k in the column of inverter k of both rings, so that a tie's A and B reach the two
-drain stripes by one hop across a tap row each. tub_level has ring 1 in its top row, towards the injected level
+drain stripes by one hop across a tap row each (a tie narrower than tub_inv stands at the left of its column, the
+row frame filled beside it). tub_level has ring 1 in its top row, towards the injected level
 above; tub_level_inj has ring 1 above a row of tub_inj cells on the side of the level below. Stage 3's tub_inj
 stands beside inverter 3 in ring 1's row, stages 1 (turned about its y axis) and 2 under inverters 1 and 2, so
 that no node's met2 crosses another node's. A column at the right holds the straps of the rails and supply tracks.
 """
 from __future__ import annotations
 
+from dataclasses import dataclass
+
 import klayout.db as db
 
 from tubrik.design import Design
 from tubrik.kit import Kit, rule
-from tubrik.layout.cells import draw_inverter, draw_ring, draw_row_frame, row_frame
+from tubrik.layout.cells import RAIL_H, InvGeometry, draw_inverter, draw_ring, draw_row_frame, row_frame
 from tubrik.layout.draw import Drawing, nm
 from tubrik.layout.mos import LayoutError
 
@@ -25,26 +28,17 @@ M2_VIA1 = (VIA1 + 2 * nm(rule("m2.4")), VIA1 + 2 * nm(rule("m2.5")))
 M2_VIA2 = (VIA2 + 2 * nm(rule("via2.4")), VIA2 + 2 * nm(rule("via2.5")))
 M3_W = max(nm(rule("m3.1")), VIA2 + 2 * nm(rule("m3.4")))
 
-# Pins of the leaf cells, x from the left of the cell and y in the row's own frame (nm)
-PAD_X = 210              # tub_inv's A pad, tub_tie's gate pads, tub_inj's X pad
-OUT_X = 1070             # tub_inv's and tub_inj's drain stripe (Y), tub_tie's A stripe
-TIE_B_X = 640
-INJ_R_X = 1710           # tub_inj's DC pfet source (R)
-BAND_Y = 2635            # the gate band: A pads, the tie's VSS pad
-INJ_R_Y = 3165
-TIE_VDD_Y = 1895
-ROW_HEIGHT = 6510
-# where a via lands on a drain stripe: its nfet end (inverter and tie alike), the inverter's pfet end, the tie's
-FOOT_Y = 1440
-INV_HEAD_Y = 4990
-TIE_HEAD_Y = 3165
+# a via1 near a stripe's end: via.5a along the stripe, via.4a across it
+VIA_END = VIA1 // 2 + nm(rule("via.5a"))
+# least distance between the centre lines of two nodes' met2: a via island beside a wire, or two wires
+ISLAND_CLEAR = M2_VIA1[1] // 2 + nm(rule("m2.2")) + M2_W // 2
+WIRE_CLEAR = M2_W + nm(rule("m2.2"))
 
-# Level tracks in a row's own frame
-INJ_VSS_Y, INJ_VDD_Y = 215, 6295     # tub_inj's own met3 tracks
-Y_LINK_Y = 2100          # inverter 3's Y to stage 3's tub_inj in one row, clear of the tie's hop at the nfet end
-R_ROW_Y = 3700           # stage 2's R along its row to stage 1's Y stripe (tub_inj's frame)
+# Level tracks, as offsets from the leaf cells' pins
 X_GAP = 200              # between the X pads of stages 1 and 2: m3.2 between their met3 islands
-DN_VIA_Y = 865           # d_n: met2 up from a row's lower edge under its supply track, via2 above it
+Y_LINK_BELOW_BAND = 535  # inverter 3's Y to stage 3's tub_inj, clear of tub_inj's X island in the gate band
+R_ROW_ABOVE_R = 535      # stage 2's R along its row to stage 1's Y stripe
+DN_VIA_ABOVE_VSS = 650   # d_n: met2 up from a row's lower edge under tub_inj's VSS track, via2 m3.2 above it
 DN_IN_X = 400            # d_n's met3 into the plate, from the plate's edge nearer the ring
 STRAP_PITCH = 450
 STRAP_NETS = ("TOP", "BOT", "NB", "PB", "VDD", "VSS")
@@ -98,8 +92,11 @@ def path(drawing: Drawing, points: list[tuple[int, int]]):
 def hop(drawing: Drawing, start: tuple[int, int], end: tuple[int, int], jog_y: int):
     """A node's met2 from one stripe's via to another's: up or down at the start's x, across at jog_y."""
     (x0, y0), (x1, y1) = start, end
-    via1(drawing, x0, y0)
-    via1(drawing, x1, y1)
+    # an island on a horizontal leg a little longer than a wire's width turns along it: upright, it would leave a
+    # notch under m2.2 beside the vertical leg
+    short = M2_W < abs(x1 - x0) < WIRE_CLEAR
+    via1(drawing, x0, y0, vertical=not (short and y0 == jog_y))
+    via1(drawing, x1, y1, vertical=not (short and y1 == jog_y))
     path(drawing, [start, (x0, jog_y), (x1, jog_y), end])
 
 
@@ -141,24 +138,64 @@ def plate_box(inj: db.Cell) -> db.Box:
     raise LayoutError("tub_inj holds no tub_ccap instance")
 
 
-# where the routing above expects each leaf cell's labels: {cell: {label: (x, y)}}, y None where any height does
-EXPECTED_LABELS = {"tub_inv": {"A": (PAD_X, BAND_Y), "Y": (OUT_X, None)},
-                   "tub_tie": {"VDD": (PAD_X, TIE_VDD_Y), "VSS": (PAD_X, BAND_Y), "B": (TIE_B_X, None),
-                               "A": (OUT_X, None)},
-                   "tub_inj": {"X": (PAD_X, BAND_Y), "Y": (OUT_X, None), "R": (INJ_R_X, INJ_R_Y)}}
+def labels(layout: db.Layout, kit: Kit, name: str) -> dict:
+    """A leaf cell's pin labels on met1 and met3: {text: (x, y)} nm."""
+    found = {}
+    for metal in ("met1", "met3"):
+        index = layout.layer(*kit.layer(f"{metal}.label"))
+        for shape in layout.cell(name).shapes(index).each(db.Shapes.STexts):
+            found[shape.text.string] = (shape.text.x, shape.text.y)
+    return found
 
 
-def check_leaf_pins(layout: db.Layout, kit: Kit, names):
-    """Refuse leaf cells whose pins moved: the level's tracks are drawn for the rows of the chosen inverter."""
-    index = layout.layer(*kit.layer("met1.label"))
-    for name in names:
-        found = {shape.text.string: (shape.text.x, shape.text.y)
-                 for shape in layout.cell(name).shapes(index).each(db.Shapes.STexts)}
-        for label, (x, y) in EXPECTED_LABELS[name].items():
-            at = found.get(label)
-            if at is None or at[0] != x or (y is not None and at[1] != y):
-                raise LayoutError(f"{name}: pin {label} at {at}, not at ({x}, {y}) nm where the level cells' "
-                                  "routing is drawn")
+def stripe_span(layout: db.Layout, kit: Kit, name: str, x: int, y: int) -> tuple[int, int]:
+    """Lower and upper end of a leaf cell's met1 along the line x through y: a drain stripe's ends (nm)."""
+    index = layout.layer(*kit.layer("met1.drawing"))
+    line = db.Region(db.Box(x - 1, layout.cell(name).bbox().bottom, x + 1, layout.cell(name).bbox().top))
+    for piece in (db.Region(layout.cell(name).begin_shapes_rec(index)) & line).merged().each():
+        if piece.bbox().bottom <= y <= piece.bbox().top:
+            return piece.bbox().bottom, piece.bbox().top
+    raise LayoutError(f"{name}: no met1 at ({x}, {y}) nm, where its pin is labelled")
+
+
+@dataclass
+class Pins:
+    """Where the level's routes meet the leaf cells: x from a cell's left edge, y in the row's own frame (nm)."""
+    inv: dict            # tub_inv's labels: A (the gate band) and Y (its first drain stripe)
+    tie: dict            # tub_tie's: the gate pads VDD and VSS, the stripes A and B
+    inj: dict            # tub_inj's: X, Y, R, and its supply tracks VSS and VDD
+    foot_y: int          # a via on tub_inv's Y and tub_tie's A at their nfet ends
+    inv_head_y: int      # a via on tub_inv's (and tub_inj's) Y at its pfet end
+    tie_head_y: int      # a via on tub_tie's B at its pfet end
+
+
+def leaf_pins(layout: db.Layout, kit: Kit, injected: bool) -> Pins:
+    """The leaf cells' pins and the via heights on their drain stripes; refuse a cell that lacks a pin."""
+    wanted = {"tub_inv": ("A", "Y"), "tub_tie": ("VDD", "VSS", "A", "B")}
+    if injected:
+        wanted["tub_inj"] = ("X", "Y", "R", "VSS", "VDD")
+    found = {}
+    for name, pins in wanted.items():
+        found[name] = labels(layout, kit, name)
+        missing = [pin for pin in pins if pin not in found[name]]
+        if missing:
+            raise LayoutError(f"{name} has no pin {', '.join(missing)}, where the level cells' routing lands")
+    inv, tie = found["tub_inv"], found["tub_tie"]
+    if injected and found["tub_inj"]["X"][0] != inv["A"][0]:
+        raise LayoutError("tub_inj's X pad stands off tub_inv's A pad, for which the gap between stages 1 and 2 "
+                          "is drawn")
+    y_span = stripe_span(layout, kit, "tub_inv", *inv["Y"])
+    a_span = stripe_span(layout, kit, "tub_tie", *tie["A"])
+    b_span = stripe_span(layout, kit, "tub_tie", *tie["B"])
+    top = y_span[1]
+    if injected:
+        top = min(top, stripe_span(layout, kit, "tub_inj", *found["tub_inj"]["Y"])[1])
+    # the foot on the 10 nm grid, as the rows' heights
+    foot_y = -(-(max(y_span[0], a_span[0]) + VIA_END) // 10) * 10
+    if foot_y + VIA_END > a_span[1]:
+        raise LayoutError("tub_tie's A stripe is too short for a via at its nfet end")
+    return Pins(inv, tie, found.get("tub_inj", {}), foot_y, (top - VIA_END) // 5 * 5,
+                (b_span[1] - VIA_END) // 5 * 5)
 
 
 class Rows:
@@ -191,6 +228,12 @@ class Rows:
                 edge = max(edge, x1)
 
 
+def clearance(name: str, what: str, distance: int, least: int):
+    """Refuse a level whose leaf cells leave two nodes' met2 closer than least."""
+    if distance < least:
+        raise LayoutError(f"{name}: {what} lie {distance} nm apart, under the {least} nm that two nodes' met2 need")
+
+
 def build_level(kit: Kit, design: Design, layout: db.Layout, injected: bool) -> db.Cell:
     """tub_level, or tub_level_inj where injected, from tub_inv, tub_tie and tub_inj already in layout."""
     name = "tub_level_inj" if injected else "tub_level"
@@ -203,17 +246,18 @@ def build_level(kit: Kit, design: Design, layout: db.Layout, injected: bool) -> 
     inv, tie, inj = layout.cell("tub_inv"), layout.cell("tub_tie"), layout.cell("tub_inj")
     if inv is None or tie is None or (injected and inj is None):
         raise LayoutError(f"{name} is placed from tub_inv, tub_tie and tub_inj, which are drawn first")
-    frame = row_frame(design)
-    if frame.height != ROW_HEIGHT:
-        raise LayoutError(f"{name}: the routing is drawn for a row {ROW_HEIGHT} nm high, not {frame.height} nm")
-    check_leaf_pins(layout, kit, ["tub_inv", "tub_tie"] + (["tub_inj"] if injected else []))
-    height, cell_w = frame.height, inv.bbox().width()
-    if tie.bbox().width() != cell_w or inv.bbox().height() != height or tie.bbox().height() != height:
-        raise LayoutError(f"{name}: tub_tie and tub_inv must share one width and the row's height")
     stages = design.stages
-    if injected and stages != 3:
-        raise LayoutError(f"{name} places the injection of a three-stage ring, not of {stages} stages")
+    if stages != 3:
+        raise LayoutError(f"{name} routes the ties and injection of a three-stage ring, not of {stages} stages")
+    frame = row_frame(design)
+    height, cell_w, tie_w = frame.height, inv.bbox().width(), tie.bbox().width()
+    if tie_w > cell_w or inv.bbox().height() != height or tie.bbox().height() != height:
+        raise LayoutError(f"{name}: tub_tie must be no wider than tub_inv, and both the row's height")
+    pins = leaf_pins(layout, kit, injected)
     _, geometry = draw_inverter(kit, design)
+    (a_x, band_y), (y_x, _) = pins.inv["A"], pins.inv["Y"]
+    clearance(name, "a tie's hop at tub_inv's pfet end and the ring's return track", pins.inv_head_y -
+              geometry.y_pfet, ISLAND_CLEAR)
 
     drawing = Drawing(kit)
     if injected:
@@ -244,35 +288,39 @@ def build_level(kit: Kit, design: Design, layout: db.Layout, injected: bool) -> 
         rows.place(tie, tie_row, column(stage))
 
     # a tie's A and B to its inverters' drain stripes, by their nfet ends across the shared p-tap row (ring 1, the
-    # shorter hop) and by their pfet ends across the shared n-tap row (ring 2); A stands over the drain stripe, B
-    # one stripe pitch to its left
+    # shorter hop) and by their pfet ends across the shared n-tap row (ring 2); each hop runs across the tap row at
+    # the tie's stripe and along the inverter's row to its drain stripe
     for stage in range(1, stages + 1):
         x0 = column(stage)
         for ring, row in ring_rows.items():
-            stripe_x = x0 + (OUT_X if ring == 1 else TIE_B_X)
             if rows.y(row, 0) == rows.y(tie_row, 0):
-                start, end = (stripe_x, rows.y(tie_row, FOOT_Y)), (x0 + OUT_X, rows.y(row, FOOT_Y))
+                start = (x0 + pins.tie["A"][0], rows.y(tie_row, pins.foot_y))
+                end = (x0 + y_x, rows.y(row, pins.foot_y))
             else:
-                start, end = (stripe_x, rows.y(tie_row, TIE_HEAD_Y)), (x0 + OUT_X, rows.y(row, INV_HEAD_Y))
+                start = (x0 + pins.tie["B"][0], rows.y(tie_row, pins.tie_head_y))
+                end = (x0 + y_x, rows.y(row, pins.inv_head_y))
             hop(drawing, start, end, end[1])
 
     # the ties' gates: a via stack on each pad under a met3 track along the row, which crosses the ties' stripes
     # on met3 and leaves met2 to the hops
-    tracks = {"VDD": [rows.y(tie_row, TIE_VDD_Y)], "VSS": [rows.y(tie_row, BAND_Y)]}
+    tracks = {net: [rows.y(tie_row, pins.tie[net][1])] for net in ("VDD", "VSS")}
     for stage in range(1, stages + 1):
-        gate = column(stage) + PAD_X
-        for pad_y in (TIE_VDD_Y, BAND_Y):
-            via1(drawing, gate, rows.y(tie_row, pad_y))
-            via2(drawing, gate, rows.y(tie_row, pad_y))
+        for net in ("VDD", "VSS"):
+            gate_x, pad_y = pins.tie[net]
+            via1(drawing, column(stage) + gate_x, rows.y(tie_row, pad_y))
+            via2(drawing, column(stage) + gate_x, rows.y(tie_row, pad_y))
     for centres in tracks.values():
         track(drawing, column(1), width, centres[0])
 
+    # row frame where no cell stands: full fill cells where they are as wide as the narrowest row cell
+    def filler(fill_w: int) -> db.Cell:
+        if fill_w >= tie_w:
+            return fill_cell(kit, design, layout, fill_w)
+        return gap_cell(kit, design, layout, fill_w)
+
     if injected:
-        inject(drawing, rows, inj, x_ring, cell_w, geometry.y_pfet, width, tracks)
-        rows.fill(content, lambda w: fill_cell(kit, design, layout, w) if w >= cell_w else
-                  gap_cell(kit, design, layout, w))
-    else:
-        rows.fill(content, lambda w: fill_cell(kit, design, layout, w))
+        inject(name, drawing, rows, inj, pins, geometry, x_ring, cell_w, width, tracks)
+    rows.fill(content, filler)
     strap = fill_cell(kit, design, layout, STRAP_COLUMN)
     for row in range(len(rows.mirrored)):
         rows.place(strap, row, content)
@@ -283,7 +331,7 @@ def build_level(kit: Kit, design: Design, layout: db.Layout, injected: bool) -> 
     # mirrored neighbours share their tap rows: the n-tap rows one n-implant, the p-tap rows one diffusion
     rails = {"TOP": [], "BOT": [], "NB": [], "PB": []}
     for row in range(len(rows.mirrored)):
-        for net, y in (("TOP", frame.y_top + 170), ("BOT", frame.y_bot + 170), ("NB", frame.y_nb),
+        for net, y in (("TOP", frame.y_top + RAIL_H // 2), ("BOT", frame.y_bot + RAIL_H // 2), ("NB", frame.y_nb),
                        ("PB", frame.y_pb)):
             rails[net].append(rows.y(row, y))
     for row in range(1, len(rows.mirrored)):
@@ -305,20 +353,31 @@ def build_level(kit: Kit, design: Design, layout: db.Layout, injected: bool) -> 
     # NODE LABELS
     for ring, row in ring_rows.items():
         for stage in range(1, stages):
-            x = (column(stage) + OUT_X + column(stage + 1) + PAD_X) // 2
-            drawing.label("met2", f"c{ring}_n{stage}", x, rows.y(row, geometry.y_band))
-        drawing.label("met2", f"c{ring}_n{stages}", (column(1) + PAD_X + column(stages) + OUT_X) // 2,
+            x = (column(stage) + y_x + column(stage + 1) + a_x) // 2
+            drawing.label("met2", f"c{ring}_n{stage}", x, rows.y(row, band_y))
+        drawing.label("met2", f"c{ring}_n{stages}", (column(1) + a_x + column(stages) + y_x) // 2,
                       rows.y(row, geometry.y_pfet))
     drawing.box("prBoundary.boundary", 0, 0, width, len(rows.mirrored) * height)
     return drawing.write(layout, name)
 
 
-def inject(drawing: Drawing, rows: Rows, inj: db.Cell, x_ring: int, cell_w: int, y_return: int, width: int,
-           tracks: dict):
+def inject(name: str, drawing: Drawing, rows: Rows, inj: db.Cell, pins: Pins, geometry: InvGeometry, x_ring: int,
+           cell_w: int, width: int, tracks: dict):
     """Ring 1's tub_inj cells (rows 0 and 1), their Y, R and d_n routes, and their supply tracks into tracks."""
     inj_w = inj.bbox().width()
     x1, x2, x3 = x_ring, x_ring + cell_w, x_ring + 2 * cell_w
     plate = plate_box(inj)
+    (a_x, band_y), (y_x, _) = pins.inv["A"], pins.inv["Y"]
+    inj_y_x = pins.inj["Y"][0]
+    r_x, r_y = pins.inj["R"]
+    head_y = pins.inv_head_y
+    r_row_y = r_y + R_ROW_ABOVE_R
+    y_link_y = band_y - Y_LINK_BELOW_BAND
+    clearance(name, "stage 3's R along tub_inj's DC pfet and ring 1's return track", geometry.y_pfet - r_y,
+              WIRE_CLEAR)
+    clearance(name, "stage 2's R along its row and stage 2's Y at the pfet end", head_y - r_row_y, ISLAND_CLEAR)
+    if y_link_y < pins.foot_y:
+        raise LayoutError(f"{name}: inverter 3's Y link at {y_link_y} nm falls under its drain stripe's foot")
 
     # stage 1 turned under inverter 1 (its X end at inverter 2's column), stage 2 under inverter 2 past the X gap,
     # stage 3 beside inverter 3 in ring 1's row
@@ -328,7 +387,7 @@ def inject(drawing: Drawing, rows: Rows, inj: db.Cell, x_ring: int, cell_w: int,
     rows.place(inj, 1, x_inj3)
     y0 = rows.y(0, rows.height)
     if rows.y(1, rows.height) != y0:
-        raise LayoutError("tub_level_inj: the tub_inj row must share its n-tap row with ring 1's")
+        raise LayoutError(f"{name}: the tub_inj row must share its n-tap row with ring 1's")
 
     def turned(x: int) -> int:
         """x of stage 1's tub_inj, from its cell's left edge."""
@@ -336,45 +395,47 @@ def inject(drawing: Drawing, rows: Rows, inj: db.Cell, x_ring: int, cell_w: int,
 
     # Y of stages 1 and 2 up to their inverters' drain stripes by their pfet ends, across at the tub_inj's own:
     # over its X gate, not over the ring inverter's gate (the node before) nor along the shared tap row's track
-    for inj_x, out_x in ((turned(OUT_X), x1 + OUT_X), (x_inj2 + OUT_X, x2 + OUT_X)):
-        hop(drawing, (inj_x, rows.y(0, INV_HEAD_Y)), (out_x, rows.y(1, INV_HEAD_Y)), rows.y(0, INV_HEAD_Y))
+    for inj_x, out_x in ((turned(inj_y_x), x1 + y_x), (x_inj2 + inj_y_x, x2 + y_x)):
+        hop(drawing, (inj_x, rows.y(0, head_y)), (out_x, rows.y(1, head_y)), rows.y(0, head_y))
     # stage 1's R (ring 1's last node) up beside it to the start of the ring's return track
-    r1 = (turned(INJ_R_X), rows.y(0, INJ_R_Y))
+    r1 = (turned(r_x), rows.y(0, r_y))
     via1(drawing, *r1)
-    path(drawing, [r1, (r1[0], rows.y(1, y_return)), (x1 + PAD_X, rows.y(1, y_return))])
+    path(drawing, [r1, (r1[0], rows.y(1, geometry.y_pfet)), (x1 + a_x, rows.y(1, geometry.y_pfet))])
     # stage 2's R (node 1) along its row to stage 1's Y stripe
-    r2 = (x_inj2 + INJ_R_X, rows.y(0, INJ_R_Y))
-    hop(drawing, r2, (turned(OUT_X), rows.y(0, R_ROW_Y)), rows.y(0, R_ROW_Y))
+    r2 = (x_inj2 + r_x, rows.y(0, r_y))
+    hop(drawing, r2, (turned(inj_y_x), rows.y(0, r_row_y)), rows.y(0, r_row_y))
     # stage 3 in ring 1's row: Y from inverter 3's drain stripe, R over both drain stripes to inverter 3's A pad
-    hop(drawing, (x3 + OUT_X, rows.y(1, Y_LINK_Y)), (x_inj3 + OUT_X, rows.y(1, Y_LINK_Y)), rows.y(1, Y_LINK_Y))
-    r3 = (x_inj3 + INJ_R_X, rows.y(1, INJ_R_Y))
+    hop(drawing, (x3 + y_x, rows.y(1, y_link_y)), (x_inj3 + inj_y_x, rows.y(1, y_link_y)), rows.y(1, y_link_y))
+    r3 = (x_inj3 + r_x, rows.y(1, r_y))
     via1(drawing, *r3)
-    path(drawing, [r3, (x3 + PAD_X, r3[1]), (x3 + PAD_X, rows.y(1, BAND_Y))])
+    path(drawing, [r3, (x3 + a_x, r3[1]), (x3 + a_x, rows.y(1, band_y))])
 
     # tub_inj's tracks on to the straps, not over the ring: VSS along each row's p-tap edge; VDD bridged between
     # stages 1 and 2 and merged with stage 3's where rows 0 and 1 both hold tub_inj cells
+    inj_vss_y, inj_vdd_y = pins.inj["VSS"][1], pins.inj["VDD"][1]
     end_2 = x_inj2 + inj_w
-    vss_0, vss_1, vdd_0 = rows.y(0, INJ_VSS_Y), rows.y(1, INJ_VSS_Y), rows.y(0, INJ_VDD_Y)
+    vss_0, vss_1, vdd_0 = rows.y(0, inj_vss_y), rows.y(1, inj_vss_y), rows.y(0, inj_vdd_y)
     track(drawing, end_2, width, vss_0)
     track(drawing, x_inj3 + inj_w, width, vss_1)
     track(drawing, x2, x_inj2, vss_0)
     track(drawing, x2, x_inj2, vdd_0)
-    box(drawing, "met3", x_inj3, rows.y(0, INJ_VDD_Y - M3_W // 2), width, rows.y(1, INJ_VDD_Y - M3_W // 2))
+    box(drawing, "met3", x_inj3, rows.y(0, inj_vdd_y - M3_W // 2), width, rows.y(1, inj_vdd_y - M3_W // 2))
     tracks["VSS"] += [vss_0, vss_1]
     tracks["VDD"].append(y0)
 
     # d_n{k} drives stage k + 1: met2 up from the lower edge under the supply tracks to a via2, met3 on into the
     # plate's margin (short of the MIM), at the plate's edge nearer the ring
     reach = nm(rule("capm.3")) - 40
-    ends = {3: (turned(plate.left) - DN_IN_X, DN_VIA_Y, rows.y(0, plate.bottom + reach)),
-            1: (x_inj2 + plate.left + DN_IN_X, DN_VIA_Y, rows.y(0, plate.bottom + reach)),
-            # stage 3's plate stands in ring 1's row: up past stage 2's plate, not under it
-            2: (x_inj2 + plate.right + 2 * M2_W, y0 + DN_VIA_Y, rows.y(1, plate.top - reach))}
-    if ends[2][0] > x_inj3 + plate.right - M3_W:
-        raise LayoutError("tub_level_inj: stage 3's plate does not reach past stage 2's")
-    for k, (x, via_y, foot_y) in ends.items():
-        path(drawing, [(x, M2_W // 2), (x, via_y)])
-        via2(drawing, x, via_y)
-        wire(drawing, "met3", x, via_y, x, foot_y - M3_W // 2, M3_W)
+    via_y = inj_vss_y + DN_VIA_ABOVE_VSS
+    # stage 3's plate stands in ring 1's row: d_n2 up past stage 2's plate, not under it, and into stage 3's
+    dn2_x = max(x_inj2 + plate.right + 2 * M2_W, x_inj3 + plate.left + DN_IN_X)
+    if dn2_x > x_inj3 + plate.right - DN_IN_X:
+        raise LayoutError(f"{name}: stage 3's plate does not reach past stage 2's")
+    ends = {3: (turned(plate.left) - DN_IN_X, via_y, rows.y(0, plate.bottom + reach)),
+            1: (x_inj2 + plate.left + DN_IN_X, via_y, rows.y(0, plate.bottom + reach)),
+            2: (dn2_x, y0 + via_y, rows.y(1, plate.top - reach))}
+    for k, (x, dn_via_y, foot_y) in ends.items():
+        path(drawing, [(x, M2_W // 2), (x, dn_via_y)])
+        via2(drawing, x, dn_via_y)
+        wire(drawing, "met3", x, dn_via_y, x, foot_y - M3_W // 2, M3_W)
         drawing.label("met2", f"d_n{k}", x, M2_W)
-
