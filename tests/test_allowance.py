@@ -112,11 +112,11 @@ def test_stack_cell_stands_at_each_listed_place():
     stack = Stack(2, 2, 3, Inverter(2.3, 1.16, 0.15, 0.15))
     nets = {f"a{j}": [f"r1_n{j}", f"r3_n{j % 3 + 1}"] for j in range(1, 4)}
     nets |= {f"b{j}": [f"r2_n{j}", f"r4_n{j}"] for j in range(1, 4)}
-    found = allowance.node_allowance_ff(Layout(2.0, 3.6, (Cell(LEVEL, "hand", "stack", nets),)), stack)
+    found = allowance.node_allowance_ff(Layout(2.0, 3.6, (Cell(LEVEL, "hand", "stack", nets, (2, 2)),)), stack)
     assert found["r1_n1"] == found["r3_n2"] == pytest.approx(3.0)
     assert found["r2_n3"] == found["r4_n1"] == pytest.approx(5.0)
     # the same cell twice on one node adds
-    doubled = Cell(LEVEL, "hand", "stack", {net: names[0] for net, names in nets.items()})
+    doubled = Cell(LEVEL, "hand", "stack", {net: names[0] for net, names in nets.items()}, (1, 2))
     found = allowance.node_allowance_ff(Layout(2.0, 3.6, (doubled, doubled)), Stack(1, 2, 3, stack.inverter))
     assert found["r1_n2"] == pytest.approx(6.0)
 
@@ -132,7 +132,16 @@ def test_stack_cell_stands_at_each_listed_place():
 def test_garbled_stack_cell_fails(nets, match):
     stack = Stack(2, 2, 3, Inverter(2.3, 1.16, 0.15, 0.15))
     with pytest.raises(AllowanceError, match=match):
-        allowance.node_allowance_ff(Layout(2.0, 3.6, (RING, Cell(LEVEL, "hand", "stack", nets))), stack)
+        allowance.node_allowance_ff(Layout(2.0, 3.6, (RING, Cell(LEVEL, "hand", "stack", nets, (2, 2)))), stack)
+
+
+@pytest.mark.parametrize("shape", [(1, 4), (4, 1), None])
+def test_stack_cell_of_another_stack_fails(shape):
+    # a 2 x 2 map read on a 1 x 4 stack would put level 2's injection on level 1's rings
+    nets = {"a1": "r1_n1"}
+    with pytest.raises(AllowanceError, match="not of the 2 x 2 stack"):
+        allowance.node_allowance_ff(Layout(2.0, 3.6, (RING, Cell(LEVEL, "hand", "stack", nets, shape))),
+                                    Stack(2, 2, 3, Inverter(2.3, 1.16, 0.15, 0.15)))
 
 
 def test_list_of_nodes_in_a_ring_cell_fails():
@@ -181,6 +190,8 @@ def test_model_allowance_grows_with_the_gate_width(per_um, covers):
     ("node_ff_per_um = 0.0", "node_ff_per_um = -0.1", "'node_ff_per_um' missing"),
     ("node_ff = 3.6", 'node_ff = "3.6"', "'node_ff' missing"),
     ('per = "ring"', 'per = "column"', "none of ring, level, stack"),
+    ('per = "ring"', 'per = "stack"', "a stack cell its stack"),
+    ('per = "ring"', 'per = "stack"\nstack = "2by2"', "not LEVELSxCOLUMNS"),
     ('nets = {n1 = "n1", n2 = "n2", n3 = "n3"}', 'nets = {n1 = "stage1"}', "not a node of a ring"),
 ])
 def test_garbled_layout_table_fails(tmp_path, old, new, match):

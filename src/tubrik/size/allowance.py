@@ -123,11 +123,13 @@ def wiring_ff(path: Path, nets) -> dict[str, float]:
 class Cell:
     """One extracted cell: its netlist, the run that wrote it, where it is placed, and which of its nets is which
     node: n{stage} of each ring, c{column}_n{stage} of each level, or r{ring}_n{stage} of the stack. A stack cell's
-    net may name a list of nodes, one for each place the cell stands; its lists are of one length."""
+    net may name a list of nodes, one for each place the cell stands; its lists are of one length. A stack cell
+    names the stack's shape (levels, columns) that its nodes belong to."""
     netlist: Path
     run: str
     per: str
     nets: dict
+    shape: tuple | None = None
 
     def places(self) -> list[dict[str, str]]:
         """Each place's map of net to node name: one place unless the nets name lists."""
@@ -192,16 +194,25 @@ def layout_of(spec) -> Layout:
     cells = []
     for n, entry in enumerate(entries, 1):
         label = f"{where} cell {n}"
-        if not isinstance(entry, dict) or set(entry) != {"netlist", "run", "per", "nets"}:
-            raise AllowanceError(f"{label}: needs exactly netlist, run, per and nets")
+        keys = {"netlist", "run", "per", "nets"}
+        if isinstance(entry, dict) and entry.get("per") == "stack":
+            keys.add("stack")
+        if not isinstance(entry, dict) or set(entry) != keys:
+            raise AllowanceError(f"{label}: needs exactly netlist, run, per and nets, and a stack cell its stack")
         if entry["per"] not in PLACEMENTS:
             raise AllowanceError(f"{label}: per {entry['per']!r} is none of {', '.join(PLACEMENTS)}")
+        shape = None
+        if entry["per"] == "stack":
+            found = re.fullmatch(r"(\d+)x(\d+)", str(entry["stack"]))
+            if not found:
+                raise AllowanceError(f"{label}: stack {entry['stack']!r} is not LEVELSxCOLUMNS")
+            shape = (int(found[1]), int(found[2]))
         nets = entry["nets"]
         if (not isinstance(nets, dict) or not nets
                 or not all(isinstance(value, (str, list)) for value in nets.values())
                 or not all(isinstance(value, str) and value for value in (entry["netlist"], entry["run"]))):
             raise AllowanceError(f"{label}: netlist and run must be names, nets a table of names or lists of names")
-        cell = Cell(Path(entry["netlist"]), entry["run"], entry["per"], dict(nets))
+        cell = Cell(Path(entry["netlist"]), entry["run"], entry["per"], dict(nets), shape)
         cell.targets()
         cells.append(cell)
     return Layout(numbers["factor"], numbers["node_ff"], tuple(cells), numbers["node_ff_per_um"])
@@ -222,6 +233,10 @@ def node_allowance_ff(layout: Layout, stack: Stack, wiring: list | None = None) 
     covered = set()
     rings = stack.levels * stack.columns
     for cell, nets in zip(layout.cells, wiring):
+        if cell.per == "stack" and cell.shape != (stack.levels, stack.columns):
+            shape = "no stack" if cell.shape is None else f"a {cell.shape[0]} x {cell.shape[1]} stack"
+            raise AllowanceError(f"{cell.netlist}: its nodes are those of {shape}, not of the {stack.levels} x "
+                                 f"{stack.columns} stack")
         for place in cell.targets():
             for net, (first, stage) in place.items():
                 if cell.per == "stack":
