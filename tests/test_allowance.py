@@ -25,7 +25,7 @@ LIMITS = ROOT / "signoff" / "wakeclk.limits.toml"
 
 def spec_of(tmp_path, old="", new="", corners=None, temps_c=None):
     text = SHORT.read_text()
-    assert text.count(old) == 1, old
+    assert not old or text.count(old) == 1, old
     text = text.replace(old, new).replace('"signoff/wakeclk.limits.toml"', f'"{LIMITS}"')
     text = text.replace('"tests/fixtures/', f'"{ROOT}/tests/fixtures/').replace('"tests/cases/', f'"{ROOT}/tests/cases/')
     path = tmp_path / "spec.toml"
@@ -182,12 +182,32 @@ def test_model_allowance_grows_with_the_gate_width(per_um, covers):
             allowance.check_model_covers(layout, found, stack)
 
 
+def test_model_allowance_is_held_at_the_drawn_inverter_not_the_chosen_one():
+    # cells drawn at 4 um of gate: 2 + 0.5 x 4 = 4 fF covers 3.9 fF; the chosen 1 um inverter's 2.5 fF does not matter
+    chosen = Stack(1, 1, 3, Inverter(0.6, 0.4, 0.15, 0.15))
+    found = allowance.uniform_ff(chosen, 3.9)
+    layout = Layout(2.0, 2.0, (), 0.5)
+    allowance.check_model_covers(layout, found, chosen, Inverter(2.3, 1.7, 0.15, 0.15))
+    with pytest.raises(AllowanceError, match="x 1 um = 2.500 fF"):
+        allowance.check_model_covers(layout, found, chosen)
+
+
+def test_drawn_inverter_read_from_the_design_point(tmp_path):
+    layout = allowance.layout_of(spec_of(tmp_path))
+    assert allowance.drawn_inverter(layout) == Inverter(2.3, 1.16, 0.15, 0.15, 1, 1)
+    missing = Layout(2.0, 2.0, (), 0.5, tmp_path / "none.toml")
+    with pytest.raises(AllowanceError, match="none.toml: no ring inverter"):
+        allowance.drawn_inverter(missing)
+
+
 # --- the [layout] table
 
 @pytest.mark.parametrize("old, new, match", [
-    ("[layout]\nfactor = 2.0\nnode_ff = 3.6\nnode_ff_per_um = 0.0\n[[layout.cell]]", "[other]", "no \\[layout\\] table"),
+    ('[layout]\nfactor = 2.0\nnode_ff = 3.6\nnode_ff_per_um = 0.0\ndesign = "tests/cases/design/tie.toml"\n'
+     '[[layout.cell]]', "[other]", "no \\[layout\\] table"),
     ("node_ff_per_um = 0.0\n", "", "'node_ff_per_um' missing"),
     ("node_ff_per_um = 0.0", "node_ff_per_um = -0.1", "'node_ff_per_um' missing"),
+    ('design = "tests/cases/design/tie.toml"\n', "", "'design' missing"),
     ("node_ff = 3.6", 'node_ff = "3.6"', "'node_ff' missing"),
     ('per = "ring"', 'per = "column"', "none of ring, level, stack"),
     ('per = "ring"', 'per = "stack"', "a stack cell its stack"),

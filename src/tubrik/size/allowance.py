@@ -15,7 +15,9 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from tubrik.size.candidate import Stack
+from tubrik import design as design_point
+from tubrik.design import DesignError
+from tubrik.size.candidate import Inverter, Stack
 from tubrik.size.stack import node, ring_number
 
 COMMAND = "tubrik.size.allowance"
@@ -168,6 +170,7 @@ class Layout:
     node_ff: float
     cells: tuple
     node_ff_per_um: float = 0.0
+    design: Path | None = None      # the design point whose cells were extracted
 
     def model_ff(self, inverter) -> float:
         """The search model's allowance on every ring node of a stack of this inverter, fF."""
@@ -188,6 +191,9 @@ def layout_of(spec) -> Layout:
         if not isinstance(value, float) or not value >= 0:
             raise AllowanceError(f"{where}: '{key}' missing or not a number of at least 0 (found {value!r})")
         numbers[key] = value
+    design = table.get("design")
+    if not isinstance(design, str) or not design:
+        raise AllowanceError(f"{where}: 'design' missing (the design point whose cells were extracted)")
     entries = table.get("cell")
     if not isinstance(entries, list) or not entries:
         raise AllowanceError(f"{where}: no [[layout.cell]]")
@@ -215,7 +221,16 @@ def layout_of(spec) -> Layout:
         cell = Cell(Path(entry["netlist"]), entry["run"], entry["per"], dict(nets), shape)
         cell.targets()
         cells.append(cell)
-    return Layout(numbers["factor"], numbers["node_ff"], tuple(cells), numbers["node_ff_per_um"])
+    return Layout(numbers["factor"], numbers["node_ff"], tuple(cells), numbers["node_ff_per_um"], Path(design))
+
+
+def drawn_inverter(layout: Layout) -> Inverter:
+    """The ring inverter of the design point whose cells were extracted."""
+    try:
+        sizes = design_point.load(layout.design).cell("tub_inv")
+        return Inverter(sizes["wp_um"], sizes["wn_um"], sizes["lp_um"], sizes["ln_um"], sizes["nfp"], sizes["nfn"])
+    except (DesignError, OSError, KeyError, TypeError) as error:
+        raise AllowanceError(f"[layout] design {layout.design}: no ring inverter to read ({error})") from None
 
 
 def cell_wiring_ff(layout: Layout) -> list[dict[str, float]]:
@@ -269,16 +284,18 @@ def worst_ring_mean_ff(allowance: dict[str, float], stack: Stack) -> float:
     return max(means)
 
 
-def check_model_covers(layout: Layout, allowance: dict[str, float], stack: Stack) -> None:
-    """The search model's allowance at the stack's inverter must be at least the worst ring's mean allowance, or its
-    model is looser than the schematic check."""
+def check_model_covers(layout: Layout, allowance: dict[str, float], stack: Stack,
+                       drawn: Inverter | None = None) -> None:
+    """The search model's allowance at the inverter the cells were drawn with (the stack's own where none is named)
+    must be at least the worst ring's mean allowance, or its model is looser than the schematic check."""
+    drawn = drawn or stack.inverter
     worst = worst_ring_mean_ff(allowance, stack)
-    model = layout.model_ff(stack.inverter)
+    model = layout.model_ff(drawn)
     if model < worst - 5e-4:
         raise AllowanceError(f"[layout] node_ff {layout.node_ff:g} fF + node_ff_per_um {layout.node_ff_per_um:g} "
-                             f"fF/um x {stack.inverter.wp_um + stack.inverter.wn_um:g} um = {model:.3f} fF is under "
-                             f"the worst ring's mean allowance {worst:.3f} fF from the extracted cells: raise it to "
-                             f"the extraction's figure")
+                             f"fF/um x {drawn.wp_um + drawn.wn_um:g} um = {model:.3f} fF is under the worst ring's "
+                             f"mean allowance {worst:.3f} fF from the cells extracted at that inverter: raise it "
+                             f"to the extraction's figure")
 
 
 def load_lines(allowance: dict[str, float], title: str) -> str:

@@ -307,9 +307,10 @@ def run(spec: Spec, command: str, tables: Path, headroom: Path, out: Path, jobs:
         if pick is None:
             raise SizingError(f"the models gave no figures for any of {len(result.evaluations)} trials")
         log(f"no feasible candidate keeps the phase-noise margin; the least breach: {pick.candidate.name}")
-    # the extracted cells must cover the chosen stack's ring nodes, and the model's allowance their worst ring
+    # the extracted cells must cover the chosen stack's ring nodes, and the model's allowance at the drawn
+    # inverter their worst ring
     allowance.check_model_covers(layout, allowance.node_allowance_ff(layout, pick.candidate.stack, wiring),
-                                 pick.candidate.stack)
+                                 pick.candidate.stack, allowance.drawn_inverter(layout))
     began = time.monotonic()
     found = modes.study(spec, pick.candidate.stack, mirror_of(spec, pick), shifter_load(pick, spec), out / "modes",
                         jobs, log)

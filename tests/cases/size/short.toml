@@ -49,6 +49,7 @@ ea_na = 11.0
 factor = 2.0
 node_ff = 3.6
 node_ff_per_um = 0.0
+design = "tests/cases/design/tie.toml"
 [[layout.cell]]
 netlist = "tests/cases/allowance/ring.spice"
 run = "a hand-written ring cell in the form of signoff's extraction"
