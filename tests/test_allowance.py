@@ -136,12 +136,14 @@ def test_garbled_stack_cell_fails(nets, match):
 
 
 @pytest.mark.parametrize("shape", [(1, 4), (4, 1), None])
-def test_stack_cell_of_another_stack_fails(shape):
-    # a 2 x 2 map read on a 1 x 4 stack would put level 2's injection on level 1's rings
+def test_stack_cell_stands_only_in_its_own_stack(shape):
+    # a 2 x 2 map read on a 1 x 4 stack would put level 2's injection on level 1's rings: it adds nothing there
+    stack = Stack(2, 2, 3, Inverter(2.3, 1.16, 0.15, 0.15))
     nets = {"a1": "r1_n1"}
-    with pytest.raises(AllowanceError, match="not of the 2 x 2 stack"):
-        allowance.node_allowance_ff(Layout(2.0, 3.6, (RING, Cell(LEVEL, "hand", "stack", nets, shape))),
-                                    Stack(2, 2, 3, Inverter(2.3, 1.16, 0.15, 0.15)))
+    found = allowance.node_allowance_ff(Layout(2.0, 3.6, (RING, Cell(LEVEL, "hand", "stack", nets, shape))), stack)
+    assert found == allowance.node_allowance_ff(Layout(2.0, 3.6, (RING,)), stack)
+    with pytest.raises(AllowanceError, match="no extracted cell covers ring nodes r1_n1"):
+        allowance.node_allowance_ff(Layout(2.0, 3.6, (Cell(LEVEL, "hand", "stack", nets, shape),)), stack)
 
 
 def test_list_of_nodes_in_a_ring_cell_fails():

@@ -126,7 +126,7 @@ class Cell:
     """One extracted cell: its netlist, the run that wrote it, where it is placed, and which of its nets is which
     node: n{stage} of each ring, c{column}_n{stage} of each level, or r{ring}_n{stage} of the stack. A stack cell's
     net may name a list of nodes, one for each place the cell stands; its lists are of one length. A stack cell
-    names the stack's shape (levels, columns) that its nodes belong to."""
+    names the stack's shape (levels, columns) that its nodes belong to, and stands in no other."""
     netlist: Path
     run: str
     per: str
@@ -248,10 +248,9 @@ def node_allowance_ff(layout: Layout, stack: Stack, wiring: list | None = None) 
     covered = set()
     rings = stack.levels * stack.columns
     for cell, nets in zip(layout.cells, wiring):
+        # a stack cell stands only in the stack shape it names; nodes that no cell covers fail below
         if cell.per == "stack" and cell.shape != (stack.levels, stack.columns):
-            shape = "no stack" if cell.shape is None else f"a {cell.shape[0]} x {cell.shape[1]} stack"
-            raise AllowanceError(f"{cell.netlist}: its nodes are those of {shape}, not of the {stack.levels} x "
-                                 f"{stack.columns} stack")
+            continue
         for place in cell.targets():
             for net, (first, stage) in place.items():
                 if cell.per == "stack":
