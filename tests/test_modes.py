@@ -282,3 +282,29 @@ def test_coupling_load_scales_with_what_is_drawn(models):
     # both ways loads each level with an input and an output: more than one way, less than twice
     both_f = coupling_load_f(models, BASE, injected(direction="both").coupling)
     assert one_f < both_f < 2 * one_f
+
+
+def test_one_level_stack_passes_over_the_injection_candidates():
+    from conftest import ROOT
+    from tubrik.size.modes import candidates
+    from tubrik.size.spec import load
+    spec = load(ROOT / "specs" / "wakeclk.toml")
+    said = []
+    names = [candidate.name for candidate in candidates(spec, Stack(1, 4, 3, INV, "dnw"), said.append)]
+    assert names and not any(name.startswith("inj") for name in names)
+    assert "inj_every (injection runs between levels)" in said[0]
+    everything = [candidate.name for candidate in candidates(spec, BASE, said.append)]
+    assert set(names) < set(everything) and len(said) == 1
+
+
+def test_no_candidate_for_the_stack_fails(tmp_path):
+    from conftest import ROOT
+    from tubrik.size.modes import candidates
+    from tubrik.size.spec import load
+    text = (ROOT / "specs" / "wakeclk.toml").read_text()
+    head = text[:text.index("[[modes.candidate]]")].replace('"signoff/', f'"{ROOT}/signoff/')
+    path = tmp_path / "spec.toml"
+    path.write_text(head + '[[modes.candidate]]\nname = "inj"\nbodies = "dnw"\ninjection = {stages = "one", '
+                    'direction = "up", scale = 1.0, cap_ff = 20.0, dc = "pfet", dc_w_um = 0.42, dc_l_um = 1.0}\n')
+    with pytest.raises(ModesError, match="none fits a 1 x 4 stack"):
+        candidates(load(path), Stack(1, 4, 3, INV, "dnw"), print)

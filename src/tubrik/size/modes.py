@@ -113,11 +113,31 @@ def candidate_of(entry: dict, base: Stack, where: str) -> Candidate:
     return Candidate(name, bodies, coupling)
 
 
-def candidates(spec: Spec, base: Stack) -> list[Candidate]:
+def shape_misfit(entry, base: Stack) -> str | None:
+    """Why the stack's shape cannot carry a candidate (injection needs two levels, ties two columns), or None."""
+    if isinstance(entry, dict) and "injection" in entry and base.levels < 2:
+        return "injection runs between levels"
+    if isinstance(entry, dict) and "tie" in entry and base.columns < 2:
+        return "ties join the rings of a level"
+    return None
+
+
+def candidates(spec: Spec, base: Stack, log=print) -> list[Candidate]:
+    """The sizing file's candidates that the stack's shape can carry; those it cannot are passed over and said."""
     entries = spec.section("modes").get("candidate")
     if not isinstance(entries, list) or not entries:
         raise SpecError(f"{spec.path} [modes]: no [[modes.candidate]]")
-    found = [candidate_of(entry, base, f"{spec.path} [[modes.candidate]] {n}") for n, entry in enumerate(entries, 1)]
+    found, passed = [], []
+    for n, entry in enumerate(entries, 1):
+        reason = shape_misfit(entry, base)
+        if reason:
+            passed.append(f"{entry.get('name', n)} ({reason})")
+            continue
+        found.append(candidate_of(entry, base, f"{spec.path} [[modes.candidate]] {n}"))
+    if passed:
+        log(f"start modes: a {base.levels} x {base.columns} stack cannot carry " + ", ".join(passed))
+    if not found:
+        raise ModesError(f"{spec.path} [[modes.candidate]]: none fits a {base.levels} x {base.columns} stack")
     names = [candidate.name for candidate in found]
     if len(set(names)) != len(names):
         raise ModesError(f"{spec.path} [[modes.candidate]]: names repeat")
@@ -570,7 +590,7 @@ def study(spec: Spec, base: Stack, mirror: Mirror, load: str, out: Path, jobs: i
     targets = (spec.number("targets", "f_low_mhz"), spec.number("targets", "f_high_mhz"))
     high = targets[-1]
     outcomes = []
-    for candidate in candidates(spec, base):
+    for candidate in candidates(spec, base, log):
         stack = candidate.stack(base)
         try:
             outcomes.append(Outcome(candidate, stack, devices=devices(stack, candidate.coupling),
