@@ -102,3 +102,29 @@ def test_top_plate_route_lands_on_the_mim_in_a_tall_row(tmp_path):
     assert cell.bbox().height() == 18240
     met4 = db.Region(cell.begin_shapes_rec(layout.layer(*kit.layer("met4.drawing")))).merged()
     assert met4.count() == 1
+
+
+def ring_coupling_design(tmp_path, inj_side=None):
+    text = TIE.read_text()
+    text = text[:text.index("[cell.tub_tie]")] + text[text.index("[cell.tub_inj]"):]
+    if inj_side is None:
+        text = text[:text.index("[cell.tub_inj]")] + text[text.index("dc_l_um = 1") + len("dc_l_um = 1"):]
+    else:
+        text = text.replace("side_um = 3.012", f"side_um = {inj_side}")
+    text += '\n[cell.tub_ccap]\ncap_ff = 20\nside_um = 3.012\ntopology = "grid"\n'
+    design = tmp_path / "wakeclk.toml"
+    design.write_text(text)
+    return design
+
+
+def test_ring_coupling_of_mims_alone_writes_its_mim_cell(tmp_path):
+    written = {path.name for path in compile_cells(ring_coupling_design(tmp_path), tmp_path)}
+    assert {"tub_ccap.gds", "tub_ccap.spice"} <= written and "tub_inj.gds" not in written
+    assert capm_sides_um(tmp_path / "cells" / "tub_ccap.gds", "tub_ccap", Kit()) == [(3.01, 3.01)]
+    assert "w=3.01 l=3.01" in (tmp_path / "cells" / "tub_ccap.spice").read_text()
+
+
+def test_ring_coupling_and_injection_of_two_mim_sides_are_refused(tmp_path):
+    from tubrik.design import DesignError
+    with pytest.raises(DesignError, match="one MIM side"):
+        compile_cells(ring_coupling_design(tmp_path, inj_side=2.5), tmp_path)

@@ -1,7 +1,7 @@
 """tub compile: the design point to SPICE subcircuits and GDS, one pair of files a cell under OUT/cells.
 
 It builds the leaf cell tub_inv, the ring tub_ring and, where the design point has them, the tie tub_tie and the
-injecting cell tub_inj with its MIM tub_ccap, and the level cells tub_level (two rings tied) and tub_level_inj (the
+injecting cell tub_inj with its MIM tub_ccap (or tub_ccap alone for a ring coupling of MIMs), and the level cells tub_level (two rings tied) and tub_level_inj (the
 same, ring 1 injected); the tiler does not yet draw tub_core or the whole block.
 """
 from __future__ import annotations
@@ -14,7 +14,7 @@ from tubrik import design as design_point
 from tubrik.kit import Kit
 from tubrik.layout.cells import build_cells
 from tubrik.layout.coupling import draw_tie
-from tubrik.layout.injection import build_injection
+from tubrik.layout.injection import build_injection, draw_ccap
 from tubrik.layout.level import build_level
 from tubrik.netlist import cells as netlist
 
@@ -32,10 +32,13 @@ def compile_cells(design_path, out) -> list[Path]:
     if "tub_tie" in design.cells:
         texts["tub_tie"] = netlist.tub_tie(design, command)
         draw_tie(kit, design).write(layout, "tub_tie")
-    if "tub_inj" in design.cells:
+    if "tub_inj" in design.cells or "tub_ccap" in design.cells:
         texts["tub_ccap"] = netlist.tub_ccap(design, command)
+    if "tub_inj" in design.cells:
         texts["tub_inj"] = netlist.tub_inj(design, command)
         build_injection(kit, design, layout)
+    elif "tub_ccap" in design.cells:
+        draw_ccap(kit, netlist.ccap_side_um(design))[0].write(layout, "tub_ccap")
     if "tub_tie" in design.cells:
         texts["tub_level"] = netlist.tub_level(design, command)
         build_level(kit, design, layout, injected=False)

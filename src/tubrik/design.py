@@ -11,6 +11,7 @@ CELL_KEYS = {
 }
 # Cells of the coupling that the start-mode study chose: read where the design point has them.
 COUPLING_KEYS = {
+    "tub_ccap": {"cap_ff": float, "side_um": float, "topology": str},
     "tub_tie": {"kind": str, "w_um": float, "l_um": float, "nodes": str},
     "tub_inj": {"stages": str, "direction": str, "scale": float, "cap_ff": float, "side_um": float, "dc": str,
                 "dc_w_um": float, "dc_l_um": float},

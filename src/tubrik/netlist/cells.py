@@ -4,7 +4,7 @@ The schematic is written apart from the layout, so that LVS holds one against th
 """
 from __future__ import annotations
 
-from tubrik.design import Design
+from tubrik.design import Design, DesignError
 from tubrik.kit import NFET, PFET, nearest_grid_um
 from tubrik.layout.mos import SD
 
@@ -91,8 +91,16 @@ def tub_tie(design: Design, command: str) -> str:
 CCAP_PORTS = "T B"
 
 
+def ccap_side_um(design: Design) -> float:
+    """The MIM's side: the ring coupling's, else the injection's; the two must agree where both are drawn."""
+    sides = {nearest_grid_um(design.cell(name)["side_um"]) for name in ("tub_ccap", "tub_inj") if name in design.cells}
+    if len(sides) != 1:
+        raise DesignError(f"{design.path}: tub_ccap needs one MIM side, found {sorted(sides)}")
+    return sides.pop()
+
+
 def tub_ccap(design: Design, command: str) -> str:
-    side_um = nearest_grid_um(design.cell("tub_inj")["side_um"])
+    side_um = ccap_side_um(design)
     return "\n".join([header("tub_ccap", command), "* MIM: top plate T on met4, bottom plate B on met3",
                       f".subckt tub_ccap {CCAP_PORTS}", f"XC T B {MIM} w={side_um:g} l={side_um:g}",
                       ".ends tub_ccap", ""])
