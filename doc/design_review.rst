@@ -261,16 +261,22 @@ holds (or the reason for none), the test or run that covers it, and its state.
        the mirror at 4 Vt of Vsd or more (4)
      - ``tub size --spec specs/wakeclk.toml --corners tt,ss,ff --temps -40,27,85`` (its headroom check with
        the extraction allowance); ``signoff sim signoff/wakeclk.toml tune`` on the extracted block
-     - open: step 3. tub size now carries the allowance (a [layout] table of the sizing file, twice the
-       extracted wiring on every ring node in the search's model and on the schematic at ss -40 C). With
-       tub_ring's extraction on every ring (3.27, 3.22 and 4.31 fF on n1, n2 and n3), the chosen point ran at
-       1.688 V on its top rail at 0.622 uA, leaving the mirror 112 mV of Vsd against 80 mV of 4 Vt and its
-       96 mV saturation voltage (tubrik.size.stack's bias search at ss -40 C, 10 MHz, on the committed point
-       with its coupling, run once from a script that is not in the repository). The drawn coupling
-       cells add more (``signoff extract signoff/wakeclk.toml tub_inj tub_tie``): 1.88 fF of MIM plate on the
-       injecting ring-1 node, 1.08 fF on the injected node, about 0.5 fF a tie side. The search's model already
-       rejects the point at 3.6 fF a node, so the full tub size run must move it. That run is not made yet.
-       Step 6 (tune bench)
+     - open: step 6 (tune bench on the extracted block). The level cells of the 2 x 2 point (tub_level and
+       tub_level_inj, a level's two rings with their ties, ring 1 injected at every stage; clean in DRC, LVS and
+       extraction) put 2.7-3.6 fF of wiring on level 1's rings and 5.2-5.8 fF on level 2's injected ring, and
+       level 1's ring 1 carries 2.2-3.3 fF more from the MIM plates above it (``make build && signoff extract
+       signoff/wakeclk.toml tub_level tub_level_inj`` at commit 730c9af's point, W 2.3/1.16). At W 10.44/4.75
+       the same cells carry 7-9 fF and 12.7-14.7 fF: the wiring grows with the devices' stripes and the row's
+       height, so wider devices do not dilute it. The search's model now carries twice the chord of the worst
+       ring's mean wiring between those two points, 6.47 fF plus 1.347 fF a um of gate width, on every ring
+       node (specs/wakeclk.toml, [layout]). With it the full run (``tub size --spec specs/wakeclk.toml --corners
+       tt,ss,ff --temps -40,27,85 -j 6``, doc/sizing.md) moved to one level of four rings, W 1.78/1.42 L 0.18,
+       nfet bodies on VSS, a grid of 20 fF MIMs between neighbouring rings, k 8, 2.11 uA at tt 27 C. On the
+       schematic at ss -40 C, 10 MHz, with twice the extracted wiring of tub_ring and tub_ccap at that point on
+       every ring node (5.8-10.0 fF), the mirror keeps 889 mV of Vsd against its 94 mV saturation voltage (doc/sizing.md,
+       "Headroom"). Two levels of that sizing miss the mirror's headroom there by 229 mV in the model. The MIMs'
+       routes between the rings are not drawn (tub_core is not built), so the figure holds the plates and not
+       their routes
    * - R22
      - One ring at 10 MHz, tt 27 C reads -70.1 dBc/Hz at 100 kHz with noise sources held at one operating
        point against -81.4 with sources modulated by the current. trnoise gave a different record for the

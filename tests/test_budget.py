@@ -184,3 +184,13 @@ def test_the_stand_in_puts_sources_on_the_noisy_devices_only():
 def test_a_cell_without_its_noisy_devices_fails():
     with pytest.raises(BudgetError):
         noisy_circuit(CELLS.replace("XNB2 Y mid VSS VSS n w=1 l=1\n", ""))
+
+
+def test_circuit_without_injection_needs_no_injecting_cell():
+    start, end = CELLS.index(".subckt tub_inj"), CELLS.index(".ends tub_inj") + len(".ends tub_inj\n")
+    text, made = noisy_circuit(CELLS[:start] + CELLS[end:].replace("XI1 a x d f t 0 0 t vdd 0 tub_inj\n", ""))
+    assert "tub_inj" not in made and noisy_devices(text, made) == 12 + 4 + 4
+    # where the injecting cell is there, both of its devices must be
+    assert CELLS.count("XMN Y X BOT NB") == 1
+    with pytest.raises(BudgetError, match="tub_inj: 1 noisy"):
+        noisy_circuit(CELLS.replace("XMN Y X BOT NB", "XMQ Y X BOT NB"))

@@ -238,11 +238,12 @@ def noise_lines(name: str, drain: str, source: str, step_s: float = NOISE_STEP_S
 def noisy_circuit(text: str, step_s: float = NOISE_STEP_S) -> tuple[str, dict[str, int]]:
     """The circuit with a sense source in the drain and the stand-in's sources on every NOISY device card of each
     subcircuit; (the text, device cards made noisy a subcircuit)."""
-    out, inside, made = [], None, {}
+    out, inside, made, defined = [], None, {}, set()
     for line in text.splitlines():
         fields = line.split()
         if fields and fields[0].lower() == ".subckt":
             inside = fields[1]
+            defined.add(inside)
         elif fields and fields[0].lower() == ".ends":
             inside = None
         name = fields[0][1:] if fields and fields[0].upper().startswith("X") else None
@@ -253,7 +254,10 @@ def noisy_circuit(text: str, step_s: float = NOISE_STEP_S) -> tuple[str, dict[st
             made[inside] = made.get(inside, 0) + 1
             continue
         out.append(line)
+    # tub_inj is in the circuit only where the coupling injects
     for cell, names in NOISY.items():
+        if cell == "tub_inj" and cell not in defined:
+            continue
         if made.get(cell, 0) != len(names):
             raise BudgetError(f"subcircuit {cell}: {made.get(cell, 0)} noisy device cards, not {len(names)}")
     return "\n".join(out) + "\n", made
