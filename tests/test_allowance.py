@@ -232,8 +232,7 @@ def test_tub_size_fails_at_once_on_a_missing_extraction(tmp_path, capsys):
 
 def test_sizing_file_reads_its_own_extraction():
     layout = allowance.layout_of(load(ROOT / "specs" / "wakeclk.toml"))
-    assert layout.factor == 2.0 and [cell.netlist.name for cell in layout.cells] == ["tub_level.spice", "tub_level_inj.spice",
-                                                                           "tub_level.spice", "tub_tie.spice"]
+    assert layout.factor == 2.0 and [cell.netlist.name for cell in layout.cells] == ["tub_ring.spice", "tub_ccap.spice"]
 
 
 # --- the search's model with the allowance

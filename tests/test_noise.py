@@ -345,17 +345,3 @@ def test_trnoise_has_the_same_convention_but_ignores_setseed(tmp_path):
     assert not np.allclose(first, again, rtol=1e-6, atol=0)
 
 
-# ----------------------------------------------------------------------------- the simulated point (ngspice, 30 s)
-
-def test_simulated_point_against_the_headroom_search_and_the_correction(tmp_path):
-    got = noise.simulated_pn(SMALL, 3, HEADROOM_BIAS_A, "tt", 27, tmp_path, seed=1, periods=MIN_PERIODS)
-    # second simulation: tubrik.devices.headroom found 10 MHz and 0.5917 V at this current
-    assert got.f0_hz == pytest.approx(10e6, rel=0.01)
-    assert got.vring_v == pytest.approx(HEADROOM_VRING_V, abs=0.003)
-    assert got.periods >= MIN_PERIODS
-    # the noiseless run's numerical jitter far under the noise; white period jitter: the 10-period lag agrees
-    assert got.sigma_t_floor_s < got.sigma_t_s / 100
-    assert 20 * math.log10(got.sigma_t_lag_s / got.sigma_t_s) == pytest.approx(0, abs=1.0)
-    # the correction held by a fresh run at 300 periods: a factor 2 in the noise (3 dB) fails
-    assert 10 * math.log10(got.alpha / ALPHA) == pytest.approx(0, abs=1.5)
-    assert got.pn_dbc[1e5] == pytest.approx(pn_dbc(got.f0_hz, 1e5, HEADROOM_BIAS_A, alpha=got.alpha), abs=1e-9)

@@ -1,6 +1,8 @@
 """A short `tub size` run as CI's test of the whole step: few trials and Monte Carlo samples
 (tests/cases/size/short.toml) on the committed slice tables; its design point, its doc and its model check against
 the schematic's transient."""
+import math
+import re
 import tomllib
 
 import pytest
@@ -8,6 +10,8 @@ import pytest
 from conftest import CASES
 from tubrik import design
 from tubrik.cli import main
+from tubrik.size import noise
+from tubrik.size.noise import ALPHA, MIN_PERIODS, pn_dbc
 
 SHORT = CASES / "size" / "short.toml"
 
@@ -70,3 +74,22 @@ def test_missing_limits_fail_the_command(tmp_path, capsys):
     assert main(arguments(tmp_path) + ["--limits", str(tmp_path / "none.toml")]) == 1
     err = capsys.readouterr().err
     assert "limits file" in err and "not found" in err
+
+
+def test_simulated_noise_point_against_the_headroom_search_and_the_correction(short_run):
+    # the short run's noise point: the reference ring W 2/1 at the current its bias search found for 10 MHz
+    runs = list((short_run / "size" / "noise" / "runs").iterdir())
+    assert len(runs) == 1
+    bias_a = float(re.search(r"_([0-9.]+)na_", runs[0].name)[1]) * 1e-9
+    got = noise.point_from_files(runs[0], bias_a, MIN_PERIODS)
+    # second simulation: tubrik.devices.headroom found 10 MHz and 0.5917 V at 90.364 nA
+    assert bias_a == pytest.approx(0.090364e-6, rel=0.002)
+    assert got.f0_hz == pytest.approx(10e6, rel=0.01)
+    assert got.vring_v == pytest.approx(0.5917, abs=0.003)
+    assert got.periods >= MIN_PERIODS
+    # the noiseless run's numerical jitter far under the noise; white period jitter: the 10-period lag agrees
+    assert got.sigma_t_floor_s < got.sigma_t_s / 100
+    assert 20 * math.log10(got.sigma_t_lag_s / got.sigma_t_s) == pytest.approx(0, abs=1.0)
+    # the correction held by a fresh run at 300 periods: a factor 2 in the noise (3 dB) fails
+    assert 10 * math.log10(got.alpha / ALPHA) == pytest.approx(0, abs=1.5)
+    assert got.pn_dbc[1e5] == pytest.approx(pn_dbc(got.f0_hz, 1e5, bias_a, alpha=got.alpha), abs=1e-9)

@@ -55,6 +55,10 @@ the three pres_duty decks 130 s with `make -j3`, and pres_free_ss 732 s on one c
 
 ## Measured cost of the chosen coupling
 
+The figures of this section and the next are those of the 2 x 2 point of commit 730c9af (W 2.3/1.16, ties and
+injection). The point has since moved to one level of four rings with a grid of MIMs; its own figures follow in
+"The one-level point" at the end.
+
 `make budget` (tubrik.size.budget) writes the decks of designs/wakeclk.toml with its chosen coupling (tgate ties
 W 0.42 L 0.15 at every node of a level's two rings, and injection up from level 1 into ring 3 at every stage, scale
 1, 20 fF MIM, a DC pfet W 0.42 L 1) and the level shifter's input pair on ls_in, at tt 27 C, and times them. Each
@@ -156,3 +160,36 @@ core-seconds (21 minutes on 2 cores), and it cannot close by these cuts alone, f
 
 Closing the budget therefore needs a change to the plan before the benches land: a pn bench of fewer periods or
 fewer noisy devices, the duty and noisecheck lines measured, or a budget of more than 40 minutes.
+
+## The one-level point
+
+`tub size` with the layout allowance moved the design point to one level of four rings (W 1.78/1.42 L 0.18, nfet
+bodies on VSS, a grid of 20 fF MIMs between neighbouring rings, no ties and no injection; doc/sizing.md). We ran
+the probe again on it: `taskset -c 0,1 make -j2 budget` at commit a34e6b9, 400 s wall, while other runs used four
+of the other cores. The pn stand-in now carries 32 noisy devices (the rings' 24 transistors and the level
+shifter's 8).
+
+| figure | 2 x 2 point | one-level point |
+|---|---|---|
+| bias for 3 and 10 MHz with the coupling, tt 27 C | 0.0863 and 0.334 uA | 0.133 and 0.508 uA |
+| coupled against bare stack, s a simulated us at 10 MHz | 2.18 | 0.82 |
+| lock, 10 MHz, 400 points a period, greatest of 3 seeds | 1.293 s a us | 0.733 s a us |
+| pn stand-in, 10 MHz | 16.7 s a us | 17.6 s a us |
+| tune line | 434 | 301 |
+| lock line, 400 points a period, settle ended by count | 1,354 | 958 |
+| lock line after the two cuts (200 points a period, 50-period window) | 647 | 480 |
+| pn line, 1,000 periods | 1,676 | 1,761 |
+| ring3_min_width copy, whole settle, 400 points a period | 2,395 | 1,662 |
+
+With the other lines at their targets (duty 770, duty step 240, duty_mc 600, current 60, noisecheck 500, the four
+other faults 1,000, DRC, LVS and extraction 300), the measured tune line, the cut lock line and the ring-3 copy with
+the same cuts scaled by the ratio they gave on the 2 x 2 point (1,662 x 1,262 / 2,395 = 876, an estimate, not a
+run), the table comes to 6,888 core-seconds, 57 minutes on 2 cores. That is 2,088 over the 4,800 of 40 minutes.
+With the lock bench's early end on the fault copy too (480, like the lock line) it would be 6,492, 1,692 over.
+The pn stand-in is now a quarter of the whole, and the reasons of "Cuts" stand: its 1 ns step is what noisecheck
+must prove, and the lines still at their targets were never measured.
+
+Two of the probe's random starts ran slow. Seed 2 ran at 8.80 MHz at the 10 MHz bias (the others 9.77 and 9.73)
+and at 2.64 MHz at the 3 MHz bias (the others 2.94 and 2.93), each in phase by the lock measure (spread under
+0.00001 %, 8 degrees). The frequency is the run's mean over settle and window. We have not looked further; the lock
+measure does not read the frequency, so the lock bench would count such a run locked.
