@@ -292,7 +292,7 @@ def test_one_level_stack_passes_over_the_injection_candidates():
     said = []
     names = [candidate.name for candidate in candidates(spec, Stack(1, 4, 3, INV, "dnw"), said.append)]
     assert names and not any(name.startswith("inj") for name in names)
-    assert "inj_every (injection runs between levels)" in said[0]
+    assert "inj_every (injection runs between levels: a stack of one level has none)" in said[0]
     everything = [candidate.name for candidate in candidates(spec, BASE, said.append)]
     assert set(names) < set(everything) and len(said) == 1
 

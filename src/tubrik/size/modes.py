@@ -18,7 +18,7 @@ from tubrik.size.spec import Spec, SpecError
 from tubrik.size.stack import (BiasPoint, Coupling, Injection, Mirror, StackError, Tie, bias_for_mhz, bottom_plate,
                                check_coupling, deck_head,
                                injecting_input, injections, mim_rules_um, mim_side_um, node, rail, ring_number,
-                               rings, stack_netlist)
+                               rings, shape_misfit, stack_netlist)
 
 COMMAND = "tubrik.size.modes"
 MIM_TOPOLOGIES = ("none", "grid", "tree", "levels")
@@ -113,15 +113,6 @@ def candidate_of(entry: dict, base: Stack, where: str) -> Candidate:
     return Candidate(name, bodies, coupling)
 
 
-def shape_misfit(entry, base: Stack) -> str | None:
-    """Why the stack's shape cannot carry a candidate (injection needs two levels, ties two columns), or None."""
-    if isinstance(entry, dict) and "injection" in entry and base.levels < 2:
-        return "injection runs between levels"
-    if isinstance(entry, dict) and "tie" in entry and base.columns < 2:
-        return "ties join the rings of a level"
-    return None
-
-
 def candidates(spec: Spec, base: Stack, log=print) -> list[Candidate]:
     """The sizing file's candidates that the stack's shape can carry; those it cannot are passed over and said."""
     entries = spec.section("modes").get("candidate")
@@ -129,7 +120,7 @@ def candidates(spec: Spec, base: Stack, log=print) -> list[Candidate]:
         raise SpecError(f"{spec.path} [modes]: no [[modes.candidate]]")
     found, passed = [], []
     for n, entry in enumerate(entries, 1):
-        reason = shape_misfit(entry, base)
+        reason = isinstance(entry, dict) and shape_misfit(base, "tie" in entry, "injection" in entry)
         if reason:
             passed.append(f"{entry.get('name', n)} ({reason})")
             continue

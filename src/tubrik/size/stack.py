@@ -417,21 +417,29 @@ def injecting_input(ring: int, stage: int) -> str:
     return f"r{ring}_x{stage}"
 
 
+def shape_misfit(stack: Stack, ties: bool, injection: bool) -> str | None:
+    """Why the stack's shape cannot carry ties or injection, or None."""
+    if ties and stack.columns < 2:
+        return "ties join the rings of a level: a stack of one column has none to join"
+    if injection and stack.levels < 2:
+        return "injection runs between levels: a stack of one level has none"
+    return None
+
+
 def check_coupling(stack: Stack, coupling: Coupling) -> None:
     tie, injection = coupling.tie, coupling.injection
     if tie is not None:
         if tie.kind not in TIE_KINDS or tie.nodes not in ("every", "one") or not (tie.w_um > 0 and tie.l_um > 0):
             raise StackError(f"tie {tie} is not a tie tubrik knows (kinds {', '.join(TIE_KINDS)}, nodes every/one)")
-        if stack.columns < 2:
-            raise StackError("ties join the rings of a level: a stack of one column has none to join")
+    misfit = shape_misfit(stack, tie is not None, injection is not None)
+    if misfit:
+        raise StackError(misfit)
     if injection is not None:
         if (injection.stages not in ("one", "every") or injection.direction not in ("up", "both")
                 or injection.dc not in DC_KINDS or not (injection.scale > 0 and injection.cap_ff > 0
                                                          and injection.dc_w_um > 0 and injection.dc_l_um > 0)):
             raise StackError(f"injection {injection} is not one tubrik knows (stages one/every, direction up/both, "
                              f"dc {', '.join(DC_KINDS)})")
-        if stack.levels < 2:
-            raise StackError("injection runs between levels: a stack of one level has none")
     if not coupling.pairs and tie is None and injection is None:
         raise StackError("a coupling without pairs, ties or injection: pass None for an uncoupled stack")
     seen = set()
