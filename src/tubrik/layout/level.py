@@ -100,32 +100,21 @@ def hop(drawing: Drawing, start: tuple[int, int], end: tuple[int, int], jog_y: i
     path(drawing, [start, (x0, jog_y), (x1, jog_y), end])
 
 
-def fill_cell(kit: Kit, design: Design, layout: db.Layout, width: int) -> db.Cell:
-    """A stretch of row frame (wells, implants, taps, rails) width nm wide, one cell a width."""
-    name = f"tub_row_fill_{width}"
+def fill_cell(kit: Kit, design: Design, layout: db.Layout, width: int, contacts: bool = True) -> db.Cell:
+    """A stretch of row frame (wells, implants, taps, rails) width nm wide, one cell a width. Without contacts it is
+    a gap too narrow for its own: wells, implants, the p-tap, li and rails that join its neighbours' (their n-taps
+    stop short of their edges, so the gap holds none)."""
+    name = f"tub_row_{'fill' if contacts else 'gap'}_{width}"
     existing = layout.cell(name)
     if existing is not None:
         return existing
     drawing = Drawing(kit)
     frame = row_frame(design)
     draw_row_frame(drawing, frame, width)
-    drawing.box("prBoundary.boundary", 0, 0, width, frame.height)
-    return drawing.write(layout, name)
-
-
-def gap_cell(kit: Kit, design: Design, layout: db.Layout, width: int) -> db.Cell:
-    """A row frame too narrow for its own contacts: wells, implants, the p-tap, li and rails that join its
-    neighbours' (their n-taps stop short of their edges, so the gap holds none)."""
-    name = f"tub_row_gap_{width}"
-    existing = layout.cell(name)
-    if existing is not None:
-        return existing
-    drawing = Drawing(kit)
-    frame = row_frame(design)
-    draw_row_frame(drawing, frame, width)
-    for layer in ("licon1.drawing", "mcon.drawing"):
-        drawing.regions.pop(layer, None)
-    drawing.regions["tap.drawing"] &= db.Region(db.Box(0, 0, width, frame.height // 2))
+    if not contacts:
+        for layer in ("licon1.drawing", "mcon.drawing"):
+            drawing.regions.pop(layer, None)
+        drawing.regions["tap.drawing"] &= db.Region(db.Box(0, 0, width, frame.height // 2))
     drawing.box("prBoundary.boundary", 0, 0, width, frame.height)
     return drawing.write(layout, name)
 
@@ -316,7 +305,7 @@ def build_level(kit: Kit, design: Design, layout: db.Layout, injected: bool) -> 
     def filler(fill_w: int) -> db.Cell:
         if fill_w >= tie_w:
             return fill_cell(kit, design, layout, fill_w)
-        return gap_cell(kit, design, layout, fill_w)
+        return fill_cell(kit, design, layout, fill_w, contacts=False)
 
     if injected:
         inject(name, drawing, rows, inj, pins, geometry, x_ring, cell_w, width, tracks)
