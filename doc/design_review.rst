@@ -406,10 +406,11 @@ holds (or the reason for none), the test or run that covers it, and its state.
        10 MHz costs 2.18 times the bare stack's, and the table with measured tune, lock, pn and ring-3 lines comes
        to 9,329 core-seconds, 7,320 after the cuts that runs showed harmless, 2,520 over 40 minutes on 2 cores.
        The one-level point that tub size chose with the layout allowance (a grid of MIMs, no ties or injection)
-       costs 0.82 times the bare stack's microsecond at 10 MHz, and its table comes to 6,888 core-seconds, 2,088
-       over (the ring-3 copy's cut line scaled from the 2 x 2 point, not run; doc/budget.md, "The one-level
-       point"). The pn stand-in's 1,761 core-seconds are a quarter of it. Steps 6-8 (benches), step 9
-       (``make long``)
+       costs 0.82 times the bare stack's microsecond at 10 MHz. A later ``make budget`` on 2 cores that also ran
+       the ring-3 copy at its cut length (571 core-seconds, run, not scaled) puts the table at 5,509 core-seconds,
+       709 over, with six lines still at their targets; the same circuits cost up to twice as much a
+       microsecond while another run held four cores (doc/budget.md, "The one-level point"). Steps 6-8
+       (benches), step 9 (``make long``)
    * - R33
      - A slow mode with the levels opposed has equal periods, so 20 agreeing periods arrive after 12-17 us
        and the settle ends there, while the start-mode study accepts a mode that decays within 200 periods

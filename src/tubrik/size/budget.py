@@ -464,12 +464,14 @@ def wave_probes(stack: Stack) -> list[str]:
 
 
 def lock_probe(name: str, setup: modes.Setup, stack: Stack, coupling, bias: BiasPoint, target_mhz: float, seed: int,
-               points_a_period: int = lock.POINTS_A_PERIOD, ring3_least: bool = False) -> Probe:
-    """A lock-style run: Monte Carlo devices, a random start as the lock bench draws it, the lock deck's step."""
+               points_a_period: int = lock.POINTS_A_PERIOD, ring3_least: bool = False,
+               window_periods: int = WINDOW_PERIODS) -> Probe:
+    """A lock-style run: Monte Carlo devices, a random start as the lock bench draws it, the lock deck's step, the
+    whole settle and a window of window_periods."""
     start = modes.random_start(stack, coupling, bias.rail_v, seed)
     circuit = modes.sample_circuit(setup, stack, coupling, modes.Point(CORNER, TEMP_C, target_mhz), bias, True,
                                    start, ring3_least)
-    return Probe(name, circuit, bias.f_mhz, SETTLE_PERIODS + WINDOW_PERIODS, 1 / (bias.f_mhz * 1e6 * points_a_period),
+    return Probe(name, circuit, bias.f_mhz, SETTLE_PERIODS + window_periods, 1 / (bias.f_mhz * 1e6 * points_a_period),
                  seed, wave_probes(stack))
 
 
@@ -556,6 +558,10 @@ def probes_of(point: DesignPoint, setup: modes.Setup, found: dict, seeds: int) -
     for target in (3, 10):
         work.append(lock_probe(f"ring3_{target}mhz", setup, stack, coupling, found[f"coupled_{target}mhz"], target, 1,
                                ring3_least=True))
+        # the fault's copy with the lock line's two cuts, run at that length
+        work.append(lock_probe(f"ring3_{target}mhz_p200_w50", setup, stack, coupling, found[f"coupled_{target}mhz"],
+                               target, 1, points_a_period=lock.POINTS_A_PERIOD // 2, ring3_least=True,
+                               window_periods=WINDOW_PERIODS // 2))
     work.append(lock_probe("bare_10mhz", setup, stack, None, found["bare_10mhz"], 10, 1))
     work.append(pn_probe(setup, point, found["coupled_10mhz"], 1))
     return work
@@ -594,6 +600,8 @@ def summary(results: dict, found: dict, search_cpu_s: float, seeds: int, noisy: 
 
     ring3 = [(SETTLE_PERIODS, WINDOW_PERIODS, f[t], results[f"ring3_{t}mhz"]["s_per_us"],
               results[f"ring3_{t}mhz"]["load_s"]) for t in (3, 10)]
+    ring3_cut = [(SETTLE_PERIODS, WINDOW_PERIODS // 2, f[t], results[f"ring3_{t}mhz_p200_w50"]["s_per_us"],
+                  results[f"ring3_{t}mhz_p200_w50"]["load_s"]) for t in (3, 10)]
     pn = results["pn_10mhz"]
     steps = greatest(point.steps for name, point in found.items() if name.startswith("coupled"))
     tune = sum(line_core_s(TUNE_POINTS, steps * periods_us(SEARCH_PERIODS, f[t]), rate[(t, "")][0], rate[(t, "")][1])
@@ -606,7 +614,8 @@ def summary(results: dict, found: dict, search_cpu_s: float, seeds: int, noisy: 
               f"lock_p200_core_s = {lock_line('_p200', WINDOW_PERIODS):.0f}",
               f"lock_p200_window50_core_s = {lock_line('_p200', WINDOW_PERIODS // 2):.0f}",
               f"pn_core_s = {line_core_s(1, periods_us(PN_PERIODS, f[10]), pn['s_per_us'], pn['load_s']):.0f}",
-              f"ring3_copy_core_s = {lock_line_core_s(LOCK_SAMPLES, ring3):.0f}"]
+              f"ring3_copy_core_s = {lock_line_core_s(LOCK_SAMPLES, ring3):.0f}",
+              f"ring3_copy_p200_window50_core_s = {lock_line_core_s(LOCK_SAMPLES, ring3_cut):.0f}"]
     return lines
 
 

@@ -184,10 +184,59 @@ shifter's 8).
 With the other lines at their targets (duty 770, duty step 240, duty_mc 600, current 60, noisecheck 500, the four
 other faults 1,000, DRC, LVS and extraction 300), the measured tune line, the cut lock line and the ring-3 copy with
 the same cuts scaled by the ratio they gave on the 2 x 2 point (1,662 x 1,262 / 2,395 = 876, an estimate, not a
-run), the table comes to 6,888 core-seconds, 57 minutes on 2 cores. That is 2,088 over the 4,800 of 40 minutes.
-With the lock bench's early end on the fault copy too (480, like the lock line) it would be 6,492, 1,692 over.
-The pn stand-in is now a quarter of the whole, and the reasons of "Cuts" stand: its 1 ns step is what noisecheck
-must prove, and the lines still at their targets were never measured.
+run), the table came to 6,888 core-seconds, 57 minutes on 2 cores. That is 2,088 over the 4,800 of 40 minutes.
+
+### The ring-3 copy at its cut length
+
+The probe now also runs the ring3_min_width copy with the lock line's two cuts (200 points a period, the whole
+200-period settle, a 50-period window), so that its line is measured and not scaled. We ran `taskset -c 0,1 make -j2
+budget` again on the same design point (commit 517d12f with the probe's two new runs), 254 s wall. Two other
+agents' runs were starting on four of the other six cores.
+
+| figure | run at a34e6b9 | this run |
+|---|---|---|
+| lock, 10 MHz, 400 points a period, greatest of 3 seeds | 0.733 s a us | 0.520 s a us |
+| pn stand-in, 10 MHz | 17.6 s a us | 8.66 s a us |
+| ring3_min_width, 10 MHz, 200 points a period, 250 periods | (not run) | 0.260 s a us |
+| ring3_min_width, 3 MHz, 200 points a period, 250 periods | (not run) | 0.064 s a us |
+| tune line | 301 | 213 |
+| lock line after the two cuts | 480 | 385 |
+| pn line, 1,000 periods | 1,761 | 870 |
+| ring3_min_width copy, whole settle, 400 points a period | 1,662 | 1,020 |
+| ring3_min_width copy, whole settle, cut | 876 (scaled) | 571 (run) |
+
+The same circuits cost up to twice as much a microsecond in the earlier run, when a tub size run held four other
+cores. The cost of a microsecond thus moves with the machine's load by as much as the whole overrun. A CI machine
+of 2 cores runs nothing else, so this run is the nearer figure, but the budget's margin must cover that spread.
+
+| run | count | core-seconds | source |
+|---|---|---|---|
+| tune | 18 searches | 213 | measured |
+| duty | 9 points | 770 | target |
+| duty step run | 1 | 240 | target |
+| duty_mc | 30 samples | 600 | target |
+| lock, 200 points a period, settle ended by count, 50-period window | 60 | 385 | measured |
+| current | 1 | 60 | target |
+| pn, 1,000 periods, 32 noisy devices | 1 | 870 | measured (stand-in) |
+| noisecheck | 1 | 500 | target |
+| ring3_min_width copy, whole settle, cut as the lock line | 60 | 571 | measured |
+| the four other faults | 4 | 1,000 | target |
+| DRC, LVS and extraction | 1 | 300 | target |
+| total | | 5,509 (46 minutes on 2 cores) | |
+
+The table does not close: it is 709 core-seconds over the 4,800 of 40 minutes, about 6 minutes on 2 cores. With the
+lock bench's early end on the fault's copy too (its runs settle in phase after 33 to 37 periods, so the copy would
+cost what the lock line costs, 385), it is 5,323, still 523 over. Three things keep it open.
+- Six of the eleven lines are still targets, 3,470 core-seconds of the 5,509, because their benches are not built.
+  The duty lines alone are 1,610, and the duty bench's cost rests on the level shifter that has yet to be chosen
+  for the one-level drive.
+- The pn line's 1 ns step is the step noisecheck must prove, and its 1,000 periods are the record the
+  architecture names. No cut of iterations or windows reaches it.
+- The measured lines move by up to a factor of 2 with the machine's load (table above).
+
+No cut of corners, biases or samples is made. The plan must change before the duty and pn benches land if their
+measured lines hold the total over 4,800: the candidates are the duty bench's coarse sweep (fewer vref points), a
+pn record at fewer noisy devices where `make long` shows the figure unchanged, or a budget of more than 40 minutes.
 
 Two of the probe's random starts ran slow. Seed 2 ran at 8.80 MHz at the 10 MHz bias (the others 9.77 and 9.73)
 and at 2.64 MHz at the 3 MHz bias (the others 2.94 and 2.93), each in phase by the lock measure (spread under
