@@ -9,8 +9,16 @@ from tubrik.kit import Kit
 from tubrik.layout.mos import LayoutError
 
 TIE = CASES / "design" / "tie.toml"
-RINGS = {f"c{column}_n{stage}" for column in (1, 2) for stage in (1, 2, 3)}
-LEVEL_PORTS = RINGS | {"TOP", "BOT", "NB", "PB", "VDD", "VSS"}
+GRID = CASES / "design" / "grid.toml"
+RAILS = {"TOP", "BOT", "NB", "PB"}
+D_N = {"d_n1", "d_n2", "d_n3"}
+
+
+def nodes(columns: int) -> set:
+    return {f"c{column}_n{stage}" for column in range(1, columns + 1) for stage in (1, 2, 3)}
+
+
+LEVEL_PORTS = nodes(2) | RAILS | {"VDD", "VSS"}
 
 
 def top_labels(path, cell, kit):
@@ -23,16 +31,6 @@ def top_labels(path, cell, kit):
         for shape in layout.cell(cell).shapes(index).each(db.Shapes.STexts):
             found[shape.text.string] = metal
     return found
-
-
-def test_level_cells_carry_every_port_label_on_metal(tmp_path):
-    written = {path.name for path in compile_cells(TIE, tmp_path)}
-    assert {"tub_level.gds", "tub_level.spice", "tub_level_inj.gds", "tub_level_inj.spice"} <= written
-    kit, folder = Kit(), tmp_path / "cells"
-    assert set(top_labels(folder / "tub_level.gds", "tub_level", kit)) == LEVEL_PORTS
-    injected = top_labels(folder / "tub_level_inj.gds", "tub_level_inj", kit)
-    assert set(injected) == LEVEL_PORTS | {"d_n1", "d_n2", "d_n3"}
-    assert {injected[net] for net in ("d_n1", "d_n2", "d_n3")} == {"met2"}
 
 
 def test_d_n_pins_stand_on_the_lower_edge_under_their_stage_columns(tmp_path):
@@ -64,28 +62,14 @@ def test_design_without_ties_builds_no_level_cell(tmp_path):
 
 def test_ties_without_injection_build_the_plain_level_only(tmp_path):
     design = tmp_path / "wakeclk.toml"
-    design.write_text(TIE.read_text().split("[cell.tub_inj]")[0])
+    design.write_text(without_injection(TIE.read_text()))
     written = {path.name for path in compile_cells(design, tmp_path)}
     assert "tub_level.gds" in written and "tub_level_inj.gds" not in written
 
 
-def test_level_refuses_a_tie_kind_the_layout_does_not_draw(tmp_path):
-    design = tmp_path / "wakeclk.toml"
-    design.write_text(TIE.read_text().replace('kind = "tgate"', 'kind = "pres"'))
-    with pytest.raises(LayoutError, match="draws kind tgate"):
-        compile_cells(design, tmp_path)
-
-
-def test_injected_level_refuses_injection_at_one_stage_only(tmp_path):
-    design = tmp_path / "wakeclk.toml"
-    design.write_text(TIE.read_text().replace('stages = "every"', 'stages = "one"'))
-    with pytest.raises(LayoutError, match="every stage of ring 1"):
-        compile_cells(design, tmp_path)
-
-
 def sized(tmp_path, injected=True, **sizes):
     """The tests' design point with the ring inverter's sizes replaced, without tub_inj unless injected."""
-    text = TIE.read_text() if injected else TIE.read_text().split("[cell.tub_inj]")[0]
+    text = TIE.read_text() if injected else without_injection(TIE.read_text())
     for key, value in sizes.items():
         text = re.sub(rf"^{key} = .*$", f"{key} = {value}", text, count=1, flags=re.M)
     design = tmp_path / "wakeclk.toml"
@@ -98,19 +82,38 @@ TALL = {"wp_um": 10.44, "wn_um": 4.75}
 FINGERS = {"wp_um": 10.4, "wn_um": 4.8, "nfp": 4, "nfn": 4}
 
 
-@pytest.mark.parametrize("sizes", [TALL, FINGERS], ids=["tall_row", "four_fingers"])
-def test_level_cells_of_a_wider_inverter_carry_every_port_label(tmp_path, sizes):
-    compile_cells(sized(tmp_path, **sizes), tmp_path)
+@pytest.mark.parametrize("sizes", [{}, TALL, FINGERS], ids=["tied_point", "tall_row", "four_fingers"])
+def test_level_cells_carry_every_port_label_on_metal(tmp_path, sizes):
+    written = {path.name for path in compile_cells(sized(tmp_path, **sizes), tmp_path)}
+    assert {"tub_level.gds", "tub_level.spice", "tub_level_inj.gds", "tub_level_inj.spice"} <= written
     kit, folder = Kit(), tmp_path / "cells"
     assert set(top_labels(folder / "tub_level.gds", "tub_level", kit)) == LEVEL_PORTS
     injected = top_labels(folder / "tub_level_inj.gds", "tub_level_inj", kit)
-    assert set(injected) == LEVEL_PORTS | {"d_n1", "d_n2", "d_n3"}
+    assert set(injected) == LEVEL_PORTS | D_N
+    assert {injected[net] for net in D_N} == {"met2"}
 
 
-def test_level_refuses_a_ring_of_five_stages(tmp_path):
+def without_injection(text: str) -> str:
+    return text.split("[cell.tub_inj]")[0]
+
+
+REFUSED = {
+    "tie_kind": (TIE.read_text().replace('kind = "tgate"', 'kind = "pres"'), "draws kind tgate"),
+    "injection_at_one_stage": (TIE.read_text().replace('stages = "every"', 'stages = "one"'),
+                               "every stage of ring 1"),
+    "five_stages": (TIE.read_text().replace("stages = 3", "stages = 5"), "three-stage ring, not of 5 stages"),
+    "one_column": (TIE.read_text().replace("columns = 2", "columns = 1"), "2 to 4 rings side by side, not 1"),
+    "five_columns": (GRID.read_text().replace("columns = 4", "columns = 5"), "2 to 4 rings side by side, not 5"),
+    "ties_and_mims": (without_injection(TIE.read_text()) + GRID.read_text().split("\n\n")[-1],
+                      "ties and MIMs between the same rings are not drawn together"),
+}
+
+
+@pytest.mark.parametrize("text, match", REFUSED.values(), ids=REFUSED.keys())
+def test_level_refuses_what_it_does_not_draw(tmp_path, text, match):
     design = tmp_path / "wakeclk.toml"
-    design.write_text(TIE.read_text().replace("stages = 3", "stages = 5"))
-    with pytest.raises(LayoutError, match="three-stage ring, not of 5 stages"):
+    design.write_text(text)
+    with pytest.raises(LayoutError, match=match):
         compile_cells(design, tmp_path)
 
 
@@ -141,3 +144,52 @@ def test_each_tie_stands_between_the_two_inverters_that_drive_its_nodes(tmp_path
     (tie_y,) = {y for _, y in placed["tub_tie"]}
     assert {y for _, y in placed["tub_inv"]} == {tie_y - height, tie_y + height}
     assert {x for x, _ in placed["tub_inv"]} == columns
+
+
+def plate_nets(path, cell, kit):
+    """(top plate's net, bottom plate's net) of each MIM of the cell flattened, joined from met1 to met4 and named
+    by the cell's met2 labels; a via3 inside a MIM joins its top plate to met4, not the plate under it."""
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.cell(cell)
+    top.flatten(-1, True)
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+
+    def layer(name):
+        return l2n.make_layer(layout.layer(*kit.layer(name)), name)
+
+    met1, via1, met2, via2, met3 = (layer(name) for name in
+                                    ("met1.drawing", "via.drawing", "met2.drawing", "via2.drawing", "met3.drawing"))
+    via3, met4, capm = layer("via3.drawing"), layer("met4.drawing"), layer("capm.drawing")
+    text = l2n.make_text_layer(layout.layer(*kit.layer("met2.label")), "met2_label")
+    via3_mim, via3_met3 = via3 & capm, via3 - capm
+    for lower, cut, upper in ((met1, via1, met2), (met2, via2, met3), (met3, via3_met3, met4),
+                              (capm, via3_mim, met4)):
+        l2n.connect(lower, cut)
+        l2n.connect(cut, upper)
+    for each in (met1, met2, met3, met4, capm):
+        l2n.connect(each)
+    l2n.connect(met2, text)
+    l2n.extract_netlist()
+    found = []
+    for mim in capm.each():
+        centre = mim.bbox().center().to_dtype(layout.dbu)
+        found.append(tuple(l2n.probe_net(plate, centre).name for plate in (capm, met3)))
+    return found
+
+
+def test_four_ring_mim_level_carries_every_node_label_and_nine_mims(tmp_path):
+    compile_cells(GRID, tmp_path)
+    kit, gds = Kit(), tmp_path / "cells" / "tub_level.gds"
+    assert set(top_labels(gds, "tub_level", kit)) == nodes(4) | RAILS
+    assert sorted(plate_nets(gds, "tub_level", kit)) == sorted(
+        (f"c{column}_n{stage}", f"c{column + 1}_n{stage}") for column in (1, 2, 3) for stage in (1, 2, 3))
+
+
+def test_four_ring_mim_level_netlist_joins_neighbouring_rings_stage_by_stage(tmp_path):
+    # each MIM's top plate on ring c's node k, its bottom plate on ring c + 1's node k
+    compile_cells(GRID, tmp_path)
+    text = (tmp_path / "cells" / "tub_level.spice").read_text()
+    assert len(re.findall(r" tub_inv$", text, re.M)) == 12
+    assert sorted(re.findall(r"^XC\S* (\S+) (\S+) tub_ccap$", text, re.M)) == sorted(
+        (f"c{column}_n{stage}", f"c{column + 1}_n{stage}") for column in (1, 2, 3) for stage in (1, 2, 3))

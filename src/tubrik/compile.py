@@ -1,8 +1,9 @@
 """tub compile: the design point to SPICE subcircuits and GDS, one pair of files a cell under OUT/cells.
 
-It builds the leaf cell tub_inv, the ring tub_ring and, where the design point has them, the tie tub_tie and the
-injecting cell tub_inj with its MIM tub_ccap (or tub_ccap alone for a ring coupling of MIMs), and the level cells tub_level (two rings tied) and tub_level_inj (the
-same, ring 1 injected); the tiler does not yet draw tub_core or the whole block.
+It builds the leaf cell tub_inv and the ring tub_ring; where the design point has them, the tie tub_tie, the MIM
+tub_ccap and the injecting cell tub_inj; tub_level, a level's rings side by side with their ties or the MIMs of a
+ring coupling between neighbours, where the design point has either; and tub_level_inj, two tied rings with ring 1
+injected, where it has ties and injection. The tiler does not yet draw tub_core or the whole block.
 """
 from __future__ import annotations
 
@@ -39,12 +40,12 @@ def compile_cells(design_path, out) -> list[Path]:
         build_injection(kit, design, layout)
     elif "tub_ccap" in design.cells:
         draw_ccap(kit, netlist.ccap_side_um(design))[0].write(layout, "tub_ccap")
-    if "tub_tie" in design.cells:
-        texts["tub_level"] = netlist.tub_level(design, command)
+    if "tub_tie" in design.cells or netlist.level_mims(design):
         build_level(kit, design, layout, injected=False)
+        texts["tub_level"] = netlist.tub_level(design, command)
         if "tub_inj" in design.cells:
-            texts["tub_level_inj"] = netlist.tub_level(design, command, injected=True)
             build_level(kit, design, layout, injected=True)
+            texts["tub_level_inj"] = netlist.tub_level(design, command, injected=True)
     for name, text in texts.items():
         spice = folder / f"{name}.spice"
         spice.write_text(text)

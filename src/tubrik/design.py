@@ -29,6 +29,7 @@ class Design:
     kit: str
     stages: int
     cells: dict
+    columns: int | None = None      # rings side by side in a level, where the design point gives them
 
     def cell(self, name: str) -> dict:
         try:
@@ -51,6 +52,9 @@ def load(path) -> Design:
     stages = data.get("stack", {}).get("stages")
     if not isinstance(stages, int) or isinstance(stages, bool) or stages < 3 or stages % 2 == 0:
         raise DesignError(f"{path}: [stack] stages must be an odd whole number of at least 3, not {stages!r}")
+    columns = data.get("stack", {}).get("columns")
+    if columns is not None and (not isinstance(columns, int) or isinstance(columns, bool) or columns < 1):
+        raise DesignError(f"{path}: [stack] columns must be a whole number of at least 1, not {columns!r}")
     cells = {}
     given_cells = data.get("cell", {})
     for name, keys in {**CELL_KEYS, **COUPLING_KEYS}.items():
@@ -74,4 +78,4 @@ def load(path) -> Design:
         if unknown:
             raise DesignError(f"{path}: [cell.{name}] has keys the build does not know: {', '.join(sorted(unknown))}")
         cells[name] = values
-    return Design(path, data["block"], data["kit"], stages, cells)
+    return Design(path, data["block"], data["kit"], stages, cells, columns)

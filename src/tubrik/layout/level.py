@@ -1,13 +1,17 @@
-"""The level cells tub_level and tub_level_inj: a level's two rings, their ties, and in tub_level_inj ring 1's
+"""The level cells tub_level and tub_level_inj: a level's rings with their coupling, and in tub_level_inj ring 1's
 injection.
 
-Rows mirrored on their neighbours so that they share tap rows. Each ring is drawn as tub_ring draws it, and the row
-between the rings holds tie k in the column of inverter k of both rings, so that a tie's A and B reach the two
-drain stripes by one hop across a tap row each (a tie narrower than tub_inv stands at the left of its column, the
-row frame filled beside it). tub_level has ring 1 in its top row, towards the injected level
-above; tub_level_inj has ring 1 above a row of tub_inj cells on the side of the level below. Stage 3's tub_inj
-stands beside inverter 3 in ring 1's row, stages 1 (turned about its y axis) and 2 under inverters 1 and 2, so
-that no node's met2 crosses another node's. A column at the right holds the straps of the rails and supply tracks.
+Rows mirrored on their neighbours so that they share tap rows, each ring drawn as tub_ring draws it. tub_level has
+the design point's `columns` rings (2 to 4), ring 1 in its top row towards the injected level above, and a
+coupling row between each two neighbouring rings. A row of ties holds tie k in the column of inverter k of both
+rings, so that a tie's A and B reach the two drain stripes by one hop across a tap row each (a tie narrower than
+tub_inv stands at the left of its column, the row frame filled beside it). A row of MIMs has the three tub_ccap
+side by side over its row frame, wider than the ring, which stands centred on MIM 2: MIM k's top plate reaches the
+ring above's node k by a via stack on its drain stripe's nfet end and met4, its bottom plate the ring below's by met2
+from the stripe's pfet end. Ties and MIMs in one level are not drawn. tub_level_inj has two tied rings, ring 1 above a
+row of tub_inj cells on the side of the level below. Stage 3's tub_inj stands beside inverter 3 in ring 1's row,
+stages 1 (turned about its y axis) and 2 under inverters 1 and 2, so that no node's met2 crosses another node's. A
+column at the right holds the straps of the rails and supply tracks.
 """
 from __future__ import annotations
 
@@ -15,11 +19,13 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from tubrik.design import Design
+from tubrik.design import Design, DesignError
 from tubrik.kit import Kit, rule
 from tubrik.layout.cells import RAIL_H, InvGeometry, draw_inverter, draw_ring, draw_row_frame, row_frame
 from tubrik.layout.draw import Drawing, nm
+from tubrik.layout.injection import GRID, M3_ISLAND, M4_W, via_stack
 from tubrik.layout.mos import LayoutError
+from tubrik.netlist.cells import level_columns, level_mims
 
 VIA1, VIA2 = nm(rule("via.1a")), nm(rule("via2.1a"))
 M2_W = VIA1 + 2 * nm(rule("m2.4"))
@@ -41,8 +47,6 @@ R_ROW_ABOVE_R = 535      # stage 2's R along its row to stage 1's Y stripe
 DN_VIA_ABOVE_VSS = 650   # d_n: met2 up from a row's lower edge under tub_inj's VSS track, via2 m3.2 above it
 DN_IN_X = 400            # d_n's met3 into the plate, from the plate's edge nearer the ring
 STRAP_PITCH = 450
-STRAP_NETS = ("TOP", "BOT", "NB", "PB", "VDD", "VSS")
-STRAP_COLUMN = (len(STRAP_NETS) + 1) * STRAP_PITCH
 
 
 def box(drawing: Drawing, layer: str, x0: int, y0: int, x1: int, y1: int):
@@ -151,16 +155,18 @@ def stripe_span(layout: db.Layout, kit: Kit, name: str, x: int, y: int) -> tuple
 class Pins:
     """Where the level's routes meet the leaf cells: x from a cell's left edge, y in the row's own frame (nm)."""
     inv: dict            # tub_inv's labels: A (the gate band) and Y (its first drain stripe)
-    tie: dict            # tub_tie's: the gate pads VDD and VSS, the stripes A and B
+    tie: dict            # tub_tie's: the gate pads VDD and VSS, the stripes A and B (where tied)
     inj: dict            # tub_inj's: X, Y, R, and its supply tracks VSS and VDD
     foot_y: int          # a via on tub_inv's Y and tub_tie's A at their nfet ends
     inv_head_y: int      # a via on tub_inv's (and tub_inj's) Y at its pfet end
-    tie_head_y: int      # a via on tub_tie's B at its pfet end
+    tie_head_y: int      # a via on tub_tie's B at its pfet end (0 untied)
 
 
-def leaf_pins(layout: db.Layout, kit: Kit, injected: bool) -> Pins:
+def leaf_pins(layout: db.Layout, kit: Kit, tied: bool, injected: bool) -> Pins:
     """The leaf cells' pins and the via heights on their drain stripes; refuse a cell that lacks a pin."""
-    wanted = {"tub_inv": ("A", "Y"), "tub_tie": ("VDD", "VSS", "A", "B")}
+    wanted = {"tub_inv": ("A", "Y")}
+    if tied:
+        wanted["tub_tie"] = ("VDD", "VSS", "A", "B")
     if injected:
         wanted["tub_inj"] = ("X", "Y", "R", "VSS", "VDD")
     found = {}
@@ -169,22 +175,26 @@ def leaf_pins(layout: db.Layout, kit: Kit, injected: bool) -> Pins:
         missing = [pin for pin in pins if pin not in found[name]]
         if missing:
             raise LayoutError(f"{name} has no pin {', '.join(missing)}, where the level cells' routing lands")
-    inv, tie = found["tub_inv"], found["tub_tie"]
+    inv, tie = found["tub_inv"], found.get("tub_tie", {})
     if injected and found["tub_inj"]["X"][0] != inv["A"][0]:
         raise LayoutError("tub_inj's X pad stands off tub_inv's A pad, for which the gap between stages 1 and 2 "
                           "is drawn")
     y_span = stripe_span(layout, kit, "tub_inv", *inv["Y"])
-    a_span = stripe_span(layout, kit, "tub_tie", *tie["A"])
-    b_span = stripe_span(layout, kit, "tub_tie", *tie["B"])
     top = y_span[1]
     if injected:
         top = min(top, stripe_span(layout, kit, "tub_inj", *found["tub_inj"]["Y"])[1])
+    foot = y_span[0]
+    tie_head_y = 0
+    if tied:
+        a_span = stripe_span(layout, kit, "tub_tie", *tie["A"])
+        b_span = stripe_span(layout, kit, "tub_tie", *tie["B"])
+        foot = max(foot, a_span[0])
+        tie_head_y = (b_span[1] - VIA_END) // 5 * 5
     # the foot on the 10 nm grid, as the rows' heights
-    foot_y = -(-(max(y_span[0], a_span[0]) + VIA_END) // 10) * 10
-    if foot_y + VIA_END > a_span[1]:
+    foot_y = -(-(foot + VIA_END) // 10) * 10
+    if tied and foot_y + VIA_END > a_span[1]:
         raise LayoutError("tub_tie's A stripe is too short for a via at its nfet end")
-    return Pins(inv, tie, found.get("tub_inj", {}), foot_y, (top - VIA_END) // 5 * 5,
-                (b_span[1] - VIA_END) // 5 * 5)
+    return Pins(inv, tie, found.get("tub_inj", {}), foot_y, (top - VIA_END) // 5 * 5, tie_head_y)
 
 
 class Rows:
@@ -223,100 +233,117 @@ def clearance(name: str, what: str, distance: int, least: int):
         raise LayoutError(f"{name}: {what} lie {distance} nm apart, under the {least} nm that two nodes' met2 need")
 
 
+def level_shape(name: str, design: Design, injected: bool) -> tuple[int, bool, tuple[int, ...]]:
+    """The level's rings, whether they are tied, and the columns whose ring has a MIM to the next; refuse a level
+    that tub_level does not draw."""
+    try:
+        columns = level_columns(design, injected)
+    except DesignError as error:
+        raise LayoutError(f"{name}: {error}") from None
+    if not 2 <= columns <= 4:
+        raise LayoutError(f"{name} draws 2 to 4 rings side by side, not {columns}")
+    tied = "tub_tie" in design.cells
+    mims = () if injected else level_mims(design)
+    if injected and not tied:
+        raise LayoutError(f"{name} draws ring 1's injection into a level whose rings are tied, and this design "
+                          "point has no [cell.tub_tie]")
+    if tied and mims:
+        raise LayoutError(f"{name}: ties and MIMs between the same rings are not drawn together; the design point "
+                          "has both [cell.tub_tie] and a ring topology of [cell.tub_ccap]")
+    if not tied and mims != tuple(range(1, columns)):
+        raise LayoutError(f"{name} draws a MIM between every pair of neighbouring rings, not between rings "
+                          f"{', '.join(f'{c}-{c + 1}' for c in mims) or 'none'} of {columns}")
+    return columns, tied, mims
+
+
 def build_level(kit: Kit, design: Design, layout: db.Layout, injected: bool) -> db.Cell:
-    """tub_level, or tub_level_inj where injected, from tub_inv, tub_tie and tub_inj already in layout."""
+    """tub_level, or tub_level_inj where injected, from tub_inv, tub_tie, tub_inj and tub_ccap already in layout."""
     name = "tub_level_inj" if injected else "tub_level"
+    columns, tied, mims = level_shape(name, design, injected)
     if injected:
         sizes = design.cell("tub_inj")
         if sizes["stages"] != "every" or sizes["direction"] != "up":
             raise LayoutError(f"{name} draws a tub_inj at every stage of ring 1, driven from the level below "
                               f"(stages 'every', direction 'up'), not stages {sizes['stages']!r}, direction "
                               f"{sizes['direction']!r}")
-    inv, tie, inj = layout.cell("tub_inv"), layout.cell("tub_tie"), layout.cell("tub_inj")
-    if inv is None or tie is None or (injected and inj is None):
-        raise LayoutError(f"{name} is placed from tub_inv, tub_tie and tub_inj, which are drawn first")
+    inv, tie, inj, ccap = (layout.cell(cell) for cell in ("tub_inv", "tub_tie", "tub_inj", "tub_ccap"))
+    if inv is None or (tied and tie is None) or (injected and inj is None) or (mims and ccap is None):
+        raise LayoutError(f"{name} is placed from tub_inv and the coupling cells (tub_tie, tub_inj, tub_ccap), "
+                          "which are drawn first")
     stages = design.stages
     if stages != 3:
-        raise LayoutError(f"{name} routes the ties and injection of a three-stage ring, not of {stages} stages")
+        raise LayoutError(f"{name} routes the coupling and injection of a three-stage ring, not of {stages} stages")
     frame = row_frame(design)
-    height, cell_w, tie_w = frame.height, inv.bbox().width(), tie.bbox().width()
-    if tie_w > cell_w or inv.bbox().height() != height or tie.bbox().height() != height:
-        raise LayoutError(f"{name}: tub_tie must be no wider than tub_inv, and both the row's height")
-    pins = leaf_pins(layout, kit, injected)
+    height, cell_w = frame.height, inv.bbox().width()
+    narrowest = cell_w
+    if tied:
+        narrowest = tie.bbox().width()
+        if narrowest > cell_w or inv.bbox().height() != height or tie.bbox().height() != height:
+            raise LayoutError(f"{name}: tub_tie must be no wider than tub_inv, and both the row's height")
+    pins = leaf_pins(layout, kit, tied, injected)
     _, geometry = draw_inverter(kit, design)
     (a_x, band_y), (y_x, _) = pins.inv["A"], pins.inv["Y"]
-    clearance(name, "a tie's hop at tub_inv's pfet end and the ring's return track", pins.inv_head_y -
+    clearance(name, "a coupling's hop at tub_inv's pfet end and the ring's return track", pins.inv_head_y -
               geometry.y_pfet, ISLAND_CLEAR)
 
     drawing = Drawing(kit)
     if injected:
         # rows from the bottom: tub_inj, ring 1, ties, ring 2
         rows = Rows(drawing, height, [False, True, False, True])
-        ring_rows, tie_row = {1: 1, 2: 3}, 2
+        ring_rows, coupling_rows = {1: 1, 2: 3}, {1: 2}
         inj_w = inj.bbox().width()
         x_ring = inj_w - cell_w
+        content = x_ring + stages * cell_w + inj_w
     else:
-        # rows from the bottom: ring 2, ties, ring 1
-        rows = Rows(drawing, height, [False, True, False])
-        ring_rows, tie_row = {1: 2, 2: 0}, 1
-        x_ring = 0
-    content = x_ring + stages * cell_w
-    if injected:
-        content += inj_w
-    width = content + STRAP_COLUMN
+        # rows from the bottom: ring `columns`, its coupling to the ring above, ..., ring 1 at the top
+        rows = Rows(drawing, height, [row % 2 == 1 for row in range(2 * columns - 1)])
+        ring_rows = {column: 2 * (columns - column) for column in range(1, columns + 1)}
+        coupling_rows = {column: 2 * (columns - column) - 1 for column in range(1, columns)}
+        x_ring, content = 0, stages * cell_w
+    mim_row = None
+    if mims:
+        mim_row = MimRow.of(ccap, stages)
+        # node 2 over MIM 2: the outer nodes run out to MIMs 1 and 3 on either side, so no two routes cross
+        x_ring = mim_row.centre(2) - cell_w - y_x
+        x_ring = max(0, x_ring - x_ring % 10)
+        content = max(mim_row.width, x_ring + stages * cell_w)
+        content += -content % 10
+    strap_nets = ("TOP", "BOT", "NB", "PB") + (("VDD", "VSS") if tied else ())
+    strap_column = (len(strap_nets) + 1) * STRAP_PITCH
+    width = content + strap_column
 
     def column(stage: int) -> int:
         """x of stage's inverter column (stage from 1)."""
         return x_ring + (stage - 1) * cell_w
 
-    # RINGS AND TIES
+    # RINGS AND THEIR COUPLING
     for ring, row in ring_rows.items():
         draw_ring(drawing, inv, geometry, stages, x_ring, rows.y(row, 0), rows.mirrored[row])
         rows.spans[row].append((x_ring, x_ring + stages * cell_w))
-    for stage in range(1, stages + 1):
-        rows.place(tie, tie_row, column(stage))
-
-    # a tie's A and B to its inverters' drain stripes, by their nfet ends across the shared p-tap row (ring 1, the
-    # shorter hop) and by their pfet ends across the shared n-tap row (ring 2); each hop runs across the tap row at
-    # the tie's stripe and along the inverter's row to its drain stripe
-    for stage in range(1, stages + 1):
-        x0 = column(stage)
-        for ring, row in ring_rows.items():
-            if rows.y(row, 0) == rows.y(tie_row, 0):
-                start = (x0 + pins.tie["A"][0], rows.y(tie_row, pins.foot_y))
-                end = (x0 + y_x, rows.y(row, pins.foot_y))
-            else:
-                start = (x0 + pins.tie["B"][0], rows.y(tie_row, pins.tie_head_y))
-                end = (x0 + y_x, rows.y(row, pins.inv_head_y))
-            hop(drawing, start, end, end[1])
-
-    # the ties' gates: a via stack on each pad under a met3 track along the row, which crosses the ties' stripes
-    # on met3 and leaves met2 to the hops
-    tracks = {net: [rows.y(tie_row, pins.tie[net][1])] for net in ("VDD", "VSS")}
-    for stage in range(1, stages + 1):
-        for net in ("VDD", "VSS"):
-            gate_x, pad_y = pins.tie[net]
-            via1(drawing, column(stage) + gate_x, rows.y(tie_row, pad_y))
-            via2(drawing, column(stage) + gate_x, rows.y(tie_row, pad_y))
-    for centres in tracks.values():
-        track(drawing, column(1), width, centres[0])
+    tracks = {"VDD": [], "VSS": []}
+    for upper, tie_row in coupling_rows.items():
+        if tied:
+            tie_rings(drawing, rows, tie, pins, column, stages, width, tracks, tie_row,
+                      {upper: ring_rows[upper], upper + 1: ring_rows[upper + 1]})
+        else:
+            mim_row.couple(name, drawing, rows, pins, ccap, column, tie_row, ring_rows[upper],
+                           ring_rows[upper + 1])
 
     # row frame where no cell stands: full fill cells where they are as wide as the narrowest row cell
     def filler(fill_w: int) -> db.Cell:
-        if fill_w >= tie_w:
-            return fill_cell(kit, design, layout, fill_w)
-        return fill_cell(kit, design, layout, fill_w, contacts=False)
+        return fill_cell(kit, design, layout, fill_w, contacts=fill_w >= narrowest)
 
     if injected:
         inject(name, drawing, rows, inj, pins, geometry, x_ring, cell_w, width, tracks)
     rows.fill(content, filler)
-    strap = fill_cell(kit, design, layout, STRAP_COLUMN)
+    strap = fill_cell(kit, design, layout, strap_column)
     for row in range(len(rows.mirrored)):
         rows.place(strap, row, content)
 
     # SUPPLIES AND RAILS
     for net, centres in tracks.items():
-        drawing.label("met3", net, content + STRAP_PITCH // 2, centres[0])
+        if centres:
+            drawing.label("met3", net, content + STRAP_PITCH // 2, centres[0])
     # mirrored neighbours share their tap rows: the n-tap rows one n-implant, the p-tap rows one diffusion
     rails = {"TOP": [], "BOT": [], "NB": [], "PB": []}
     for row in range(len(rows.mirrored)):
@@ -329,7 +356,7 @@ def build_level(kit: Kit, design: Design, layout: db.Layout, injected: bool) -> 
             box(drawing, "nsdm", 0, rows.y(row - 1, frame.y_pb), width, rows.y(row, frame.y_pb))
         elif rows.y(row, 0) == edge and rows.y(row - 1, 0) == edge:
             box(drawing, "tap", 0, edge - nm(rule("psd.5a")), width, edge + nm(rule("psd.5a")))
-    for index, net in enumerate(STRAP_NETS):
+    for index, net in enumerate(strap_nets):
         x = content + (index + 1) * STRAP_PITCH
         centres = rails.get(net) or tracks[net]
         if len(centres) > 1:
@@ -348,6 +375,112 @@ def build_level(kit: Kit, design: Design, layout: db.Layout, injected: bool) -> 
                       rows.y(row, geometry.y_pfet))
     drawing.box("prBoundary.boundary", 0, 0, width, len(rows.mirrored) * height)
     return drawing.write(layout, name)
+
+
+def tie_rings(drawing: Drawing, rows: Rows, tie: db.Cell, pins: Pins, column, stages: int, width: int,
+              tracks: dict, tie_row: int, ring_rows: dict):
+    """Tie k in the column of inverter k between the two rings of ring_rows ({ring: row}), its gates on the row's
+    VDD and VSS tracks (their centres added to tracks)."""
+    y_x = pins.inv["Y"][0]
+    for stage in range(1, stages + 1):
+        rows.place(tie, tie_row, column(stage))
+
+    # a tie's A and B to its inverters' drain stripes, by their nfet ends across the shared p-tap row (the upper
+    # ring, the shorter hop) and by their pfet ends across the shared n-tap row (the lower); each hop runs across
+    # the tap row at the tie's stripe and along the inverter's row to its drain stripe
+    for stage in range(1, stages + 1):
+        x0 = column(stage)
+        for row in ring_rows.values():
+            if rows.y(row, 0) == rows.y(tie_row, 0):
+                start = (x0 + pins.tie["A"][0], rows.y(tie_row, pins.foot_y))
+                end = (x0 + y_x, rows.y(row, pins.foot_y))
+            else:
+                start = (x0 + pins.tie["B"][0], rows.y(tie_row, pins.tie_head_y))
+                end = (x0 + y_x, rows.y(row, pins.inv_head_y))
+            hop(drawing, start, end, end[1])
+
+    # the ties' gates: a via stack on each pad under a met3 track along the row, which crosses the ties' stripes
+    # on met3 and leaves met2 to the hops
+    for net in ("VDD", "VSS"):
+        tracks[net].append(rows.y(tie_row, pins.tie[net][1]))
+        gate_x, pad_y = pins.tie[net]
+        for stage in range(1, stages + 1):
+            via1(drawing, column(stage) + gate_x, rows.y(tie_row, pad_y))
+            via2(drawing, column(stage) + gate_x, rows.y(tie_row, pad_y))
+        track(drawing, column(1), width, tracks[net][-1])
+
+
+@dataclass
+class MimRow:
+    """The MIMs of a coupling row side by side, MIM k's plate at k - 1 pitches from the level's left edge (nm)."""
+    plate: int
+    capm: int
+    pitch: int
+    count: int
+
+    @classmethod
+    def of(cls, ccap: db.Cell, count: int) -> MimRow:
+        plate = ccap.bbox().width()
+        # plates apart by capm.11 from each other's MIM, which also keeps KLayout's capm.2b between plates
+        pitch = plate + nm(rule("capm.11")) - nm(rule("capm.3"))
+        pitch += -pitch % 10
+        return cls(plate, plate - 2 * nm(rule("capm.3")), pitch, count)
+
+    @property
+    def width(self) -> int:
+        return (self.count - 1) * self.pitch + self.plate
+
+    def left(self, stage: int) -> int:
+        return (stage - 1) * self.pitch
+
+    def centre(self, stage: int) -> int:
+        return self.left(stage) + self.plate // 2
+
+    def couple(self, name: str, drawing: Drawing, rows: Rows, pins: Pins, ccap: db.Cell, column, row: int,
+               upper_row: int, lower_row: int):
+        """MIM k over the coupling row between the rings of upper_row and lower_row: its top plate on the upper
+        ring's node k by a via stack on the drain stripe's nfet end and met4, its bottom plate on the lower ring's
+        by met2 from the stripe's pfet end to a via2 under the plate."""
+        if rows.y(upper_row, 0) != rows.y(row, 0) or rows.y(lower_row, rows.height) != rows.y(row, rows.height):
+            raise LayoutError(f"{name}: a MIM row must share its p-tap row with the ring above, its n-tap row with "
+                              "the ring below")
+        y_x = pins.inv["Y"][0]
+        margin = nm(rule("capm.3"))
+        foot_y = rows.y(upper_row, pins.foot_y)
+        head_y = rows.y(lower_row, pins.inv_head_y)
+        # the MIM as high as capm.11 lets it stand under the via stacks' met3 islands
+        capm_top = foot_y - M3_ISLAND // 2 - nm(rule("capm.11"))
+        capm_top -= capm_top % GRID
+        plate_y0 = capm_top + margin - self.plate
+        via2_y = plate_y0 - M3_W // 2
+        clearance(name, "a MIM's bottom plate via and the drain stripe's via below it", via2_y - head_y,
+                  ISLAND_CLEAR)
+        spans = {"met2": [], "met4": []}
+        for stage in range(1, self.count + 1):
+            x_node = column(stage) + y_x
+            left = self.left(stage)
+            drawing.place(ccap, left, plate_y0)
+            # top plate: met4 along the upper ring's foot to above the MIM, then down onto its top plate
+            via_stack(drawing, x_node, foot_y)
+            x_top = self.centre(stage)
+            wire(drawing, "met4", x_node, foot_y, x_top, foot_y, M4_W)
+            wire(drawing, "met4", x_top, foot_y, x_top, capm_top - M4_W, M4_W)
+            spans["met4"].append((min(x_node, x_top) - M4_W // 2, max(x_node, x_top) + M4_W // 2))
+            # bottom plate: met2 up from the lower ring's pfet end, along under the plate's edge to a via2 whose
+            # met3 runs into the plate's margin
+            x_bottom = min(max(x_node, left + M3_W // 2), left + self.plate - M3_W // 2)
+            via1(drawing, x_node, head_y)
+            path(drawing, [(x_node, head_y), (x_node, via2_y), (x_bottom, via2_y)])
+            via2(drawing, x_bottom, via2_y, vertical=x_bottom == x_node)
+            box(drawing, "met3", x_bottom - M3_W // 2, via2_y - M3_W // 2, x_bottom + M3_W // 2,
+                plate_y0 + margin // 2)
+            half = max(M2_VIA2[1], M2_W) // 2
+            spans["met2"].append((min(x_node, x_bottom) - half, max(x_node, x_bottom) + half))
+        # routes of one row, each along its own stretch
+        for metal, spacing in (("met2", nm(rule("m2.2"))), ("met4", nm(rule("m4.2")))):
+            ordered = sorted(spans[metal])
+            for (_, right), (left, _) in zip(ordered, ordered[1:]):
+                clearance(name, f"two MIMs' routes on {metal}", left - right, spacing)
 
 
 def inject(name: str, drawing: Drawing, rows: Rows, inj: db.Cell, pins: Pins, geometry: InvGeometry, x_ring: int,

@@ -129,26 +129,58 @@ def tub_inj(design: Design, command: str) -> str:
     return "\n".join(lines + [".ends tub_inj", ""])
 
 
-def level_ports(stages: int, injected: bool) -> str:
-    nodes = [f"c{column}_n{stage}" for column in (1, 2) for stage in range(1, stages + 1)]
+def level_mims(design: Design) -> tuple[int, ...]:
+    """The columns c whose ring has a MIM to ring c + 1 of the same level, by the design point's MIM topology."""
+    if "tub_ccap" not in design.cells or not design.columns:
+        return ()
+    # imported here: tubrik.size imports this module
+    from tubrik.size.candidate import Inverter, Stack
+    from tubrik.size.modes import mim_pairs
+    stack = Stack(1, design.columns, design.stages, Inverter(**design.cell("tub_inv")))
+    return tuple(a for a, b in mim_pairs(stack, design.cell("tub_ccap")["topology"]) if b == a + 1)
+
+
+def level_columns(design: Design, injected: bool) -> int:
+    """Rings of the level cell: two where injected, else the design point's columns."""
+    if injected:
+        return 2
+    if not design.columns:
+        raise DesignError(f"{design.path}: [stack] columns missing, which tub_level draws side by side")
+    return design.columns
+
+
+def level_ports(design: Design, injected: bool) -> str:
+    stages = design.stages
+    nodes = [f"c{column}_n{stage}" for column in range(1, level_columns(design, injected) + 1)
+             for stage in range(1, stages + 1)]
+    supplies = ["VDD", "VSS"] if injected or "tub_tie" in design.cells else []
     driving = [f"d_n{stage}" for stage in range(1, stages + 1)] if injected else []
-    return " ".join(nodes + ["TOP", "BOT", "NB", "PB", "VDD", "VSS"] + driving)
+    return " ".join(nodes + ["TOP", "BOT", "NB", "PB"] + supplies + driving)
 
 
 def tub_level(design: Design, command: str, injected: bool = False) -> str:
-    """A level's two rings (c1, c2) tied node to node; injected: ring 1 driven at every stage from d_n."""
+    """A level's rings (c1, c2, ...) with their ties node to node, or their MIMs (top plate on ring c, bottom plate on
+    ring c + 1); injected: two rings tied, ring 1 driven at every stage from d_n."""
     name = "tub_level_inj" if injected else "tub_level"
-    stages = design.stages
+    stages, columns = design.stages, level_columns(design, injected)
+    tied = "tub_tie" in design.cells
+    mims = () if injected else level_mims(design)
     lines = [header(name, command),
-             "* a level's two rings, corresponding nodes tied; inverter k drives node n_k from n_{k-1}"]
+             f"* a level's {columns} rings, corresponding nodes of neighbours "
+             f"{'tied' if tied else 'coupled by MIMs'}; inverter k drives node n_k from n_{{k-1}}"]
     if injected:
         lines.append("* ring 1 injected at every stage: X of stage k AC coupled from d_n_{k-1}, held at DC to c1_n_{k-1}")
-    lines.append(f".subckt {name} {level_ports(stages, injected)}")
+    lines.append(f".subckt {name} {level_ports(design, injected)}")
     for stage in range(1, stages + 1):
         before = stage - 1 if stage > 1 else stages
-        for column in (1, 2):
+        for column in range(1, columns + 1):
             lines.append(f"X{column}_{stage} c{column}_n{before} c{column}_n{stage} TOP BOT NB PB tub_inv")
-        lines.append(f"XT{stage} c1_n{stage} c2_n{stage} VDD VSS NB PB TOP BOT tub_tie")
+        for column in range(1, columns):
+            if tied:
+                lines.append(f"XT{column}_{stage} c{column}_n{stage} c{column + 1}_n{stage} VDD VSS NB PB TOP BOT "
+                             "tub_tie")
+            if column in mims:
+                lines.append(f"XC{column}_{stage} c{column}_n{stage} c{column + 1}_n{stage} tub_ccap")
         if injected:
             lines.append(f"XI{stage} d_n{before} x{stage} c1_n{stage} c1_n{before} TOP BOT NB PB VDD VSS tub_inj")
     return "\n".join(lines + [f".ends {name}", ""])

@@ -5,6 +5,8 @@ block = "wakeclk"
 kit = "sky130A"
 
 [stack]
+levels = 2
+columns = 2
 stages = 3
 
 [cell.tub_inv]
