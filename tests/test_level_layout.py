@@ -21,6 +21,17 @@ def nodes(columns: int) -> set:
 LEVEL_PORTS = nodes(2) | RAILS | {"VDD", "VSS"}
 
 
+def without_injection(text: str) -> str:
+    return text.split("[cell.tub_inj]")[0]
+
+
+def written(tmp_path, text: str):
+    """A design point of the text, in tmp_path."""
+    design = tmp_path / "wakeclk.toml"
+    design.write_text(text)
+    return design
+
+
 def top_labels(path, cell, kit):
     """Labels on met1, met2 and met3 of the cell itself (not of its instances): {text: metal}."""
     layout = db.Layout()
@@ -56,15 +67,13 @@ def test_injected_level_wires_each_stage_as_the_stack_netlist_does(tmp_path):
 
 
 def test_design_without_ties_builds_no_level_cell(tmp_path):
-    written = {path.name for path in compile_cells(PAPER, tmp_path)}
-    assert not {name for name in written if name.startswith("tub_level")}
+    built = {path.name for path in compile_cells(PAPER, tmp_path)}
+    assert not {name for name in built if name.startswith("tub_level")}
 
 
 def test_ties_without_injection_build_the_plain_level_only(tmp_path):
-    design = tmp_path / "wakeclk.toml"
-    design.write_text(without_injection(TIE.read_text()))
-    written = {path.name for path in compile_cells(design, tmp_path)}
-    assert "tub_level.gds" in written and "tub_level_inj.gds" not in written
+    built = {path.name for path in compile_cells(written(tmp_path, without_injection(TIE.read_text())), tmp_path)}
+    assert "tub_level.gds" in built and "tub_level_inj.gds" not in built
 
 
 def sized(tmp_path, injected=True, **sizes):
@@ -72,9 +81,7 @@ def sized(tmp_path, injected=True, **sizes):
     text = TIE.read_text() if injected else without_injection(TIE.read_text())
     for key, value in sizes.items():
         text = re.sub(rf"^{key} = .*$", f"{key} = {value}", text, count=1, flags=re.M)
-    design = tmp_path / "wakeclk.toml"
-    design.write_text(text)
-    return design
+    return written(tmp_path, text)
 
 
 # an 18.24 um row, and a 6.85 um row of four fingers, each a candidate of the sizing
@@ -84,17 +91,13 @@ FINGERS = {"wp_um": 10.4, "wn_um": 4.8, "nfp": 4, "nfn": 4}
 
 @pytest.mark.parametrize("sizes", [{}, TALL, FINGERS], ids=["tied_point", "tall_row", "four_fingers"])
 def test_level_cells_carry_every_port_label_on_metal(tmp_path, sizes):
-    written = {path.name for path in compile_cells(sized(tmp_path, **sizes), tmp_path)}
-    assert {"tub_level.gds", "tub_level.spice", "tub_level_inj.gds", "tub_level_inj.spice"} <= written
+    built = {path.name for path in compile_cells(sized(tmp_path, **sizes), tmp_path)}
+    assert {"tub_level.gds", "tub_level.spice", "tub_level_inj.gds", "tub_level_inj.spice"} <= built
     kit, folder = Kit(), tmp_path / "cells"
     assert set(top_labels(folder / "tub_level.gds", "tub_level", kit)) == LEVEL_PORTS
     injected = top_labels(folder / "tub_level_inj.gds", "tub_level_inj", kit)
     assert set(injected) == LEVEL_PORTS | D_N
     assert {injected[net] for net in D_N} == {"met2"}
-
-
-def without_injection(text: str) -> str:
-    return text.split("[cell.tub_inj]")[0]
 
 
 REFUSED = {
@@ -111,10 +114,8 @@ REFUSED = {
 
 @pytest.mark.parametrize("text, match", REFUSED.values(), ids=REFUSED.keys())
 def test_level_refuses_what_it_does_not_draw(tmp_path, text, match):
-    design = tmp_path / "wakeclk.toml"
-    design.write_text(text)
     with pytest.raises(LayoutError, match=match):
-        compile_cells(design, tmp_path)
+        compile_cells(written(tmp_path, text), tmp_path)
 
 
 def test_level_refuses_a_pfet_too_short_for_a_hop_beside_the_return_track(tmp_path):
