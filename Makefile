@@ -55,7 +55,7 @@ SIZE_SOURCES := specs/wakeclk.toml signoff/wakeclk.limits.toml $(filter-out src/
 size: $(DESIGN)
 
 # the cells whose wiring is the layout allowance ([layout] of specs/wakeclk.toml)
-LAYOUT_CELLS := tub_ring tub_ccap
+LAYOUT_CELLS := tub_level
 $(DESIGN): $(SIZE_SOURCES) | build/tables/done build/headroom/headroom.tsv $(LAYOUT_CELLS:%=build/extracted/%.spice)
 	$(TUB) size --spec specs/wakeclk.toml --corners tt,ss,ff --temps -40,27,85 -j $(JOBS)
 

@@ -232,7 +232,9 @@ def test_tub_size_fails_at_once_on_a_missing_extraction(tmp_path, capsys):
 
 def test_sizing_file_reads_its_own_extraction():
     layout = allowance.layout_of(load(ROOT / "specs" / "wakeclk.toml"))
-    assert layout.factor == 2.0 and [cell.netlist.name for cell in layout.cells] == ["tub_ring.spice", "tub_ccap.spice"]
+    assert layout.factor == 2.0 and [cell.netlist.name for cell in layout.cells] == ["tub_level.spice"]
+    # every ring node of the design point's level, each once
+    assert sorted(layout.cells[0].nets.values()) == sorted(f"c{c}_n{k}" for c in range(1, 5) for k in range(1, 4))
 
 
 # --- the search's model with the allowance
