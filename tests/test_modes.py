@@ -7,9 +7,8 @@ from tubrik.design import Design
 from tubrik.netlist.cells import tub_inj, tub_tie
 from tubrik.size.candidate import Inverter, Stack
 from tubrik.size.lock import Sample
-from tubrik.size.modes import (Candidate, ModesError, Outcome, Point, area_um2, candidate_of, devices, finalist_key,
-                               mim_pairs, phase_summary, random_start, ranking_key, sample_circuit, staggered_start,
-                               Setup)
+from tubrik.size.modes import (Candidate, ModesError, Outcome, Point, area_um2, candidate_of, devices, mim_pairs,
+                               phase_summary, random_start, ranking_key, sample_circuit, staggered_start, Setup)
 from tubrik.size.stack import (BiasPoint, Coupling, Injection, Mirror, StackError, Tie, mim_rules_um, mim_side_um,
                                stack_netlist)
 from tubrik.kit import Kit
@@ -231,20 +230,17 @@ def test_ranking_prefers_more_starts_in_phase_in_either_order(order):
     better = outcome("b", (True,) * 3, (True, True, True), fets=30)
     worse = outcome("a", (True,) * 3, (True, True, False), fets=3)
     pair = [better, worse] if order == 0 else [worse, better]
-    screen = Point("tt", 27, 10.0)
-    assert sorted(pair, key=lambda item: ranking_key(item, screen))[0] is better
-    assert sorted(pair, key=lambda item: finalist_key(item, (("tt", 27),), (3.0, 10.0)))[0] is better
+    assert sorted(pair, key=lambda item: ranking_key(item, (("tt", 27),), (3.0, 10.0)))[0] is better
 
 
 @pytest.mark.parametrize("order", [0, 1])
 def test_ties_broken_by_power_ups_then_devices_in_either_order(order):
-    screen = Point("tt", 27, 10.0)
     stalled = outcome("a", (True,) * 3, (True,) * 3, ups=(True, False, True), fets=3)
     started = outcome("b", (True,) * 3, (True,) * 3, fets=30)
     fewer = outcome("c", (True,) * 3, (True,) * 3, fets=20)
     items = [stalled, started, fewer] if order == 0 else [fewer, started, stalled]
-    assert [item.candidate.name for item in sorted(items, key=lambda item: ranking_key(item, screen))] == \
-        ["c", "b", "a"]
+    assert [item.candidate.name for item in sorted(items, key=lambda item: ranking_key(item, (("tt", 27),),
+                                                                                     (3.0, 10.0)))] == ["c", "b", "a"]
 
 
 def test_level_two_phase_over_the_samples_in_phase():
@@ -284,6 +280,9 @@ def test_coupling_load_scales_with_what_is_drawn(models):
     assert one_f < both_f < 2 * one_f
 
 
+ONE_LEVEL = ["chain10", "chain20", "chain40", "loop20", "ties_l015", "ties_l05", "ties_chain20"]
+
+
 def test_one_level_stack_passes_over_the_injection_candidates():
     from conftest import ROOT
     from tubrik.size.modes import candidates
@@ -291,10 +290,40 @@ def test_one_level_stack_passes_over_the_injection_candidates():
     spec = load(ROOT / "specs" / "wakeclk.toml")
     said = []
     names = [candidate.name for candidate in candidates(spec, Stack(1, 4, 3, INV, "dnw"), said.append)]
-    assert names and not any(name.startswith("inj") for name in names)
+    assert names == ONE_LEVEL
     assert "inj_every (injection runs between levels: a stack of one level has none)" in said[0]
     everything = [candidate.name for candidate in candidates(spec, BASE, said.append)]
-    assert set(names) < set(everything) and len(said) == 1
+    # two levels carry the injection, and no loop
+    assert set(names) - {"loop20"} < set(everything) and "loop20" not in everything
+    assert "loop20 (a loop closes the chain of one level's rings" in said[1] and len(said) == 2
+
+
+def test_the_sizing_file_parses_the_one_level_candidates():
+    from conftest import ROOT
+    from tubrik.size.modes import candidates
+    from tubrik.size.spec import load
+    one = Stack(1, 4, 3, INV, "substrate")
+    found = {item.name: item.coupling for item in candidates(load(ROOT / "specs" / "wakeclk.toml"), one, print)}
+    chain = ((1, 2), (2, 3), (3, 4))
+    assert [(found[name].pairs, found[name].cap_ff) for name in ("chain10", "chain20", "chain40")] == \
+        [(chain, 10.0), (chain, 20.0), (chain, 40.0)]
+    assert found["loop20"].pairs == (*chain, (4, 1)) and found["loop20"].tie is None
+    assert found["ties_l015"].pairs == () and found["ties_l015"].tie == Tie("tgate", 0.42, 0.15)
+    assert found["ties_l05"].tie == Tie("tgate", 0.42, 0.5)
+    assert found["ties_chain20"].pairs == chain and found["ties_chain20"].tie == Tie("tgate", 0.42, 0.15)
+    # the weaker tie netlists at L 0.5 between rings 1-2, 2-3 and 3-4 at every stage
+    text = stack_netlist(one, found["ties_l05"], (0.6,), 2e-7)
+    assert sorted(cards(text, "XT")) == sorted(f"XT{a}_{a + 1}_{j}" for a in (1, 2, 3) for j in (1, 2, 3))
+    assert re.search(r"^XMN A VDD B NB sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ", text, re.M)
+
+
+def test_the_sizing_file_draws_random_starts_and_power_ups_at_three_corners():
+    from conftest import ROOT
+    from tubrik.size.modes import corner_list
+    from tubrik.size.spec import load
+    spec = load(ROOT / "specs" / "wakeclk.toml")
+    assert corner_list(spec, "random") == (("tt", 27), ("ss", -40), ("ff", 85))
+    assert corner_list(spec, "power_ups") == (("tt", 27), ("ss", -40), ("ff", 85))
 
 
 def test_no_candidate_for_the_stack_fails(tmp_path):
@@ -308,3 +337,201 @@ def test_no_candidate_for_the_stack_fails(tmp_path):
                     'direction = "up", scale = 1.0, cap_ff = 20.0, dc = "pfet", dc_w_um = 0.42, dc_l_um = 1.0}\n')
     with pytest.raises(ModesError, match="none fits a 1 x 4 stack"):
         candidates(load(path), Stack(1, 4, 3, INV, "dnw"), print)
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# The loop of MIMs
+
+
+def test_loop_closes_the_chain_of_one_level():
+    assert mim_pairs(Stack(1, 4, 3, INV, "dnw"), "loop") == ((1, 2), (2, 3), (3, 4), (4, 1))
+    assert mim_pairs(Stack(1, 3, 3, INV, "dnw"), "loop") == ((1, 2), (2, 3), (3, 1))
+    assert mim_pairs(Stack(1, 4, 3, INV, "dnw"), "grid") == ((1, 2), (2, 3), (3, 4))
+
+
+@pytest.mark.parametrize("levels, columns", [(1, 2), (1, 1), (2, 2), (2, 4)])
+def test_loop_refused_where_it_closes_nothing_or_spans_levels(levels, columns):
+    with pytest.raises(ModesError, match="a loop closes the chain of one level's rings"):
+        mim_pairs(Stack(levels, columns, 3, INV, "dnw"), "loop")
+
+
+def test_loop_puts_one_bottom_plate_on_every_ring():
+    one = Stack(1, 4, 3, INV, "substrate")
+    text = stack_netlist(one, candidate_of({"name": "l", "mims": "loop", "mim_ff": 20.0}, one, "test").coupling,
+                         (0.6,), 2e-7)
+    plates = [line.split()[1] for line in text.splitlines() if line.startswith("CB")]
+    assert sorted(plates) == sorted(f"r{ring}_n{stage}" for ring in (1, 2, 3, 4) for stage in (1, 2, 3))
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# The layout allowance on every ring node of the study's decks
+
+
+ALLOWANCE_FF = 10.8
+ONE = Stack(1, 4, 3, INV, "substrate")
+LS_LOAD = "* the level shifter's input pair on ls_in = r1_n1\nCls_in r1_n1 0 0.7f"
+
+
+def one_level_setup(tmp_path, allowance_ff=ALLOWANCE_FF):
+    return Setup(ONE, Mirror(4.0, 1.0, 8), LS_LOAD, 200, 40, tmp_path, Kit(), allowance_ff=allowance_ff)
+
+
+def chain_ties():
+    return candidate_of({"name": "c", "mims": "grid", "mim_ff": 20.0, "tie": TIE}, ONE, "test").coupling
+
+
+def test_random_start_and_power_up_decks_carry_the_allowance_and_ls_in(tmp_path):
+    from tubrik.size.allowance import check_load
+    bias = BiasPoint(1e-6, 10.0, (0.7,), 0.0, 0.0, 3, tmp_path, 1.0)
+    setup = one_level_setup(tmp_path)
+    drawn = sample_circuit(setup, ONE, chain_ties(), Point("ff", 85, 10.0), bias, True,
+                           random_start(ONE, chain_ties(), (0.7,), 5))
+    up = sample_circuit(setup, ONE, chain_ties(), Point("ss", -40, 3.0), bias, False, None)
+    fault = sample_circuit(setup, ONE, chain_ties(), Point("tt", 27, 10.0), bias, False, None, True)
+    for text in (drawn, up, fault):
+        check_load(text, ONE, ALLOWANCE_FF, "test")
+        assert "Clay_r4_n3 r4_n3 0 10.8f" in text and "Cls_in r1_n1 0 0.7f" in text
+
+
+def test_a_deck_without_the_allowance_fails(tmp_path):
+    from tubrik.size.allowance import AllowanceError, check_load
+    bias = BiasPoint(1e-6, 10.0, (0.7,), 0.0, 0.0, 3, tmp_path, 1.0)
+    bare = sample_circuit(one_level_setup(tmp_path, 0.0), ONE, chain_ties(), Point("tt", 27, 10.0), bias, False, None)
+    with pytest.raises(AllowanceError, match="r1_n1 carries no F"):
+        check_load(bare, ONE, ALLOWANCE_FF, "bare")
+    full = sample_circuit(one_level_setup(tmp_path), ONE, chain_ties(), Point("tt", 27, 10.0), bias, False, None)
+    # one node left bare, half the value on every node, and a node loaded twice
+    with pytest.raises(AllowanceError, match="r3_n2 carries no F"):
+        check_load(full.replace("Clay_r3_n2 r3_n2 0 10.8f\n", ""), ONE, ALLOWANCE_FF, "one bare")
+    with pytest.raises(AllowanceError, match="not one capacitor of 21.6 fF"):
+        check_load(full, ONE, 2 * ALLOWANCE_FF, "half")
+    with pytest.raises(AllowanceError, match="r2_n1 carries"):
+        check_load(full + "Clay_r2_n1 r2_n1 0 10.8f\n", ONE, ALLOWANCE_FF, "twice")
+
+
+def fake_search(folder, text):
+    """The bias search's deck kept as ngspice would be given it, and its figures as it would print them."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(text)
+    return "bias_ua = 1.1\nf_mhz = 10.0\ndrift_pct = 0.01\nspread_pct = 0.02\nsteps = 3\nrail1_v = 0.7\n"
+
+
+def test_the_bias_search_deck_of_the_study_carries_the_allowance(tmp_path, monkeypatch):
+    from tubrik.size import stack as stack_deck
+    from tubrik.size.allowance import AllowanceError
+    from tubrik.size.modes import Runner
+    monkeypatch.setattr(stack_deck, "run_deck", fake_search)
+    point = Point("tt", 27, 10.0)
+    candidate = Candidate("c", "substrate", chain_ties())
+    found = Outcome(candidate, ONE)
+    Runner(one_level_setup(tmp_path), 1, lambda text: None).biases([found], [point])
+    deck = (tmp_path / "c" / point.folder / "bias" / "deck.sp").read_text()
+    assert found.biases[point].bias_ua == pytest.approx(1.1)
+    assert deck.count("Clay_") == 12 and "Cls_in r1_n1 0 0.7f" in deck
+    # the study's own check stops a bias search whose deck came out bare
+    monkeypatch.setattr("tubrik.size.modes.study_load", lambda setup, stack: setup.load)
+    with pytest.raises(AllowanceError, match="ring node r1_n1 carries no F"):
+        Runner(one_level_setup(tmp_path / "bare"), 1, lambda text: None).biases([Outcome(candidate, ONE)], [point])
+
+
+def test_a_run_kept_from_bare_nodes_is_not_read_again(tmp_path):
+    from tubrik.size.lock import kept_log
+    bias = BiasPoint(1e-6, 10.0, (0.7,), 0.0, 0.0, 3, tmp_path, 1.0)
+    start = random_start(ONE, chain_ties(), (0.7,), 5)
+    bare = sample_circuit(one_level_setup(tmp_path, 0.0), ONE, chain_ties(), Point("tt", 27, 10.0), bias, True, start)
+    loaded = sample_circuit(one_level_setup(tmp_path), ONE, chain_ties(), Point("tt", 27, 10.0), bias, True, start)
+    (tmp_path / "net.cir").write_text(bare)
+    (tmp_path / "deck.sp").write_text("deck")
+    (tmp_path / "run.log").write_text("a finished run")
+    assert kept_log(tmp_path, bare, "deck") == "a finished run"
+    assert kept_log(tmp_path, loaded, "deck") is None
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# The study's runs, counted without ngspice
+
+
+def dry_study(tmp_path, monkeypatch, spec_path=None):
+    """The study on the sizing file with every bias and run faked: each bias found, each run in phase; returns the
+    result and every run asked for as (stage, candidate, kind, point, key)."""
+    from conftest import ROOT
+    from tubrik.size import modes
+    from tubrik.size.spec import load
+    asked = []
+
+    def biases(self, outcomes, points):
+        for item in outcomes:
+            for point in points:
+                item.biases.setdefault(point, BiasPoint(1e-6 * point.target_mhz, point.target_mhz, (0.7,), 0.0, 0.0,
+                                                        3, tmp_path, 1.0))
+
+    def runs(self, work, what):
+        for item, kind, point, key, *_ in work:
+            asked.append((what, item.candidate.name, kind, point, key))
+            done = sample(key if kind == "random" else 1, True, (0.0, 0.0, 0.0))
+            if kind == "random":
+                item.random.setdefault(point, {})[key] = done
+            elif kind == "power_up":
+                item.power_ups[point] = done
+            elif kind == "fault":
+                item.faults[point] = done
+            else:
+                item.staggered[(point, key)] = done
+
+    monkeypatch.setattr(modes.Runner, "biases", biases)
+    monkeypatch.setattr(modes.Runner, "runs", runs)
+    spec = load(spec_path or ROOT / "specs" / "wakeclk.toml")
+    return modes.study(spec, ONE, Mirror(4.0, 1.0, 8), LS_LOAD, tmp_path, 1, lambda text: None), asked
+
+
+def test_the_screen_draws_thirty_starts_at_each_corner_at_both_biases(tmp_path, monkeypatch):
+    result, asked = dry_study(tmp_path, monkeypatch)
+    corners = (("tt", 27), ("ss", -40), ("ff", 85))
+    assert result.setup.allowance_ff > 0
+    for name in ONE_LEVEL:
+        screen = {(point, key) for what, who, kind, point, key in asked
+                  if what == "screen" and who == name and kind == "random"}
+        assert screen == {(Point(corner, temp, target), seed) for corner, temp in corners for target in (3.0, 10.0)
+                          for seed in range(1, 31)}
+    # the first finalist meets on 100 at each corner and both biases, every power-up in phase
+    chosen = [(point, key) for what, who, kind, point, key in asked if what == "chosen"]
+    assert len(chosen) == 3 * 2 * 70 and result.met and result.attempts[0].out_of_phase == {
+        corner: (100, 100) for corner in corners}
+    assert result.chosen.power_ups_in_phase() == (6, 6)
+    assert {kind for what, _, kind, _, _ in asked if what == "staggered starts"} == {"staggered"}
+
+
+def test_the_study_refuses_bare_nodes(tmp_path, monkeypatch):
+    from conftest import ROOT
+    text = (ROOT / "specs" / "wakeclk.toml").read_text().replace('"signoff/', f'"{ROOT}/signoff/')
+    text = re.sub(r"^node_ff = \S+", "node_ff = 0.0", text, flags=re.M)
+    text = re.sub(r"^node_ff_per_um = \S+", "node_ff_per_um = 0.0", text, flags=re.M)
+    path = tmp_path / "spec.toml"
+    path.write_text(text)
+    with pytest.raises(ModesError, match="leaves the study's nodes bare"):
+        dry_study(tmp_path, monkeypatch, path)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_equal_shares_rank_by_current_then_area_in_either_order(order):
+    def priced(name, bias_ua, area_um2, fets):
+        item = outcome(name, (True,) * 3, (True,) * 3, fets=fets)
+        item.biases[Point("tt", 27, 10.0)] = BiasPoint(bias_ua * 1e-6, 10.0, RAILS, 0.0, 0.0, 3, None, 1.0)
+        item.area_um2 = area_um2
+        return item
+    cheap, dear = priced("a", 0.85, 900.0, 40), priced("b", 0.94, 10.0, 2)
+    small, large = priced("c", 0.85, 10.0, 40), priced("d", 0.85, 11.0, 2)
+    items = [cheap, dear, small, large] if order == 0 else [large, small, dear, cheap]
+    ranked = sorted(items, key=lambda item: ranking_key(item, (("tt", 27),), (3.0, 10.0)))
+    assert [item.candidate.name for item in ranked] == ["c", "d", "a", "b"]
+
+
+def test_the_report_gives_each_random_corner_and_the_node_load(tmp_path, monkeypatch):
+    from types import SimpleNamespace
+    from tubrik.size.report import modes_section
+    result, _ = dry_study(tmp_path, monkeypatch)
+    text = "\n".join(modes_section(SimpleNamespace(modes=result)))
+    allowance = f"{result.setup.allowance_ff:.4g} fF"
+    assert f"layout allowance of {allowance} on every ring node" in text
+    assert " | ".join(f"in phase at both biases, {corner}" for corner in ("tt 27 C", "ss -40 C", "ff 85 C")) in text
+    assert "| chain10 | substrate | grid10f |" in text and "| 30 of 30 | 30 of 30 | 30 of 30 | 3 of 3 |" in text

@@ -304,6 +304,25 @@ def load_lines(allowance: dict[str, float], title: str) -> str:
     return "\n".join(lines)
 
 
+def check_load(text: str, stack: Stack, value_ff: float, where: str) -> None:
+    """Every ring node of a written deck carries its grounded allowance capacitor of value_ff, as load_lines writes
+    it; a node without one, with another value, or with two fails."""
+    if not value_ff > 0:
+        raise AllowanceError(f"{where}: an allowance of {value_ff!r} fF a ring node is none")
+    found: dict[str, list[float]] = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0].startswith("Clay_") and words[0] == f"Clay_{words[1]}" and words[2] == "0":
+            found.setdefault(words[1], []).append(spice_number(words[3], where))
+    for ring in range(1, stack.rings + 1):
+        for stage in range(1, stack.stages + 1):
+            name = node(ring, stage)
+            values = found.get(name, [])
+            if len(values) != 1 or abs(values[0] * 1e15 / value_ff - 1) > 1e-4:
+                raise AllowanceError(f"{where}: ring node {name} carries {values or 'no'} F of allowance, not one "
+                                     f"capacitor of {value_ff:.5g} fF")
+
+
 def uniform_ff(stack: Stack, value_ff: float) -> dict[str, float]:
     """The same allowance on every ring node: the search model's node_ff."""
     return {node(ring, stage): value_ff for ring in range(1, stack.rings + 1) for stage in range(1, stack.stages + 1)}

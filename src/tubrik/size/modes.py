@@ -11,6 +11,7 @@ from pathlib import Path
 from tubrik.devices.ngspice import in_parallel
 from tubrik.kit import NFET, PFET, Kit, KitError
 from tubrik.size import lock
+from tubrik.size.allowance import check_load, layout_of, load_lines, uniform_ff
 from tubrik.size.candidate import Inverter, Stack
 from tubrik.size.ring import node_parts_f
 from tubrik.size.lock import LockError, Sample
@@ -21,7 +22,7 @@ from tubrik.size.stack import (BiasPoint, Coupling, Injection, Mirror, StackErro
                                rings, shape_misfit, stack_netlist)
 
 COMMAND = "tubrik.size.modes"
-MIM_TOPOLOGIES = ("none", "grid", "tree", "levels")
+MIM_TOPOLOGIES = ("none", "grid", "tree", "levels", "loop")
 STAGGERED = ("columns", "levels", "quarter")
 # a run whose rings share a frequency within this share of the nominal one is in the nominal mode
 NEAR_NOMINAL = 0.2
@@ -48,12 +49,27 @@ class Candidate:
         return replace(base, bodies=self.bodies)
 
 
+def mims_misfit(stack: Stack, topology: str) -> str | None:
+    """Why the stack's shape cannot carry a MIM topology, or None."""
+    if topology == "loop" and (stack.levels != 1 or stack.columns < 3):
+        return (f"a loop closes the chain of one level's rings and needs three or more: a {stack.levels} x "
+                f"{stack.columns} stack has none")
+    return None
+
+
 def mim_pairs(stack: Stack, topology: str) -> tuple[tuple[int, int], ...]:
     """The ring pairs a MIM joins: every neighbour in a level and in a column (grid), the grid without the
-    closing pair (tree), or the rings of one column in neighbouring levels only (levels)."""
+    closing pair (tree), the rings of one column in neighbouring levels only (levels), or the rings of one level
+    in a closed ring, the last back to the first (loop)."""
     grid = Coupling.grid(1.0, stack).pairs
     if topology == "none":
         return ()
+    misfit = mims_misfit(stack, topology)
+    if misfit:
+        raise ModesError(misfit)
+    if topology == "loop":
+        # the closing MIM's bottom plate on ring 1, so that every ring carries one plate
+        return (*grid, (stack.columns, 1))
     if topology == "grid":
         return grid
     if topology == "levels":
@@ -120,7 +136,8 @@ def candidates(spec: Spec, base: Stack, log=print) -> list[Candidate]:
         raise SpecError(f"{spec.path} [modes]: no [[modes.candidate]]")
     found, passed = [], []
     for n, entry in enumerate(entries, 1):
-        reason = isinstance(entry, dict) and shape_misfit(base, "tie" in entry, "injection" in entry)
+        reason = isinstance(entry, dict) and (shape_misfit(base, "tie" in entry, "injection" in entry)
+                                              or mims_misfit(base, entry.get("mims", "none")))
         if reason:
             passed.append(f"{entry.get('name', n)} ({reason})")
             continue
@@ -220,8 +237,9 @@ class Point:
 
 @dataclass
 class Setup:
-    """What every run of the study shares: the feed, the level shifter's load, the settle and window, and the
-    corners of the power-ups (nominal devices) and of the random starts (with mismatch; the first is the screen's)."""
+    """What every run of the study shares: the feed, the level shifter's load, the settle and window, the corners
+    of the power-ups (nominal devices) and of the random starts (with mismatch), and the layout allowance on every
+    ring node, fF (none where 0, as in the budget probe's runs)."""
     base: Stack
     mirror: Mirror
     load: str
@@ -233,6 +251,16 @@ class Setup:
     power_ups: tuple = (("tt", 27), ("ss", -40), ("ff", 85))
     random: tuple = (("tt", 27), ("ss", -40))
     staggered: tuple = STAGGERED
+    allowance_ff: float = 0.0
+
+
+def study_load(setup: Setup, stack: Stack) -> str:
+    """The load on the study's ring nodes: ls_in's, then the allowance on every ring node."""
+    if not setup.allowance_ff:
+        return setup.load
+    return "\n".join([setup.load, load_lines(uniform_ff(stack, setup.allowance_ff),
+                                             f"the search model's layout allowance, {setup.allowance_ff:.4g} fF "
+                                             f"a ring node")])
 
 
 def corner_list(spec: Spec, key: str) -> tuple:
@@ -334,7 +362,7 @@ def sample_circuit(setup: Setup, stack: Stack, coupling: Coupling, point: Point,
     try:
         head = deck_head(setup.kit, section, point.temp_c, title)
         body = stack_netlist(stack, coupling, bias.rail_v, bias.bias_a, point.corner, setup.kit, COMMAND, "same",
-                             setup.load, mirror=setup.mirror, vdd_v=setup.vdd_v,
+                             study_load(setup, stack), mirror=setup.mirror, vdd_v=setup.vdd_v,
                              ramp_s=RAMP_S if start is None else 0.0, ic=start if start is not None else {},
                              ring3_least=ring3_least)
     except (StackError, KitError) as error:
@@ -464,22 +492,17 @@ def centre_deg(outcome: Outcome, point: Point) -> float:
     return abs(summary[0]) if summary else 180.0
 
 
-def ranking_key(outcome: Outcome, screen: Point) -> tuple:
-    """Most in phase from random starts at the screen's point, then most power-ups in phase, then level 2's phase
-    nearest level 1's, then fewest devices."""
-    locked, count = outcome.seeds_in_phase(screen.corner, screen.temp_c, (screen.target_mhz,))
-    ups, total = outcome.power_ups_in_phase()
-    return (-(locked / count if count else 0.0), -(ups / total if total else 0.0), round(centre_deg(outcome, screen)),
-            outcome.device_count, outcome.candidate.name)
-
-
-def finalist_key(outcome: Outcome, corners: tuple, targets: tuple) -> tuple:
-    """The lower share of the corners at both biases, their sum, power-ups, level 2's phase, fewest devices."""
+def ranking_key(outcome: Outcome, corners: tuple, targets: tuple) -> tuple:
+    """The least in-phase share of the random corners at both biases, then their sum, then power-ups in phase,
+    level 2's phase nearest level 1's, the least stack current for the high target at the first random corner,
+    the least gate and plate area, fewest devices."""
     shares = [outcome.share(corner, temp, targets) or 0.0 for corner, temp in corners]
     ups, total = outcome.power_ups_in_phase()
-    screen = Point(*corners[0], targets[-1])
-    return (-min(shares), -sum(shares), -(ups / total if total else 0.0), round(centre_deg(outcome, screen)),
-            outcome.device_count, outcome.candidate.name)
+    first = Point(*corners[0], targets[-1])
+    bias = outcome.biases.get(first)
+    return (-min(shares), -sum(shares), -(ups / total if total else 0.0), round(centre_deg(outcome, first)),
+            math.inf if bias is None else round(bias.bias_ua, 6), round(outcome.area_um2, 3), outcome.device_count,
+            outcome.candidate.name)
 
 
 # ---------------------------------------------------------------------------------------------------------------
@@ -499,10 +522,13 @@ class Runner:
             outcome, point = item
             folder = self.setup.out / outcome.candidate.name / point.folder / "bias"
             try:
-                return bias_for_mhz(outcome.stack, outcome.candidate.coupling, point.target_mhz, point.corner,
-                                    point.temp_c, folder, kit=self.setup.kit, command=COMMAND, load=self.setup.load)
+                found = bias_for_mhz(outcome.stack, outcome.candidate.coupling, point.target_mhz, point.corner,
+                                     point.temp_c, folder, kit=self.setup.kit, command=COMMAND,
+                                     load=study_load(self.setup, outcome.stack))
             except StackError as error:
                 raise ModesError(str(error)) from None
+            self.check((folder / "deck.sp").read_text(), outcome.stack, str(folder / "deck.sp"))
+            return found
 
         for done, item, result, error, seconds in in_parallel(one, work, self.jobs, ModesError):
             outcome, point = item
@@ -517,6 +543,12 @@ class Runner:
             raise ModesError("no candidate reached its biases: " + "; ".join(
                 f"{outcome.candidate.name}: {outcome.failed}" for outcome in outcomes))
 
+    def check(self, text: str, stack: Stack, where: str) -> None:
+        """A deck of the study carries the allowance on every ring node; a bare node stops the study
+        (AllowanceError, which in_parallel does not take for a failed run)."""
+        if self.setup.allowance_ff:
+            check_load(text, stack, self.setup.allowance_ff, where)
+
     def runs(self, work: list, what: str) -> None:
         """work: (outcome, kind, point, key, start, mc, ring3_least); kind random, power_up, fault or staggered."""
         def one(item):
@@ -526,6 +558,7 @@ class Runner:
             circuit = sample_circuit(self.setup, outcome.stack, outcome.candidate.coupling, point, bias, mc, start,
                                      least)
             seed = key if kind == "random" else 1
+            self.check(circuit, outcome.stack, str(folder))
             return run_one(self.setup, folder, circuit, outcome.stack, bias, seed)
 
         failures = []
@@ -565,8 +598,10 @@ class Runner:
 
 def study(spec: Spec, base: Stack, mirror: Mirror, load: str, out: Path, jobs: int, log=print,
           kit: Kit | None = None) -> ModesResult:
-    """Screen every candidate, take the finalists to ss -40 C and both biases, check them in turn on the full
-    count until one has no sample out of phase and every power-up in phase, then the staggered starts on it."""
+    """Screen every candidate on random starts at every random corner and both biases, check the finalists in
+    turn on the full count until one has no sample out of phase and every power-up in phase, then the staggered
+    starts on it. Every deck carries on each ring node the search model's layout allowance for the base's inverter
+    beside ls_in's load."""
     began = time.monotonic()
     kit = kit or Kit()
     screen = spec.number("modes", "screen_samples", int, 1)
@@ -574,10 +609,14 @@ def study(spec: Spec, base: Stack, mirror: Mirror, load: str, out: Path, jobs: i
     seed0 = spec.number("modes", "seed", int, 0)
     finalists_n = spec.number("modes", "finalists", int, 1)
     attempts_n = spec.number("modes", "attempts", int, 1)
+    allowance_ff = layout_of(spec).model_ff(base.inverter)
+    if not allowance_ff > 0:
+        raise ModesError(f"{spec.path} [layout]: an allowance of {allowance_ff:g} fF a ring node leaves the study's "
+                         f"nodes bare")
     setup = Setup(base, mirror, load, spec.number("modes", "settle_periods", int, 1),
                   spec.number("modes", "window_periods", int, 20), Path(out), kit, spec.limits.vdd_v,
                   corner_list(spec, "power_ups"), corner_list(spec, "random"),
-                  spec.choices("modes", "staggered", str, STAGGERED))
+                  spec.choices("modes", "staggered", str, STAGGERED), allowance_ff)
     targets = (spec.number("targets", "f_low_mhz"), spec.number("targets", "f_high_mhz"))
     high = targets[-1]
     outcomes = []
@@ -589,13 +628,13 @@ def study(spec: Spec, base: Stack, mirror: Mirror, load: str, out: Path, jobs: i
         except (StackError, KitError) as error:
             raise ModesError(f"candidate {candidate.name}: {error}") from None
     runner = Runner(setup, jobs, log)
-    screen_point = Point(*setup.random[0], high)
+    random_points = [Point(corner, temp, target) for corner, temp in setup.random for target in targets]
 
-    # SCREEN: random starts at the first random corner at the high target, power-ups, the ring-3 fault
+    # SCREEN: random starts at every random corner at both biases, power-ups at the high target, the ring-3 fault
     up_points = [Point(corner, temp, high) for corner, temp in setup.power_ups]
-    log(f"start modes: screening {len(outcomes)} candidates")
-    runner.biases(outcomes, list(dict.fromkeys([screen_point, *up_points])))
-    work = runner.random_work(outcomes, [screen_point], range(seed0, seed0 + screen))
+    log(f"start modes: screening {len(outcomes)} candidates, {allowance_ff:.4g} fF of allowance on every ring node")
+    runner.biases(outcomes, list(dict.fromkeys([*random_points, *up_points])))
+    work = runner.random_work(outcomes, random_points, range(seed0, seed0 + screen))
     for outcome in outcomes:
         if outcome.failed:
             continue
@@ -603,15 +642,14 @@ def study(spec: Spec, base: Stack, mirror: Mirror, load: str, out: Path, jobs: i
         work.append((outcome, "fault", Point("tt", 27, high), "ring3", None, False, True))
     runner.runs(work, "screen")
 
-    # FINALISTS: both biases at every random corner, power-ups at both biases
+    # FINALISTS: power-ups and the fault at both biases
     ranked = sorted((outcome for outcome in outcomes if not outcome.failed),
-                    key=lambda outcome: ranking_key(outcome, screen_point))
+                    key=lambda outcome: ranking_key(outcome, setup.random, targets))
     finalists = ranked[:finalists_n]
     log("start modes: finalists " + ", ".join(outcome.candidate.name for outcome in finalists))
     up_points = [Point(corner, temp, target) for corner, temp in setup.power_ups for target in targets]
-    random_points = [Point(corner, temp, target) for corner, temp in setup.random for target in targets]
-    runner.biases(finalists, list(dict.fromkeys([*up_points, *random_points])))
-    work = runner.random_work(finalists, random_points, range(seed0, seed0 + screen))
+    runner.biases(finalists, up_points)
+    work = []
     for outcome in finalists:
         if outcome.failed:
             continue
@@ -623,7 +661,7 @@ def study(spec: Spec, base: Stack, mirror: Mirror, load: str, out: Path, jobs: i
 
     # THE CHOSEN POINT: the full count at every random corner and both biases, finalists in turn
     order = sorted((outcome for outcome in finalists if not outcome.failed),
-                   key=lambda outcome: finalist_key(outcome, setup.random, targets))
+                   key=lambda outcome: ranking_key(outcome, setup.random, targets))
     if not order:
         raise ModesError("no finalist reached its biases: " + "; ".join(
             f"{outcome.candidate.name}: {outcome.failed}" for outcome in finalists))
@@ -651,12 +689,11 @@ def study(spec: Spec, base: Stack, mirror: Mirror, load: str, out: Path, jobs: i
                   staggered_start(chosen.stack, chosen.candidate.coupling, rail_v, kind), False, False)
                  for kind in setup.staggered]
     if chosen.candidate.coupling.injection is not None:
-        work = []
         for point in up_points:
             rail_v = chosen.biases[point].rail_v
             work.append((chosen, "staggered", point, "inputs_low",
                          staggered_start(chosen.stack, chosen.candidate.coupling, rail_v, "inputs_low"), False, False))
-        runner.runs(work, "inputs a level low")
+    runner.runs(work, "staggered starts")
     return ModesResult(outcomes, finalists, attempts, chosen, best.met, targets,
                        {"screen": screen, "chosen": full, "seed": seed0}, time.monotonic() - began, setup)
 

@@ -287,13 +287,14 @@ def modes_section(result) -> list[str]:
     found = result.modes
     setup = found.setup
     low, high = found.targets
-    screen = Point(*setup.random[0], high)
     corners = ", ".join(f"{corner} {temp} C" for corner, temp in setup.random)
     ups = ", ".join(f"{corner} {temp} C" for corner, temp in setup.power_ups)
     lines = ["### Start modes and the coupling", "",
              f"Every candidate couples the chosen ring sizing ({found.chosen.stack.inverter.name}, "
              f"{found.chosen.stack.levels} x {found.chosen.stack.columns}) and is fed as the block feeds it, by "
-             "tub_mirror from VDD, with the level shifter's input on ls_in (tubrik.size.modes, build/size/modes). A "
+             "tub_mirror from VDD, with the level shifter's input on ls_in and the search model's layout allowance "
+             f"of {setup.allowance_ff:.4g} fF on every ring node, in every run and bias search of the study "
+             "(tubrik.size.modes, build/size/modes). A "
              "random start puts node 1 of every ring and every injecting input at a level drawn between its rails "
              "from the sample's seed, the rails at the bias search's levels, the kit's mismatch on. A power-up "
              "ramps VDD in 1 us from every node at 0 V with nominal devices. Each run settles "
@@ -301,16 +302,22 @@ def modes_section(result) -> list[str]:
              "means every ring's period within 0.5 % of the others and node 1 of every ring within 30 degrees of "
              "ring 1's (tubrik.size.lock). A sample is in phase only where it is at both biases. Seeds start at "
              f"{found.samples['seed']}. The ring-3 fault puts the first inverter of ring 3 at the kit's least "
-             f"widths, from a power-up at tt 27 C. Screen: {found.samples['screen']} random starts at "
-             f"{screen.label}, power-ups at {ups} at {high:g} MHz. The coupling's load shows in the stack current "
-             "that each candidate needs for the target; the area counts gates and MIM plates, not spacing or "
-             "wiring.", "",
+             f"widths, from a power-up at tt 27 C. Screen: {found.samples['screen']} random starts at each of "
+             f"{corners}, each scored at {low:g} and {high:g} MHz, and power-ups at {ups} at {high:g} MHz. "
+             "Candidates rank by the least share in phase over the random corners, then by power-ups in phase, "
+             "level 2's phase nearest level 1's where there is a level 2, the stack current for "
+             f"{high:g} MHz at {setup.random[0][0]} {setup.random[0][1]} C and the area. The coupling's load shows "
+             "in the stack current that each candidate needs for the target; the area counts gates and MIM plates, "
+             "not spacing or wiring.", "",
              "| candidate | bodies | coupling | devices (FETs, MIMs, resistors) | gate and plate area um2 | "
-             f"stack uA for {high:g} MHz, tt 27 C | in phase, random, {screen.label} | power-ups in phase | "
-             "level 2 phase deg, median (range) | ring-3 fault at tt 27 C, 10 MHz |",
-             "|---|---|---|---|---|---|---|---|---|---|"]
+             f"stack uA for {high:g} MHz, tt 27 C | "
+             + " | ".join(f"in phase at both biases, {corner} {temp} C" for corner, temp in setup.random)
+             + f" | power-ups in phase | level 2 phase deg, median (range) | ring-3 fault at tt 27 C, {high:g} MHz |",
+             "|---|---|---|---|---|---|" + "---|" * (len(setup.random) + 3)]
     for outcome in found.outcomes:
-        locked, count = outcome.seeds_in_phase(screen.corner, screen.temp_c, (high,))
+        shares = " | ".join("{} of {}".format(*outcome.seeds_in_phase(corner, temp, found.targets))
+                            for corner, temp in setup.random)
+        first = Point(*setup.random[0], high)
         ups_in, ups_all = outcome.power_ups_in_phase()
         bias = outcome.biases.get(Point("tt", 27, high))
         fault = outcome.faults.get(Point("tt", 27, high))
@@ -320,14 +327,15 @@ def modes_section(result) -> list[str]:
         if outcome.failed:
             lines.append(f"| {outcome.candidate.name} | {outcome.candidate.bodies} | "
                          f"{outcome.candidate.coupling.name} | {device['fets']}, {device['mims']}, "
-                         f"{device['resistors']} | {outcome.area_um2:.0f} | failed: {outcome.failed} | | | | |")
+                         f"{device['resistors']} | {outcome.area_um2:.0f} | failed: {outcome.failed} |"
+                         + " |" * (len(setup.random) + 3))
             continue
         lines.append(f"| {outcome.candidate.name} | {outcome.candidate.bodies} | {outcome.candidate.coupling.name} | "
                      f"{device['fets']}, {device['mims']}, {device['resistors']} | {outcome.area_um2:.0f} | "
-                     f"{'-' if bias is None else f'{bias.bias_ua:.4f}'} | {locked} of {count} | "
-                     f"{ups_in} of {ups_all} | {_phase(phase_summary(outcome, screen))} | {caught} |")
-    lines += ["", f"Finalists, {found.samples['screen']} random starts at {corners}, each scored at {low:g} and "
-              f"{high:g} MHz, and power-ups at both biases:", "",
+                     f"{'-' if bias is None else f'{bias.bias_ua:.4f}'} | {shares} | "
+                     f"{ups_in} of {ups_all} | {_phase(phase_summary(outcome, first))} | {caught} |")
+    lines += ["", f"Finalists, {found.samples['screen']} random starts at each of {corners}, each scored at {low:g} "
+              f"and {high:g} MHz, and power-ups and the ring-3 fault at both biases:", "",
               "| finalist | " + " | ".join(f"in phase at both biases, {corner} {temp} C" for corner, temp in
                                              setup.random) + " | power-ups in phase | ring-3 fault at 3 and 10 MHz |",
               "|---|" + "---|" * (len(setup.random) + 2)]
@@ -379,7 +387,8 @@ def modes_section(result) -> list[str]:
     else:
         lines.append("None.")
     lines += ["", "Every other run that did not end in phase: a slow mode, rings apart, or rings stopped, with the "
-              "mode in the window after the settle (phases of rings 2 on against ring 1, degrees; a ring with fewer "
+              f"mode in the window after the settle, every run with {setup.allowance_ff:.4g} fF of allowance on each "
+              "ring node and ls_in's load (phases of rings 2 on against ring 1, degrees; a ring with fewer "
               "than 10 periods in the window runs slower than a quarter of the nominal frequency or not at all). "
               "Each was still there after the whole settle, so none of these decayed within the lock bench's "
               "settle window; a mode that decays within it ends in phase and is not listed:", ""]

@@ -322,9 +322,16 @@ def run(spec: Spec, command: str, tables: Path, headroom: Path, out: Path, jobs:
     load_f = modes.coupling_load_f(models, stack, coupling, "tt", 27, ring_v)
     log(f"the chosen coupling {found.chosen.candidate.name}: bodies {stack.bodies}, {load_f * 1e15:.3g} fF a node")
     shares = [found.chosen.share(corner, temp_c, found.targets) for corner, temp_c in found.setup.random]
+    topology = coupling.topology if coupling.pairs else pick.candidate.topology
+    if topology == "loop":
+        # the search's models know no loop: it is judged as the chain it closes, which carries the same one bottom
+        # plate a ring and the smaller lock range; the simulated share stands for the lock yield
+        topology = "chain"
+    if coupling.pairs and topology not in judge.calibration.beta:
+        raise SizingError(f"the chosen coupling {found.chosen.candidate.name} is judged as a {topology} of MIMs, and "
+                          f"the sizing file's [search] topology calibrated none ({', '.join(judge.calibration.beta)})")
     pick = judge.evaluate(replace(pick.candidate, stack=stack, coupling_ff=coupling.cap_ff if coupling.pairs else 0.0,
-                                  topology=coupling.topology if coupling.pairs else pick.candidate.topology,
-                                  load_f=load_f, lock_share=min(shares)))
+                                  topology=topology, load_f=load_f, lock_share=min(shares)))
     began = time.monotonic()
     check = model_check(models, spec, pick, out, found.chosen.candidate.coupling, layout, wiring)
     timings["model check"] = time.monotonic() - began
