@@ -52,8 +52,8 @@ class Candidate:
 def mims_misfit(stack: Stack, topology: str) -> str | None:
     """Why the stack's shape cannot carry a MIM topology, or None."""
     if topology == "loop" and (stack.levels != 1 or stack.columns < 3):
-        return (f"a loop closes the chain of one level's rings and needs three or more: a {stack.levels} x "
-                f"{stack.columns} stack has none")
+        return (f"a loop closes the chain of one level's rings, three or more of them: a {stack.levels} x "
+                f"{stack.columns} stack has no such level")
     return None
 
 
@@ -249,7 +249,7 @@ class Setup:
     kit: Kit
     vdd_v: float = 1.8
     power_ups: tuple = (("tt", 27), ("ss", -40), ("ff", 85))
-    random: tuple = (("tt", 27), ("ss", -40))
+    random: tuple = (("tt", 27), ("ss", -40), ("ff", 85))
     staggered: tuple = STAGGERED
     allowance_ff: float = 0.0
 
