@@ -194,3 +194,29 @@ def test_circuit_without_injection_needs_no_injecting_cell():
     assert CELLS.count("XMN Y X BOT NB") == 1
     with pytest.raises(BudgetError, match="tub_inj: 1 noisy"):
         noisy_circuit(CELLS.replace("XMN Y X BOT NB", "XMQ Y X BOT NB"))
+
+
+def test_the_probe_runs_carry_the_extracted_wiring_once_on_every_ring_node(tmp_path):
+    from pathlib import Path
+
+    from tubrik.kit import Kit
+    from tubrik.size import allowance, modes
+    from tubrik.size import spec as sizing_spec
+    from tubrik.size.stack import BiasPoint, node
+
+    root = Path(__file__).resolve().parent.parent
+    spec = sizing_spec.load(root / "specs" / "wakeclk.toml")
+    kit = Kit()
+    point = budget.read_design(root / "designs" / "wakeclk.toml", kit)
+    setup = budget.probe_setup(point, spec, tmp_path, kit)
+    layout = allowance.layout_of(spec)
+    # half the search model's allowance: the wiring once, not the check's twice
+    assert setup.allowance_ff == pytest.approx(layout.model_ff(point.stack.inverter) / 2)
+    bias = BiasPoint(1e-6, 10.0, tuple(0.8 * level for level in range(1, point.stack.levels + 1)), 0.0, 0.0, 1,
+                     tmp_path, 0.0)
+    probe = budget.lock_probe("p", setup, point.stack, point.coupling, bias, 10.0, 1)
+    for ring in range(1, point.stack.rings + 1):
+        for stage in range(1, point.stack.stages + 1):
+            assert f"Clay_{node(ring, stage)} {node(ring, stage)} 0 {setup.allowance_ff:.5g}f" in probe.circuit
+    bare = modes.Setup(point.stack, point.mirror, setup.load, 200, 100, tmp_path, kit)
+    assert "Clay_" not in budget.lock_probe("p", bare, point.stack, point.coupling, bias, 10.0, 1).circuit

@@ -225,6 +225,15 @@ def test_a_sample_is_in_phase_only_at_both_biases():
     assert result.seeds_in_phase("tt", 27, (10.0,)) == (2, 3)
 
 
+def test_the_screen_table_counts_the_screen_seeds_only():
+    from tubrik.size.report import screen_in_phase
+    # seeds 1-3 are the screen's; 4 and 5 ran later on the full count
+    result = outcome("a", (True, False, True, False, False), (True, True, True, False, True))
+    assert screen_in_phase(result, "tt", 27, (3.0, 10.0), range(1, 4)) == (2, 3)
+    assert screen_in_phase(result, "tt", 27, (3.0, 10.0), range(1, 6)) == result.seeds_in_phase("tt", 27, (3.0, 10.0))
+    assert screen_in_phase(result, "ff", 85, (3.0, 10.0), range(1, 4)) == (0, 0)
+
+
 @pytest.mark.parametrize("order", [0, 1])
 def test_ranking_prefers_more_starts_in_phase_in_either_order(order):
     better = outcome("b", (True,) * 3, (True, True, True), fets=30)

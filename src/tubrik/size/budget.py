@@ -28,6 +28,7 @@ import numpy as np
 from tubrik.devices.ngspice import ERROR_LINE, in_parallel
 from tubrik.kit import Kit, KitError
 from tubrik.size import lock, modes, noise, shifter, sizing
+from tubrik.size.allowance import AllowanceError, layout_of
 from tubrik.size import spec as sizing_spec
 from tubrik.size.candidate import Inverter, Stack
 from tubrik.size.stack import RUN_PERIODS as SEARCH_PERIODS
@@ -178,6 +179,14 @@ def read_design(path: Path, kit: Kit) -> DesignPoint:
             raise BudgetError(f"design point {path}: tub_inj side {cells['tub_inj']['side_um']} um, the kit gives "
                               f"{side_um} um for {candidate.coupling.injection.cap_ff:g} fF")
     return DesignPoint(Path(path), stack, candidate.coupling, mirror, ls_level, sizes, predict)
+
+
+def probe_setup(point: DesignPoint, spec, out: Path, kit: Kit) -> modes.Setup:
+    """The probe's runs as the start-mode study's, with ls_in's load and on every ring node the extracted block's
+    own wiring: the layout allowance over its factor."""
+    layout = layout_of(spec)
+    return modes.Setup(point.stack, point.mirror, shifter_load(point, spec), SETTLE_PERIODS, WINDOW_PERIODS, out, kit,
+                       allowance_ff=layout.model_ff(point.stack.inverter) / layout.factor)
 
 
 def shifter_option(point: DesignPoint) -> str:
@@ -479,7 +488,7 @@ def pn_probe(setup: modes.Setup, point: DesignPoint, bias: BiasPoint, seed: int)
     """The pn-style run: nominal devices, the starved inverter and the buffer on ls_in, the stand-in's sources on
     the design point's noisy devices, a step of NOISE_STEP_S."""
     pn_setup = modes.Setup(setup.base, setup.mirror, shifter_lines(point), setup.settle_periods,
-                           setup.window_periods, setup.out, setup.kit, setup.vdd_v)
+                           setup.window_periods, setup.out, setup.kit, setup.vdd_v, allowance_ff=setup.allowance_ff)
     start = modes.random_start(point.stack, point.coupling, bias.rail_v, seed)
     circuit = modes.sample_circuit(pn_setup, point.stack, point.coupling, modes.Point(CORNER, TEMP_C, 10.0), bias,
                                    False, start)
@@ -635,11 +644,10 @@ def main(argv=None) -> int:
         kit = Kit()
         spec = sizing_spec.load(args.spec)
         point = read_design(args.design, kit)
-        load = shifter_load(point, spec)
-        found, search_cpu_s = biases(point, load, args.out, args.jobs, kit)
+        setup = probe_setup(point, spec, args.out, kit)
+        found, search_cpu_s = biases(point, modes.study_load(setup, point.stack), args.out, args.jobs, kit)
         print(f"biases in {time.monotonic() - began:.0f} s: " + ", ".join(
             f"{name} {value.bias_ua:.4g} uA" for name, value in found.items()), flush=True)
-        setup = modes.Setup(point.stack, point.mirror, load, SETTLE_PERIODS, WINDOW_PERIODS, args.out, kit)
         work = probes_of(point, setup, found, args.seeds)
         results, failures = {}, []
         for done, probe, result, error, seconds in in_parallel(
@@ -655,7 +663,7 @@ def main(argv=None) -> int:
             raise BudgetError(f"{len(failures)} runs failed: " + "; ".join(failures))
         noisy = next(probe.noisy for probe in work if probe.name == "pn_10mhz")
         lines = summary(results, found, search_cpu_s, args.seeds, noisy)
-    except (BudgetError, StackError, KitError, modes.ModesError, sizing_spec.SpecError) as error:
+    except (AllowanceError, BudgetError, StackError, KitError, modes.ModesError, sizing_spec.SpecError) as error:
         print(f"budget probe FAILED: {error}", file=sys.stderr)
         return 1
     lines.append(f"probe_wall_s = {time.monotonic() - began:.0f}")

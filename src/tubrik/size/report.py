@@ -201,8 +201,7 @@ def document(result, judge: Judge, plot: Path) -> str:
     lines += ["## The four-ring decision", "", result.four_rings, "",
               "## What this study does not show", "",
               "- The start-mode study runs a fixed settle and scores the state at its end: a slow mode that decays "
-              "within the settle is not seen, and one still present at the window is counted as holding. Its "
-              "samples run at tt 27 C and ss -40 C only; ff 85 C is seen through its nominal power-ups.",
+              "within the settle is not seen, and one still present at the window is counted as holding.",
               "- The lock model of the search and the feasibility table above take a MIM coupling of the search's "
               "own. At the chosen point the lock yield is the start-mode study's share in phase, and the model "
               "takes the chosen coupling's load from an estimate of its capacitances (ties' channels and "
@@ -214,8 +213,9 @@ def document(result, judge: Judge, plot: Path) -> str:
               "- The lock model is fitted on the reference inverter's cases, and the noise model's alpha on one ring "
               "at tt 27 C with white shot noise only: no flicker noise, no noise from the feed, no noise of the "
               "coupling's devices.",
-              "- The MIM's bottom plate is an estimate from Magic's extraction rules until tub_ccap is drawn and "
-              "extracted; the extracted block's figures come from the benches of the later steps.",
+              "- The study's decks estimate the MIMs' bottom plates from Magic's extraction rules and carry the "
+              "search model's allowance on every node; the extracted block's figures come from the benches of the "
+              "later steps.",
               "- The layout allowance takes each extracted capacitor as grounded, including those between two ring "
               "nodes, and the extracted cells as drawn for the design point before this run: wider devices of a "
               "moved point draw longer wiring, so the cells are extracted again at the new point. ls_in's wiring to "
@@ -280,6 +280,17 @@ def headroom_lines(check: dict, vdd_v: float) -> list[str]:
     return lines + [""]
 
 
+def screen_in_phase(outcome, corner: str, temp_c: int, targets: tuple, seeds) -> tuple[int, int]:
+    """(samples in phase at every target, samples run at every target) at one corner, of the screen's seeds only: the
+    chosen candidate runs more seeds later."""
+    from tubrik.size.modes import Point
+    runs = [outcome.random.get(Point(corner, temp_c, target), {}) for target in targets]
+    common = set(seeds)
+    for run in runs:
+        common &= set(run)
+    return sum(all(run[seed].locked for run in runs) for seed in common), len(common)
+
+
 def modes_section(result) -> list[str]:
     """The start-mode study: every candidate's screen, the finalists, the attempts, the chosen coupling's starts,
     level 2's phase and every slow mode found."""
@@ -314,8 +325,9 @@ def modes_section(result) -> list[str]:
              + " | ".join(f"in phase at both biases, {corner} {temp} C" for corner, temp in setup.random)
              + f" | power-ups in phase | level 2 phase deg, median (range) | ring-3 fault at tt 27 C, {high:g} MHz |",
              "|---|---|---|---|---|---|" + "---|" * (len(setup.random) + 3)]
+    screen_seeds = range(found.samples["seed"], found.samples["seed"] + found.samples["screen"])
     for outcome in found.outcomes:
-        shares = " | ".join("{} of {}".format(*outcome.seeds_in_phase(corner, temp, found.targets))
+        shares = " | ".join("{} of {}".format(*screen_in_phase(outcome, corner, temp, found.targets, screen_seeds))
                             for corner, temp in setup.random)
         first = Point(*setup.random[0], high)
         ups_in, ups_all = outcome.power_ups_in_phase()
@@ -345,7 +357,7 @@ def modes_section(result) -> list[str]:
             continue
         cells = []
         for corner, temp in setup.random:
-            locked, count = outcome.seeds_in_phase(corner, temp, found.targets)
+            locked, count = screen_in_phase(outcome, corner, temp, found.targets, screen_seeds)
             cells.append(f"{locked} of {count}")
         ups_in, ups_all = outcome.power_ups_in_phase()
         faults = ", ".join("caught" if not sample.locked else "hidden" for _, sample in

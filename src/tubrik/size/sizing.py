@@ -337,8 +337,8 @@ def run(spec: Spec, command: str, tables: Path, headroom: Path, out: Path, jobs:
     timings["model check"] = time.monotonic() - began
     outcome = Result(spec, command, result.evaluations, front, pick, calibration, cases, found, shifter_rows,
                      noise_point, check, checks, timings, "met" if found.met else "unmet")
-    outcome.four_rings = four_rings_text(outcome)
     outcome.judge = judge
+    outcome.four_rings = four_rings_text(outcome)
     return outcome
 
 
@@ -389,13 +389,44 @@ def four_rings_text(result) -> str:
         context += (f" On the schematic at {edge['corner']} {edge['temp_c']} C the stack and mirror take "
                     f"{edge['top_sim_v'] + edge['mirror_v']:.3f} V, over the supply: the headroom is unmet there.")
     context += layout_text(result.model_check)
+    context += one_level_text(result)
     coupling = f"the coupling {found.chosen.candidate.name} ({found.chosen.candidate.coupling.name})"
     if result.four_rings == "met" and stack.rings >= limits.rings_min and edge["fits"]:
-        return (f"Four rings: **{stack.levels} levels x {stack.columns} columns** ({stack.rings} rings), bodies "
+        return (f"Four rings: **{stack.levels} level{'s' if stack.levels != 1 else ''} x {stack.columns} columns** ({stack.rings} rings), bodies "
                 f"{stack.bodies}, with {coupling}. {context} The start-mode study's check of it: {figures}.")
     return (f"The chosen point ({stack.levels} x {stack.columns}, bodies {stack.bodies}, {coupling}) did not end in "
             f"phase from every start: {figures}. {context} These are recorded attempts of the rings and lock rows, "
             f"which stay unmet with these figures.")
+
+
+def one_level_text(result) -> str:
+    """Why a point of one level is one level: two levels of its sizing against the supply where they fit worst, in
+    the models with the layout allowance; what one level costs; what ties make of its rings. None for more levels."""
+    pick, limits = result.chosen.candidate, result.spec.limits
+    if pick.stack.levels != 1 or result.judge is None:
+        return ""
+    high = result.judge.targets_mhz[1]
+    two = result.judge.evaluate(replace(pick, stack=replace(pick.stack, levels=2)))
+    if "model_error" in two.figures:
+        return f" Two levels of this sizing have no model figure ({two.figures['model_error']})."
+    one = result.judge.evaluate(pick)
+    worst = min(two.points, key=lambda key: limits.vdd_v - two.points[key]["stack_v"] - two.points[key]["margin_v"]
+                if key[2] == high else math.inf)
+    top = two.points[worst]
+    ring_v = max(one.points[worst]["ring_v"])
+    over_mv = 1000 * (top["stack_v"] + top["margin_v"] - limits.vdd_v)
+    text = (f" The block is one level of {pick.stack.columns} rings side by side. With the layout allowance a ring "
+            f"needs {ring_v:.3f} V for {high:g} MHz at {worst[0]} {worst[1]} C in the model, and two levels of this "
+            f"sizing with the mirror and the model's margin take {top['stack_v'] + top['margin_v']:.3f} V there, ")
+    text += (f"{over_mv:.0f} mV over {limits.vdd_v:g} V (Feasibility above), so two levels and the mirror do not "
+             "fit." if over_mv > 0 else f"{-over_mv:.0f} mV under {limits.vdd_v:g} V, and the search still chose one "
+             "level.")
+    text += (f" One level gives up the current reuse of a stack: the {pick.stack.columns} rings share one rail and "
+             f"draw {pick.stack.columns} times the current of one ring.")
+    if result.modes.chosen.candidate.coupling.tie is not None:
+        text += (f" Its ties join corresponding nodes of neighbouring rings, so the {pick.stack.columns} tied rings "
+                 f"act as one ring of {pick.stack.columns} times the width.")
+    return text
 
 
 def layout_text(check: dict) -> str:
