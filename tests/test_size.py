@@ -362,3 +362,60 @@ def test_least_breach_in_either_order_and_without_the_models_failures():
 def test_level_shifter_level_nearest_half_the_supply(ring_v, level):
     # middles of two levels at (0.5, 1.5) x ring_v against 0.9 V
     assert search.ls_level(ring_v, 2, 1.8) == level
+
+
+# --- the four-ring decision at one level
+
+
+class TwoLevelJudge:
+    """Model figures by hand: one ring 0.9 V; two levels at 10 MHz take `tops` V (stack with the mirror) with a
+    margin of 0.1 V, corner by corner."""
+    targets_mhz = (3.0, 10.0)
+
+    def __init__(self, tops):
+        self.tops = tops
+
+    def evaluate(self, candidate):
+        from types import SimpleNamespace
+        points = {}
+        for (corner, temp_c), top in self.tops.items():
+            for mhz, scale in ((3.0, 0.5), (10.0, 1.0)):
+                levels = candidate.stack.levels
+                points[(corner, temp_c, mhz)] = {"stack_v": scale * (top if levels == 2 else top / 2),
+                                                 "margin_v": 0.1, "ring_v": [0.9 * scale] * levels}
+        return SimpleNamespace(figures={}, points=points)
+
+
+def one_level_result(tops, tie=None):
+    from types import SimpleNamespace
+    from tubrik.size.sizing import Result
+    pick = search.Candidate(Stack(1, 4, 3, Inverter(1.78, 1.42, 0.18, 0.18), "substrate"), 8, 20.0, "chain", "mid")
+    spec = SimpleNamespace(limits=SimpleNamespace(vdd_v=1.8))
+    modes = SimpleNamespace(chosen=SimpleNamespace(candidate=SimpleNamespace(coupling=SimpleNamespace(tie=tie))))
+    return Result(spec, "", [], [], SimpleNamespace(candidate=pick), None, [], modes, {}, None, {}, [],
+                  judge=TwoLevelJudge(tops))
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_one_level_names_the_corner_where_two_levels_fit_worst_in_either_order(order):
+    from tubrik.size.sizing import one_level_text
+    tops = [(("tt", 27), 1.50), (("ss", -40), 1.881)]
+    text = one_level_text(one_level_result(dict(tops[::-1] if order else tops)))
+    # 1.881 + 0.1 - 1.8 = 181 mV over, at ss -40 C
+    assert "take 1.981 V there, 181 mV over 1.8 V" in text and "at ss -40 C" in text
+    assert "4 times the current of one ring" in text and "one ring of" not in text
+
+
+def test_two_levels_just_under_the_supply_are_said_to_fit():
+    from tubrik.size.sizing import one_level_text
+    text = one_level_text(one_level_result({("ss", -40): 1.699}, tie="tgate"))
+    assert "1 mV under 1.8 V" in text and "one ring of 4 times the width" in text
+
+
+def test_a_point_of_two_levels_says_nothing_of_one_level():
+    from dataclasses import replace
+
+    from tubrik.size.sizing import one_level_text
+    result = one_level_result({("ss", -40): 1.9})
+    result.chosen.candidate = replace(result.chosen.candidate, stack=replace(result.chosen.candidate.stack, levels=2))
+    assert one_level_text(result) == ""
