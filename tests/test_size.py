@@ -419,3 +419,49 @@ def test_a_point_of_two_levels_says_nothing_of_one_level():
     result = one_level_result({("ss", -40): 1.9})
     result.chosen.candidate = replace(result.chosen.candidate, stack=replace(result.chosen.candidate.stack, levels=2))
     assert one_level_text(result) == ""
+
+
+class RecordingJudge:
+    """A judge that records the candidates of the feasibility table; the model's lock yield is 0.5 where no study
+    share stands in."""
+    targets_mhz = (3.0, 10.0)
+
+    def __init__(self):
+        self.seen = []
+
+    def evaluate(self, candidate):
+        from types import SimpleNamespace
+        self.seen.append(candidate)
+        levels = candidate.stack.levels
+        points = {("ss", -40, mhz): {"stack_v": 0.9 * levels, "margin_v": 0.074 * levels, "bias_ua": 0.1}
+                  for mhz in self.targets_mhz}
+        share = 0.5 if candidate.lock_share is None else candidate.lock_share
+        return SimpleNamespace(figures={"lock_yield": share}, points=points)
+
+
+def feasibility_of(pick):
+    from types import SimpleNamespace
+
+    from tubrik.size.report import feasibility_rows
+    spec = SimpleNamespace(corners=("ss",), temps_c=(-40,), limits=SimpleNamespace(vdd_v=1.8, tune_max_ua=1.0))
+    judge = RecordingJudge()
+    rows = feasibility_rows(SimpleNamespace(chosen=SimpleNamespace(candidate=pick), spec=spec), judge)
+    return judge.seen, {row.split(" | ")[0].lstrip("| "): row.split(" | ")[-1].rstrip(" |") for row in rows[2:]}
+
+
+def test_feasibility_of_a_tied_point_carries_the_ties_load_and_the_study_share_at_its_stack_only():
+    tied = search.Candidate(Stack(1, 4, 3, Inverter(2.13, 1.42, 0.18, 0.18), "substrate"), 15, 0.0, "chain", "long",
+                            load_f=1.22e-15, lock_share=0.99)
+    seen, yields = feasibility_of(tied)
+    assert [candidate.stack.levels for candidate in seen] == [1, 2, 3, 4]
+    assert all(candidate.load_f == 1.22e-15 and candidate.k == 15 for candidate in seen)
+    # the study ran one level; the lock model has no term for ties, so two levels and up show none
+    assert yields == {"1 x 4": "0.99", "2 x 4": "-", "3 x 4": "-", "4 x 4": "-"}
+
+
+def test_feasibility_of_a_mim_point_shows_the_model_beside_the_study():
+    mims = search.Candidate(Stack(1, 4, 3, Inverter(1.78, 1.42, 0.18, 0.18), "substrate"), 8, 20.0, "chain", "long",
+                            lock_share=0.99)
+    seen, yields = feasibility_of(mims)
+    assert [candidate.lock_share for candidate in seen] == [0.99, None, None, None]
+    assert yields == {"1 x 4": "0.99", "2 x 4": "0.5", "3 x 4": "0.5", "4 x 4": "0.5"}

@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import statistics
+from dataclasses import replace
 from pathlib import Path
 
 import matplotlib
@@ -54,14 +55,20 @@ def feasibility_rows(result, judge: Judge) -> list[str]:
             f"bias {low:g} MHz uA | bias {high:g} MHz uA | fits | lock yield (model, tt 27 C) |",
             "|---|---|---|---|---|---|---|---|---|---|"]
     for levels in range(1, 5):
-        candidate = type(pick)(Stack(levels, pick.stack.columns, pick.stack.stages, pick.stack.inverter,
-                                     pick.stack.bodies), pick.k, pick.coupling_ff, pick.topology, pick.shifter)
+        # the chosen coupling's load at every stack; its simulated share in phase only at the stack it was run on
+        share = pick.lock_share if levels == pick.stack.levels else None
+        candidate = replace(pick, stack=Stack(levels, pick.stack.columns, pick.stack.stages, pick.stack.inverter,
+                                              pick.stack.bodies), lock_share=share)
         evaluation = judge.evaluate(candidate)
         if "model_error" in evaluation.figures:
             rows.append(f"| {levels} x {pick.stack.columns} | all | all | model gives none: "
                         f"{evaluation.figures['model_error']} | | | | | no | |")
             continue
-        yield_text = _f(evaluation.figures.get("lock_yield", float("nan")), 3)
+        if share is None and not pick.coupling_ff and pick.load_f:
+            # ties or injection alone: the lock model has no term for them
+            yield_text = "-"
+        else:
+            yield_text = _f(evaluation.figures.get("lock_yield", float("nan")), 3)
         for corner in spec.corners:
             for temp_c in spec.temps_c:
                 top = evaluation.points[(corner, temp_c, high)]
@@ -167,7 +174,9 @@ def document(result, judge: Judge, plot: Path) -> str:
               f"table and of the search carries the layout allowance of "
               f"{judge.layout.model_ff(candidate.stack.inverter):.3g} fF (the sizing file's [layout] node_ff "
               f"{judge.layout.node_ff:g} fF plus node_ff_per_um {judge.layout.node_ff_per_um:g} fF a um of the "
-              "inverter's total gate width), with the coupling's own load.", ""]
+              "inverter's total gate width), with the chosen coupling's own load. The lock yield at the chosen "
+              "stack is the start-mode study's share in phase where the study ran; the lock model has a term for "
+              "MIMs only, so a stack of tied or injected rings that the study did not run shows none.", ""]
     lines += feasibility_rows(result, judge)
     feasible = [e for e in result.evaluations if e.feasible]
     lines += ["", "## Search", "",
@@ -202,8 +211,9 @@ def document(result, judge: Judge, plot: Path) -> str:
               "## What this study does not show", "",
               "- The start-mode study runs a fixed settle and scores the state at its end: a slow mode that decays "
               "within the settle is not seen, and one still present at the window is counted as holding.",
-              "- The lock model of the search and the feasibility table above take a MIM coupling of the search's "
-              "own. At the chosen point the lock yield is the start-mode study's share in phase, and the model "
+              "- The lock model of the search takes a MIM coupling of the search's own. At the chosen point, and at "
+              "its stack in the feasibility table, the lock yield is the start-mode study's share in phase, and the "
+              "model "
               "takes the chosen coupling's load from an estimate of its capacitances (ties' channels and "
               "junctions, the injecting inverters' outputs and inputs, the DC devices' junctions), not from a "
               "simulation; the model check above holds it to the schematic at tt 27 C.",
