@@ -2,8 +2,8 @@ Design review of the tubrik plan
 ================================
 
 One row for every finding of "Design review of the tubrik plan": R1-R11 of its first table, the second review's
-cases S1-S4, R12-R18 that followed them, and R19-R33 of its third review ("Third review: the sized ring stack")
-and its coupling study. Each row gives the failing case, its severity, the fix that "tubrik: architecture" now
+cases S1-S4, R12-R18 that followed them, R19-R33 of its third review ("Third review: the sized ring stack")
+and its coupling study, and R34-R37 of its review of the one-level point ("One level of four rings"). Each row gives the failing case, its severity, the fix that "tubrik: architecture" now
 holds (or the reason for none), the test or run that covers it, and its state.
 
 - Severity: **high** where the case would sign off a block that fails, or void a binding row of the
@@ -268,15 +268,18 @@ holds (or the reason for none), the test or run that covers it, and its state.
        signoff/wakeclk.toml tub_level tub_level_inj`` at commit 730c9af's point, W 2.3/1.16). At W 10.44/4.75
        the same cells carry 7-9 fF and 12.7-14.7 fF: the wiring grows with the devices' stripes and the row's
        height, so wider devices do not dilute it. The search's model now carries twice the chord of the worst
-       ring's mean wiring between those two points, 6.47 fF plus 1.347 fF a um of gate width, on every ring
-       node (specs/wakeclk.toml, [layout]). With it the full run (``tub size --spec specs/wakeclk.toml --corners
-       tt,ss,ff --temps -40,27,85 -j 6``, doc/sizing.md) moved to one level of four rings, W 1.78/1.42 L 0.18,
-       nfet bodies on VSS, a grid of 20 fF MIMs between neighbouring rings, k 8, 2.11 uA at tt 27 C. On the
-       schematic at ss -40 C, 10 MHz, with twice the extracted wiring of tub_ring and tub_ccap at that point on
-       every ring node (5.8-10.0 fF), the mirror keeps 889 mV of Vsd against its 94 mV saturation voltage (doc/sizing.md,
-       "Headroom"). Two levels of that sizing miss the mirror's headroom there by 229 mV in the model. The MIMs'
-       routes between the rings are not drawn (tub_core is not built), so the figure holds the plates and not
-       their routes
+       ring's mean wiring between those two points, 1.347 fF a um of gate width, on every ring node, over a
+       node_ff raised to 8.53 fF so that it covers the level of four rings with nine 20 fF MIMs at W 1.78/1.42
+       (worst rings 6.416 fF a node; specs/wakeclk.toml, [layout]). With it, and the start-mode study on loaded
+       nodes (R35), the full run (``make -j6 size``, doc/sizing.md) chose one level of four rings, W 2.13/1.42
+       L 0.18, nfet bodies on VSS, k 15, tgate ties W 0.42 L 0.15 at every node of neighbouring rings, 2.33 uA
+       at tt 27 C in the model. Its drawn level (tub_level with its ties, clean in DRC, LVS and extraction)
+       puts 2.86-4.97 fF on a node, 4.522 fF on average on rings 2 and 3, and the model carries 13.31 fF. On the
+       schematic at ss -40 C, 10 MHz, with twice the extracted wiring on every ring node (5.72-9.94 fF), the
+       mirror keeps 892 mV of Vsd against its 94 mV saturation voltage (doc/sizing.md, "The model against one
+       transient of the schematic"). Two levels of that sizing miss the supply there by 227 mV in the model.
+       The ties sit in the level cell with their wiring; tub_core's guard ring and dummies are not built, so
+       their load on the end rings is not in the figure
    * - R22
      - One ring at 10 MHz, tt 27 C reads -70.1 dBc/Hz at 100 kHz with noise sources held at one operating
        point against -81.4 with sources modulated by the current. trnoise gave a different record for the
@@ -409,8 +412,11 @@ holds (or the reason for none), the test or run that covers it, and its state.
        costs 0.82 times the bare stack's microsecond at 10 MHz. A later ``make budget`` on 2 cores that also ran
        the ring-3 copy at its cut length (571 core-seconds, run, not scaled) puts the table at 5,509 core-seconds,
        709 over, with six lines still at their targets; the same circuits cost up to twice as much a
-       microsecond while another run held four cores (doc/budget.md, "The one-level point"). Steps 6-8
-       (benches), step 9 (``make long``)
+       microsecond while another run held four cores (doc/budget.md, "The one-level point"). On the tied point
+       that the loaded start-mode study chose (9 tgate ties, 18 transistors, no MIMs) the same probe measured a
+       coupled microsecond at 1.44 times the bare stack's and put the table at 5,642 core-seconds, 842 over
+       (529 with the early end on the fault's copy; doc/budget.md, "The tied point"). Steps 6-8 (benches),
+       step 9 (``make long``)
    * - R33
      - A slow mode with the levels opposed has equal periods, so 20 agreeing periods arrive after 12-17 us
        and the settle ends there, while the start-mode study accepts a mode that decays within 200 periods
@@ -420,6 +426,63 @@ holds (or the reason for none), the test or run that covers it, and its state.
        away, and otherwise runs the whole 200 periods (6)
      - the lock bench's tests of the early end on both sides
      - open: step 6
+   * - R34
+     - Two levels do not fit under 1.8 V once the cells' wiring is on the ring nodes. At ss -40 C, 10 MHz the
+       four rings of one level need 0.894 V with 4 fF a node and 0.926 V with the search's 10.8 fF, so two levels
+       need about 1.8 V before the mirror.
+     - high: a stack of two levels misses tune_10mhz at ss -40 C
+     - One level of four rings side by side, with no current reuse, said in the datasheet and the README; the
+       stack stays a variable of the tool and of the section 8 sweep (1, 4)
+     - tub size's feasibility table (``make -j6 size``, doc/sizing.md, "Feasibility" and "The four-ring
+       decision"); ``signoff sim signoff/wakeclk.toml tune`` at ss -40 C on the extracted block
+     - shown in the model: the full run (``tub size --spec specs/wakeclk.toml --corners tt,ss,ff --temps
+       -40,27,85 -j 6``) with 13.31 fF of allowance on every ring node at W 2.13/1.42 puts a ring at 0.890 V for
+       10 MHz at ss -40 C, and two levels of that sizing with the mirror and the model's margin at 2.027 V, 227 mV
+       over 1.8 V. The point is one level of four rings; the README and doc/sizing.md say so and what it costs.
+       Open: step 6 (the tune bench at ss -40 C on the extracted block)
+   * - R35
+     - The chain of MIMs was chosen on bare nodes, and random starts never ran at ff 85 C. The chain at
+       10 MHz ended in phase in 15 of 30 at ff 85 C on bare nodes, and with 4 fF a node in 25 of 30 at tt 27 C,
+       26 of 30 at ss -40 C and 10 of 30 at ff 85 C, with modes near 2.1 MHz and rings opposed.
+     - high: the lock row fails on the extracted block
+     - Every study deck carries the bias search's node allowance; random starts at tt 27 C, ss -40 C and ff
+       85 C, both biases, 30 a candidate and 100 for the chosen one, none out of phase; candidates include ties
+       at two strengths, a closed loop of MIMs and ties with MIMs (1, 4)
+     - tub size's start-mode table with its node load (doc/sizing.md, "Start modes and the coupling");
+       tests/test_modes.py (a study deck without the allowance fails); the lock bench from random starts at
+       three corners
+     - shown in tub size's start-mode study: with 13.31 fF on every ring node the chains of 10, 20 and 40 fF
+       MIMs ended in phase at both biases in 0-18 of 30 random starts a corner and the closed loop of 20 fF in
+       14-22 of 30. In the runs out of phase ring 1 ran at 0.63-4.4 MHz for 3 MHz and 2.1-13.2 MHz for 10 MHz,
+       with rings opposed or apart, each listed in doc/sizing.md.
+       Transmission-gate ties W 0.42 L 0.15 at every node of neighbouring rings ended 100 of 100 in phase at
+       each of tt 27 C, ss -40 C and ff 85 C at both biases, and 6 of 6 power-ups; they need 1.840 uA of stack
+       current for 10 MHz at tt 27 C against 1.758 uA for the chain of 20 fF. The ties hide the ring3_min_width
+       fault (locked 1, 0 degrees), as do the 40 fF chain, the loop and the weaker ties. Open: step 6 (the lock
+       bench from random starts at three corners)
+   * - R36
+     - The bias mirror's noise is common to all four rings and is in no noise model. At tt 27 C, 10 MHz
+       (106.2 nA into P1, eight units of W 4 L 1) ngspice .noise gives an output noise of 4.99 times 2qI at
+       100 kHz, which alone is -81.2 dBc/Hz at 100 kHz against the rings' model figure of -92.6.
+     - high: pn_100k is missed on the extracted block while the model keeps its margin
+     - The mirror's term in tub size's noise model with P1 and P2 white and flicker; a low-pass on P2's gate
+       (a long pfet pseudo-resistor into a MOSCAP), P2 sized with source degeneration where the headroom allows,
+       so that the term stays at least 3 dB under the rings'; the mirror's ratio checked at nine points; the pn
+       bench puts sources on P1, P2 and the filter's pseudo-resistor; the power-up waits for the filter (2, 4, 6)
+     - a test of the model's mirror term against .noise of the mirror at one point (a factor of 2 fails); tub
+       size's noise table; the pn bench on the extracted block
+     - open: step 3 (the mirror's term and its filter in tub size), step 8 (the pn bench)
+   * - R37
+     - The level shifter was cut for the two-level drive. At one level ls_in swings from VSS to the rings'
+       rail (0.41-0.93 V); with that drive the buffer draws 0.59 uA at tt 27 C and 2.49 uA at ff 85 C, 10 MHz,
+       the duty moves -1.24 %/mV of vref at tt and -2.45 %/mV at ss, and at ss -40 C the duty did not settle.
+     - high: the current and duty rows fail on the extracted block
+     - The shifter cut again on the one-level drive at every corner and temperature and both biases, with
+       candidates that restore full-swing edges before the buffer; the current budget and the duty loop's
+       slopes from that drive (2, 4)
+     - tub size's shifter table at nine points and two biases; the current bench at tt 27 C and the duty bench
+       at the corners on the extracted block
+     - open: step 3 (the shifter cut on the one-level drive), steps 6 and 7 (current and duty benches)
 
 
 How the studies were run

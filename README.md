@@ -5,9 +5,17 @@ A sizing tool and array compiler for injection-locked stacked ring oscillators o
 duty-cycle calibrated level shifter after "A sub-uW 3-10 MHz Stacked Oscillator with a Duty-Cycle Calibrated
 Level Shifter"; its second is a capless LDO that feeds the ring stack.
 
+The block is one level of four rings side by side, fed by one bias mirror from VDD, with a transmission gate
+between corresponding nodes of each two neighbouring rings. It is not a stack of levels. For 10 MHz at ss -40 C a
+ring needs 0.890 V in the sizing model, with 13.3 fF of layout allowance on each node (more than twice the wiring
+extracted from the drawn level), so two levels of it with the mirror and the model's margin take 2.027 V and do not
+fit under 1.8 V (doc/sizing.md, "The four-ring decision", from `make -j6 size`). One level gives up the
+stacked oscillator's current reuse: the four rings share one rail and draw four times the current of one ring.
+Tied node to node, they act as one ring of four times the width.
+
 What is built so far: the kit description (`src/tubrik/kit.py`), the MOS generator (`src/tubrik/layout/mos.py`),
-the ring inverter `tub_inv`, the ring `tub_ring` and the tie `tub_tie` between a level's rings (layout in klayout.db,
-SPICE from the netlister), and their sign-off; the gm/ID engine (`src/tubrik/devices/`: device tables over corners and temperatures, their lookup,
+the ring inverter `tub_inv`, the ring `tub_ring`, the tie `tub_tie` and `tub_level`, the four rings with their
+ties (layout in klayout.db, SPICE from the netlister), and their sign-off; the gm/ID engine (`src/tubrik/devices/`: device tables over corners and temperatures, their lookup,
 subthreshold fits, the kit's threshold mismatch, and the single-ring headroom study, written up in doc/devices.md);
 `tub size` (`src/tubrik/size/`: the ring model of equations (1) and (2), the lock and phase-noise models with their
 simulated points, the level shifter's first cut, the optuna search, and the start-mode study that chooses the rings'

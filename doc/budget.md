@@ -56,8 +56,8 @@ the three pres_duty decks 130 s with `make -j3`, and pres_free_ss 732 s on one c
 ## Measured cost of the chosen coupling
 
 The figures of this section and the next are those of the 2 x 2 point of commit 730c9af (W 2.3/1.16, ties and
-injection). The point has since moved to one level of four rings with a grid of MIMs; its own figures follow in
-"The one-level point" at the end.
+injection). The point has since moved to one level of four rings, first with a grid of MIMs and then with tgate
+ties between neighbouring rings; their own figures follow in "The one-level point" and "The tied point" at the end.
 
 `make budget` (tubrik.size.budget) writes the decks of designs/wakeclk.toml with its chosen coupling (tgate ties
 W 0.42 L 0.15 at every node of a level's two rings, and injection up from level 1 into ring 3 at every stage, scale
@@ -242,3 +242,46 @@ Two of the probe's random starts ran slow. Seed 2 ran at 8.80 MHz at the 10 MHz 
 and at 2.64 MHz at the 3 MHz bias (the others 2.94 and 2.93), each in phase by the lock measure (spread under
 0.00001 %, 8 degrees). The frequency is the run's mean over settle and window. We have not looked further; the lock
 measure does not read the frequency, so the lock bench would count such a run locked.
+
+### The tied point
+
+The start-mode study, run again on loaded nodes at three corners, moved the point to W 2.13/1.42, k 15, with
+transmission-gate ties (W 0.42 L 0.15) at every node between neighbouring rings: 9 ties, 18 transistors, and no
+MIMs (doc/sizing.md). The ties carry no noise sources, so the pn stand-in keeps its 32 noisy devices. We ran
+`taskset -c 0,1 make -j2 budget` on that design point, 4 min 35 s wall and 462 s of CPU, while a tub size run held
+cores 2 to 7.
+
+| figure | MIM grid (run above) | tied point |
+|---|---|---|
+| bias for 3 and 10 MHz with the coupling, tt 27 C | (not listed) | 0.323 and 1.218 uA |
+| coupled against bare stack, s a simulated us at 10 MHz | 0.82 | 1.44 |
+| lock, 10 MHz, 400 points a period, greatest of 3 seeds | 0.520 s a us | 0.676 s a us |
+| pn stand-in, 10 MHz | 8.66 s a us | 8.45 s a us |
+| ring3_min_width, 10 MHz, 200 points a period, 250 periods | 0.260 s a us | 0.298 s a us |
+| tune line | 213 | 237 |
+| lock line after the two cuts | 385 | 387 |
+| pn line, 1,000 periods | 870 | 848 |
+| ring3_min_width copy, whole settle, cut | 571 | 700 |
+
+Every lock-style run of the tied point ended in phase, the fault's runs too (within 0.0001 % and 0.1 degrees;
+the ties hide the fault), and by the lock bench's count each settle would end after 33 to 43 periods.
+
+| run | count | core-seconds | source |
+|---|---|---|---|
+| tune | 18 searches | 237 | measured |
+| duty | 9 points | 770 | target |
+| duty step run | 1 | 240 | target |
+| duty_mc | 30 samples | 600 | target |
+| lock, 200 points a period, settle ended by count, 50-period window | 60 | 387 | measured |
+| current | 1 | 60 | target |
+| pn, 1,000 periods, 32 noisy devices | 1 | 848 | measured (stand-in) |
+| noisecheck | 1 | 500 | target |
+| ring3_min_width copy, whole settle, cut as the lock line | 60 | 700 | measured |
+| the four other faults | 4 | 1,000 | target |
+| DRC, LVS and extraction | 1 | 300 | target |
+| total | | 5,642 (47 minutes on 2 cores) | |
+
+The table does not close on the tied point either: it is 842 core-seconds over the 4,800 of 40 minutes. With the
+lock bench's early end on the fault's copy it is 5,329, 529 over. The reasons above stand: six lines are targets,
+the pn line's step and record are fixed by noisecheck and the architecture, and the measured lines move with the
+machine's load.
