@@ -6,6 +6,7 @@ import pytest
 from scipy.signal import welch
 
 from tubrik.devices.ngspice import run_deck
+from tubrik.kit import Kit
 from tubrik.netlist.cells import tub_inv
 from tubrik.size import noise
 from tubrik.size.candidate import Inverter, Stack
@@ -130,6 +131,7 @@ def test_crossings_are_interpolated_between_points():
 def write_run(path, crossings, top_v=0.6, points=100):
     """A wrdata file as the deck writes it (time mid time top): mid a sine whose rising zero crossings are the given
     times, the top rail top_v with a ripple of 10 mV at five times the ring's frequency (mean top_v)."""
+    path.parent.mkdir(parents=True, exist_ok=True)
     time_s = np.concatenate([np.linspace(a, b, points, endpoint=False) + (b - a) / (2 * points)
                              for a, b in zip(crossings[:-1], crossings[1:])])
     phase = np.interp(time_s, crossings, np.arange(len(crossings)))
@@ -140,7 +142,7 @@ def write_run(path, crossings, top_v=0.6, points=100):
 
 
 def test_run_folder_figures_by_hand(tmp_path):
-    write_run(tmp_path / "floor.dat", jittered_crossings(SETTLE_PERIODS + 110, sigma_s=1e-12))
+    write_run(tmp_path / "floor" / "floor.dat", jittered_crossings(SETTLE_PERIODS + 110, sigma_s=1e-12))
     write_run(tmp_path / "noisy.dat", jittered_crossings(SETTLE_PERIODS + 330, seed=3))
     got = point_from_files(tmp_path, 90e-9, 300)
     # the first and the last crossing lie outside the points: SETTLE_PERIODS + 328 periods read, 328 measured
@@ -159,13 +161,13 @@ def test_run_folder_figures_by_hand(tmp_path):
 
 
 def test_missing_run_output_fails(tmp_path):
-    write_run(tmp_path / "floor.dat", jittered_crossings(SETTLE_PERIODS + 110))
+    write_run(tmp_path / "floor" / "floor.dat", jittered_crossings(SETTLE_PERIODS + 110))
     with pytest.raises(NoiseError, match="unreadable"):
         point_from_files(tmp_path, 90e-9, 300)
 
 
 def test_short_run_output_fails(tmp_path):
-    write_run(tmp_path / "floor.dat", jittered_crossings(SETTLE_PERIODS + 110))
+    write_run(tmp_path / "floor" / "floor.dat", jittered_crossings(SETTLE_PERIODS + 110))
     write_run(tmp_path / "noisy.dat", jittered_crossings(SETTLE_PERIODS + 250))
     with pytest.raises(NoiseError, match="fewer than 300"):
         point_from_files(tmp_path, 90e-9, 300)
@@ -204,25 +206,32 @@ def test_repeated_last_point_is_read_once(tmp_path):
 
 # --------------------------------------------------------------------------------------------- the bench deck
 
+TERMS = {"MP": noise.noise_sources.Flicker(7e-8, 1.0, 170e-9, 2e-26),
+         "MN": noise.noise_sources.Flicker(5e-7, 0.84, 150e-9, 7e-26)}
+
+
 def test_bench_inverter_keeps_the_netlisters_cards():
     text = tub_inv(Stack(1, 1, 3, SMALL).design(), "test")
-    bench = noise.noisy_inv(text)
-    cards = [line for line in text.splitlines() if line.startswith("XM")]
-    for card in cards:
-        fields = card.split()
-        name = fields[0][1:]
-        assert " ".join([fields[0], f"d_{name}"] + fields[2:]) in bench.splitlines()
-        assert f"V{name} {fields[1]} d_{name} 0" in bench.splitlines()
-        # the noise across drain and source, outside the sense source
-        assert any(line.startswith(f"Bn{name} {fields[1]} {fields[3]} I = ") for line in bench.splitlines())
-    assert len(cards) == 2
+    for bench in (noise.noisy_inv(text, TERMS, 27), noise.modulated_inv(text)):
+        cards = [line for line in text.splitlines() if line.startswith("XM")]
+        for card in cards:
+            fields = card.split()
+            name = fields[0][1:]
+            assert " ".join([fields[0], f"d_{name}"] + fields[2:]) in bench.splitlines()
+            assert f"V{name} {fields[1]} d_{name} 0" in bench.splitlines()
+            # the sources across drain and source, outside the sense source
+            assert any(line.startswith((f"Bn{name} {fields[1]} {fields[3]} I = ",
+                                        f"Bs{name} {fields[1]} {fields[3]} I = v(dmod_{name[1].lower()}) "))
+                       for line in bench.splitlines())
+        assert len(cards) == 2
 
 
 def test_inverter_without_two_devices_fails():
     text = tub_inv(Stack(1, 1, 3, SMALL).design(), "test")
     one = "\n".join(line for line in text.splitlines() if not line.startswith("XMN"))
-    with pytest.raises(NoiseError, match="1 device cards"):
-        noise.noisy_inv(one)
+    for make in (lambda: noise.noisy_inv(one, TERMS, 27), lambda: noise.modulated_inv(one)):
+        with pytest.raises(NoiseError, match="1 device cards"):
+            make()
 
 
 @pytest.mark.parametrize("kwargs, match", [
@@ -255,82 +264,25 @@ def test_command_with_too_few_periods_fails(tmp_path, capsys):
     assert "FAILED" in capsys.readouterr().err
 
 
-def bench_psd_a2_hz(drain_current_a):
-    """The one-sided PSD that the bench's B source gives a device of this drain current (its expression evaluated)."""
-    line = noise.shot_noise_lines("X", "d", "s")[1]
-    expression = line.split(" I = ", 1)[1]
-    for old, new in (("v(noise_on)", "1"), ("abs(i(VX))", repr(abs(drain_current_a))), ("v(z_X)", "1")):
-        assert expression.count(old) == 1
-        expression = expression.replace(old, new)
-    return eval(expression, {"sqrt": math.sqrt}) ** 2   # times a unit-PSD voltage
-
-
-VT_V = 1.380649e-23 * 300.15 / Q_C
-
-
-def test_bench_source_is_full_shot_noise_in_saturation():
-    # subthreshold channel noise 2 q (If + Ir), Ir = If exp(-Vds / Vt); at Vds = 10 Vt the bench's 2 q |If - Ir|
-    # is within 0.001 dB of it
-    i_f = 10e-9
-    i_r = i_f * math.exp(-10)
-    assert 10 * math.log10(bench_psd_a2_hz(i_f - i_r) / (2 * Q_C * (i_f + i_r))) == pytest.approx(0, abs=1e-3)
-
-
-@pytest.mark.xfail(strict=True, reason="listed miss: the bench's 2 q |Id| makes no noise in a conducting device at "
-                   "Vds = 0 (If = Ir), where the channel has 2 q (If + Ir) = 4 kT gds: the settled node's kT/C noise "
-                   "is left out of the simulated point and of alpha (estimated 0.1-0.4 dB, not simulated)")
-def test_bench_source_at_zero_vds_is_thermal_noise():
-    i_f = i_r = 10e-9
-    # 4 kT gds with gds = (If + Ir) / (2 Vt) at Vds = 0 equals 2 q (If + Ir)
-    thermal = 4 * 1.380649e-23 * 300.15 * (i_f + i_r) / (2 * VT_V)
-    assert thermal == pytest.approx(2 * Q_C * (i_f + i_r), rel=1e-9, abs=0)
-    assert bench_psd_a2_hz(i_f - i_r) == pytest.approx(thermal, rel=0.1, abs=0)
-
-
-# ------------------------------------------------------------------------------- noise source scaling (ngspice)
-
-def source_psd_db(folder, seed, lines=None, current_a=1e-6, step_s=1e-9):
-    """A noise source on a constant current, into a 0 V source (no resistor): its one-sided PSD by Welch over 1-25 MHz
-    (under 0.1 dB of hold or interpolation loss there), in dB over 2 q I; and its samples on a grid of NT / 4."""
-    lines = lines or noise.shot_noise_lines("X", "m", "0", step_s)
-    text = "\n".join(["* noise source scaling test", ".global noise_on", "Vnoise_on noise_on 0 dc 1",
-                      f"Ic 0 a dc {current_a:g}", "VX a 0 0", *lines, "Vm m 0 0",
-                      ".control", "set num_threads=1", f"setseed {seed}", f"tran {step_s / 4:g} 20u 0 {step_s / 4:g}",
+def source_psd_db(folder, seed, lines):
+    """A source across a node held at 10 Vt, on a constant 1 uA: its one-sided PSD by Welch over 1-25 MHz, in dB
+    over 2 q I; and its samples on a grid of NT / 4."""
+    text = "\n".join(["* noise source scaling test", "Ic 0 a dc 1e-06", "VX a 0 0", *lines,
+                      f"Vm m 0 dc {10 * noise.noise_sources.thermal_voltage_v(27):.6g}",
+                      ".control", "set num_threads=1", f"setseed {seed}", "tran 0.25n 20u 0 0.25n",
                       "wrdata noise.dat i(Vm)", "quit 0", ".endc", ".end", ""])
     run_deck(folder, text)
     data = np.loadtxt(folder / "noise.dat")
-    grid = np.arange(0, 20e-6, step_s / 4)
+    grid = np.arange(0, 20e-6, 0.25e-9)
     samples = np.interp(grid, data[:, 0], data[:, 1])
-    f, psd = welch(samples, fs=4 / step_s, nperseg=4096)
+    f, psd = welch(samples, fs=4e9, nperseg=4096)
     band = (f >= 1e6) & (f <= 25e6)
-    return 10 * math.log10(psd[band].mean() / (2 * Q_C * current_a)), samples
-
-
-def with_na(lines, factor):
-    """The bench's source lines with the rms NA of the unit source multiplied by factor."""
-    na = f"{noise.unit_noise_na():.8g}"
-    assert lines[0].count(na) == 1
-    return [lines[0].replace(na, f"{noise.unit_noise_na() * factor:.8g}"), *lines[1:]]
-
-
-def test_shot_noise_source_gives_two_q_i_and_repeats_its_seed(tmp_path):
-    db, first = source_psd_db(tmp_path / "s1", 1)
-    assert db == pytest.approx(0, abs=1.5)
-    _, again = source_psd_db(tmp_path / "s1again", 1)
-    assert np.array_equal(first, again)
-    other_db, other = source_psd_db(tmp_path / "s2", 2)
-    assert not np.allclose(first, other, rtol=1e-6, atol=0) and other_db == pytest.approx(0, abs=1.5)
-
-
-def test_source_without_the_factor_two_fails(tmp_path):
-    # NA = sqrt(S / NT), the convention without its 2: twice the PSD, 3 dB, outside the 1.5 dB
-    db, _ = source_psd_db(tmp_path / "s1", 1, with_na(noise.shot_noise_lines("X", "m", "0"), math.sqrt(2)))
-    assert db == pytest.approx(3.01, abs=0.5) and abs(db) > 1.5
+    return 10 * math.log10(psd[band].mean() / (2 * Q_C * 1e-6)), samples
 
 
 def trnoise_lines():
-    """The bench's B source on trnoise(NA NT 0 0) of the same unit NA in place of trrandom."""
-    lines = noise.shot_noise_lines("X", "m", "0")
+    """The white source on trnoise(NA NT 0 0) of the same unit NA in place of trrandom."""
+    lines = noise.noise_sources.source_lines("X", "m", "0", 27, None)
     held = f"trrandom(2 1e-09 0 {noise.unit_noise_na():.8g} 0)"
     assert lines[0].count(held) == 1
     return [lines[0].replace(held, f"trnoise({noise.unit_noise_na():.8g} 1e-09 0 0)"), *lines[1:]]
@@ -345,3 +297,66 @@ def test_trnoise_has_the_same_convention_but_ignores_setseed(tmp_path):
     assert not np.allclose(first, again, rtol=1e-6, atol=0)
 
 
+# ------------------------------------------------------------------------------------------------ flicker model
+
+MODEL = noise.FlickerModel(-0.2, -0.15, 7e-8 * 0.3, 5e-7 * 0.15, 1.0, 0.84)
+
+
+def test_flicker_terms_by_hand():
+    # W 2/1 L 0.15: K_p = 7e-8 * 0.3 / 0.3 = 7e-8, c_p = 0.04 * 7e-8 / 3 = 9.333e-10; K_n = 5e-7,
+    # c_n = 0.0225 * 5e-7 / 3 = 3.75e-9
+    (c_p, ef_p), (c_n, ef_n) = MODEL.terms(SMALL, 3)
+    assert c_p == pytest.approx(9.3333e-10, rel=1e-4) and ef_p == 1.0
+    assert c_n == pytest.approx(3.75e-9, rel=1e-9) and ef_n == 0.84
+    # twice the gate area, half the flicker
+    (c_p2, _), (c_n2, _) = MODEL.terms(Inverter(4.0, 2.0, 0.15, 0.15), 3)
+    assert (c_p2, c_n2) == pytest.approx((c_p / 2, c_n / 2), rel=1e-12)
+
+
+def test_flicker_phase_noise_and_corner_by_hand():
+    terms = MODEL.terms(SMALL, 3)
+    # S_y(1e5) = 9.333e-10 / 1e5 + 3.75e-9 / 1e5^0.84 = 9.333e-15 + 3.75e-9 / 15848.9 = 9.333e-15 + 2.3661e-13
+    #          = 2.4594e-13; L = 1e14 / (2 * 1e10) * S_y = 1.2297e-9
+    assert noise.flicker_l(1e7, 1e5, 1, terms) == pytest.approx(1.2297e-9, rel=1e-3)
+    # white with alpha 1 at 100 nA: 1.6022e-8; total 1.7252e-8, -77.631 dBc/Hz; corner 1.2297e-9 / 1.6022e-8 * 1e5
+    assert pn_dbc(1e7, 1e5, 100e-9, alpha=1.0, flicker=terms) == pytest.approx(-77.631, abs=2e-3)
+    assert noise.flicker_corner_hz(1e7, 1e5, 100e-9, 1.0, terms) == pytest.approx(7675, rel=1e-3)
+    # four locked rings: both parts a quarter
+    assert pn_dbc(1e7, 1e5, 100e-9, 4, flicker=terms) - pn_dbc(1e7, 1e5, 100e-9, flicker=terms) == \
+        pytest.approx(-6.0206, abs=1e-3)
+
+
+def sensitivity_log(up_p=1.003e-7, down_p=0.9946e-7, up_n=1.002e-7, down_n=0.9955e-7):
+    return "\n".join([f"noise: sens_p_up_period_s = {up_p}", f"noise: sens_p_down_period_s = {down_p}",
+                      f"noise: sens_n_up_period_s = {up_n}", f"noise: sens_n_down_period_s = {down_n}", ""])
+
+
+def test_sensitivity_by_hand():
+    # -ln(1.003 / 0.9946) / ln(1.02 / 0.98) = -0.0084101 / 0.040005 = -0.21023
+    got = noise.sensitivities(sensitivity_log())
+    assert got["p"] == pytest.approx(-0.21023, rel=1e-3)
+    # the periods swapped: the sign turns
+    assert noise.sensitivities(sensitivity_log(0.9946e-7, 1.003e-7))["p"] == pytest.approx(0.21023, rel=1e-3)
+
+
+@pytest.mark.parametrize("log", [
+    sensitivity_log().replace("noise: sens_n_down_period_s = 9.955e-08\n", ""),
+    sensitivity_log(up_n="1.0O2e-7"),
+    sensitivity_log(up_n=0.0),
+])
+def test_missing_or_garbled_sensitivity_fails(log):
+    with pytest.raises(NoiseError, match="sensitivity"):
+        noise.sensitivities(log)
+
+
+def test_static_sensitivity_holds_at_one_hundred_khz(tmp_path):
+    # second simulation of the flicker model's transfer: every nfet's current modulated at 100 kHz gives the phase
+    # that the static d ln f / d ln id predicts (ngspice, reference ring W 2/1 at its 10 MHz bias, two cycles after
+    # 10 us)
+    kit = Kit()
+    run_deck(tmp_path / "floor", noise.floor_deck(kit, SMALL, 3, HEADROOM_BIAS_A, "tt", 27, 10e6, kinds=("n",)))
+    static = noise.sensitivities((tmp_path / "floor" / "run.log").read_text(), ("n",))
+    run_deck(tmp_path / "mod", noise.modulation_deck(kit, SMALL, 3, HEADROOM_BIAS_A, "tt", 27, 10e6, "n", 1e5))
+    dynamic = noise.modulation_sensitivity(tmp_path / "mod", 1e5)
+    assert abs(static["n"]) == pytest.approx(dynamic, rel=0.1)
+    assert 0.05 < dynamic < 0.5

@@ -17,9 +17,16 @@ jitter"). Derivation of the model, white (1/f^2) region only:
   one simulated point to the model there, and corrects whatever the first order leaves out.
 - Assumed: every device in subthreshold with |Vds| several Vt while it conducts (noise 2 q |Id|; near Vds = 0 the
   full 2 q (If + Ir) is larger); no short-circuit current (both devices conducting adds noise and no charge); a
-  noiseless ideal feed (the mirror's noise is not in it); no flicker noise (the 1/f^3 region is left out of this
-  first order); the settled node's kT/C noise left out (2 Vt / V of the edge noise at the model's slope, 0.4 dB at
-  V = 0.6 V; about 0.1 dB at the simulated ring's faster slopes).
+  noiseless ideal feed (the mirror's noise is not in it); the settled node's kT/C noise left out (2 Vt / V of the
+  edge noise at the model's slope, 0.4 dB at V = 0.6 V). The simulated point carries all of these but the feed's
+  noise, and alpha takes them in.
+- Flicker (the 1/f^3 region): a device's flicker is a relative fluctuation of its current of PSD K / f^ef. Slow
+  against the period, it moves the ring's frequency by s / n for each of the n devices of a kind, where
+  s = d ln f / d ln id of all of them is simulated at the fixed feed (the feed holds f C V, so a stronger device
+  mostly lowers the rail). S_y = sum over kinds of s^2 K / (n df^ef) and L_flicker = f0^2 S_y / (2 N df^2)
+  (FlickerModel). The search scales K as one over the gate area from the point's devices to a candidate's; the kit
+  gives more than that at longer L (K W L of the nfet 1.2 times the L 0.15 figure at L 0.18, 1.8 times at L 0.5, at
+  |Vgs| 0.59 V), so tub size reads the chosen point's own devices again (FlickerModel.with_devices).
 - Table I's single ring (225 mV, 94.7 nW, 10 MHz, so I = 421 nA) gives -84.2 dBc/Hz at 100 kHz against the paper's
   -82.6 (the model 1.6 dB low) and -104.2 at 1 MHz against -103.7 (0.5 dB low); pn_table_i_dbc() reproduces it.
 - Coupling capacitors between corresponding nodes of locked rings carry no current while the rings run in phase:
@@ -29,43 +36,58 @@ jitter"). Derivation of the model, white (1/f^2) region only:
 
 The simulated point (simulated_pn) is the netlister's ring (tub_ring of tub_inv from an Inverter of the
 candidates) fed by an ideal bench current into its top rail, as tubrik.devices.headroom feeds it. ngspice devices
-make no noise in transient, so each device's drain gets a 0 V sense source, and a B source across drain and source
-carries sqrt(2 q |i_d(t)|) times a white voltage of unit one-sided PSD. The convention: a source of Gaussian samples
-of rms NA every NT has the one-sided PSD S = 2 NA^2 NT below 1 / NT, whether it holds them (trrandom) or
-interpolates linearly between them (trnoise), so the unit source has NA = sqrt(1 / (2 NT)); the module's test proves
-both against 2 q I on a constant current. The source is trrandom(2 NT 0 NA 0), not trnoise: ngspice 45's trnoise
-draws from a pool seeded by the process id that `setseed` does not reseed, so its runs never repeat, while
-trrandom's draws follow `setseed`. One ngspice run: a noiseless run (noise_on = 0) of FLOOR_PERIODS gives f0 and the
-numerical jitter floor, then the noisy run of SETTLE_PERIODS + the asked periods; periods are read from rising
-mid-rail crossings of ring node 1, sigma_T is their standard deviation after a linear trend is taken out.
+make no noise in transient, so every device carries the sources of tubrik.netlist.noise_sources: a current across
+drain and source that follows its own id and vds, white 2 q |id| coth(|vds| / 2 Vt) and flicker K id^2 / f^ef, K and
+ef from the device card's .noise at a ring's mid-transition point (|Vgs| the ring's voltage, |Vds| half of it). The
+convention: a source of Gaussian samples of rms NA every NT has the one-sided PSD S = 2 NA^2 NT below 1 / NT,
+whether it holds them (trrandom) or interpolates linearly between them (trnoise), so the unit source has
+NA = sqrt(1 / (2 NT)). The sources are trrandom, not trnoise: ngspice 45's trnoise draws from a pool seeded by the
+process id that `setseed` does not reseed, so its runs never repeat, while trrandom's draws follow `setseed`. A
+noiseless deck gives f0 and the numerical jitter floor over FLOOR_PERIODS and the sensitivities s from four short
+runs; the noisy deck runs SETTLE_PERIODS + the asked periods with the flicker part on or off (its sources are in the
+deck either way, so one seed draws the same white samples). Periods are read from rising mid-rail crossings of ring
+node 1; sigma_T is their standard deviation after a linear trend is taken out.
 
-The correction (ALPHA): at W 2/1 and W 4/2 L 0.15, 3 stages, 10 MHz, tt 27 C the simulation reads 3.3-3.8 dB under
-the model (alpha 0.41-0.47, five runs). The first order's edge is too slow: in the noiseless runs of both sizes the
-node's slope at its mid-rail crossing is 2.4 (rising) and 1.6 (falling) times the mean ramp 3 V / T, since the top
-rail's capacitance buffers the feed and an edge draws more than I while it lasts. A crossing-time variance goes as
-one over the square of that current, which alone would put the simulation 5.5 dB under the model: the leading term,
-not the whole story. Both devices count: pfet noise alone gave alpha 0.26, nfet noise alone 0.17, both 0.47 (W 2/1,
-seed 1, 1000 periods; copies of the deck with one device kind's B sources multiplied by 0, not kept).
+The correction (ALPHA): at W 2/1 and W 4/2 L 0.15, 3 stages, 10 MHz, tt 27 C the simulation with the coth law and
+flicker reads 0.1 dB under the model (alpha 0.88-1.05, five runs of 1000 periods), white only the same within the runs'
+scatter (0.92-1.03). Sources of 2 q |id| alone read 3.3-3.8 dB under it (alpha 0.41-0.47), so the coth law's added noise
+at small Vds is worth about 3.2 dB. Part of that is not the channel's: near Vds = 0 the coth multiplies the currents of
+the device's own capacitances, which the sensed drain current holds (a settled node of the kit's nfet on 20 fF reads 4.9
+kT/C, a listed miss of the source tests), and every settled ring node sits there. With the sources' COTH_FLOOR raised
+from 1e-3 to 1e-2 and 3e-2 (copies of the W 2/1 deck of seed 1, white only, not kept) alpha reads 0.799 and 0.738
+against 0.950: all the noise under a few mV of Vds is worth 0.75-1.1 dB, the excess less than that, and it has not been
+split out further. The first order's edge is too slow (the node's slope at mid-rail is 2.4 and 1.6 times the mean ramp 3
+V / T), which alone would put the simulation 5.5 dB under the model.
 
-    python -m tubrik.size.noise --wp 2 --wn 1 --l 0.15 --bias-ua 0.090364 --corner tt --temp 27 --seed 1 \
-        --periods 1000 --out build/size/noise
+    python -m tubrik.size.noise --wp 2 --wn 1 --l 0.15 --bias-ua 0.090364 --seed 1 --periods 1000 --vring-v 0.59 \
+        --pair -j 2 --out build/proof/alpha
+
+The flicker model against a run of flicker alone: the W 2/1 deck of seed 1 above with the white part multiplied by
+0 (seeds 1 and 2, 1035 periods each, copies of the deck not kept). Its phase spectrum over 78-587 kHz (Welch, 256
+periods a segment) reads 0.0 dB on average (-0.2 and +0.2 dB a seed, single bins within 3 dB) against the model's
+1/f^3 part plus the run's own period-jitter part f0^3 sigma_T^2 / df^2 (sigma_T 60 ps, which the noisy run's
+alpha already holds).
+
 """
 from __future__ import annotations
 
 import argparse
 import math
+import re
 import sys
 import time
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from tubrik.devices.ngspice import NgspiceError, run_deck
+from tubrik.devices.ngspice import NgspiceError, in_parallel, run_deck
 from tubrik.devices.table import CORNERS
-from tubrik.kit import Kit
-from tubrik.netlist.cells import tub_inv, tub_ring
+from tubrik.kit import NFET, PFET, Kit
+from tubrik.netlist import noise_sources
+from tubrik.netlist.cells import device, tub_inv, tub_ring
 from tubrik.size.candidate import Inverter, Stack
+from tubrik.size.stack import StackError, bias_for_mhz
 
 COMMAND = "python -m tubrik.size.noise"
 Q_C = 1.602176634e-19
@@ -75,11 +97,17 @@ OFFSETS_HZ = (1e5, 1e6)
 TABLE_I_V, TABLE_I_W, TABLE_I_HZ = 0.225, 94.7e-9, 10e6
 TABLE_I_DBC = {1e5: -82.6, 1e6: -103.7}
 
-# The model's correction, simulated L over modelled L (linear), from five runs of 1000 periods at 10 MHz, tt 27 C,
-# 3 stages, L 0.15, one finger (python -m tubrik.size.noise --wp W --wn W/2 --bias-ua B --seed S --periods 1000):
-# W 2/1 at 0.090364 uA, seeds 1, 2, 3: 0.470, 0.442, 0.462; W 4/2 at 0.1792795 uA, seeds 1, 2: 0.428, 0.414; a mean
-# of -3.54 dB. Held only at that corner, temperature, stage count and frequency.
-ALPHA = 0.44
+# The model's correction, simulated L over modelled L (linear), from runs of 1000 periods at 10 MHz, tt 27 C,
+# 3 stages, L 0.15, one finger, white and flicker (python -m tubrik.size.noise --wp W --wn W/2 --bias-ua B --seed S
+# --periods 1000 --vring-v 0.59 --pair, its run with flicker): W 2/1 at 0.090364 uA, seeds 1, 2, 3: 0.981, 0.992,
+# 1.052; W 4/2 at 0.1792795 uA, seeds 1, 2: 0.877, 0.962; a mean of 0.973. White only (the pair's other run):
+# 0.950, 1.026, 0.993, 0.925, 0.931. Held only at that corner, temperature, stage count and frequency.
+ALPHA = 0.97
+
+# The first simulated point, for comparison: shot-noise sources 2 q |id| without the coth law or flicker, from the run
+# that chose W 1.78/1.42 L 0.18 (its doc/sizing.md, commit a34e6b9)
+FIRST_POINT = {"alpha": 0.476, "pn_100k_dbc": -80.7, "sigma_t_ps": 290.2, "periods": 417,
+               "run": "tub size --spec specs/wakeclk.toml --corners=tt,ss,ff --temps=-40,27,85 -j 6, commit a34e6b9"}
 
 # Noise sample step: about 1 ns ("tubrik: architecture", section 7, "Budget"), well under an edge of 10-50 ns.
 NOISE_STEP_S = 1e-9
@@ -94,6 +122,14 @@ FLOOR_PERIODS = 100
 GLITCH_RATIO = 0.5
 # The noisy run is RUN_MARGIN times longer than its periods at the noiseless f0, so that jitter never shortens it.
 RUN_MARGIN = 1.03
+# The ring's voltage at which the devices' flicker terms are read, where no bias search gave it
+VRING_GUESS_V = 0.6
+# Relative change of every pfet's or every nfet's current in the sensitivity runs, and their measured periods
+SENSITIVITY_STEP = 0.02
+SENSITIVITY_PERIODS = 40
+# The modulated run that holds the static sensitivity to a modulation at an offset: settle, then whole cycles
+MODULATION_SETTLE_S = 10e-6
+MODULATION_CYCLES = 2
 # Lag (periods) of the accumulated-jitter check: sqrt(var(t[k+m] - t[k]) / m) equals sigma_T for white period jitter.
 LAG_PERIODS = 10
 
@@ -120,13 +156,61 @@ def pn_from_jitter_dbc(f0_hz: float, sigma_t_s: float, offset_hz: float) -> floa
     return 10 * math.log10(f0_hz ** 3 * sigma_t_s ** 2 / offset_hz ** 2)
 
 
-def pn_dbc(f0_hz: float, offset_hz: float, ring_current_a: float, locked_rings: int = 1, alpha: float = 1.0) -> float:
+def pn_dbc(f0_hz: float, offset_hz: float, ring_current_a: float, locked_rings: int = 1, alpha: float = 1.0,
+           flicker: tuple = ()) -> float:
     """Phase noise (dBc/Hz) at offset_hz of N locked rings at f0, each carrying the current I (a column's, in a
-    stack): alpha q f0^2 / (I N df^2). alpha 1 is the first order; ALPHA is its correction by the simulated point."""
+    stack): alpha q f0^2 / (I N df^2), plus f0^2 / (2 N df^2) times the sum of c / df^ef over the flicker terms
+    (c, ef) of FlickerModel.terms. alpha 1 is the first order; ALPHA is its correction by the simulated point."""
     if not (alpha > 0 and math.isfinite(alpha)):
         raise NoiseError(f"alpha must be a positive number, not {alpha!r}")
-    sigma2 = alpha * period_variance_s2(f0_hz, ring_current_a, locked_rings)
-    return pn_from_jitter_dbc(f0_hz, math.sqrt(sigma2), offset_hz)
+    if not offset_hz > 0:
+        raise NoiseError(f"offset {offset_hz!r} Hz must be positive")
+    white = alpha * period_variance_s2(f0_hz, ring_current_a, locked_rings) * f0_hz ** 3 / offset_hz ** 2
+    return 10 * math.log10(white + flicker_l(f0_hz, offset_hz, locked_rings, flicker))
+
+
+def flicker_l(f0_hz: float, offset_hz: float, locked_rings: int, terms: tuple) -> float:
+    """The flicker part of L(df), linear: S_y = sum of c / df^ef, L = f0^2 S_y / (2 N df^2)."""
+    if not (f0_hz > 0 and offset_hz > 0):
+        raise NoiseError(f"f0 {f0_hz!r} and offset {offset_hz!r} must be positive")
+    for c, ef in terms:
+        if not (c >= 0 and 0 < ef < 2):
+            raise NoiseError(f"flicker term c {c!r}, ef {ef!r}")
+    return f0_hz ** 2 / (2 * locked_rings * offset_hz ** 2) * sum(c / offset_hz ** ef for c, ef in terms)
+
+
+@dataclass(frozen=True)
+class FlickerModel:
+    """The flicker part of the model, from the simulated point: d ln f / d ln id of all pfets (all nfets) of the
+    ring at the feed's fixed current, and each device kind's flicker K id^2 / f^ef from its .noise, K scaled to
+    one um^2 of gate (K W L)."""
+    sensitivity_p: float
+    sensitivity_n: float
+    k_p_um2: float
+    k_n_um2: float
+    ef_p: float
+    ef_n: float
+
+    def with_devices(self, devices: dict, inverter: Inverter) -> FlickerModel:
+        """The same sensitivities with the flicker terms of an inverter's own devices (MP and MN), K to 1 um^2."""
+        p, n = devices["MP"], devices["MN"]
+        return FlickerModel(self.sensitivity_p, self.sensitivity_n, p.k * inverter.wp_um * inverter.lp_um,
+                            n.k * inverter.wn_um * inverter.ln_um, p.ef, n.ef)
+
+    def terms(self, inverter: Inverter, stages: int) -> tuple:
+        """(c, ef) of each device kind for a ring of this inverter: each of the n devices of a kind moves ln f by
+        s / n for its relative current, so S_y = s^2 K / n / f^ef; K scales as one over the gate area."""
+        k_p = self.k_p_um2 / (inverter.wp_um * inverter.lp_um)
+        k_n = self.k_n_um2 / (inverter.wn_um * inverter.ln_um)
+        return ((self.sensitivity_p ** 2 * k_p / stages, self.ef_p), (self.sensitivity_n ** 2 * k_n / stages,
+                                                                       self.ef_n))
+
+
+def flicker_corner_hz(f0_hz: float, offset_hz: float, ring_current_a: float, alpha: float, terms: tuple) -> float:
+    """The corner of a 1/f^3 term that, beside the white 1/f^2 term, gives the model's flicker share at offset_hz:
+    the ratio of flicker to white L there, times offset_hz. The stage count, N and f0 drop out of the ratio."""
+    white = alpha * period_variance_s2(f0_hz, ring_current_a) * f0_hz ** 3 / offset_hz ** 2
+    return flicker_l(f0_hz, offset_hz, 1, terms) / white * offset_hz
 
 
 def ring_current_loaded_a(ring_current_a: float, node_cap_f: float, ccap_parasitic_f: float) -> float:
@@ -184,81 +268,164 @@ def period_jitter(crossings_s, settle: int = SETTLE_PERIODS, min_periods: int = 
 
 def unit_noise_na(step_s: float = NOISE_STEP_S) -> float:
     """The rms NA of samples every NT for a one-sided PSD of 1 V^2/Hz: S = 2 NA^2 NT."""
-    if not step_s > 0:
-        raise NoiseError(f"noise step {step_s!r} s must be positive")
-    return math.sqrt(1 / (2 * step_s))
+    try:
+        return noise_sources.unit_noise_na(step_s)
+    except noise_sources.SourceError as error:
+        raise NoiseError(str(error)) from None
 
 
-def shot_noise_lines(name: str, drain: str, source: str, step_s: float = NOISE_STEP_S) -> list[str]:
-    """A current across drain and source of one-sided PSD 2 q |i(V{name})|: sqrt(2 q |i|) times a trrandom voltage
-    z_{name} of unit one-sided PSD; v(noise_on) (0 or 1) switches it."""
-    # trrandom type 2: Gaussian, held for NT, after no delay, rms NA, mean 0; its draws follow setseed
-    return [f"Vz{name} z_{name} 0 dc 0 trrandom(2 {step_s:g} 0 {unit_noise_na(step_s):.8g} 0)",
-            f"Bn{name} {drain} {source} I = v(noise_on) * sqrt(2 * {Q_C:.10g} * abs(i(V{name}))) * v(z_{name})"]
+def inverter_cards(inverter_text: str) -> list[list[str]]:
+    cards = [line.split() for line in inverter_text.splitlines() if line.upper().startswith("XM")]
+    if sorted(fields[0].upper() for fields in cards) != ["XMN", "XMP"]:
+        raise NoiseError(f"tub_inv has {len(cards)} device cards, not XMP and XMN")
+    return cards
 
 
-def noisy_inv(inverter_text: str, step_s: float = NOISE_STEP_S) -> str:
-    """The netlister's tub_inv with a 0 V sense source V{device} in each device's drain and its shot noise across
-    drain and source (outside the sense source, so the noise does not modulate itself)."""
-    out, devices = [], 0
+def noisy_inv(inverter_text: str, flicker: dict, temp_c: float, step_s: float = NOISE_STEP_S) -> str:
+    """The netlister's tub_inv with a 0 V sense source V{device} in each device's drain and its noise sources
+    across drain and source, the flicker part switched by v(flicker_on)."""
+    inverter_cards(inverter_text)
+    try:
+        return noise_sources.noisy_cards(inverter_text, {"tub_inv": {"MP": flicker["MP"], "MN": flicker["MN"]}},
+                                         temp_c, step_s, "1", "v(flicker_on)")
+    except noise_sources.SourceError as error:
+        raise NoiseError(str(error)) from None
+
+
+def modulated_inv(inverter_text: str) -> str:
+    """The netlister's tub_inv with a 0 V sense source V{device} in each device's drain and, across drain and
+    source, v(dmod_p) or v(dmod_n) times its own drain current: a relative change of that device's current."""
+    cards, out = inverter_cards(inverter_text), []
     for line in inverter_text.splitlines():
         fields = line.split()
-        if fields and fields[0].upper().startswith("XM"):
-            name, drain, source = fields[0][1:], fields[1], fields[3]
-            sense = f"d_{name}"
-            out += [f"* {name}: drain current sensed in V{name}, its shot noise across drain and source",
-                    f"V{name} {drain} {sense} 0", " ".join([fields[0], sense] + fields[2:]),
-                    *shot_noise_lines(name, drain, source, step_s)]
-            devices += 1
+        if fields in cards:
+            name = fields[0][1:]
+            out += [f"V{name} {fields[1]} d_{name} 0", " ".join([fields[0], f"d_{name}"] + fields[2:]),
+                    f"Bs{name} {fields[1]} {fields[3]} I = v(dmod_{name[1].lower()}) * i(V{name})"]
         else:
             out.append(line)
-    if devices != 2:
-        raise NoiseError(f"tub_inv has {devices} device cards, not 2")
     return "\n".join(out)
 
 
-def deck(kit: Kit, inverter: Inverter, stages: int, bias_a: float, corner: str, temp_c: float, seed: int,
-         periods: int, f_guess_hz: float, noise_step_s: float = NOISE_STEP_S, command: str = COMMAND) -> str:
-    """One ngspice deck: the noiseless run of FLOOR_PERIODS at the guessed f0 (from which f0 is measured), then
-    the noisy run of SETTLE_PERIODS + periods at that f0; each writes node 1 less half the top rail, and the rail."""
+def device_cards(inverter: Inverter) -> dict:
+    """The ring inverter's pfet and nfet as single cards X1 d g 0 0, for their .noise."""
+    return {"MP": device("1", "d", "g", "0", "0", PFET, inverter.wp_um, inverter.lp_um, inverter.nfp),
+            "MN": device("1", "d", "g", "0", "0", NFET, inverter.wn_um, inverter.ln_um, inverter.nfn)}
+
+
+def flicker_of(kit: Kit, inverter: Inverter, corner: str, temp_c: float, vring_v: float, folder: Path) -> dict:
+    """Each device's flicker terms from its .noise at a ring's mid-transition point: |Vgs| the ring's voltage,
+    |Vds| half of it."""
+    found = {}
+    for name, card in device_cards(inverter).items():
+        try:
+            found[name] = noise_sources.flicker_terms(str(kit.models), corner, temp_c, card, name == "MP", vring_v,
+                                                      vring_v / 2, folder / f"flicker_{name.lower()}")
+        except noise_sources.SourceError as error:
+            raise NoiseError(str(error)) from None
+    return found
+
+
+def ring_lines(kit: Kit, inverter_text: str, ring_text: str, stages: int, bias_a: float, corner: str,
+               temp_c: float) -> list[str]:
+    return [f".lib {kit.models} {corner}", f".temp {temp_c:g}", inverter_text, ring_text,
+            "* bodies on the ring's own rails: NB on the bottom rail (0), PB on the top rail",
+            f"Xring {' '.join(f'n{k}' for k in range(1, stages + 1))} top 0 0 top tub_ring",
+            "* the bench's ideal, noiseless current into the top rail; the bottom rail is ground",
+            f"Ib 0 top dc {bias_a:.8g}",
+            # a kick on one node (uic): an edge travels from the start
+            ".ic v(top)=0.9 v(n1)=0.9"]
+
+
+def floor_deck(kit: Kit, inverter: Inverter, stages: int, bias_a: float, corner: str, temp_c: float,
+               f_guess_hz: float, command: str = COMMAND, kinds: tuple = ("p", "n")) -> str:
+    """The noiseless deck: a run of FLOOR_PERIODS at the guessed f0, which gives f0 and the numerical jitter
+    floor, then four runs with every pfet's or every nfet's current raised or lowered by SENSITIVITY_STEP, each
+    echoing its period as `noise: sens_{p|n}_{up|down}_period_s = T`."""
     design = Stack(1, 1, stages, inverter).design()
     floor_stop_s = (SETTLE_PERIODS + FLOOR_PERIODS + 5) / f_guess_hz
+    sens_stop_s = (SETTLE_PERIODS + SENSITIVITY_PERIODS + 5) / f_guess_hz
     step_s = 1 / (POINTS_A_PERIOD * f_guess_hz)
-    noisy_periods = SETTLE_PERIODS + periods + 5
+    lines = [f"* noise point, noiseless runs: ring {inverter.name} x{stages}, {bias_a:.6g} A, {corner} {temp_c:g} C; "
+             f"written by tubrik.size.noise ({command})",
+             ".global dmod_p dmod_n", "* a relative change of every pfet's or every nfet's current",
+             "Vdmod_p dmod_p 0 dc 0", "Vdmod_n dmod_n 0 dc 0",
+             *ring_lines(kit, modulated_inv(tub_inv(design, command)), tub_ring(design, command), stages, bias_a,
+                         corner, temp_c),
+             ".control", "set num_threads=1",
+             f"tran {step_s:.6g} {floor_stop_s:.6g} 0 {step_s:.6g} uic",
+             "let tend = time[length(time) - 1]",
+             f"if tend < {floor_stop_s:.6g} * (1 - 1e-5)",
+             '  echo "noise: the floor run ended at $&tend s"', "  quit 1", "end",
+             "let mid = v(n1) - 0.5 * v(top)",
+             "wrdata floor.dat mid v(top)"]
+    for kind in kinds:
+        for sense, value in (("up", SENSITIVITY_STEP), ("down", -SENSITIVITY_STEP)):
+            lines += ["destroy all", f"alter Vdmod_{kind} dc = {value:g}",
+                      f"tran {step_s:.6g} {sens_stop_s:.6g} 0 {step_s:.6g} uic",
+                      "let mid = v(n1) - 0.5 * v(top)",
+                      f"meas tran ta when mid=0 rise={SETTLE_PERIODS}",
+                      f"meas tran tb when mid=0 rise={SETTLE_PERIODS + SENSITIVITY_PERIODS}",
+                      f"let sens = (tb - ta) / {SENSITIVITY_PERIODS}",
+                      f"echo noise: sens_{kind}_{sense}_period_s = $&sens",
+                      f"alter Vdmod_{kind} dc = 0"]
+    return "\n".join(lines + ["quit 0", ".endc", ".end", ""])
+
+
+def modulation_deck(kit: Kit, inverter: Inverter, stages: int, bias_a: float, corner: str, temp_c: float,
+                    f_guess_hz: float, kind: str, offset_hz: float, command: str = COMMAND) -> str:
+    """The noiseless ring with every pfet's (kind p) or nfet's (n) current modulated by SENSITIVITY_STEP
+    sin(2 pi df t): MODULATION_SETTLE_S, then MODULATION_CYCLES of df; node 1 less half the rail into mod.dat."""
+    design = Stack(1, 1, stages, inverter).design()
+    step_s = 1 / (POINTS_A_PERIOD * f_guess_hz)
+    stop_s = MODULATION_SETTLE_S + MODULATION_CYCLES / offset_hz
+    sources = {k: f"Vdmod_{k} dmod_{k} 0 dc 0" + (f" sin(0 {SENSITIVITY_STEP:g} {offset_hz:g})" if k == kind else "")
+               for k in ("p", "n")}
+    return "\n".join([
+        f"* noise point, modulated run: ring {inverter.name} x{stages}, {bias_a:.6g} A, {corner} {temp_c:g} C, "
+        f"{kind}fets at {offset_hz:g} Hz; written by tubrik.size.noise ({command})",
+        ".global dmod_p dmod_n", *sources.values(),
+        *ring_lines(kit, modulated_inv(tub_inv(design, command)), tub_ring(design, command), stages, bias_a,
+                    corner, temp_c),
+        ".control", "set num_threads=1", f"tran {step_s:.6g} {stop_s:.6g} 0 {step_s:.6g} uic",
+        "let mid = v(n1) - 0.5 * v(top)", "wrdata mod.dat mid v(top)", "quit 0", ".endc", ".end", ""])
+
+
+def modulation_sensitivity(folder: Path, offset_hz: float) -> float:
+    """|d ln f / d ln id| at df from a modulated run: the crossings after MODULATION_SETTLE_S, a line and a sine
+    of df fitted to them; a time amplitude A is a phase amplitude 2 pi f0 A = s SENSITIVITY_STEP f0 / df."""
+    time_s, mid, _ = read_waveform(Path(folder) / "mod.dat")
+    crossings = rising_crossings_s(time_s, mid)
+    crossings = crossings[crossings > MODULATION_SETTLE_S]
+    if len(crossings) < 10 or crossings[-1] - crossings[0] < (MODULATION_CYCLES - 0.5) / offset_hz:
+        raise NoiseError(f"{len(crossings)} crossings over the modulated run: too few")
+    index = np.arange(len(crossings))
+    fit = np.column_stack([np.sin(2 * math.pi * offset_hz * crossings), np.cos(2 * math.pi * offset_hz * crossings),
+                           np.ones_like(crossings), index])
+    coefficients = np.linalg.lstsq(fit, crossings, rcond=None)[0]
+    return 2 * math.pi * math.hypot(coefficients[0], coefficients[1]) * offset_hz / SENSITIVITY_STEP
+
+
+def deck(kit: Kit, inverter: Inverter, stages: int, bias_a: float, corner: str, temp_c: float, seed: int,
+         periods: int, period_s: float, flicker_terms: dict, flicker: bool, noise_step_s: float = NOISE_STEP_S,
+         command: str = COMMAND) -> str:
+    """The noisy deck: SETTLE_PERIODS + periods at the floor run's period, its flicker part on or off. The
+    flicker sources are in the deck either way, so that one seed draws the same white samples with and without
+    flicker."""
+    design = Stack(1, 1, stages, inverter).design()
+    step_s = period_s / POINTS_A_PERIOD
+    stop_s = RUN_MARGIN * (SETTLE_PERIODS + periods + 5) * period_s
     lines = [
-        f"* noise run: ring {inverter.name} x{stages}, {bias_a:.6g} A, {corner} {temp_c:g} C, seed {seed}; "
-        f"written by tubrik.size.noise ({command})",
-        f".lib {kit.models} {corner}", f".temp {temp_c:g}",
-        "* noise_on: 0 for the noiseless floor run, 1 for the noisy run",
-        ".global noise_on", "Vnoise_on noise_on 0 dc 0",
-        noisy_inv(tub_inv(design, command), noise_step_s), tub_ring(design, command),
-        "* bodies on the ring's own rails: NB on the bottom rail (0), PB on the top rail",
-        f"Xring {' '.join(f'n{k}' for k in range(1, stages + 1))} top 0 0 top tub_ring",
-        "* the bench's ideal, noiseless current into the top rail; the bottom rail is ground",
-        f"Ib 0 top dc {bias_a:.8g}",
-        # a kick on one node (uic): an edge travels from the start ("tubrik: architecture", section 6, Start-up)
-        ".ic v(top)=0.9 v(n1)=0.9",
+        f"* noise point, noisy run: ring {inverter.name} x{stages}, {bias_a:.6g} A, {corner} {temp_c:g} C, seed "
+        f"{seed}, {'white and flicker' if flicker else 'white only'}; written by tubrik.size.noise ({command})",
+        ".global flicker_on", f"Vflicker_on flicker_on 0 dc {1 if flicker else 0}",
+        *ring_lines(kit, noisy_inv(tub_inv(design, command), flicker_terms, temp_c, noise_step_s),
+                    tub_ring(design, command), stages, bias_a, corner, temp_c),
         ".control", "set num_threads=1", f"setseed {seed}",
-        "* kept in the const plot, assigned in place, so that they outlive the destroyed floor plot",
-        "let tend = 0", "let tper = 0", "let tstop = 0", "let dt = 0",
-        f"tran {step_s:.6g} {floor_stop_s:.6g} 0 {step_s:.6g} uic",
+        f"tran {step_s:.6g} {stop_s:.6g} 0 {step_s:.6g} uic",
         "let tend = time[length(time) - 1]",
-        f"if tend < {floor_stop_s:.6g} * (1 - 1e-5)",
-        '  echo "noise: the floor run ended at $&tend s"', "  quit 1", "end",
-        "let mid = v(n1) - 0.5 * v(top)",
-        "wrdata floor.dat mid v(top)",
-        f"meas tran ta when mid=0 rise={SETTLE_PERIODS}",
-        f"meas tran tb when mid=0 rise={SETTLE_PERIODS + FLOOR_PERIODS}",
-        f"let tper = (tb - ta) / {FLOOR_PERIODS}",
-        f"let tstop = {RUN_MARGIN} * {noisy_periods} * tper",
-        f"let dt = tper / {POINTS_A_PERIOD}",
-        "echo noise: floor period $&tper s, noisy run to $&tstop s",
-        "destroy all",
-        "alter Vnoise_on dc = 1",
-        "tran $&dt $&tstop 0 $&dt uic",
-        "let tend = time[length(time) - 1]",
-        "if tend < tstop * (1 - 1e-5)",
-        '  echo "noise: the noisy run ended at $&tend s, short of $&tstop s"', "  quit 1", "end",
+        f"if tend < {stop_s:.6g} * (1 - 1e-5)",
+        '  echo "noise: the noisy run ended at $&tend s"', "  quit 1", "end",
         "let mid = v(n1) - 0.5 * v(top)",
         "wrdata noisy.dat mid v(top)",
         "quit 0", ".endc", ".end", ""]
@@ -293,7 +460,8 @@ def read_waveform(path: Path) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
 
 @dataclass(frozen=True)
 class NoisePoint:
-    """The simulated point and the model at it."""
+    """The simulated point and the model at it; with the run's sensitivities and the devices' flicker terms, the
+    flicker model and its share."""
     bias_a: float
     f0_hz: float
     vring_v: float
@@ -305,10 +473,31 @@ class NoisePoint:
     model_dbc: dict
     alpha: float
     seconds: float
+    flicker_on: bool = False
+    sensitivity: dict = field(default_factory=dict)
+    devices: dict = field(default_factory=dict)
+    inverter: Inverter | None = None
+    stages: int = 3
+    folder: Path | None = None
+
+    @property
+    def flicker_model(self) -> FlickerModel | None:
+        if not self.sensitivity or not self.devices or self.inverter is None:
+            return None
+        return FlickerModel(self.sensitivity["p"], self.sensitivity["n"], 0.0, 0.0, 1.0, 1.0).with_devices(
+            self.devices, self.inverter)
+
+    def flicker_corner_hz(self, offset_hz: float = OFFSETS_HZ[0]) -> float:
+        model = self.flicker_model
+        if model is None:
+            raise NoiseError("the point has no sensitivities or flicker terms")
+        return flicker_corner_hz(self.f0_hz, offset_hz, self.bias_a, self.alpha, model.terms(self.inverter,
+                                                                                             self.stages))
 
     def lines(self) -> list[str]:
         """`name = number` lines."""
-        out = [f"bias_ua = {self.bias_a * 1e6:.6g}", f"f0_mhz = {self.f0_hz * 1e-6:.6g}",
+        out = [f"flicker_on = {int(self.flicker_on)}", f"bias_ua = {self.bias_a * 1e6:.6g}",
+               f"f0_mhz = {self.f0_hz * 1e-6:.6g}",
                f"vring_v = {self.vring_v:.5g}", f"periods = {self.periods}",
                f"sigma_t_ps = {self.sigma_t_s * 1e12:.5g}", f"sigma_t_lag_ps = {self.sigma_t_lag_s * 1e12:.5g}",
                f"sigma_t_floor_ps = {self.sigma_t_floor_s * 1e12:.5g}"]
@@ -316,9 +505,22 @@ class NoisePoint:
             tag = offset_tag(offset_hz)
             out += [f"pn_{tag}_dbc = {self.pn_dbc[offset_hz]:.4g}",
                     f"model_pn_{tag}_dbc = {self.model_dbc[offset_hz]:.4g}"]
-        out += [f"alpha = {self.alpha:.4g}", f"alpha_db = {10 * math.log10(self.alpha):.3g}",
-                f"seconds = {self.seconds:.1f}"]
-        return out
+        out += [f"alpha = {self.alpha:.4g}", f"alpha_db = {10 * math.log10(self.alpha):.3g}"]
+        model = self.flicker_model
+        if model is not None:
+            out += [f"sensitivity_p = {model.sensitivity_p:.4g}", f"sensitivity_n = {model.sensitivity_n:.4g}"]
+            for name, terms in self.devices.items():
+                kind = name[1].lower()
+                out += [f"flicker_k_{kind} = {terms.k:.4g}", f"flicker_ef_{kind} = {terms.ef:.4g}",
+                        f"flicker_id_{kind}_na = {terms.id_a * 1e9:.4g}",
+                        f"device_corner_{kind}_khz = {terms.corner_hz() / 1e3:.4g}",
+                        f"device_corner_{kind}_at_bias_khz = {terms.corner_hz(self.bias_a) / 1e3:.4g}"]
+            flicker = model.terms(self.inverter, self.stages)
+            out.append(f"flicker_corner_khz = {self.flicker_corner_hz() / 1e3:.4g}")
+            for offset_hz in OFFSETS_HZ:
+                total = 10 ** (self.pn_dbc[offset_hz] / 10) + flicker_l(self.f0_hz, offset_hz, 1, flicker)
+                out.append(f"pn_{offset_tag(offset_hz)}_with_model_flicker_dbc = {10 * math.log10(total):.4g}")
+        return out + [f"seconds = {self.seconds:.1f}"]
 
 
 def offset_tag(offset_hz: float) -> str:
@@ -326,9 +528,30 @@ def offset_tag(offset_hz: float) -> str:
     return f"{offset_hz / 1e3:g}k" if offset_hz < 1e6 else f"{offset_hz / 1e6:g}m"
 
 
-def point_from_files(folder: Path, bias_a: float, periods: int, seconds: float = 0.0) -> NoisePoint:
-    """The figures of a finished run folder: floor.dat and noisy.dat."""
-    t_floor, mid_floor, _ = read_waveform(folder / "floor.dat")
+SENSITIVITY_LINE = re.compile(r"^noise: sens_([pn])_(up|down)_period_s = (\S+)\s*$", re.M)
+
+
+def sensitivities(log: str, kinds: tuple = ("p", "n")) -> dict:
+    """d ln f / d ln id of the pfets and of the nfets from the run's echoed periods, two a kind; missing or garbled
+    fails."""
+    found = {}
+    for kind, sense, value in SENSITIVITY_LINE.findall(log):
+        try:
+            found[(kind, sense)] = float(value)
+        except ValueError:
+            raise NoiseError(f"sensitivity period {value!r} is not a number") from None
+    if len(found) != 2 * len(kinds) or not all(value > 0 and math.isfinite(value) for value in found.values()):
+        raise NoiseError(f"{len(found)} of the {2 * len(kinds)} sensitivity periods, or one not positive: {found}")
+    return {kind: -math.log(found[(kind, "up")] / found[(kind, "down")]) / math.log((1 + SENSITIVITY_STEP)
+                                                                                    / (1 - SENSITIVITY_STEP))
+            for kind in kinds}
+
+
+def point_from_files(folder: Path, bias_a: float, periods: int, seconds: float = 0.0, flicker_on: bool = False,
+                     devices: dict | None = None, inverter: Inverter | None = None, stages: int = 3) -> NoisePoint:
+    """The figures of a finished run folder: floor/floor.dat and noisy.dat, and the sensitivities in floor/run.log
+    where the devices' flicker terms are given."""
+    t_floor, mid_floor, _ = read_waveform(folder / "floor" / "floor.dat")
     floor = period_jitter(rising_crossings_s(t_floor, mid_floor), min_periods=FLOOR_PERIODS - 5)
     time_s, mid, top = read_waveform(folder / "noisy.dat")
     crossings = rising_crossings_s(time_s, mid)
@@ -339,33 +562,49 @@ def point_from_files(folder: Path, bias_a: float, periods: int, seconds: float =
     simulated = {df: pn_from_jitter_dbc(jitter.f0_hz, jitter.sigma_t_s, df) for df in OFFSETS_HZ}
     model = {df: pn_dbc(jitter.f0_hz, df, bias_a) for df in OFFSETS_HZ}
     alpha = jitter.sigma_t_s ** 2 / period_variance_s2(jitter.f0_hz, bias_a)
+    sensitivity = {}
+    if devices:
+        try:
+            log = (folder / "floor" / "run.log").read_text()
+        except (OSError, UnicodeDecodeError) as error:
+            raise NoiseError(f"run log unreadable: {error}") from None
+        sensitivity = sensitivities(log)
     return NoisePoint(bias_a, jitter.f0_hz, vring_v, jitter.sigma_t_s, jitter.sigma_t_lag_s, floor.sigma_t_s,
-                      jitter.periods, simulated, model, alpha, seconds)
+                      jitter.periods, simulated, model, alpha, seconds, flicker_on, sensitivity, devices or {},
+                      inverter, stages, Path(folder))
 
 
 def simulated_pn(inverter: Inverter, stages: int, bias_a: float, corner: str, temp_c: float, out: Path, seed: int,
                  periods: int = MIN_PERIODS, f_guess_hz: float = 10e6, noise_step_s: float = NOISE_STEP_S,
-                 kit: Kit | None = None, command: str = COMMAND) -> NoisePoint:
-    """The simulated phase noise of one current-fed ring, the model at the same f0 and current, and alpha."""
+                 kit: Kit | None = None, command: str = COMMAND, flicker: bool = False,
+                 vring_v: float = VRING_GUESS_V) -> NoisePoint:
+    """The simulated phase noise of one current-fed ring, the model at the same f0 and current, alpha, and the
+    flicker model's terms (devices' .noise at vring_v, the run's sensitivities)."""
     if corner not in CORNERS:
         raise NoiseError(f"unknown corner {corner!r} (known: {', '.join(CORNERS)})")
     if periods < MIN_PERIODS:
         raise NoiseError(f"{periods} periods asked for, fewer than {MIN_PERIODS}")
-    if not (bias_a > 0 and f_guess_hz > 0):
-        raise NoiseError("bias and guessed frequency must be positive")
+    if not (bias_a > 0 and f_guess_hz > 0 and vring_v > 0):
+        raise NoiseError("bias, guessed frequency and ring voltage must be positive")
     kit = kit or Kit()
     folder = Path(out) / "runs" / (f"{inverter.name}_x{stages}_{bias_a * 1e9:.5g}na_{corner}_{temp_c:g}_s{seed}"
-                                   f"_p{periods}_nt{noise_step_s * 1e12:.0f}ps")
-    for name in ("floor.dat", "noisy.dat"):
+                                   f"_p{periods}_nt{noise_step_s * 1e12:.0f}ps_{'fl' if flicker else 'w'}")
+    for name in ("floor/floor.dat", "floor/run.log", "noisy.dat"):
         (folder / name).unlink(missing_ok=True)
     began = time.monotonic()
+    devices = flicker_of(kit, inverter, corner, temp_c, vring_v, folder)
     try:
-        run_deck(folder, deck(kit, inverter, stages, bias_a, corner, temp_c, seed, periods, f_guess_hz, noise_step_s,
-                              command))
+        run_deck(folder / "floor", floor_deck(kit, inverter, stages, bias_a, corner, temp_c, f_guess_hz, command))
+        t_floor, mid_floor, _ = read_waveform(folder / "floor" / "floor.dat")
+        floor = period_jitter(rising_crossings_s(t_floor, mid_floor), min_periods=FLOOR_PERIODS - 5)
+        run_deck(folder, deck(kit, inverter, stages, bias_a, corner, temp_c, seed, periods, 1 / floor.f0_hz,
+                              devices, flicker, noise_step_s, command))
     except NgspiceError as error:
         raise NoiseError(str(error)) from None
+    except NoiseError as error:
+        raise NoiseError(f"{folder / 'floor'}: {error}") from None
     try:
-        return point_from_files(folder, bias_a, periods, time.monotonic() - began)
+        return point_from_files(folder, bias_a, periods, time.monotonic() - began, flicker, devices, inverter, stages)
     except NoiseError as error:
         raise NoiseError(f"{folder}: {error}") from None
 
@@ -377,28 +616,48 @@ def main(argv=None) -> int:
     parser.add_argument("--l", type=float, default=0.15, help="length of both, um")
     parser.add_argument("--fingers", type=int, default=1)
     parser.add_argument("--stages", type=int, default=3)
-    parser.add_argument("--bias-ua", type=float, required=True, help="the ring's feed current, uA")
+    parser.add_argument("--bias-ua", type=float, help="the ring's feed current, uA (by default searched for the "
+                        "guessed frequency, with the ring voltage)")
     parser.add_argument("--f-guess-mhz", type=float, default=10.0, help="sets the noiseless run's length")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--temp", type=float, default=27.0)
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--periods", type=int, default=MIN_PERIODS)
     parser.add_argument("--noise-step-ns", type=float, default=NOISE_STEP_S * 1e9, help="noise sample step, ns")
+    parser.add_argument("--flicker", action="store_true", help="the noisy run with flicker (white only without)")
+    parser.add_argument("--pair", action="store_true", help="both runs of the seed, white only and with flicker")
+    parser.add_argument("--vring-v", type=float, help="ring voltage for the flicker terms")
+    parser.add_argument("-j", "--jobs", type=int, default=1, help="ngspice runs at once with --pair")
     parser.add_argument("--out", type=Path, default=Path("build/size/noise"))
     args = parser.parse_args(argv)
-    command = (f"{COMMAND} --wp {args.wp:g} --wn {args.wn:g} --l {args.l:g} --fingers {args.fingers} "
-               f"--stages {args.stages} --bias-ua {args.bias_ua:.7g} --f-guess-mhz {args.f_guess_mhz:g} "
-               f"--corner {args.corner} --temp {args.temp:g} --seed {args.seed} --periods {args.periods} "
-               f"--noise-step-ns {args.noise_step_ns:g} --out {args.out}")
+    command = " ".join([COMMAND, *(argv if argv is not None else sys.argv[1:])])
     inverter = Inverter(args.wp, args.wn, args.l, args.l, args.fingers, args.fingers)
     try:
-        point = simulated_pn(inverter, args.stages, args.bias_ua * 1e-6, args.corner, args.temp, args.out, args.seed,
-                             args.periods, args.f_guess_mhz * 1e6, args.noise_step_ns * 1e-9, command=command)
-    except NoiseError as error:
+        bias_a, vring_v = (args.bias_ua * 1e-6 if args.bias_ua else None), args.vring_v
+        if bias_a is None:
+            found = bias_for_mhz(Stack(1, 1, args.stages, inverter), None, args.f_guess_mhz, args.corner, args.temp,
+                                 args.out / "bias" / inverter.name, command=command)
+            bias_a, vring_v = found.bias_a, vring_v or found.rail_v[0]
+            print(f"* bias search: {bias_a * 1e6:.7g} uA for {found.f_mhz:.4g} MHz, ring {found.rail_v[0]:.4g} V")
+        kinds = (False, True) if args.pair else (args.flicker,)
+        points, failures = {}, []
+        for _, flicker, point, error, _ in in_parallel(
+                lambda flicker: simulated_pn(inverter, args.stages, bias_a, args.corner, args.temp, args.out,
+                                             args.seed, args.periods, args.f_guess_mhz * 1e6,
+                                             args.noise_step_ns * 1e-9, command=command, flicker=flicker,
+                                             vring_v=vring_v or VRING_GUESS_V),
+                kinds, args.jobs, NoiseError):
+            if error:
+                failures.append(str(error))
+            points[flicker] = point
+        if failures:
+            raise NoiseError("; ".join(failures))
+    except (NoiseError, StackError) as error:
         print(f"noise: FAILED: {error}", file=sys.stderr)
         return 1
     print(f"* {command}")
-    print("\n".join(point.lines()))
+    for flicker in kinds:
+        print("\n".join(points[flicker].lines()))
     return 0
 
 
