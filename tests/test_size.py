@@ -9,7 +9,8 @@ import pytest
 from conftest import CASES, ROOT
 from tubrik.devices.headroom import read_table as read_headroom
 from tubrik.devices.table import Tables
-from tubrik.size import junction, search, spread
+from tubrik.netlist.noise_sources import Flicker
+from tubrik.size import junction, noise, search, sizing, spread
 from tubrik.size.candidate import Inverter, Stack
 from tubrik.size.ring import DeviceModels, RingPoint, StackPoint, ring_point
 from tubrik.size.spec import SpecError, load, load_limits
@@ -90,7 +91,7 @@ def test_corners_outside_the_tables_fail(tmp_path):
 
 # --- the judge: limits just past and just inside, worst picks in both orders
 
-def stub_judge(monkeypatch, tmp_path, ring_sum_v: dict, column_a: dict, vsat_v=0.1, margin_v=0.0):
+def stub_judge(monkeypatch, tmp_path, ring_sum_v: dict, column_a: dict, vsat_v=0.1, margin_v=0.0, flicker=None):
     """A judge whose models give fixed stack voltages and column currents per (corner, temp, target MHz)."""
     spec = spec_of(tmp_path)
 
@@ -104,7 +105,7 @@ def stub_judge(monkeypatch, tmp_path, ring_sum_v: dict, column_a: dict, vsat_v=0
     monkeypatch.setattr(search.Judge, "lock_yield", lambda self, *args: 1.0)
     calibration = search.Calibration(0.003, 0.0, {"chain": 0.5}, 1.0, {"long": {c: {"sinv_ua": 0.5, "buf_ua": 0.5}
                                                                                  for c in ("tt", "ss", "ff")}},
-                                     0.001, 0.011)
+                                     0.001, 0.011, flicker)
     return search.Judge(spec, None, calibration, margin_v)
 
 
@@ -159,6 +160,67 @@ def test_rings_below_four_are_infeasible(monkeypatch, tmp_path):
     three = search.Candidate(Stack(1, 3, 3, Inverter(2, 1, 0.15, 0.15)), 4, 0.0, "chain", "long")
     assert judge.evaluate(three).violations["rings"] == 1
     assert judge.evaluate(CANDIDATE).violations["rings"] == -0.0
+
+
+# --- phase noise with flicker, and the margin at the chosen point
+
+FLICKER = noise.FlickerModel(-0.2, -0.15, 2e-8, 7e-8, 1.0, 0.84)
+# alpha q f0^2 / (N df^2) of four locked rings at 10 MHz, 100 kHz, alpha 1: L = WHITE_A_S / I
+WHITE_A_S = 1.602176634e-19 * 1e14 / (4 * 1e10)
+
+
+def test_phase_noise_with_flicker_by_hand(monkeypatch, tmp_path):
+    judge = stub_judge(monkeypatch, tmp_path, everywhere(1.2), everywhere(0.3e-6), flicker=FLICKER)
+    figures = judge.evaluate(CANDIDATE).figures
+    # white: 4.0054e-16 / 0.3 uA = 1.3351e-9, -88.745 dBc/Hz
+    assert figures["pn_white_100k_dbc"] == pytest.approx(-88.745, abs=2e-3)
+    # W 2/1 L 0.15, 3 stages: c_p = 0.04 x 2e-8 / 0.3 / 3 = 8.889e-10, c_n = 0.0225 x 7e-8 / 0.15 / 3 = 3.5e-9;
+    # S_y = 8.889e-15 + 3.5e-9 / 1e5^0.84 = 2.2973e-13; L = 1e14 / (2 x 4 x 1e10) x S_y = 2.8716e-10
+    assert figures["pn_100k_dbc"] == pytest.approx(10 * math.log10(1.3351e-9 + 2.8716e-10), abs=2e-3)
+    assert figures["flicker_corner_khz"] == pytest.approx(2.8716e-10 / 1.3351e-9 * 100, rel=1e-3)
+    assert "pn_100k_scaled_dbc" not in figures
+
+
+def test_own_flicker_replaces_the_scaled_one(monkeypatch, tmp_path):
+    judge = stub_judge(monkeypatch, tmp_path, everywhere(1.2), everywhere(0.3e-6), flicker=FLICKER)
+    scaled = judge.evaluate(CANDIDATE).figures
+    judge.own_flicker[CANDIDATE.stack.inverter] = noise.FlickerModel(-0.2, -0.15, 4e-8, 14e-8, 1.0, 0.84)
+    own = judge.evaluate(CANDIDATE).figures
+    # twice the K, twice the flicker part; the white part and the search's figure kept
+    assert own["pn_100k_dbc"] == pytest.approx(10 * math.log10(1.3351e-9 + 2 * 2.8716e-10), abs=2e-3)
+    assert own["pn_white_100k_dbc"] == scaled["pn_white_100k_dbc"]
+    assert own["pn_100k_scaled_dbc"] == scaled["pn_100k_dbc"]
+    assert own["flicker_corner_khz"] == pytest.approx(2 * scaled["flicker_corner_khz"], rel=1e-9)
+
+
+@pytest.mark.parametrize("own_k, keeps", [(1.03, True), (1.3, False)])
+def test_margin_with_the_chosen_points_own_flicker(monkeypatch, tmp_path, own_k, keeps):
+    # the least-current candidate sits at pn_100k = -80 - 6 - 0.05 dBc/Hz with the scaled flicker; its own devices'
+    # K times own_k adds (own_k - 1) x 2.8716e-10 to L = 2.4889e-9: 1.03 adds 0.015 dB and keeps the margin, 1.3
+    # adds 0.148 dB and does not, and the next candidate on the front is taken
+    current_a = WHITE_A_S / (10 ** ((-86.05) / 10) - 2.8716e-10)
+    judge = stub_judge(monkeypatch, tmp_path, everywhere(1.2), everywhere(current_a), flicker=FLICKER)
+    first = judge.evaluate(CANDIDATE)
+    assert first.figures["pn_100k_dbc"] == pytest.approx(-86.05, abs=2e-3)
+    other = search.Candidate(Stack(2, 2, 3, Inverter(4, 2, 0.15, 0.15)), 4, 0.0, "chain", "long")
+    second = search.Evaluation(other, {name: 0.0 for name in search.CONSTRAINTS},
+                               {"current_ua": first.figures["current_ua"] + 1, "pn_100k_dbc": -95.0},
+                               first.points)
+    asked = []
+
+    def own(kit, inverter, corner, temp_c, ring_v, folder):
+        # the scaled K of FLICKER, times own_k for the first candidate's devices
+        asked.append((inverter, corner, temp_c, ring_v))
+        scale = own_k if inverter == CANDIDATE.stack.inverter else 1.0
+        return {"MP": Flicker(scale * 2e-8 / (inverter.wp_um * inverter.lp_um), 1.0, 1e-7, 0.0),
+                "MN": Flicker(scale * 7e-8 / (inverter.wn_um * inverter.ln_um), 0.84, 1e-7, 0.0)}
+
+    monkeypatch.setattr(sizing.noise, "flicker_of", own)
+    got = sizing.chosen_with_own_flicker(judge, [first, second], judge.spec, tmp_path, lambda line: None)
+    # the chosen ring's voltage at the current row's corner and the high target
+    assert asked[0] == (CANDIDATE.stack.inverter, "tt", 27, pytest.approx(1.2 / 2))
+    assert got.candidate is (CANDIDATE if keeps else other)
+    assert (got.figures["pn_100k_dbc"] <= -86.0) is True
 
 
 def test_pareto_and_choice_in_either_order():

@@ -77,9 +77,10 @@ def test_missing_limits_fail_the_command(tmp_path, capsys):
 
 
 def test_simulated_noise_point_against_the_headroom_search_and_the_correction(short_run):
-    # the short run's noise point: the reference ring W 2/1 at the current its bias search found for 10 MHz
-    runs = list((short_run / "size" / "noise" / "runs").iterdir())
-    assert len(runs) == 1
+    # the short run's noise point: the reference ring W 2/1 at the current its bias search found for 10 MHz, one
+    # run white only and one with flicker; the search takes the one with flicker
+    runs = sorted((short_run / "size" / "noise" / "runs").iterdir())
+    assert [run.name[-3:] for run in runs] == ["_fl", "s_w"]
     bias_a = float(re.search(r"_([0-9.]+)na_", runs[0].name)[1]) * 1e-9
     got = noise.point_from_files(runs[0], bias_a, MIN_PERIODS)
     # second simulation: tubrik.devices.headroom found 10 MHz and 0.5917 V at 90.364 nA
@@ -93,3 +94,21 @@ def test_simulated_noise_point_against_the_headroom_search_and_the_correction(sh
     # the correction held by a fresh run at 300 periods: a factor 2 in the noise (3 dB) fails
     assert 10 * math.log10(got.alpha / ALPHA) == pytest.approx(0, abs=1.5)
     assert got.pn_dbc[1e5] == pytest.approx(pn_dbc(got.f0_hz, 1e5, bias_a, alpha=got.alpha), abs=1e-9)
+
+
+def test_design_point_carries_the_flicker_corner(short_run):
+    data = tomllib.loads((short_run / "wakeclk.toml").read_text())["noise"]
+    assert set(data) == {"alpha", "pn_100k_dbc", "pn_white_100k_dbc", "flicker_corner_khz"}
+    # the corner by hand from the two figures: 10^(flicker share / 10) - 1 = corner / 100 kHz
+    share = 10 ** ((data["pn_100k_dbc"] - data["pn_white_100k_dbc"]) / 10) - 1
+    assert data["flicker_corner_khz"] == pytest.approx(100 * share, rel=0.02, abs=0.05)
+    assert data["flicker_corner_khz"] > 0
+    # the figures are those of the chosen point's own devices, read by .noise, and the doc gives both
+    text = (short_run / "doc" / "sizing.md").read_text()
+    found = re.search(r"The chosen point's own devices, by their \.noise at its ring's ([0-9.]+) V, tt 27 C "
+                      r"\(build/size/noise/chosen/(\S+)\).*? With them pn_100k is (-[0-9.]+) dBc/Hz, against "
+                      r"(-[0-9.]+) with the search's scaled K", text)
+    assert found, "the doc's sentence on the chosen point's own devices"
+    assert float(found[3]) == pytest.approx(data["pn_100k_dbc"], abs=0.006)
+    assert (short_run / "size" / "noise" / "chosen" / found[2] / "flicker_mn" / "noise.dat").is_file()
+    assert data["pn_100k_dbc"] <= -80.0 - 6.0

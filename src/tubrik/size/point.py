@@ -27,12 +27,12 @@ def _table(name: str, values: dict, notes: dict | None = None) -> list[str]:
     for key, value in values.items():
         note = (notes or {}).get(key)
         line = f"{key} = {_value(value)}"
-        lines.append(f"{line:<28}# {note}" if note else line)
+        lines.append(f"{line:<27} # {note}" if note else line)
     return lines + [""]
 
 
 def text(evaluation: Evaluation, command: str, ls_level: int, shifter_cells: dict, coupling,
-         targets_mhz: tuple, mirror: dict, kit: str = "sky130A") -> str:
+         targets_mhz: tuple, mirror: dict, kit: str = "sky130A", noise: dict | None = None) -> str:
     """The design point's TOML text, its first line naming tub size and its command."""
     candidate = evaluation.candidate
     stack, inverter = candidate.stack, candidate.stack.inverter
@@ -69,6 +69,12 @@ def text(evaluation: Evaluation, command: str, ls_level: int, shifter_cells: dic
                          "dc": "device from the input to its stage's own input node"})
     for cell, values in shifter_cells.items():
         lines += _table(f"cell.{cell}", values)
+    if noise is not None:
+        lines += _table("noise", {key: round(value, 4) for key, value in noise.items()},
+                        {"alpha": "simulated over first-order white L, with flicker in the run",
+                         "pn_100k_dbc": "the model at the chosen point, tt 27 C, high target, its devices' flicker",
+                         "pn_white_100k_dbc": "the same without the 1/f^3 part",
+                         "flicker_corner_khz": "where the model's 1/f^3 part meets its 1/f^2 part at 100 kHz"})
     low, high = targets_mhz
     lines.append("# The model's figures at every corner and temperature (tubrik.size.ring): the tune bench's brackets.")
     for (corner, temp_c, target), row in sorted(evaluation.points.items()):

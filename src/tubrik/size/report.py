@@ -9,6 +9,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+from tubrik.size import noise  # noqa: E402
 from tubrik.size.candidate import Stack  # noqa: E402
 from tubrik.size.search import Judge  # noqa: E402
 
@@ -141,14 +142,59 @@ def document(result, judge: Judge, plot: Path) -> str:
         for corner, row in rows.items():
             lines.append(f"| {option} | {corner} | {row['sinv_ua']:.3f} | {row['buf_ua']:.3f} | {row['vref_v']:.3f} |"
                          f" {row['duty_pct']:.1f} | {row['f_mhz']:.2f} | {row['slope_pct_mv']:.3g} |")
-    npoint = result.noise_point
+    npoint, white = result.noise_point, result.noise_white
+    model = npoint.flicker_model
+    first = noise.FIRST_POINT
     lines += ["", "### Phase noise: the first-order model and its simulated point", "",
-              f"One ring of the reference inverter at {npoint.bias_a * 1e9:.4g} nA, tt 27 C, with modulated shot "
-              f"noise on every device (tubrik.size.noise, build/size/noise): f0 {npoint.f0_hz / 1e6:.3f} MHz, "
-              f"sigma_T {npoint.sigma_t_s * 1e12:.4g} ps over {npoint.periods} periods; "
-              f"{npoint.pn_dbc[1e5]:.1f} dBc/Hz at 100 kHz against the model's {npoint.model_dbc[1e5]:.1f}, so "
-              f"alpha = {npoint.alpha:.3g}, which the search applies to every candidate. Flicker noise is not in the "
-              "model.", "",
+              f"One ring of the reference inverter at {npoint.bias_a * 1e9:.4g} nA, tt 27 C (tubrik.size.noise, its "
+              "run folders under build/size/noise/runs), with a noise current across drain and source of every "
+              "device that follows its own id and vds: white 2 q |id| coth(|vds| / 2 Vt) and flicker K id^2 / f^ef, "
+              "K and ef from each device's .noise at the ring's mid-transition point. The two runs share their seed "
+              "and their white samples, and one has the flicker part switched off. Period jitter gives L in the "
+              "1/f^2 region:", "",
+              "| run | periods | sigma_T ps | L(100 kHz) dBc/Hz | L(1 MHz) dBc/Hz | alpha |",
+              "|---|---|---|---|---|---|",
+              f"| first point, shot noise 2 q \\|id\\| only ({first['run']}) | {first['periods']} | "
+              f"{first['sigma_t_ps']:.4g} | {first['pn_100k_dbc']:.1f} | {first['pn_100k_dbc'] - 20:.1f} | "
+              f"{first['alpha']:.3g} |"]
+    for one in (white, npoint):
+        if one is not None:
+            lines.append(f"| {one.folder.name if one.folder else '-'} | {one.periods} | {one.sigma_t_s * 1e12:.4g} | "
+                         f"{one.pn_dbc[1e5]:.1f} | {one.pn_dbc[1e6]:.1f} | {one.alpha:.3g} |")
+    lines += ["", f"The model's white term at the same f0 and current is {npoint.model_dbc[1e5]:.1f} dBc/Hz at "
+              f"100 kHz. The search applies alpha = {npoint.alpha:.3g} of the run with flicker (the folder ending in "
+              "_fl). Its period jitter also holds the flicker's frequency noise between the record's length and f0, "
+              "which the 1/f^3 part below counts again at 100 kHz, so the sum errs on the noisy side.", ""]
+    if model is not None:
+        devices = npoint.devices
+        lines += ["Period jitter is blind to the slow part of flicker, the 1/f^3 region. Its share comes from the "
+                  "model instead. Each device kind's frequency sensitivity s = d ln f / d ln id is simulated on the "
+                  f"same ring fed by the same current (all pfets or all nfets +-{noise.SENSITIVITY_STEP:.0%}). The "
+                  "fixed feed sets f C V, so a stronger device mostly lowers the rail rather than raising f. Each of "
+                  "the n devices of a kind then moves the frequency by s / n of its relative current, and "
+                  "L(df) = f0^2 / (2 N df^2) times the sum over kinds of s^2 K / (n df^ef). The search scales K as "
+                  "one over the gate area from the reference devices to a candidate's.", "",
+                  "| device | K | K W L um^2 | ef | id at the .noise nA | device corner at it kHz | s |",
+                  "|---|---|---|---|---|---|---|"]
+        for name, kind, sensitivity, k_um2 in (("MP", "pfet", model.sensitivity_p, model.k_p_um2),
+                                               ("MN", "nfet", model.sensitivity_n, model.k_n_um2)):
+            terms = devices[name]
+            lines.append(f"| {kind} | {terms.k:.3g} | {k_um2:.3g} | {terms.ef:.3g} | {terms.id_a * 1e9:.4g} | "
+                         f"{terms.corner_hz() / 1e3:.4g} | {sensitivity:.3f} |")
+        lines += ["", f"At the reference ring the model's 1/f^3 part meets its 1/f^2 part at "
+                  f"{npoint.flicker_corner_hz() / 1e3:.3g} kHz."]
+        own = judge.own_flicker.get(candidate.stack.inverter)
+        if own is not None and "pn_100k_scaled_dbc" in pick.figures:
+            ring_v = pick.points[(limits.current_corner, limits.current_temp_c, high)]["ring_v"][0]
+            lines += [f"The chosen point's own devices, by their .noise at its ring's {ring_v:.3f} V, tt 27 C "
+                      f"(build/size/noise/chosen/{candidate.stack.inverter.name}), give K W L = {own.k_p_um2:.3g} "
+                      f"um^2 (pfet) and {own.k_n_um2:.3g} um^2 (nfet). With them pn_100k is "
+                      f"{pick.figures['pn_100k_dbc']:.2f} dBc/Hz, against {pick.figures['pn_100k_scaled_dbc']:.2f} "
+                      "with the search's scaled K, and the chosen point's figures below are theirs."]
+        lines += [f"At the chosen point the corner is {pick.figures['flicker_corner_khz']:.3g} kHz, written into the "
+                  "design point for the pn bench's fit, and flicker adds "
+                  f"{pick.figures['pn_100k_dbc'] - pick.figures['pn_white_100k_dbc']:.2f} dB at 100 kHz.", ""]
+    lines += [
               "### Lock: the two uncoupled cases and the coupled references (design review R10)", "",
               "30-sample tt Monte Carlo schematics unless the count says otherwise (tubrik.size.lock, "
               "build/size/lock/CASE); the model's share is of the free-running rings, before any lock:", ""]
@@ -210,9 +256,14 @@ def document(result, judge: Judge, plot: Path) -> str:
               "- The level shifter's load on ls_in is its input pair's gates with their drains held (no Miller part); "
               "the other cells of the level shifter, the mirror and the supply are bench sources here: the stack is "
               "fed by an ideal current, and its headroom adds the model's mirror saturation voltage.",
-              "- The lock model is fitted on the reference inverter's cases, and the noise model's alpha on one ring "
-              "at tt 27 C with white shot noise only: no flicker noise, no noise from the feed, no noise of the "
-              "coupling's devices.",
+              "- The lock model is fitted on the reference inverter's cases, and the noise model's alpha and flicker "
+              "sensitivities on one ring at tt 27 C: no noise from the feed, no noise of the coupling's devices. "
+              "The flicker's 1/f^3 share is the model's, not read from a spectrum of this run's records. The "
+              "search's K of other sizes is scaled by gate area from the reference devices, which the kit exceeds "
+              "at longer L; only the chosen point's own devices are read again.",
+              "- The noise sources follow the drain terminal's current, which holds the device's capacitive "
+              "currents. Near Vds = 0 the coth law multiplies them, so a settled node is noisier than kT/C, and "
+              "alpha holds that excess on the noisy side.",
               "- The study's decks estimate the MIMs' bottom plates from Magic's extraction rules and carry the "
               "search model's allowance on every node; the extracted block's figures come from the benches of the "
               "later steps.",

@@ -57,6 +57,7 @@ class Calibration:
     shifter_ua: dict                    # option -> corner -> {"sinv_ua", "buf_ua"}
     divider_ua: float
     ea_ua: float
+    noise_flicker: object = None        # noise.FlickerModel, or None for white noise alone
 
 
 @dataclass
@@ -89,6 +90,8 @@ class Judge:
         self.mirror_l_um = spec.number("mirror", "l_um", low=0.0)
         # room for layout on every ring node (tubrik.size.allowance)
         self.layout = layout_of(spec)
+        # flicker models from an inverter's own devices, in place of the calibration's scaled one
+        self.own_flicker: dict = {}
 
     @lru_cache(maxsize=256)
     def extra_f(self, candidate: Candidate) -> float:
@@ -189,9 +192,21 @@ class Judge:
         figures["lock_yield"] = min(yields) if candidate.lock_share is None else candidate.lock_share
         locked = stack.rings if figures["lock_yield"] >= limits.lock_min else 1
         ring = self.point(stack, corner, temp_c, high * MHZ, extra).levels[0]
-        figures["pn_100k_dbc"] = noise_model.pn_dbc(high * MHZ, self.offset_hz, ring.current_a, locked,
-                                                    self.calibration.noise_alpha)
+        figures.update(self.noise_figures(stack, ring.current_a, locked, self.calibration.noise_flicker))
+        own = self.own_flicker.get(stack.inverter)
+        if own is not None:
+            figures["pn_100k_scaled_dbc"] = figures["pn_100k_dbc"]
+            figures.update(self.noise_figures(stack, ring.current_a, locked, own))
         return figures
+
+    def noise_figures(self, stack: Stack, ring_current_a: float, locked: int, flicker_model) -> dict:
+        """Phase noise at the offset with flicker and without, and the flicker corner, at the high target."""
+        high_hz, alpha = self.targets_mhz[1] * MHZ, self.calibration.noise_alpha
+        terms = () if flicker_model is None else flicker_model.terms(stack.inverter, stack.stages)
+        return {"pn_100k_dbc": noise_model.pn_dbc(high_hz, self.offset_hz, ring_current_a, locked, alpha, terms),
+                "pn_white_100k_dbc": noise_model.pn_dbc(high_hz, self.offset_hz, ring_current_a, locked, alpha),
+                "flicker_corner_khz": noise_model.flicker_corner_hz(high_hz, self.offset_hz, ring_current_a, alpha,
+                                                                    terms) / 1e3}
 
 
 def ls_level(ring_v: float, levels: int, vdd_v: float) -> int:

@@ -1,9 +1,10 @@
 """tub size: the whole sizing step, from the device tables to designs/wakeclk.toml and doc/sizing.md.
 
 "tubrik: architecture", section 4. In order: the drain junctions (tubrik.size.junction); the level shifter's first
-cuts at each corner (tubrik.size.shifter); the noise model's simulated point (tubrik.size.noise); the lock model's
-simulated cases, two rings in series and two rings of one level, then the coupled reference (tubrik.size.lock);
-the optuna search on the models (tubrik.size.search); the chosen point's Monte Carlo lock at both biases, the coupling
+cuts at each corner (tubrik.size.shifter); the noise model's simulated point, white only and with flicker
+(tubrik.size.noise); the lock model's simulated cases, two rings in series and two rings of one level, then the
+coupled reference (tubrik.size.lock); the optuna search on the models (tubrik.size.search), and the chosen point's
+phase noise again with its own devices' flicker; the chosen point's Monte Carlo lock at both biases, the coupling
 capacitor stepped up while it fails; the model against one transient of the schematic at the chosen point, and its
 headroom at the worst corner bare and with the layout allowance (tubrik.size.allowance); the design point and the
 report.
@@ -17,9 +18,10 @@ from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from tubrik.devices.fit import vt_v
+from tubrik.devices.ngspice import in_parallel
 from tubrik.devices.headroom import read_table as read_headroom
 from tubrik.devices.table import Tables
-from tubrik.kit import NFET, PFET
+from tubrik.kit import NFET, PFET, Kit
 from tubrik.netlist.cells import device
 from tubrik.size import allowance, junction, lock, modes, noise, shifter, spread
 from tubrik.size import stack as stack_deck
@@ -75,6 +77,7 @@ class Result:
     timings: dict = field(default_factory=dict)
     four_rings: str = ""
     judge: object = None
+    noise_white: object = None    # the noise point's white-only run beside noise_point's run with flicker
 
 
 def reference_inverter(spec: Spec, section: str) -> Inverter:
@@ -131,10 +134,21 @@ def calibrate(models: DeviceModels, spec: Spec, out: Path, jobs: int, log) -> tu
     # the ring's own current for the target on the schematic, so that the noisy run's window fits its periods
     found = stack_deck.bias_for_mhz(Stack(1, 1, 3, ref), None, high, "tt", 27, out / "noise" / "bias",
                                     guess_a=at.current_a)
-    log(f"noise point: {ref.name} at {found.bias_a * 1e9:.4g} nA ({found.f_mhz:.3f} MHz), tt 27 C")
-    noise_point = noise.simulated_pn(ref, 3, found.bias_a, "tt", 27, out / "noise",
-                                     spec.number("noise", "seed", int, 0), spec.number("noise", "periods", int, 1),
-                                     f_guess_hz=found.f_mhz * MHZ)
+    log(f"noise point: {ref.name} at {found.bias_a * 1e9:.4g} nA ({found.f_mhz:.3f} MHz), tt 27 C, white only and "
+        "with flicker")
+    seed, periods = spec.number("noise", "seed", int, 0), spec.number("noise", "periods", int, 1)
+    points, failures = {}, []
+    for _, flicker, point, error, _ in in_parallel(
+            lambda flicker: noise.simulated_pn(ref, 3, found.bias_a, "tt", 27, out / "noise", seed, periods,
+                                               f_guess_hz=found.f_mhz * MHZ, flicker=flicker,
+                                               vring_v=found.rail_v[0]),
+            (False, True), jobs, noise.NoiseError):
+        if error:
+            failures.append(str(error))
+        points[flicker] = point
+    if failures:
+        raise noise.NoiseError("; ".join(failures))
+    noise_point, white_point = points[True], points[False]
     # the lock model's cases (design review R10), then the coupled references
     ref = reference_inverter(spec, "lock")
     cases = []
@@ -156,8 +170,9 @@ def calibrate(models: DeviceModels, spec: Spec, out: Path, jobs: int, log) -> tu
     calibration = Calibration(series, shared, beta, noise_point.alpha,
                               {option: {corner: {"sinv_ua": row["sinv_ua"], "buf_ua": row["buf_ua"]}
                                         for corner, row in rows.items()} for option, rows in shifter_rows.items()},
-                              divider_ua, spec.number("budget", "ea_na", low=0.0) / 1e3)
-    return calibration, shifter_rows, noise_point, cases
+                              divider_ua, spec.number("budget", "ea_na", low=0.0) / 1e3,
+                              noise_point.flicker_model)
+    return calibration, shifter_rows, (noise_point, white_point), cases
 
 
 def divider_current_ua(models: DeviceModels, spec: Spec) -> float:
@@ -292,7 +307,7 @@ def run(spec: Spec, command: str, tables: Path, headroom: Path, out: Path, jobs:
     checks = headroom_check(models, headroom)
     timings["junction and model check"] = time.monotonic() - began
     began = time.monotonic()
-    calibration, shifter_rows, noise_point, cases = calibrate(models, spec, out, jobs, log)
+    calibration, shifter_rows, (noise_point, white_point), cases = calibrate(models, spec, out, jobs, log)
     timings["simulated points"] = time.monotonic() - began
     began = time.monotonic()
     margin_v = max(0.0, max(row["vring_v"] - row["model_v"] for row in checks))
@@ -300,12 +315,16 @@ def run(spec: Spec, command: str, tables: Path, headroom: Path, out: Path, jobs:
     result = run_search(spec, judge)
     front = pareto(result.evaluations)
     timings["search"] = time.monotonic() - began
-    pick = chosen(front, spec.limits.pn_100k_max_dbc, spec.number("targets", "pn_margin_db", low=0.0))
+    began = time.monotonic()
+    pick = chosen_with_own_flicker(judge, front, spec, out / "noise" / "chosen", log)
+    timings["the chosen point's flicker"] = time.monotonic() - began
     if pick is None:
         # no feasible candidate keeps the margin: the best block by its breaches, written down as unmet
         pick = least_breach(result.evaluations)
         if pick is None:
             raise SizingError(f"the models gave no figures for any of {len(result.evaluations)} trials")
+        if judge.calibration.noise_flicker is not None:
+            pick = own_flicker(judge, pick, spec, out / "noise" / "chosen")
         log(f"no feasible candidate keeps the phase-noise margin; the least breach: {pick.candidate.name}")
     # the extracted cells must cover the chosen stack's ring nodes, and the model's allowance at the drawn
     # inverter their worst ring
@@ -338,8 +357,39 @@ def run(spec: Spec, command: str, tables: Path, headroom: Path, out: Path, jobs:
     outcome = Result(spec, command, result.evaluations, front, pick, calibration, cases, found, shifter_rows,
                      noise_point, check, checks, timings, "met" if found.met else "unmet")
     outcome.judge = judge
+    outcome.noise_white = white_point
     outcome.four_rings = four_rings_text(outcome)
     return outcome
+
+
+def own_flicker(judge: Judge, evaluation, spec: Spec, out: Path):
+    """The evaluation again with its own devices' flicker in place of the search's, which is scaled from the
+    reference devices by gate area: their .noise at its ring's voltage, at the current row's corner and the high
+    target (folder out / the inverter's name)."""
+    key = (spec.limits.current_corner, spec.limits.current_temp_c, spec.number("targets", "f_high_mhz"))
+    inverter = evaluation.candidate.stack.inverter
+    if inverter not in judge.own_flicker:
+        devices = noise.flicker_of(Kit(), inverter, key[0], key[1], evaluation.points[key]["ring_v"][0],
+                                   out / inverter.name)
+        judge.own_flicker[inverter] = judge.calibration.noise_flicker.with_devices(devices, inverter)
+    return judge.evaluate(evaluation.candidate)
+
+
+def chosen_with_own_flicker(judge: Judge, front: list, spec: Spec, out: Path, log):
+    """The least current on the front that keeps the phase-noise margin with its own devices' flicker (own_flicker),
+    the front's candidates in turn; None if none keeps it."""
+    limit, margin = spec.limits.pn_100k_max_dbc, spec.number("targets", "pn_margin_db", low=0.0)
+    left = list(front)
+    while True:
+        pick = chosen(left, limit, margin)
+        if pick is None or judge.calibration.noise_flicker is None:
+            return pick
+        again = own_flicker(judge, pick, spec, out)
+        log(f"{pick.candidate.name}: its own devices' flicker gives pn_100k {again.figures['pn_100k_dbc']:.2f} "
+            f"dBc/Hz, scaled {pick.figures['pn_100k_dbc']:.2f}")
+        if again.figures["pn_100k_dbc"] <= limit - margin:
+            return again
+        left.remove(pick)
 
 
 def ls_level(evaluation, vdd_v: float, high_mhz: float) -> int:
@@ -456,6 +506,10 @@ def write_outputs(result: Result, design: Path, doc: Path) -> list[Path]:
     spec, pick = result.spec, result.chosen
     targets = (spec.number("targets", "f_low_mhz"), spec.number("targets", "f_high_mhz"))
     mirror = {"unit_w_um": spec.number("mirror", "unit_w_um"), "l_um": spec.number("mirror", "l_um")}
+    noise_table = {"alpha": result.calibration.noise_alpha, "pn_100k_dbc": pick.figures["pn_100k_dbc"],
+                   "pn_white_100k_dbc": pick.figures["pn_white_100k_dbc"],
+                   "flicker_corner_khz": pick.figures["flicker_corner_khz"]}
     text = point.text(pick, result.command, ls_level(pick, spec.limits.vdd_v, targets[1]),
-                      shifter_cells(pick.candidate.shifter), chosen_coupling(result), targets, mirror)
+                      shifter_cells(pick.candidate.shifter), chosen_coupling(result), targets, mirror,
+                      noise=noise_table)
     return [point.write(design, text), *report.write(result, result.judge, doc)]

@@ -6,7 +6,7 @@ limits = "signoff/wakeclk.limits.toml"
 f_low_mhz = 3.0
 f_high_mhz = 10.0
 pn_offset_khz = 100.0
-pn_margin_db = 3.0
+pn_margin_db = 6.0
 
 [search]
 trials = 48
