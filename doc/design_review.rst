@@ -289,7 +289,15 @@ holds (or the reason for none), the test or run that covers it, and its state.
        seeded trrandom sources through RC sections; noisecheck at two currents (6)
      - ``tub noisecheck``; ``signoff sim signoff/wakeclk.toml pn`` run twice with one seed gives the same
        figure
-     - open: step 8
+     - open: step 8 (noisecheck and the pn bench). The sources are built (tubrik.netlist.noise_sources): white
+       2 q abs(id) coth(abs(vds) / 2 Vt) from one trrandom source and flicker K id^2 / f^ef from the kit's
+       .noise through one RC ladder a decade from 1 kHz to 100 MHz, each following its device's own id and
+       vds. tests/test_noise_sources.py shows one seed giving the same record twice and two seeds different
+       records, the coth law against 2 q id at 10 Vt and against 4 kT gds near Vds = 0 by hand, and the
+       ladder within 0.3 dB of 1/f^ef. tub size's noise point uses them (``make -j6 size``, doc/sizing.md,
+       "Phase noise"): the reference ring at 90.36 nA reads -77.8 dBc/Hz at 100 kHz white only and -77.5 with
+       flicker, alpha 0.999. A listed miss stays: a kit nfet's drain on 20 fF settles at 4.9 kT/C, since the
+       sources follow the drain current with the device's own capacitive currents in it (tests/misses.md)
    * - R23
      - The nfet's 1/f corner is about 1.3 MHz at a ring's mid-transition current, and flicker moved one ring
        from -81.4 to -80.0 dBc/Hz at 100 kHz (+1.4 dB, two records each).
@@ -298,7 +306,13 @@ holds (or the reason for none), the test or run that covers it, and its state.
        where the margin is short (4)
      - ``tub size --spec specs/wakeclk.toml --corners tt,ss,ff --temps -40,27,85`` (its noise point with
        flicker); ``signoff sim signoff/wakeclk.toml pn``
-     - open: step 3 (noise model with flicker), step 8 (pn bench)
+     - shown in the model: the full run (``make -j6 size``, doc/sizing.md, "Phase noise") counts flicker in
+       every candidate's pn_100k and keeps 6 dB of margin with it. Its flicker part uses each device kind's
+       simulated sensitivity d ln f / d ln id and the kit's K and ef, and the chosen point is read again with
+       its own devices' .noise: -89.41 dBc/Hz at 100 kHz, 9.4 dB under the limit, flicker adding 0.82 dB, the
+       1/f^3 corner at 20.8 kHz (written into designs/wakeclk.toml). The reference ring's nfet corner comes out
+       at 2.46 MHz and the flicker share at 100 kHz near 0.4 dB, against the review's 1.3 MHz and 1.4 dB: the
+       two figures are not reconciled. Open: step 8 (the pn bench with flicker)
    * - R24
      - The row locks a sample only if both biases lock, so one slow start at each bias in different samples
        leaves 28 of 30 (93 %). At 1 in 30 a bias the row passes with probability 0.41-0.74, and 29 of 30 fits
@@ -346,7 +360,10 @@ holds (or the reason for none), the test or run that covers it, and its state.
      - One free term over 30 kHz-3 MHz with the flicker corner from the noise model of ``tub size`` (about
        0.4 dB of scatter); ``make long`` checks the corner with a free fit on 20,000 periods (6)
      - the pn bench's seed test; ``make long``
-     - open: step 3 (flicker corner), step 8 (pn bench), step 9 (``make long``)
+     - open: step 8 (pn bench), step 9 (``make long``). The flicker corner is in the design point: 20.8 kHz at
+       the chosen point, where the model's 1/f^3 part meets its 1/f^2 part, from ``make -j6 size``. It is a
+       1/f^3 corner, while the nfet's part falls as 1/f^2.84 (ef 0.84), so the pn bench's fixed-ratio fit
+       carries a small slope error over 30 kHz-3 MHz
    * - R29
      - The loop-free tree (1-2, 3-4, 1-3) at 20 fF: 52 of 60 in phase, 8 locked near 1.2 MHz with a level's
        rings opposed (29 of 30 at first). Ties within a level with MIMs, or series RCs, between levels: 18 of

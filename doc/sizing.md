@@ -38,7 +38,26 @@ Each option of tubrik.size.shifter driven by level 2's ring of the reference inv
 
 ### Phase noise: the first-order model and its simulated point
 
-One ring of the reference inverter at 90.36 nA, tt 27 C, with modulated shot noise on every device (tubrik.size.noise, build/size/noise): f0 10.017 MHz, sigma_T 290.2 ps over 417 periods; -80.7 dBc/Hz at 100 kHz against the model's -77.5, so alpha = 0.476, which the search applies to every candidate. Flicker noise is not in the model.
+One ring of the reference inverter at 90.36 nA, tt 27 C (tubrik.size.noise, its run folders under build/size/noise/runs), with a noise current across drain and source of every device that follows its own id and vds: white 2 q |id| coth(|vds| / 2 Vt) and flicker K id^2 / f^ef, K and ef from each device's .noise at the ring's mid-transition point. The two runs share their seed and their white samples, and one has the flicker part switched off. Period jitter gives L in the 1/f^2 region:
+
+| run | periods | sigma_T ps | L(100 kHz) dBc/Hz | L(1 MHz) dBc/Hz | alpha |
+|---|---|---|---|---|---|
+| first point, shot noise 2 q \|id\| only (tub size --spec specs/wakeclk.toml --corners=tt,ss,ff --temps=-40,27,85 -j 6, commit a34e6b9) | 417 | 290.2 | -80.7 | -100.7 | 0.476 |
+| w2_1_l0.15_0.15_x3_90.363na_tt_27_s1_p400_nt1000ps_w | 418 | 406.1 | -77.8 | -97.8 | 0.933 |
+| w2_1_l0.15_0.15_x3_90.363na_tt_27_s1_p400_nt1000ps_fl | 417 | 420.2 | -77.5 | -97.5 | 0.999 |
+
+The model's white term at the same f0 and current is -77.5 dBc/Hz at 100 kHz. The search applies alpha = 0.999 of the run with flicker (the folder ending in _fl). Its period jitter also holds the flicker's frequency noise between the record's length and f0, which the 1/f^3 part below counts again at 100 kHz, so the sum errs on the noisy side.
+
+Period jitter is blind to the slow part of flicker, the 1/f^3 region. Its share comes from the model instead. Each device kind's frequency sensitivity s = d ln f / d ln id is simulated on the same ring fed by the same current (all pfets or all nfets +-2%). The fixed feed sets f C V, so a stronger device mostly lowers the rail rather than raising f. Each of the n devices of a kind then moves the frequency by s / n of its relative current, and L(df) = f0^2 / (2 N df^2) times the sum over kinds of s^2 K / (n df^ef). The search scales K as one over the gate area from the reference devices to a candidate's.
+
+| device | K | K W L um^2 | ef | id at the .noise nA | device corner at it kHz | s |
+|---|---|---|---|---|---|---|
+| pfet | 6.7e-08 | 2.01e-08 | 1 | 177.2 | 37.09 | -0.209 |
+| nfet | 4.82e-07 | 7.24e-08 | 0.84 | 155.3 | 2463 | -0.167 |
+
+At the reference ring the model's 1/f^3 part meets its 1/f^2 part at 8.31 kHz.
+The chosen point's own devices, by their .noise at its ring's 0.688 V, tt 27 C (build/size/noise/chosen/w2.13_1.42_l0.18_0.18), give K W L = 2.06e-08 um^2 (pfet) and 6.51e-08 um^2 (nfet). With them pn_100k is -89.41 dBc/Hz, against -89.33 with the search's scaled K, and the chosen point's figures below are theirs.
+At the chosen point the corner is 20.8 kHz, written into the design point for the pn bench's fit, and flicker adds 0.82 dB at 100 kHz.
 
 ### Lock: the two uncoupled cases and the coupled references (design review R10)
 
@@ -46,10 +65,10 @@ One ring of the reference inverter at 90.36 nA, tt 27 C, with modulated shot noi
 
 | case | stack | coupling | target MHz | bias uA (tt 27 C, schematic) | share within 0.5 % | median spread % | max spread % | model share, free-running | fitted lock range % | s |
 |---|---|---|---|---|---|---|---|---|---|---|
-| series | 2 x 1 w2_1_l0.15_0.15 | none | 10 | 0.0904 | 0.000 (0 of 30) | 1.372 | 5.268 | 0.207 | 0.033 | 29 |
-| shared | 1 x 2 w2_1_l0.15_0.15 | none | 10 | 0.1807 | 0.000 (0 of 30) | 17.780 | 68.678 | 0.024 | 0.364 | 32 |
-| coupled_chain | 2 x 2 w2_1_l0.15_0.15 | 10 fF chain | 10 | 0.1940 | 0.900 (27 of 30) | 0.000 | 0.085 | 0.000 | 38.010 | 46 |
-| coupled_grid | 2 x 2 w2_1_l0.15_0.15 | 10 fF grid | 10 | 0.1981 | 1.000 (30 of 30) | 0.000 | 0.065 | 0.000 | 51.243 | 41 |
+| series | 2 x 1 w2_1_l0.15_0.15 | none | 10 | 0.0904 | 0.000 (0 of 30) | 1.372 | 5.268 | 0.207 | 0.033 | 38 |
+| shared | 1 x 2 w2_1_l0.15_0.15 | none | 10 | 0.1807 | 0.000 (0 of 30) | 17.780 | 68.678 | 0.024 | 0.364 | 33 |
+| coupled_chain | 2 x 2 w2_1_l0.15_0.15 | 10 fF chain | 10 | 0.1940 | 0.900 (27 of 30) | 0.000 | 0.085 | 0.000 | 38.010 | 55 |
+| coupled_grid | 2 x 2 w2_1_l0.15_0.15 | 10 fF grid | 10 | 0.1981 | 1.000 (30 of 30) | 0.000 | 0.065 | 0.000 | 51.243 | 50 |
 
 Fitted: series lock range 0.033 %, shared-rail lock range 0.364 %; beta of the coupling capacitor: chain 0.55, grid 0.744. Budget terms not simulated here: divider 20 nA (tables, tt 27 C), EA 11 nA (sizing file).
 
@@ -88,34 +107,34 @@ The chosen ring sizing at one to four levels (4 columns, k 15), from the model a
 
 | candidate | rings | current uA | pn_100k dBc/Hz | lock yield (model) | worst headroom V |
 |---|---|---|---|---|---|
-| 1x4 n3 w2.13_1.42_l0.18_0.18 substrate k15 cc40g long | 4 | 2.311 | -93.4 | 1.000 | 0.742 |
-| 1x4 n3 w2.13_1.42_l0.18_0.18 dnw k15 cc40c long | 4 | 2.311 | -93.4 | 0.996 | 0.742 |
-| 1x4 n3 w2.52_1.42_l0.18_0.18 substrate k15 cc40c long | 4 | 2.385 | -93.6 | 0.998 | 0.749 |
-| 1x4 n3 w2.86_1.42_l0.18_0.18 dnw k11 cc40c long | 4 | 2.494 | -93.7 | 1.000 | 0.753 |
-| 1x4 n3 w2.69_1.8_l0.18_0.18 dnw k15 cc20g long | 4 | 2.505 | -93.9 | 0.998 | 0.749 |
-| 1x4 n3 w3.55_2.38_l0.15_0.15 dnw k9 cc40g long | 4 | 2.627 | -93.9 | 1.000 | 0.816 |
-| 1x4 n3 w3.6_1.8_l0.18_0.18 dnw k15 cc10g long | 4 | 2.663 | -94.2 | 0.958 | 0.759 |
-| 1x4 n3 w3.19_2.38_l0.18_0.18 substrate k15 cc40g long | 4 | 2.819 | -94.5 | 1.000 | 0.750 |
-| 1x4 n3 w4.21_2.38_l0.18_0.18 dnw k13 cc40g long_input | 4 | 2.878 | -94.9 | 1.000 | 0.759 |
-| 1x4 n3 w4.31_2.38_l0.18_0.18 dnw k13 cc40g long | 4 | 3.062 | -94.9 | 1.000 | 0.760 |
-| 1x4 n3 w4.04_2.69_l0.18_0.18 dnw k9 cc40c long | 4 | 3.188 | -95.0 | 1.000 | 0.754 |
-| 1x4 n3 w4.56_3.04_l0.18_0.18 dnw k11 cc40c long | 4 | 3.357 | -95.3 | 1.000 | 0.757 |
-| 1x4 n3 w4.61_3.39_l0.18_0.18 dnw k9 cc40g long_input | 4 | 3.372 | -95.5 | 1.000 | 0.754 |
-| 1x4 n3 w4.87_3.24_l0.18_0.18 substrate k15 cc40c long | 4 | 3.419 | -95.5 | 1.000 | 0.759 |
-| 1x4 n3 w5.09_3.39_l0.18_0.18 substrate k15 cc40g long | 4 | 3.510 | -95.6 | 1.000 | 0.759 |
-| 1x4 n3 w5.09_3.39_l0.18_0.18 substrate k15 cc40c long | 4 | 3.510 | -95.6 | 1.000 | 0.759 |
-| 1x4 n3 w5.88_3.24_l0.18_0.18 substrate k15 cc40g long | 4 | 3.621 | -95.8 | 1.000 | 0.764 |
-| 1x4 n3 w5.83_3.39_l0.18_0.18 substrate k13 cc40c long | 4 | 3.688 | -95.8 | 1.000 | 0.763 |
-| 1x4 n3 w9_3.24_l0.15_0.15 substrate k15 cc40c long | 4 | 3.774 | -96.0 | 0.976 | 0.838 |
-| 1x4 n3 w7.67_3.24_l0.18_0.18 dnw k15 cc10g long | 4 | 3.938 | -96.2 | 0.967 | 0.772 |
-| 1x4 n3 w7.66_3.24_l0.18_0.18 substrate k15 cc40c long | 4 | 3.988 | -96.3 | 1.000 | 0.771 |
+| 1x4 n3 w2.13_1.42_l0.18_0.18 substrate k15 cc40g long | 4 | 2.311 | -89.3 | 1.000 | 0.742 |
+| 1x4 n3 w2.13_1.42_l0.18_0.18 dnw k15 cc40c long | 4 | 2.311 | -89.3 | 0.996 | 0.742 |
+| 1x4 n3 w2.52_1.42_l0.18_0.18 substrate k15 cc40c long | 4 | 2.385 | -89.4 | 0.998 | 0.749 |
+| 1x4 n3 w2.86_1.42_l0.18_0.18 dnw k11 cc40c long | 4 | 2.494 | -89.6 | 1.000 | 0.753 |
+| 1x4 n3 w2.69_1.8_l0.18_0.18 dnw k15 cc20g long | 4 | 2.505 | -89.8 | 0.998 | 0.749 |
+| 1x4 n3 w3.55_2.38_l0.15_0.15 dnw k9 cc40g long | 4 | 2.627 | -90.0 | 1.000 | 0.816 |
+| 1x4 n3 w3.6_1.8_l0.18_0.18 dnw k15 cc10g long | 4 | 2.663 | -90.1 | 0.958 | 0.759 |
+| 1x4 n3 w3.19_2.38_l0.18_0.18 substrate k15 cc40g long | 4 | 2.819 | -90.6 | 1.000 | 0.750 |
+| 1x4 n3 w4.21_2.38_l0.18_0.18 dnw k13 cc40g long_input | 4 | 2.878 | -90.9 | 1.000 | 0.759 |
+| 1x4 n3 w4.31_2.38_l0.18_0.18 dnw k13 cc40g long | 4 | 3.062 | -90.9 | 1.000 | 0.760 |
+| 1x4 n3 w4.04_2.69_l0.18_0.18 dnw k9 cc40c long | 4 | 3.188 | -91.1 | 1.000 | 0.754 |
+| 1x4 n3 w4.56_3.04_l0.18_0.18 dnw k11 cc40c long | 4 | 3.357 | -91.4 | 1.000 | 0.757 |
+| 1x4 n3 w4.61_3.39_l0.18_0.18 dnw k9 cc40g long_input | 4 | 3.372 | -91.7 | 1.000 | 0.754 |
+| 1x4 n3 w5.09_3.39_l0.18_0.18 substrate k15 cc40g long | 4 | 3.510 | -91.8 | 1.000 | 0.759 |
+| 1x4 n3 w5.09_3.39_l0.18_0.18 substrate k15 cc40c long | 4 | 3.510 | -91.8 | 1.000 | 0.759 |
+| 1x4 n3 w5.88_3.24_l0.18_0.18 substrate k15 cc40g long | 4 | 3.621 | -91.9 | 1.000 | 0.764 |
+| 1x4 n3 w5.83_3.39_l0.18_0.18 substrate k13 cc40c long | 4 | 3.688 | -92.0 | 1.000 | 0.763 |
+| 1x4 n3 w5.97_3.39_l0.18_0.18 dnw k9 cc40g long | 4 | 3.817 | -92.0 | 1.000 | 0.762 |
+| 1x4 n3 w6.01_3.39_l0.18_0.18 dnw k9 cc40g long | 4 | 3.826 | -92.0 | 1.000 | 0.762 |
+| 1x4 n3 w7.67_3.24_l0.18_0.18 dnw k15 cc10g long | 4 | 3.938 | -92.3 | 0.967 | 0.772 |
+| 1x4 n3 w7.66_3.24_l0.18_0.18 substrate k15 cc40c long | 4 | 3.988 | -92.3 | 1.000 | 0.771 |
 
 ## The chosen point
 
-The least current on the front with pn_100k at least 3 dB under its limit: **1x4 n3 w2.13_1.42_l0.18_0.18 substrate k15 cc0 long load1.22f**.
+The least current on the front with pn_100k at least 6 dB under its limit: **1x4 n3 w2.13_1.42_l0.18_0.18 substrate k15 cc0 long load1.22f**.
 
 - Current at 10 MHz, tt 27 C (model): stack 1.688 uA, mirror branch 0.113 uA, starved inverter 0.232 uA, buffer 0.268 uA, divider 0.0200 uA, EA 0.0110 uA: **2.331 uA** against 4 uA.
-- pn_100k (model) -93.5 dBc/Hz; lock yield (model) 1.000; worst headroom +0.742 V.
+- pn_100k (model) -89.4 dBc/Hz; lock yield (model) 1.000; worst headroom +0.742 V.
 
 ### Start modes and the coupling
 
@@ -499,8 +518,8 @@ Every other run that did not end in phase: a slow mode, rings apart, or rings st
 | chain20 | tt 27 C 3 MHz | random, seed 25 | 2.01 (3) | 28, 27, 20, 28 | -20, -13, -3 | 37.9 |
 | chain20 | tt 27 C 3 MHz | random, seed 26 | 2.62 (3) | 38, 29, 35, 34 | 127, 78, -131 | 19.2 |
 | chain20 | tt 27 C 3 MHz | random, seed 27 | 1.96 (3) | 27, 24, 20, 31 | 115, 115, -131 | 49.5 |
-| chain20 | ff 85 C 10 MHz | power-up | 3.45 (10) | 12, 13, 13, 12 | -176, -175, 5 | 0.000414 |
 | chain20 | ss -40 C 10 MHz | power-up | 6.75 (10) | 26, 26, 26, 26 | 105, 106, 2 | 0.000202 |
+| chain20 | ff 85 C 10 MHz | power-up | 3.45 (10) | 12, 13, 13, 12 | -176, -175, 5 | 0.000414 |
 | chain40 | ff 85 C 10 MHz | random, seed 1 | 2.13 (10) | 7, 8, 8, 7 | - | - |
 | chain40 | ff 85 C 10 MHz | random, seed 7 | 4.22 (10) | 25, 8, 17, 25 | - | - |
 | chain40 | ff 85 C 10 MHz | random, seed 14 | 3.78 (10) | 17, 19, 10, 16 | 9, 145, -46 | 72.7 |
@@ -636,15 +655,17 @@ Four rings: **1 level x 4 columns** (4 rings), bodies substrate, with the coupli
 - The start-mode study runs a fixed settle and scores the state at its end: a slow mode that decays within the settle is not seen, and one still present at the window is counted as holding.
 - The lock model of the search takes a MIM coupling of the search's own. At the chosen point, and at its stack in the feasibility table, the lock yield is the start-mode study's share in phase, and the model takes the chosen coupling's load from an estimate of its capacitances (ties' channels and junctions, the injecting inverters' outputs and inputs, the DC devices' junctions), not from a simulation; the model check above holds it to the schematic at tt 27 C.
 - The level shifter's load on ls_in is its input pair's gates with their drains held (no Miller part); the other cells of the level shifter, the mirror and the supply are bench sources here: the stack is fed by an ideal current, and its headroom adds the model's mirror saturation voltage.
-- The lock model is fitted on the reference inverter's cases, and the noise model's alpha on one ring at tt 27 C with white shot noise only: no flicker noise, no noise from the feed, no noise of the coupling's devices.
+- The lock model is fitted on the reference inverter's cases, and the noise model's alpha and flicker sensitivities on one ring at tt 27 C: no noise from the feed, no noise of the coupling's devices. The flicker's 1/f^3 share is the model's, not read from a spectrum of this run's records. The search's K of other sizes is scaled by gate area from the reference devices, which the kit exceeds at longer L; only the chosen point's own devices are read again.
+- The noise sources follow the drain terminal's current, which holds the device's capacitive currents. Near Vds = 0 the coth law multiplies them, so a settled node is noisier than kT/C, and alpha holds that excess on the noisy side.
 - The study's decks estimate the MIMs' bottom plates from Magic's extraction rules and carry the search model's allowance on every node; the extracted block's figures come from the benches of the later steps.
 - The layout allowance takes each extracted capacitor as grounded, including those between two ring nodes, and the extracted cells as drawn for the design point before this run: wider devices of a moved point draw longer wiring, so the cells are extracted again at the new point. ls_in's wiring to the starved inverter is not in it until that cell is drawn.
 
 ## Run time
 
 - junction and model check: 10 s
-- simulated points: 253 s
-- search: 85 s
-- start modes: 114 s
-- model check: 37 s
+- simulated points: 334 s
+- search: 87 s
+- the chosen point's flicker: 5 s
+- start modes: 122 s
+- model check: 39 s
 - The start-mode study's 1738 runs include 1738 read again from an identical earlier run in their folder (same deck and circuit, byte for byte), whose time is not in the figure above.
