@@ -20,6 +20,22 @@ def test_kit_missing_under_pdk_root_fails(tmp_path):
         Kit("sky130A", root=tmp_path)
 
 
+@pytest.mark.parametrize("value", [None, ""])
+def test_unset_pdk_root_fails_plainly(monkeypatch, value):
+    if value is None:
+        monkeypatch.delenv("PDK_ROOT", raising=False)
+    else:
+        monkeypatch.setenv("PDK_ROOT", value)
+    with pytest.raises(KitError, match="PDK_ROOT is not set"):
+        Kit()
+
+
+def test_kit_is_read_from_pdk_root(monkeypatch, tmp_path):
+    (tmp_path / "sky130A").mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    assert Kit().path == tmp_path / "sky130A"
+
+
 def test_layer_file_garbled_fails(tmp_path):
     folder = tmp_path / "sky130A" / "libs.tech" / "klayout" / "tech"
     folder.mkdir(parents=True)

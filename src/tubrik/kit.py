@@ -9,7 +9,7 @@ from __future__ import annotations
 
 import os
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 KITS = ("sky130A",)
@@ -105,12 +105,17 @@ class KitError(Exception):
 @dataclass
 class Kit:
     name: str = "sky130A"
-    root: Path = field(default_factory=lambda: Path(os.environ.get("PDK_ROOT", "/opt/pdk")))
+    root: Path | None = None        # $PDK_ROOT where not given
 
     def __post_init__(self):
-        self.root = Path(self.root)
         if self.name not in KITS:
             raise KitError(f"kit {self.name!r} is not one tubrik draws for (known: {', '.join(KITS)})")
+        if self.root is None:
+            found = os.environ.get("PDK_ROOT", "")
+            if not found:
+                raise KitError(f"PDK_ROOT is not set: it must name the folder that holds the kit {self.name!r}")
+            self.root = found
+        self.root = Path(self.root)
         if not self.path.is_dir():
             raise KitError(f"kit {self.name!r} not found under PDK_ROOT={self.root}")
         self._layers = None
