@@ -66,8 +66,6 @@ def test_schematic_inverter_simulates_and_inverts(point, tmp_path):
     assert high > 1.79 and low < 0.01
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss (tests/misses.md): a card of m = nf passes the kit's mult = 1, "
-                   "so its nf copies share one mismatch draw")
 def test_a_two_finger_card_shows_the_mismatch_of_its_whole_area(tmp_path, point):
     from tubrik.devices.mismatch import sigma_vth_mv
     from tubrik.netlist.cells import device

@@ -33,7 +33,9 @@ def device(name: str, drain: str, gate: str, source: str, body: str, model: str,
     """
     ad, pd = diffusion(w_um, nf, True)
     area_s, ps = diffusion(w_um, nf, False)
-    return (f"X{name} {drain} {gate} {source} {body} {model} w={w_um / nf:g} l={l_um:g} m={nf} "
+    # the m copies share one mismatch draw: the kit's mult = nf scales it to the whole gate area (LVS drops mult)
+    mult = f" mult={nf}" if nf > 1 else ""
+    return (f"X{name} {drain} {gate} {source} {body} {model} w={w_um / nf:g} l={l_um:g} m={nf}{mult} "
             f"ad={ad:.4g} as={area_s:.4g} pd={pd:.4g} ps={ps:.4g}")
 
 
