@@ -527,3 +527,16 @@ def test_feasibility_of_a_mim_point_shows_the_model_beside_the_study():
     seen, yields = feasibility_of(mims)
     assert [candidate.lock_share for candidate in seen] == [0.99, None, None, None]
     assert yields == {"1 x 4": "0.99", "2 x 4": "0.5", "3 x 4": "0.5", "4 x 4": "0.5"}
+
+
+def test_lock_case_progress_names_the_sample_count_seed_and_verdict():
+    from types import SimpleNamespace
+
+    from tubrik.size.sizing import lock_progress
+    lines = []
+    line = lock_progress("shared", lines.append)
+    line(3, 30, 13, SimpleNamespace(locked=True), None, 12.4)
+    line(4, 30, 12, None, "no crossings", 9.6)
+    assert lines == ["lock case shared: sample 3 of 30, seed 13, locked 1 in 12 s",
+                     "lock case shared: sample 4 of 30, seed 12, failed (no crossings) in 10 s"]
+    assert lock_progress("shared", None) is None

@@ -92,7 +92,7 @@ def lock_samples(spec: Spec) -> int:
 
 
 def simulated_lock(models: DeviceModels, spec: Spec, name: str, stack: Stack, coupling_ff: float, topology: str,
-                   target_mhz: float, out: Path, jobs: int, load: str = "") -> LockCase:
+                   target_mhz: float, out: Path, jobs: int, load: str = "", log=None) -> LockCase:
     """The stack's bias for the target on the nominal schematic, then its Monte Carlo lock share."""
     coupling = stack_deck.Coupling.of(topology, coupling_ff, stack) if coupling_ff else None
     began = time.monotonic()
@@ -101,7 +101,7 @@ def simulated_lock(models: DeviceModels, spec: Spec, name: str, stack: Stack, co
                                     guess_a=predicted.column_a * stack.columns, load=load)
     run = lock.mc_lock(stack, coupling, found.bias_a, corner="tt", temp_c=27, samples=lock_samples(spec),
                        seed=spec.number("lock", "seed", int, 0), jobs=jobs, out=out / name / "mc",
-                       f_mhz=found.f_mhz, rail_v=found.rail_v, load=load)
+                       f_mhz=found.f_mhz, rail_v=found.rail_v, load=load, progress=lock_progress(name, log))
     at = ring_point(models, stack.inverter, stack.stages, "tt", 27, target_mhz * MHZ)
     sens = spread.sensitivity(models, stack, "tt", 27, at.ring_v)
     free = spread.free_spreads(stack.levels, stack.columns, sens.sigma_eps, sens.s)
@@ -111,6 +111,17 @@ def simulated_lock(models: DeviceModels, spec: Spec, name: str, stack: Stack, co
     return LockCase(name, stack, coupling_ff, topology, target_mhz, found.bias_a * 1e6, run.share_locked,
                     samples, spreads, spread.locked_share(free, 0.0),
                     spread.fitted_lock_range(free, run.share_locked, samples), time.monotonic() - began)
+
+
+def lock_progress(name: str, log):
+    """A line a finished sample of a lock case: its count, seed and verdict."""
+    if log is None:
+        return None
+
+    def line(done, total, seed, sample, error, seconds):
+        state = f"failed ({error})" if error else f"locked {int(sample.locked)}"
+        log(f"lock case {name}: sample {done} of {total}, seed {seed}, {state} in {seconds:.0f} s")
+    return line
 
 
 def calibrate(models: DeviceModels, spec: Spec, out: Path, jobs: int, log) -> tuple[Calibration, dict, object, list]:
@@ -155,14 +166,14 @@ def calibrate(models: DeviceModels, spec: Spec, out: Path, jobs: int, log) -> tu
     for name, levels, columns in (("series", 2, 1), ("shared", 1, 2)):
         log(f"lock case {name}: {levels} x {columns} of {ref.name}, {lock_samples(spec)} samples")
         cases.append(simulated_lock(models, spec, name, Stack(levels, columns, 3, ref), 0.0, "chain", high,
-                                    out / "lock", jobs))
+                                    out / "lock", jobs, log=log))
     series, shared = cases[0].fitted_range, cases[1].fitted_range
     cap_ff = spec.number("lock", "ref_coupling_ff", low=0.0)
     beta = {}
     for topology in spec.choices("search", "topology", str):
         log(f"lock case coupled {topology} {cap_ff:g} fF: 2 x 2 of {ref.name}")
         case = simulated_lock(models, spec, f"coupled_{topology}", Stack(2, 2, 3, ref), cap_ff, topology, high,
-                              out / "lock", jobs)
+                              out / "lock", jobs, log=log)
         cases.append(case)
         at = ring_point(models, ref, 3, "tt", 27, high * MHZ)
         beta[topology] = spread.fitted_beta(case.fitted_range, shared, cap_ff, at.node_cap_f)
