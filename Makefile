@@ -7,10 +7,10 @@ TUB := PYTHONPATH=src $(VENV)/bin/python -m tubrik.cli
 BUILD := build/wakeclk
 DESIGN := designs/wakeclk.toml
 PY := PYTHONPATH=src $(VENV)/bin/python
-# ngspice runs at once: make's own -j, else one
-JOBS ?= $(or $(patsubst -j%,%,$(filter -j%,$(MAKEFLAGS))),1)
+# ngspice runs at once: make's own -j, else every core of the machine
+JOBS ?= $(or $(patsubst -j%,%,$(filter -j%,$(MAKEFLAGS))),$(shell nproc))
 
-.PHONY: all venv build test review tables headroom devices size budget clean
+.PHONY: all venv build test review tables headroom devices size size-run budget clean
 
 all: tables size build
 
@@ -50,14 +50,20 @@ devices: tables headroom
 
 # tub size: the ring stack sized from the models and its simulated points; writes the design point and doc/sizing.md
 # (doc/sizing.md, "Run time"). Its runs go to build/size; the device tables and the ring study come first.
-# the cost probe (budget.py) does not feed the design point
-SIZE_SOURCES := specs/wakeclk.toml signoff/wakeclk.limits.toml $(filter-out src/tubrik/size/budget.py,$(wildcard src/tubrik/size/*.py))
-size: $(DESIGN)
+# It runs again only where its inputs' content differs from the hashes in SIZE_STAMP, written after each run (a
+# clone's file times say nothing of what changed). The cost probe (budget.py) and the stamp do not feed the point.
+SIZE_SOURCES := specs/wakeclk.toml signoff/wakeclk.limits.toml $(wildcard src/tubrik/netlist/*.py) \
+	$(filter-out src/tubrik/size/budget.py src/tubrik/size/stamp.py,$(wildcard src/tubrik/size/*.py))
+SIZE_STAMP := designs/wakeclk.inputs
+size: venv
+	@$(PY) -m tubrik.size.stamp check $(SIZE_STAMP) $(SIZE_SOURCES); status=$$?; \
+	if [ $$status -eq 1 ]; then $(MAKE) size-run; elif [ $$status -ne 0 ]; then exit $$status; fi
 
 # the cells whose wiring is the layout allowance ([layout] of specs/wakeclk.toml)
 LAYOUT_CELLS := tub_level
-$(DESIGN): $(SIZE_SOURCES) | build/tables/done build/headroom/headroom.tsv $(LAYOUT_CELLS:%=build/extracted/%.spice)
+size-run: | build/tables/done build/headroom/headroom.tsv $(LAYOUT_CELLS:%=build/extracted/%.spice)
 	$(TUB) size --spec specs/wakeclk.toml --corners tt,ss,ff --temps -40,27,85 -j $(JOBS)
+	$(PY) -m tubrik.size.stamp write $(SIZE_STAMP) $(SIZE_SOURCES)
 
 # a cell of the committed design point, extracted by Magic
 build/extracted/%.spice: | venv

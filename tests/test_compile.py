@@ -40,3 +40,10 @@ def test_command_fails_with_the_reason_on_a_garbled_design_point(design_copy, tm
     design_copy.write_text("block = ")
     assert main(["compile", "--design", str(design_copy), "--out", str(tmp_path)]) == 1
     assert "unreadable" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("jobs", [["-j", "6"], ["-j6"], ["--jobs", "6"], ["--jobs=6"], []])
+def test_generated_files_name_the_command_without_its_job_count(jobs):
+    from tubrik.cli import without_jobs
+    argv = ["size", "--spec", "specs/wakeclk.toml", *jobs, "--corners=tt,ss,ff"]
+    assert without_jobs(argv) == ["size", "--spec", "specs/wakeclk.toml", "--corners=tt,ss,ff"]

@@ -17,6 +17,17 @@ def joined(argv: list[str]) -> list[str]:
     return out
 
 
+def without_jobs(argv: list[str]) -> list[str]:
+    """The arguments less the job count, which moves no figure: the command that generated files name."""
+    out, values = [], iter(argv)
+    for arg in values:
+        if arg in ("-j", "--jobs"):
+            next(values, None)
+        elif not (arg.startswith("--jobs=") or (arg.startswith("-j") and arg[2:].isdigit())):
+            out.append(arg)
+    return out
+
+
 def listed(text: str, kind, what: str) -> tuple:
     try:
         return tuple(kind(item) for item in text.split(",") if item != "")
@@ -64,7 +75,7 @@ def size_step(args, argv) -> int:
     from tubrik.devices.ngspice import NgspiceError
     from tubrik.devices.table import TableError
     from tubrik.size import sizing, spec
-    command = "tub " + " ".join(argv)
+    command = "tub " + " ".join(without_jobs(argv))
     try:
         sizing_spec = spec.load(args.spec, args.corners, args.temps, args.limits)
         if args.trials is not None:

@@ -28,17 +28,19 @@ coupling from random starts and power-ups), which writes the design point `desig
     make venv                                 # Python 3.11 venv in .venv with the project and its packages
 
 The machine must also have what the project uses but does not install: the SKY130 kit (sky130A) under
-`$PDK_ROOT`, ngspice, Magic, Netgen and KLayout, and the sign-off command `signoff`.
+`$PDK_ROOT` (which must be set: tubrik has no default folder), ngspice, Magic, Netgen and KLayout, and the sign-off command `signoff`.
 
 ## Use
 
     make          # the main job: the device tables, tub size (the design point), then every cell's layout and netlist
     make test     # the tests: pytest, the build, then `signoff run signoff/wakeclk.toml` on what was built
 
-`make -j2 tables` runs the device sweeps two at a time into build/tables; `make devices` also runs the ring study
-and writes doc/devices.md with its plots. `make -j2 size` runs `tub size --spec specs/wakeclk.toml --corners
-tt,ss,ff --temps -40,27,85` (its time on 2 cores is in doc/budget.md) whenever the sizing file, the limits or the
-sizing code are newer than designs/wakeclk.toml, as they may be on a fresh clone; its simulations go to build/size.
+Plain `make` runs as many ngspice processes at once as the machine has cores; `make -j2` holds them to two.
+`make tables` runs the device sweeps into build/tables; `make devices` also runs the ring study and writes
+doc/devices.md with its plots. `make size` runs `tub size --spec specs/wakeclk.toml --corners tt,ss,ff --temps
+-40,27,85` only where the content of its inputs (the sizing file, the limits, the sizing and netlist code) differs
+from the hashes in designs/wakeclk.inputs, which each run writes; its simulations go to build/size, and its time on
+2 cores is in doc/budget.md.
 
 `.ci/run` installs what is missing, runs `make test` and prints `signoff/pending`.
 
