@@ -1,14 +1,4 @@
-"""The layout allowance on the ring nodes: each node's wiring capacitance from flat extracted netlists, as load.
-
-The chosen point must reach the high target at the worst corner with twice the extracted wiring load on every
-ring node. The sizing file's [layout] table names the extracted cells, how each is placed (once a ring, once a
-level, or at named nodes of the stack) and which of its nets is which ring node. The search's model puts
-node_ff plus node_ff_per_um times the ring inverter's total gate width (wp + wn) on every ring node: a node's wiring
-grows with its devices' stripes and straps.
-
-A net's wiring capacitance is the sum of every capacitor that touches it, whatever the other net. Nets joined by
-parasitic resistors are one node: their capacitors add, and one between two parts of the node is left out.
-"""
+"""The layout allowance on the ring nodes: each node's wiring capacitance from flat extracted netlists, as load."""
 from __future__ import annotations
 
 import re
@@ -61,7 +51,9 @@ def statements(text: str, where: str) -> list[tuple[int, str]]:
 
 
 def wiring_ff(path: Path, nets) -> dict[str, float]:
-    """Each named net's wiring capacitance in a flat extracted netlist, fF.
+    """Each named net's wiring capacitance in a flat extracted netlist, fF: every capacitor that touches it, whatever
+    the other net. Nets joined by parasitic resistors are one node, and a capacitor between two parts of it is left
+    out.
 
     A named net not in the netlist, or one that no capacitor touches, fails; so do a capacitor or resistor line
     that is not two nets and a positive value, a second subcircuit, and any line of a kind not known here.

@@ -1,13 +1,4 @@
-"""The cost probe of the CI budget: ngspice CPU seconds a simulated microsecond of the design point's stack.
-
-Each run is one ngspice process in its own run folder, `set num_threads=1`, timed by the process's own CPU time
-(user and system, from wait4). ngspice's `rusage` figure "Transient analysis time" is wall time (two copies of a
-deck on one core each read twice their CPU time), so it is kept in the log only. Every probe has a companion load
-run, the same circuit and deck with a transient of two steps, and a microsecond costs the difference of the two
-CPU times over the simulated microseconds. Every simulated length is a count of nominal periods.
-
-    python -m tubrik.size.budget --design designs/wakeclk.toml --spec specs/wakeclk.toml -j 2 --out build/budget
-"""
+"""The CI budget's cost probe: ngspice CPU seconds a simulated microsecond of the design point's stack."""
 from __future__ import annotations
 
 import argparse
@@ -343,7 +334,10 @@ def run_timed(folder: Path, circuit: str, deck: str) -> Timed:
 
 
 def rusage_figures(log: str) -> dict[str, float]:
-    """ngspice's `rusage trantime tranpoints`: its transient wall seconds and time points, each printed once."""
+    """ngspice's `rusage trantime tranpoints`: its transient wall seconds and time points, each printed once.
+
+    The wall seconds are kept in the log only: two copies of a deck on one core each read twice their CPU time.
+    """
     names = {"tran_wall_s": "Transient analysis time", "points": "Transient timepoints"}
     found = {}
     for key, label in names.items():

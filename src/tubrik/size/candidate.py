@@ -33,7 +33,7 @@ class Inverter:
 class Stack:
     """levels rings in series, columns such stacks side by side sharing every rail node; bodies 'dnw' puts each
     level's nfets in their own p-well over deep n-well (body on the ring's lower rail), 'substrate' ties every nfet
-    body to VSS ("tubrik: architecture", section 1, "Bodies")."""
+    body to VSS."""
     levels: int
     columns: int
     stages: int

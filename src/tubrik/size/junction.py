@@ -1,13 +1,4 @@
-"""Drain junction capacitance of the ring's devices, which the device tables do not hold.
-
-The ring model's node capacitance ("tubrik: architecture", section 4, "Ring model") is the next stage's gate
-capacitance and the own stage's gate-drain overlap, both from the device tables, plus the drain junctions. The
-tables hold gate capacitances only, so one ngspice .op a corner and temperature reads BSIM4's capbd of the
-netlister's own device cards (tubrik.netlist.cells.device, drain area and perimeter of the MOS generator's stripes)
-at two widths and several reverse biases, and solves it into an area and a perimeter capacitance at each bias.
-
-    python -m tubrik.size.junction --out build/size/junction -j 2
-"""
+"""Drain junction capacitance of the ring's devices, which the device tables do not hold."""
 from __future__ import annotations
 
 import argparse

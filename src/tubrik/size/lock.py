@@ -1,17 +1,4 @@
-"""Monte Carlo lock of a ring stack: do the periods of its rings agree within 0.5 %, in phase, under mismatch?
-
-Follows "tubrik: architecture", section 4 ("Noise and lock models": series rings current-fed, same-level rings
-voltage-fed, each case run as a 30-sample tt Monte Carlo) and section 1 (the coupled candidates), with the lock
-measure of section 6 (rings kicked by `.ic`, spread = (max - min) / mean of their periods, a ring short of crossings
-gives locked = 0 and the count of rings that oscillate). A sample is locked only where node 1 of
-every ring also crosses within 30 degrees of ring 1's: coupled rings have slow modes with equal periods and the
-rings opposed, which the spread alone reads as locked. One ngspice run a sample, each in its own run folder: the
-circuit in net.cir (stack_netlist of tubrik.size.stack, corner tt_mm for tt), the deck only `setseed seed+k`,
-`source net.cir`, one transient and the window measure; at most `jobs` runs at once.
-
-    python -m tubrik.size.lock 2 2 --w 2/1 --l 0.15 --cap-ff 10 --topology chain --mhz 10 --samples 30 --seed 11 \\
-        -j 2 --out build/size/lock/chain10
-"""
+"""Monte Carlo lock of a ring stack under mismatch."""
 from __future__ import annotations
 
 import argparse
@@ -30,16 +17,16 @@ from tubrik.size.stack import (TOPOLOGIES, BiasPoint, Coupling, StackError, bias
                                deck_head, end_check, mim_side_um, stack_netlist, window_block)
 
 COMMAND = "python -m tubrik.size.lock"
-# The lock row's limit: ring periods within 0.5 % ("tubrik: architecture", section 1).
+# Lock limit, % of the mean period
 LOCK_PCT = 0.5
-# Node 1 of every ring within this of ring 1's, at their last rising crossings in the window.
+# Also hold node 1 of every ring within this of ring 1's at their last rising crossings: coupled rings have slow
+# modes with equal periods and the rings opposed, which the spread alone reads as locked.
 PHASE_LIMIT_DEG = 30
-# Each sample: SETTLE_PERIODS nominal periods to settle (at least 20), then a window of WINDOW_PERIODS nominal periods
-# (at least half of them of every ring), POINTS_A_PERIOD steps a nominal period.
+# Sample timing, by nominal period
 SETTLE_PERIODS = 30
 WINDOW_PERIODS = 100
 POINTS_A_PERIOD = 400
-# A ring with fewer than OSC_CYCLES periods in the window is not counted as oscillating.
+# Least window periods of an oscillating ring
 OSC_CYCLES = 10
 # A printed spread and the one recomputed from the printed periods (6 digits each) may differ by this much, %.
 SPREAD_ROUNDING_PCT = 2e-3
@@ -363,7 +350,7 @@ def mc_lock(stack: Stack, coupling: Coupling | None, bias_a: float, corner: str 
 
 
 # ---------------------------------------------------------------------------------------------------------------
-# The command
+# COMMAND LINE
 
 
 def sizes(text: str) -> tuple[float, float]:

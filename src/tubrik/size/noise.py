@@ -1,74 +1,4 @@
-"""The noise model of tub size: first-order phase noise of a current-fed ring, corrected by one simulated point.
-
-"tubrik: architecture", section 4 ("Noise and lock models") and section 6 ("Noise", "Phase noise from period
-jitter"). Derivation of the model, white (1/f^2) region only:
-
-- A current-fed ring of n stages draws I = n f0 C V ("A sub-uW 3-10 MHz Stacked Oscillator with a Duty-Cycle
-  Calibrated Level Shifter", section I, equation (2) a node): each node's C is charged by V once a period.
-- An edge is one device (the pfet of a rising node, the nfet of a falling one) moving the charge C V / 2 to the
-  crossing at the ring's current I, in t_x = C V / (2 I). Its shot noise, one-sided PSD 2 q I, integrates to a
-  charge variance q I t_x; over the slope I / C that is a crossing-time variance q t_x / I.
-- Edges are independent; 2 n of them make a period: sigma_T^2 = 2 n q t_x / I = n q C V / I^2 = q T / I. The
-  period's relative jitter is one over the square root of the electrons that pass the ring in a period, and the
-  stage count drops out at a given current and frequency.
-- L(df) = f0^3 sigma_T^2 / df^2 (architecture, section 6, the period-variance estimate), so
-  L(df) = q f0^2 / (I df^2) for one ring; N locked rings average their independent noise: L / N, about 3 dB a
-  doubling (the stacked-oscillator paper, section III, Table I). alpha multiplies the linear L: it is the ratio of
-  one simulated point to the model there, and corrects whatever the first order leaves out.
-- Assumed: every device in subthreshold with |Vds| several Vt while it conducts (noise 2 q |Id|; near Vds = 0 the
-  full 2 q (If + Ir) is larger); no short-circuit current (both devices conducting adds noise and no charge); a
-  noiseless ideal feed (the mirror's noise is not in it); the settled node's kT/C noise left out (2 Vt / V of the
-  edge noise at the model's slope, 0.4 dB at V = 0.6 V). The simulated point carries all of these but the feed's
-  noise, and alpha takes them in.
-- Flicker (the 1/f^3 region): a device's flicker is a relative fluctuation of its current of PSD K / f^ef. Slow
-  against the period, it moves the ring's frequency by s / n for each of the n devices of a kind, where
-  s = d ln f / d ln id of all of them is simulated at the fixed feed (the feed holds f C V, so a stronger device
-  mostly lowers the rail). S_y = sum over kinds of s^2 K / (n df^ef) and L_flicker = f0^2 S_y / (2 N df^2)
-  (FlickerModel). The search scales K as one over the gate area from the point's devices to a candidate's; the kit
-  gives more than that at longer L (K W L of the nfet 1.2 times the L 0.15 figure at L 0.18, 1.8 times at L 0.5, at
-  |Vgs| 0.59 V), so tub size reads the chosen point's own devices again (FlickerModel.with_devices).
-- Table I's single ring (225 mV, 94.7 nW, 10 MHz, so I = 421 nA) gives -84.2 dBc/Hz at 100 kHz against the paper's
-  -82.6 (the model 1.6 dB low) and -104.2 at 1 MHz against -103.7 (0.5 dB low); pn_table_i_dbc() reproduces it.
-- Coupling capacitors between corresponding nodes of locked rings carry no current while the rings run in phase:
-  the model counts only their bottom-plate parasitic, as extra capacitance on the node it hangs on. At a given f0
-  and V that raises the ring current by (C + Cp) / C (equation (2)), which the current budget pays and which lowers
-  L by the same ratio (ring_current_loaded_a()).
-
-The simulated point (simulated_pn) is the netlister's ring (tub_ring of tub_inv from an Inverter of the
-candidates) fed by an ideal bench current into its top rail, as tubrik.devices.headroom feeds it. ngspice devices
-make no noise in transient, so every device carries the sources of tubrik.netlist.noise_sources: a current across
-drain and source that follows its own id and vds, white 2 q |id| coth(|vds| / 2 Vt) and flicker K id^2 / f^ef, K and
-ef from the device card's .noise at a ring's mid-transition point (|Vgs| the ring's voltage, |Vds| half of it). The
-convention: a source of Gaussian samples of rms NA every NT has the one-sided PSD S = 2 NA^2 NT below 1 / NT,
-whether it holds them (trrandom) or interpolates linearly between them (trnoise), so the unit source has
-NA = sqrt(1 / (2 NT)). The sources are trrandom, not trnoise: ngspice 45's trnoise draws from a pool seeded by the
-process id that `setseed` does not reseed, so its runs never repeat, while trrandom's draws follow `setseed`. A
-noiseless deck gives f0 and the numerical jitter floor over FLOOR_PERIODS and the sensitivities s from four short
-runs; the noisy deck runs SETTLE_PERIODS + the asked periods with the flicker part on or off (its sources are in the
-deck either way, so one seed draws the same white samples). Periods are read from rising mid-rail crossings of ring
-node 1; sigma_T is their standard deviation after a linear trend is taken out.
-
-The correction (ALPHA): at W 2/1 and W 4/2 L 0.15, 3 stages, 10 MHz, tt 27 C the simulation with the coth law and
-flicker reads 0.1 dB under the model (alpha 0.88-1.05, five runs of 1000 periods), white only the same within the runs'
-scatter (0.92-1.03). Sources of 2 q |id| alone read 3.3-3.8 dB under it (alpha 0.41-0.47), so the coth law's added noise
-at small Vds is worth about 3.2 dB. Part of that is not the channel's: near Vds = 0 the coth multiplies the currents of
-the device's own capacitances, which the sensed drain current holds (a settled node of the kit's nfet on 20 fF reads 4.9
-kT/C, a listed miss of the source tests), and every settled ring node sits there. With the sources' COTH_FLOOR raised
-from 1e-3 to 1e-2 and 3e-2 (copies of the W 2/1 deck of seed 1, white only, not kept) alpha reads 0.799 and 0.738
-against 0.950: all the noise under a few mV of Vds is worth 0.75-1.1 dB, the excess less than that, and it has not been
-split out further. The first order's edge is too slow (the node's slope at mid-rail is 2.4 and 1.6 times the mean ramp 3
-V / T), which alone would put the simulation 5.5 dB under the model.
-
-    python -m tubrik.size.noise --wp 2 --wn 1 --l 0.15 --bias-ua 0.090364 --seed 1 --periods 1000 --vring-v 0.59 \
-        --pair -j 2 --out build/proof/alpha
-
-The flicker model against a run of flicker alone: the W 2/1 deck of seed 1 above with the white part multiplied by
-0 (seeds 1 and 2, 1035 periods each, copies of the deck not kept). Its phase spectrum over 78-587 kHz (Welch, 256
-periods a segment) reads 0.0 dB on average (-0.2 and +0.2 dB a seed, single bins within 3 dB) against the model's
-1/f^3 part plus the run's own period-jitter part f0^3 sigma_T^2 / df^2 (sigma_T 60 ps, which the noisy run's
-alpha already holds).
-
-"""
+"""Phase noise of a current-fed ring: the first-order model, corrected by one simulated point."""
 from __future__ import annotations
 
 import argparse
@@ -101,7 +31,9 @@ TABLE_I_DBC = {1e5: -82.6, 1e6: -103.7}
 # 3 stages, L 0.15, one finger, white and flicker (python -m tubrik.size.noise --wp W --wn W/2 --bias-ua B --seed S
 # --periods 1000 --vring-v 0.59 --pair, its run with flicker): W 2/1 at 0.090364 uA, seeds 1, 2, 3: 0.981, 0.992,
 # 1.052; W 4/2 at 0.1792795 uA, seeds 1, 2: 0.877, 0.962; a mean of 0.973. White only (the pair's other run):
-# 0.950, 1.026, 0.993, 0.925, 0.931. Held only at that corner, temperature, stage count and frequency.
+# 0.950, 1.026, 0.993, 0.925, 0.931. Held only at that corner, temperature, stage count and frequency. alpha takes in
+# what the first order leaves out (the coth law's noise near Vds = 0, both devices conducting, the settled node's
+# kT/C); the ideal feed's noise is in neither.
 ALPHA = 0.97
 
 # The first simulated point, for comparison: shot-noise sources 2 q |id| without the coth law or flicker, from the run
@@ -109,7 +41,7 @@ ALPHA = 0.97
 FIRST_POINT = {"alpha": 0.476, "pn_100k_dbc": -80.7, "sigma_t_ps": 290.2, "periods": 417,
                "run": "tub size --spec specs/wakeclk.toml --corners=tt,ss,ff --temps=-40,27,85 -j 6, commit a34e6b9"}
 
-# Noise sample step: about 1 ns ("tubrik: architecture", section 7, "Budget"), well under an edge of 10-50 ns.
+# Noise sample step: well under an edge of 10-50 ns, and no finer, for the CI budget
 NOISE_STEP_S = 1e-9
 # Output steps a period: the crossings are interpolated between points this far apart.
 POINTS_A_PERIOD = 500
@@ -138,10 +70,13 @@ class NoiseError(Exception):
     """A run failed or its output is missing, garbled or too short; or a model input is not physical."""
 
 
-# ---------------------------------------------------------------------------------------------------------- model
+# ---------------------------------------------------------------------------------------------------------- MODEL
 
 def period_variance_s2(f0_hz: float, ring_current_a: float, locked_rings: int = 1) -> float:
-    """sigma_T^2 (s^2) of N locked rings of current I each: q T / (I N), the shot noise of a period's charge."""
+    """sigma_T^2 (s^2) of N locked rings of current I each: q T / (I N), the shot noise of a period's charge.
+
+    Each of a period's 2 n edges moves C V / 2 at I with shot noise 2 q I, so the stage count drops out.
+    """
     if not (f0_hz > 0 and ring_current_a > 0 and math.isfinite(f0_hz) and math.isfinite(ring_current_a)):
         raise NoiseError(f"f0 {f0_hz!r} Hz and current {ring_current_a!r} A must be positive")
     if not (isinstance(locked_rings, int) and locked_rings >= 1):
@@ -150,7 +85,7 @@ def period_variance_s2(f0_hz: float, ring_current_a: float, locked_rings: int = 
 
 
 def pn_from_jitter_dbc(f0_hz: float, sigma_t_s: float, offset_hz: float) -> float:
-    """L(df) = f0^3 sigma_T^2 / df^2 in dBc/Hz ("tubrik: architecture", section 6, the period-variance estimate)."""
+    """L(df) = f0^3 sigma_T^2 / df^2 in dBc/Hz, the period-variance estimate."""
     if not (f0_hz > 0 and sigma_t_s > 0 and offset_hz > 0):
         raise NoiseError(f"f0 {f0_hz!r}, sigma_T {sigma_t_s!r} and offset {offset_hz!r} must be positive")
     return 10 * math.log10(f0_hz ** 3 * sigma_t_s ** 2 / offset_hz ** 2)
@@ -199,7 +134,10 @@ class FlickerModel:
 
     def terms(self, inverter: Inverter, stages: int) -> tuple:
         """(c, ef) of each device kind for a ring of this inverter: each of the n devices of a kind moves ln f by
-        s / n for its relative current, so S_y = s^2 K / n / f^ef; K scales as one over the gate area."""
+        s / n for its relative current, so S_y = s^2 K / n / f^ef; K scales as one over the gate area.
+
+        The kit's K W L grows with L (the nfet's 1.2 times at L 0.18 and 1.8 times at L 0.5 against L 0.15), so the
+        chosen point's own devices are read again (with_devices)."""
         k_p = self.k_p_um2 / (inverter.wp_um * inverter.lp_um)
         k_n = self.k_n_um2 / (inverter.wn_um * inverter.ln_um)
         return ((self.sensitivity_p ** 2 * k_p / stages, self.ef_p), (self.sensitivity_n ** 2 * k_n / stages,
@@ -215,7 +153,7 @@ def flicker_corner_hz(f0_hz: float, offset_hz: float, ring_current_a: float, alp
 
 def ring_current_loaded_a(ring_current_a: float, node_cap_f: float, ccap_parasitic_f: float) -> float:
     """The ring's current at the same f0 and V once each node also carries its coupling capacitors' bottom-plate
-    parasitic: equation (2) scales it by (C + Cp) / C. In-phase lock moves no charge through the capacitors."""
+    parasitic: I = f C V scales it by (C + Cp) / C. In-phase lock moves no charge through the capacitors."""
     if not (ring_current_a > 0 and node_cap_f > 0 and ccap_parasitic_f >= 0):
         raise NoiseError(f"current {ring_current_a!r} A and node capacitance {node_cap_f!r} F must be positive, "
                          f"the parasitic {ccap_parasitic_f!r} F not negative")
@@ -227,7 +165,7 @@ def pn_table_i_dbc(offset_hz: float) -> float:
     return pn_dbc(TABLE_I_HZ, offset_hz, TABLE_I_W / TABLE_I_V)
 
 
-# ------------------------------------------------------------------------------------------------ period jitter
+# ------------------------------------------------------------------------------------------------ PERIOD JITTER
 
 def rising_crossings_s(time_s, v) -> np.ndarray:
     """Times where v rises through 0, linearly interpolated between the two points around each."""
@@ -264,7 +202,7 @@ def period_jitter(crossings_s, settle: int = SETTLE_PERIODS, min_periods: int = 
     return Jitter(1 / float(np.mean(periods_s)), sigma, sigma_lag, len(periods_s))
 
 
-# --------------------------------------------------------------------------------------------- simulated point
+# --------------------------------------------------------------------------------------------- SIMULATED POINT
 
 def unit_noise_na(step_s: float = NOISE_STEP_S) -> float:
     """The rms NA of samples every NT for a one-sided PSD of 1 V^2/Hz: S = 2 NA^2 NT."""

@@ -1,9 +1,4 @@
-"""The design point that tub size writes (designs/wakeclk.toml) and the compiler builds from.
-
-"tubrik: architecture", section 3 (flow) and section 4: the chosen levels, columns, stages, ring inverter, mirror
-ratio, coupling capacitor and level-shifter first cut, with the model's bias for 3 and 10 MHz at every corner and
-temperature, where the benches read their search brackets.
-"""
+"""The design point that tub size writes (designs/wakeclk.toml) and the compiler builds from."""
 from __future__ import annotations
 
 from pathlib import Path

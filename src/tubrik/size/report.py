@@ -1,4 +1,4 @@
-"""doc/sizing.md and its Pareto plot, written by tub size from one run ("tubrik: architecture", sections 1 and 4)."""
+"""doc/sizing.md and its Pareto plot, written by tub size from one run."""
 from __future__ import annotations
 
 import statistics

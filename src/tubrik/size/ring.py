@@ -1,17 +1,5 @@
-"""The ring model: equations (1) and (2) of the stacked-oscillator paper on the fitted device models.
-
-"A sub-uW 3-10 MHz Stacked Oscillator with a Duty-Cycle Calibrated Level Shifter", section I: f = 1 / (2 n t_d)
-(equation (1), n stages) and P = f C V^2 (equation (2)), so a ring that switches its node capacitance once a period
-draws I = f C V. "tubrik: architecture", section 4, "Ring model":
-
-- t_d of each edge is the node's charge C V / 2 moved by the switching device's current at |Vgs| = |Vds| = V, from
-  the subthreshold fit (tubrik.devices.fit) at the device's own Vsb; the ring's t_d is the mean of the two edges.
-- The node capacitance is the next stage's gate (cgg of both devices, mean over the swing, from the tables), the own
-  stage's gate-drain capacitance twice (it swings both ways, a Miller factor of 2), and the two drain junctions
-  (tubrik.size.junction), each averaged over the swing.
-- A current-fed ring sets its own voltage: at a target frequency the model solves f(V) = target for V, the
-  self-biased ring voltage, and its current follows from equation (2).
-"""
+"""The ring model: equations (1) and (2) of "A sub-uW 3-10 MHz Stacked Oscillator with a Duty-Cycle Calibrated
+Level Shifter", section I, on the fitted device models."""
 from __future__ import annotations
 
 import math
@@ -113,7 +101,8 @@ def node_parts_f(models: DeviceModels, inverter: Inverter, corner: str, temp_c: 
 
 def node_cap_f(models: DeviceModels, inverter: Inverter, corner: str, temp_c: int, ring_v: float,
                vsb_n_v: float, extra_f: float = 0.0) -> float:
-    """The capacitance of one ring node, F: next gate, own gate-drain twice, own drain junctions, and extra_f."""
+    """The capacitance of one ring node, F: next gate, own gate-drain twice (it swings both ways), own drain
+    junctions, and extra_f."""
     gate, overlap, junctions = node_parts_f(models, inverter, corner, temp_c, ring_v, vsb_n_v)
     return gate + 2 * overlap + junctions + extra_f
 

@@ -1,10 +1,4 @@
-"""The sizing search: each candidate judged by the models at every corner and temperature, optuna over the space.
-
-"tubrik: architecture", section 4 ("Search"): levels, columns, stages, W, L, the mirror ratio k and the coupling
-capacitance, with the level shifter's first cut and the nfet bodies; objectives the block's current (power) and the
-phase noise at 100 kHz; constraints from the locked rows (tune, current, rings, lock, pn_100k) and the headroom
-under the supply. A fixed seed and a fixed trial count, no time limit: the same spec gives the same design point.
-"""
+"""The sizing search: candidates judged by the models at every corner and temperature."""
 from __future__ import annotations
 
 from dataclasses import dataclass, field
@@ -24,7 +18,7 @@ from tubrik.size import spread
 
 # Constraint names, in the order optuna receives them (a value above 0 breaks the constraint by that much).
 CONSTRAINTS = ("tune", "bias_floor", "headroom", "current", "rings", "lock", "pn_100k", "model")
-# The tune bench's bracket ("tubrik: architecture", section 6, "tune"): a bias below this is out of its reach.
+# Least bias in the tune bench's bracket
 BIAS_FLOOR_UA = 0.001
 MHZ = 1e6
 
@@ -210,8 +204,8 @@ class Judge:
 
 
 def ls_level(ring_v: float, levels: int, vdd_v: float) -> int:
-    """The level whose rings swing about the point nearest VDD/2, the rings of one stack alike ("tubrik:
-    architecture", section 1: the level shifter's input)."""
+    """The level that drives the level shifter's input: its rings swing about the point nearest VDD/2, the rings of
+    one stack alike."""
     return 1 + min(range(levels), key=lambda level: abs((level + 0.5) * ring_v - vdd_v / 2))
 
 

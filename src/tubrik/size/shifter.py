@@ -1,16 +1,4 @@
-"""The level shifter's first cut and its supply current, for the current budget of `tub size`.
-
-"tubrik: architecture", section 4 ("Current budget"), with the block of section 2 and the benches' rules of section
-6; "Design review of the tubrik plan", R11. The starved inverter with a reconfigurable threshold (P10-11, N3-4) and
-the buffer follow "A sub-uW 3-10 MHz Stacked Oscillator with a Duty-Cycle Calibrated Level Shifter", sections IV-C
-and IV-D. Its drive is level 2 of a 2-level stack: the netlister's ring (tub_ring of tub_inv) with its bottom rail
-held at v_low by a bench source and its top rail fed by a bench current, ls_in its node n1. One ngspice process a
-point searches vref for CLK's duty at 50 % (the two rails, then bisection, then regula falsi, of fixed step count),
-each step a short transient (settle, then a 20-period window timed by the ring), and gives the mean current of the
-starved inverter's and the buffer's own 1.8 V sources over the last step's window.
-
-    python -m tubrik.size.shifter --bias-ua tt=0.0904,ss=0.0988,ff=0.0811 --f-mhz 10 -j 2 --out build/size/shifter
-"""
+"""The level shifter's first cut and its supply current, for the current budget of `tub size`."""
 from __future__ import annotations
 
 import argparse
@@ -30,9 +18,9 @@ from tubrik.size.candidate import Inverter, Stack
 
 COMMAND = "python -m tubrik.size.shifter"
 VDD_V = 1.8
-# "tubrik: architecture", section 2: a bench loads CLK with 10 fF.
+# CLK's bench load
 CLK_LOAD_F = 10e-15
-# "tubrik: architecture", section 6: periods and duty over a window of at least 20 periods after settling.
+# Settling, then a window of at least 20 periods
 SETTLE_RISES = 10
 WINDOW_PERIODS = 20
 # The first run lasts FIRST_PERIODS periods of the guessed frequency, doubled at most FIRST_TRIES - 1 times while
@@ -108,9 +96,9 @@ class Shifter:
 
 
 # First cuts for the search to choose among, from small and long (the crowbar cut by long starving devices and a
-# long-channel buffer first stage, "Design review of the tubrik plan", R11) to faster ones. The ring node ls_in never
-# falls below about 0.57 V at tt (R11; 0.57-0.60 V in this module's runs), so N3 conducts through its low half and
-# the crowbar is the n side's: "long_input" also lengthens the input pair, at the price of a larger load on ls_in.
+# long-channel buffer first stage) to faster ones. The ring node ls_in never falls below about 0.57 V at tt
+# (0.57-0.60 V in this module's runs), so N3 conducts through its low half and the crowbar is the n side's:
+# "long_input" also lengthens the input pair, at the price of a larger load on ls_in.
 OPTIONS: dict[str, Shifter] = {
     "long_input": Shifter(0.42, 0.42, 0.5, 0.42, 0.42, 1.0, 0.42, 0.42, 1.0, 0.84, 0.42, 0.15),
     "long": Shifter(0.42, 0.42, 0.15, 0.42, 0.42, 2.0, 0.42, 0.42, 1.0, 0.84, 0.42, 0.15),

@@ -1,14 +1,4 @@
-"""tub size: the whole sizing step, from the device tables to designs/wakeclk.toml and doc/sizing.md.
-
-"tubrik: architecture", section 4. In order: the drain junctions (tubrik.size.junction); the level shifter's first
-cuts at each corner (tubrik.size.shifter); the noise model's simulated point, white only and with flicker
-(tubrik.size.noise); the lock model's simulated cases, two rings in series and two rings of one level, then the
-coupled reference (tubrik.size.lock); the optuna search on the models (tubrik.size.search), and the chosen point's
-phase noise again with its own devices' flicker; the chosen point's Monte Carlo lock at both biases, the coupling
-capacitor stepped up while it fails; the model against one transient of the schematic at the chosen point, and its
-headroom at the worst corner bare and with the layout allowance (tubrik.size.allowance); the design point and the
-report.
-"""
+"""tub size: the whole sizing step, from the device tables to designs/wakeclk.toml and doc/sizing.md."""
 from __future__ import annotations
 
 import math
@@ -149,7 +139,7 @@ def calibrate(models: DeviceModels, spec: Spec, out: Path, jobs: int, log) -> tu
     if failures:
         raise noise.NoiseError("; ".join(failures))
     noise_point, white_point = points[True], points[False]
-    # the lock model's cases (design review R10), then the coupled references
+    # lock cases: rings in series, rings on shared rails, then coupled
     ref = reference_inverter(spec, "lock")
     cases = []
     for name, levels, columns in (("series", 2, 1), ("shared", 1, 2)):
@@ -176,7 +166,7 @@ def calibrate(models: DeviceModels, spec: Spec, out: Path, jobs: int, log) -> tu
 
 
 def divider_current_ua(models: DeviceModels, spec: Spec) -> float:
-    """tub_div's current at tt 27 C: a diode-connected pfet with 0.9 V across it ("tubrik: architecture", 2)."""
+    """tub_div's current at tt 27 C: a diode-connected pfet with 0.9 V across it."""
     table = models.table("sky130_fd_pr__pfet_01v8", "tt", 27)
     half = spec.limits.vdd_v / 2
     return table.value("id_a_um", spec.number("budget", "divider_l_um", low=0.0), half, half) \
@@ -192,8 +182,8 @@ def chosen_coupling(result) -> stack_deck.Coupling:
     return result.modes.chosen.candidate.coupling
 
 
-# The model against the schematic's transient: frequency and current within this ratio, ring voltage within this
-# difference; a factor of 2 in either, or a ring voltage off by a third, fails ("tubrik: architecture", 4).
+# Model against the schematic's transient: a factor of 2 in frequency or current, or a ring voltage off by a third,
+# must fail.
 CHECK_RATIO = 1.4
 CHECK_RING_V = 0.1
 STEP_ZERO = re.compile(r"^stack search: step 0 ib_a (\S+) f_hz (\S+)", re.M)
@@ -393,7 +383,7 @@ def chosen_with_own_flicker(judge: Judge, front: list, spec: Spec, out: Path, lo
 
 
 def ls_level(evaluation, vdd_v: float, high_mhz: float) -> int:
-    """The level whose ring swings about the point nearest VDD/2 at tt 27 C ("tubrik: architecture", section 1)."""
+    """The level shifter's input level: its ring swings about the point nearest VDD/2 at tt 27 C."""
     rings = evaluation.points[("tt", 27, high_mhz)]["ring_v"]
     return search_ls_level(rings[0], len(rings), vdd_v)
 

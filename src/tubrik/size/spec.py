@@ -1,8 +1,4 @@
-"""The sizing inputs: specs/wakeclk.toml (search space, trial count, seed) and the limits it is held to.
-
-The limits are read from the locked specification (signoff/wakeclk.limits.toml), never retyped ("tubrik:
-architecture", section 3); the sizing file names that file and holds only what the specification does not say.
-"""
+"""The sizing inputs: specs/wakeclk.toml and the locked limits it names, read and never retyped."""
 from __future__ import annotations
 
 import tomllib
@@ -11,7 +7,7 @@ from pathlib import Path
 
 from tubrik.devices.table import CORNERS, TEMPS_C
 
-# The rows of the locked specification that the sizing is held to, and the bound each gives.
+# Limit rows and their bounds
 LIMIT_ROWS = {
     "tune_3mhz": "max", "tune_10mhz": "max", "current": "max", "lock": "min", "rings": "min", "pn_100k": "max",
 }

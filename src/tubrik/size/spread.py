@@ -1,24 +1,4 @@
-"""The lock model: free-running frequency spread of the stack's rings from threshold mismatch, and lock yield.
-
-"tubrik: architecture", section 4 ("Noise and lock models") and design review R10. Each ring's free-running
-frequency moves by eps = d ln f from its devices' Vth draws (Pelgrom, the kit's own sigma: tubrik.devices.mismatch):
-a ring's period is the sum of its 2 n edges, each edge's delay C V / (2 I_on) moves by -(gm/ID) dVth of its
-switching device, so
-
-    sigma_eps^2 = n [ (t_n / T)^2 (gm/ID)_n^2 sigma_n^2 + (t_p / T)^2 (gm/ID)_p^2 sigma_p^2 ],  T = n (t_n + t_p).
-
-Rings of one level share one voltage (voltage-fed); the level's voltage is set by its current, I ~ f V (equation
-(2)), so with s = d ln f / d ln V of the ring the level's voltage absorbs the mean eps of its rings:
-
-    d ln f_r = eps_r - s / (s + 1) * mean(eps of the level),
-
-which for one ring a level (rings in series, current-fed) leaves eps / (s + 1), and for rings side by side leaves
-their differences whole. The model draws eps for every ring (fixed seed), forms each sample's spread
-(max - min of d ln f), and counts a sample locked when that spread is inside the lock range K, or inside 0.5 %
-anyway (the lock row compares periods within 0.5 %). K is the rings' own coupling (series: the shared current;
-side by side: the shared rails), fitted to a simulated Monte Carlo share, plus a drawn coupling capacitor's
-K_c = beta Cc / (Cc + C_node), beta fitted to one simulated coupled case.
-"""
+"""The lock model: the rings' free-running frequency spread under Vth mismatch, and lock yield."""
 from __future__ import annotations
 
 import math
@@ -31,7 +11,7 @@ from tubrik.kit import NFET, PFET
 from tubrik.size.candidate import Stack
 from tubrik.size.ring import DeviceModels, on_currents_a, ring_hz
 
-# The lock row's comparison of periods (the specification's lock row: "within 0.5 %").
+# Lock limit: periods within 0.5 %
 LOCK_SPREAD = 0.005
 # Draws of the model's own Monte Carlo: fixed count and seed, so the same candidate gives the same yield.
 DRAWS = 4000
@@ -68,7 +48,7 @@ def sensitivity(models: DeviceModels, stack: Stack, corner: str, temp_c: int, ri
     i_n, i_p = on_currents_a(models, inverter, corner, temp_c, ring_v, vsb_n_v)
     share_n, share_p = (1 / i_n) / (1 / i_n + 1 / i_p), (1 / i_p) / (1 / i_n + 1 / i_p)
     stages = stack.stages
-    # each edge is 1 / stages of its kind's share of the period; the stages' draws are independent
+    # an edge's delay moves by -(gm/ID) dVth; it is 1 / stages of its kind's share of the period
     sigma_eps = math.sqrt(stages * ((share_n / stages * gm_id_n * sigma_n * 1e-3) ** 2
                                     + (share_p / stages * gm_id_p * sigma_p * 1e-3) ** 2))
     step = 0.01
@@ -93,6 +73,7 @@ def free_spreads(levels: int, columns: int, sigma_eps: float, s: float, draws: i
         if offsets.shape != (levels, columns):
             raise SpreadError(f"offsets of shape {offsets.shape} for a {levels} x {columns} stack")
         eps = eps + offsets
+    # a level's rings share one voltage, set by their current (I ~ f V): it takes up s / (s + 1) of their mean
     shift = eps - s / (s + 1) * eps.mean(axis=2, keepdims=True)
     flat = shift.reshape(draws, -1)
     return flat.max(axis=1) - flat.min(axis=1)

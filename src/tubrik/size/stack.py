@@ -1,18 +1,4 @@
-"""The ring-stack study deck: rings in levels and columns on shared rails, drawn coupling capacitors, the bias search.
-
-Follows "tubrik: architecture", section 1 ("The finding that shapes the block": levels, columns, bodies and the
-coupled candidates), section 2 (the net names rail{k} and r{i}_n{j}) and section 4 ("Noise and lock models"). The
-schematic is the netlister's tub_inv and tub_ring; rings are numbered level by level from the bottom, ring
-i = (level - 1) * columns + column; rail0 is VSS (node 0). The bench's ideal current source feeds rail{levels}.
-
-Coupling capacitors are the kit's sky130_fd_pr__cap_mim_m3_1, one between corresponding nodes of each coupled pair
-of rings. Its square side comes from the kit's own area capacitance and edge term (sw_cap_mim_ca, sw_cap_mim_dw of
-the parameter file that the corner's section includes); its met3 bottom plate's capacitance to the substrate, an
-estimate from the area and fringe capacitance of Magic's extraction rules (sky130A.tech), is a load on the ring
-node of the bottom plate and is written into the study deck beside the MIM.
-
-    bias_for_mhz(stack, coupling, 10, "tt", 27, out)  -> the bias of the nominal stack for 10 MHz, one ngspice run
-"""
+"""The ring-stack study deck and its bias search."""
 from __future__ import annotations
 
 import math
@@ -40,25 +26,22 @@ STARTS = ("staggered", "same")
 # Magic's extraction variant that holds a corner's parasitic capacitances, by the corner's capacitor parameter file.
 CAP_VARIANT = {"nom": "()", "low": "(lrlc)", "high": "(hrhc)"}
 
-# First guess of a ring's voltage for the rails' .ic, V: about 0.6 V a ring at 3-10 MHz, tt ("tubrik: architecture",
-# section 1, table of the finding); the rails settle within a few periods from anywhere near it.
+# A ring's voltage for the rails' .ic, V: the rails settle within a few periods from anywhere near it
 GUESS_RING_V = 0.6
 
-# Bias search (as tubrik.devices.headroom): at most STEPS transients; it stops early inside CONVERGED_PCT, and ends
-# failed more than TOLERANCE_PCT off its target.
+# Bias search steps and tolerances
 STEPS = 8
 CONVERGED_PCT = 0.2
 TOLERANCE_PCT = 1.0
-# Each transient of the search: SETTLE_PERIODS target periods to settle (coupled rings pull in from their staggered
-# kicks), then a window to the end of RUN_PERIODS; a ring with fewer than NEED_CYCLES periods in the window (slower
-# than 2/3 of its target) has the current doubled.
+# Search transient, by target period
+# A ring with fewer than NEED_CYCLES window periods, below 2/3 of its target, has the current doubled.
 SETTLE_PERIODS = 20
 RUN_PERIODS = 50
 NEED_CYCLES = 20
 POINTS_A_PERIOD = 400
 # Frequency or rail voltage of the window's two halves further apart than this: the stack had not settled.
 DRIFT_LIMIT_PCT = 0.5
-# d ln f / d ln I of the first step ("Design review of the tubrik plan", S4, as tubrik.devices.headroom).
+# d ln f / d ln I of the first step: one ring's 10/3 MHz at 4.22 times the current
 GUESS_SLOPE = 0.84
 # First current of a ring, A, from f = I / (3 C V) with 2.5 fF a um of gate width at L 0.15 and 0.6 V; the search
 # doubles or secants from there, so within a factor 2 is enough.
@@ -70,7 +53,7 @@ class StackError(Exception):
 
 
 # ---------------------------------------------------------------------------------------------------------------
-# The kit's MIM capacitor: its constants, its side for a capacitance, its bottom plate
+# MIM CAPACITOR
 
 
 @dataclass(frozen=True)
@@ -275,7 +258,7 @@ def bottom_plate(cap_ff: float, corner: str = "tt", kit: Kit | None = None) -> B
 
 
 # ---------------------------------------------------------------------------------------------------------------
-# Coupling and the stack's netlist
+# COUPLING AND NETLIST
 
 
 @dataclass(frozen=True)
@@ -367,7 +350,7 @@ class Coupling:
 
 
 def ring_number(stack: Stack, level: int, column: int) -> int:
-    """Ring i = (level - 1) * columns + column ("tubrik: architecture", section 2)."""
+    """Ring i = (level - 1) * columns + column: level by level from the bottom."""
     return (level - 1) * stack.columns + column
 
 
@@ -453,7 +436,7 @@ def check_coupling(stack: Stack, coupling: Coupling) -> None:
 
 def kick(stack: Stack, ring: int, lower_v: float, upper_v: float, start: str = "same") -> list[str]:
     """.ic of one ring: node k at its upper rail, node k+1 at its lower, the rest at mid-rail, so that no ring starts
-    at its metastable point (design review R8). "staggered": k = the ring's number modulo the stages, so that rings
+    at its metastable point. "staggered": k = the ring's number modulo the stages, so that rings
     start at different phases and coupled rings have to pull in; "same": k = 1 in every ring."""
     if start not in STARTS:
         raise StackError(f"unknown start {start!r} (known: {', '.join(STARTS)})")
@@ -544,7 +527,7 @@ def stack_netlist(stack: Stack, coupling: Coupling | None, rail_v: tuple[float, 
                   bias_a: float = 1e-6, corner: str = "tt", kit: Kit | None = None, command: str = COMMAND,
                   start: str = "same", load: str = "", *, mirror: Mirror | None = None, vdd_v: float = 1.8,
                   ramp_s: float = 0.0, ic: dict[str, float] | None = None, ring3_least: bool = False) -> str:
-    """The stack's circuit: tub_inv and tub_ring of the netlister, the rings on the architecture's net names, the
+    """The stack's circuit: tub_inv and tub_ring of the netlister, the rings on nets rail{k} and r{i}_n{j}, the
     coupling (MIMs with their bottom-plate estimate, ties, injection), the feed, and the .ic of rails and rings. No
     .lib, .temp or analysis: the deck adds those. rail_v gives the rails' .ic (rail1 first); load is more circuit on
     the stack's nets (the level shifter's input on ls_in, tubrik.size.sizing).
@@ -611,7 +594,7 @@ def deck_head(kit: Kit, corner: str, temp_c: float, title: str) -> list[str]:
 
 
 # ---------------------------------------------------------------------------------------------------------------
-# The window measure: periods of every ring at its mid-rail rising crossings over one time span
+# WINDOW MEASURE
 
 
 def window_block(stack: Stack, t0: str, prefix: str = "") -> list[str]:
@@ -668,7 +651,7 @@ def end_check(label: str) -> list[str]:
 
 
 # ---------------------------------------------------------------------------------------------------------------
-# The bias search
+# BIAS SEARCH
 
 
 @dataclass(frozen=True)
