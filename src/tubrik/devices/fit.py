@@ -1,13 +1,4 @@
-"""Subthreshold fits of the device tables: I0, Vth, n and eta per device, length, corner and temperature.
-
-The architecture's model (section 4, "Fits") is
-    id = I0 (W/L) exp((Vgs - Vth + eta Vds) / (n Vt)) (1 - exp(-Vds / Vt)).
-Below threshold alone it fixes only I0 exp(-Vth / (n Vt)), not I0 and Vth apart, so the fit runs on the EKV form
-    id = I0 (W/L) [F(x) - F(x - Vds / Vt)],  F(x) = ln^2(1 + exp(x / 2)),  x = (Vgs - Vth + eta Vds) / (n Vt),
-whose weak-inversion limit is that model with the same four parameters. It is fitted on the logarithm of the
-table's current from 0.3 V below the kit's own threshold (the table's vth column) to 0.1 V above it, at Vds up to
-0.9 V, so that the window covers the same physical region at every corner and temperature.
-"""
+"""Subthreshold fits of the device tables: I0, Vth, n and eta per device, length, corner and temperature."""
 from __future__ import annotations
 
 import math
@@ -19,7 +10,7 @@ from scipy.optimize import least_squares
 from tubrik.devices.table import DeviceTable, TableError
 
 BOLTZMANN_V_K = 8.617333262e-5  # k/q
-# The fit's Vds range: the rings of the stack and the level shifter's devices sit under 0.9 V (architecture, 1).
+# The fit's Vds range: the rings of the stack and the level shifter's devices sit under 0.9 V.
 FIT_VDS_MAX_V = 0.9
 # The fit's window in Vgs - vth (the kit's threshold at each point): weak inversion to the edge of moderate.
 WINDOW_V = (-0.3, 0.1)
@@ -57,12 +48,15 @@ class Fit:
         return -np.expm1(-np.asarray(vds_v) / vt_v(self.temp_c))
 
     def id_a_um(self, vgs_v, vds_v):
-        """Drain current a um of width by the fitted interpolation (weak to moderate inversion)."""
+        """Drain current a um of width by the fitted interpolation (weak to moderate inversion), the EKV form
+        I0 (W/L) [F(x) - F(x - Vds / Vt)]. The fit runs on it because below threshold alone the data fix only
+        I0 exp(-Vth / (n Vt)), not I0 and Vth apart."""
         x = self._x(vgs_v, vds_v)
         return self.i0_a / self.l_um * (ekv_factor(x) - ekv_factor(x - np.asarray(vds_v) / vt_v(self.temp_c)))
 
     def subthreshold_id_a_um(self, vgs_v, vds_v):
-        """Drain current a um of width by the architecture's subthreshold model itself."""
+        """Drain current a um of width by the subthreshold model I0 (W/L) exp(x) (1 - exp(-Vds / Vt)), the
+        weak-inversion limit of the fitted form with the same four parameters."""
         return self.i0_a / self.l_um * np.exp(self._x(vgs_v, vds_v)) * self._vds_factor(vds_v)
 
 

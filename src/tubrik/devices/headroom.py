@@ -1,13 +1,4 @@
-"""Single-ring headroom: the voltage a current-fed three-inverter ring takes at 3 and at 10 MHz.
-
-The table of "tubrik: architecture", section 1 ("The finding that shapes the block"), reproduced with the project's own
-netlister: one ring (tub_ring of tub_inv), bodies on the ring's own rails, an ideal bench current source into the
-top rail, the bottom rail at 0, kicked by an `.ic`. One ngspice run a (size, corner, temperature), each in its own
-run folder; inside it a control-block loop finds the current for each target frequency by a secant search on
-log(current) against log(frequency), of fixed step count, with short transients.
-
-    python -m tubrik.devices.headroom --out build/headroom -j 2
-"""
+"""Single-ring headroom: the voltage a current-fed three-inverter ring takes at 3 and at 10 MHz."""
 from __future__ import annotations
 
 import argparse
@@ -29,14 +20,12 @@ TARGETS_MHZ = (10.0, 3.0)
 COLUMNS = ("wp_um", "wn_um", "l_um", "corner", "temp_c", "target_mhz", "bias_ua", "f_mhz", "vring_v")
 COMMAND = "python -m tubrik.devices.headroom"
 
-# Search: at most STEPS transients a target; it stops early inside CONVERGED_PCT, and a target whose last run
-# ends more than TOLERANCE_PCT off its frequency fails its point.
+# Search steps and tolerances a target
 STEPS = 8
 CONVERGED_PCT = 0.2
 TOLERANCE_PCT = 1.0
-# Each transient: SETTLE_RISES ring periods to settle, then WINDOW_PERIODS (at least 20), in RUN_PERIODS target
-# periods of POINTS_A_PERIOD steps; a ring slower than (SETTLE_RISES + WINDOW_PERIODS + 1) / RUN_PERIODS of its
-# target (0.775) has its current doubled.
+# Transient timing
+# A ring slower than (SETTLE_RISES + WINDOW_PERIODS + 1) / RUN_PERIODS of its target (0.775) has its current doubled.
 SETTLE_RISES = 10
 WINDOW_PERIODS = 20
 RUN_PERIODS = 40
@@ -44,12 +33,12 @@ POINTS_A_PERIOD = 400
 # Frequency or ring voltage of the window's two halves further apart than this: the ring had not settled.
 DRIFT_LIMIT_PCT = 0.5
 
-# First guess of the current, f = I / (3 C V): 55 fF a node against a next gate of 11 um2 at W 7/6.8 L 0.8 ("Design
-# review of the tubrik plan", S4: 5 fF/um2), overlap and junction a um of width, 0.9 V; within a factor 2 is enough.
+# First guess of the current, f = I / (3 C V): gate 5 fF/um2 (55 fF a node at W 7/6.8 L 0.8), overlap and junction a
+# um of width, 0.9 V; within a factor 2 is enough.
 GUESS_GATE_FF_UM2 = 5.0
 GUESS_EDGE_FF_UM = 0.6
 GUESS_VRING_V = 0.9
-# d ln f / d ln I of the first step: 10/3 MHz at a current ratio of 4.22 ("Design review of the tubrik plan", S4).
+# d ln f / d ln I of the first step: one ring's 10/3 MHz at 4.22 times the current
 GUESS_SLOPE = 0.84
 
 
@@ -76,7 +65,7 @@ class Size:
 
 
 # The sizes of "A sub-uW 3-10 MHz Stacked Oscillator with a Duty-Cycle Calibrated Level Shifter", section III (two
-# fingers each, as the committed design point has them), and the small ring of "tubrik: architecture", section 1.
+# fingers each, as the committed design point has them), and a small ring of W 2/1 L 0.15.
 SIZES = (Size(7.0, 6.8, 0.8, 2), Size(2.0, 1.0, 0.15, 1))
 
 

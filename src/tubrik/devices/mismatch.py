@@ -1,10 +1,4 @@
-"""Vth mismatch of the kit's core devices: the sigma of each instance's own Vth draw, read from the kit's model files.
-
-The kit draws it in the device subcircuit as slope * mismatch_factor * MC_MM_SWITCH * AGAUSS(0, 1, 1) / sqrt(l w
-mult) and hands it to the BSIM4 instance as delvto, the nfet's scaled by a factor of W and L, the pfet's not. The
-slope comes from continuous/models_global.spice, the subcircuit from continuous/models_fet.spice and the switches
-from the tt_mm section of the combined library; the expressions are evaluated as the kit writes them.
-"""
+"""Vth mismatch of the kit's core devices: each instance's own Vth draw, evaluated from the kit's model files."""
 from __future__ import annotations
 
 import ast

@@ -1,7 +1,4 @@
-"""doc/devices.md and its plots, rendered from the device tables, their fits, the kit's mismatch and the ring study.
-
-    python -m tubrik.devices.report --tables build/tables --headroom build/headroom/headroom.tsv --doc doc
-"""
+"""doc/devices.md and its plots, from the device tables, their fits, the kit's mismatch and the ring study."""
 from __future__ import annotations
 
 import argparse
@@ -26,7 +23,7 @@ PLOT_LENGTHS_UM = (0.15, 0.5, 0.8, 2.0, 4.0)
 PLOT_VDS_V = 0.9
 SHORT = {NFET: "nfet", PFET: "pfet"}
 KIT_VTH_VGS_V = 0.9  # any Vgs of the table: the vth column is read at one
-# Sizes of the design review and of the architecture's section 1: (device, W um, L um).
+# Mismatch sizes (device, W um, L um): the small ring's, the paper's ring's, W 1 L 1
 MISMATCH_SIZES = ((NFET, 1.0, 0.15), (PFET, 2.0, 0.15), (NFET, 6.8, 0.8), (PFET, 7.0, 0.8), (NFET, 1.0, 1.0),
                   (PFET, 1.0, 1.0))
 

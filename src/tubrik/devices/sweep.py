@@ -1,11 +1,4 @@
-"""Device tables: ngspice DC sweeps of the kit's nfet_01v8 and pfet_01v8 over Vgs, Vds and Vsb.
-
-One ngspice run a (device, corner, temperature), each in its own run folder, holds one device of every length of
-LENGTHS_UM side by side on shared gate, drain and body sources; each drain has its own 0 V source to read its
-current. The run's figures go into one table file per run (tubrik.devices.table), written whole or not at all.
-
-    python -m tubrik.devices.sweep --out build/tables -j 2
-"""
+"""Device tables: ngspice DC sweeps of the kit's nfet_01v8 and pfet_01v8 over Vgs, Vds and Vsb."""
 from __future__ import annotations
 
 import argparse
@@ -28,7 +21,7 @@ VGS_STEP_V = 0.025
 VGS_MAX_V = 1.8
 # Fine steps at low Vds, where the subthreshold factor (1 - exp(-Vds / Vt)) changes.
 VDS_V = (0.025, 0.05, 0.075, 0.1, 0.15, 0.2, 0.3, 0.45, 0.6, 0.9, 1.2, 1.5, 1.8)
-# Upper-level nfets on the substrate see their ring's lower rail as source-to-body voltage (architecture, 1).
+# Upper-level nfets on the substrate see their ring's lower rail as source-to-body voltage.
 VSB_V = (0.0, 0.3, 0.6, 0.9)
 # Solver options of every table run and of the tests' second simulation.
 OPTIONS = "gmin=1e-15 abstol=1e-18 reltol=1e-6"

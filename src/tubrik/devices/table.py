@@ -1,9 +1,4 @@
-"""Device tables: the text file of one (device, corner, temperature) sweep, its checks, and gm/ID lookup.
-
-A table file starts with '#' lines (the generator, device, corner, temp_c, w_um, columns), then one line a point.
-Voltages are source-referred magnitudes (a pfet's Vsg, Vsd, Vbs), figures are per um of gate width. A table set is
-whole only with every device at every corner and temperature; anything else fails with the missing one named.
-"""
+"""Device tables: the text file of one (device, corner, temperature) sweep, its checks, and gm/ID lookup."""
 from __future__ import annotations
 
 import itertools
@@ -53,7 +48,8 @@ def write_table(path: Path, rows: np.ndarray, device: str, corner: str, temp_c: 
 
 @dataclass
 class DeviceTable:
-    """One device at one corner and temperature: every figure on the grid (l, vsb, vds, vgs)."""
+    """One device at one corner and temperature: every figure on the grid (l, vsb, vds, vgs). Voltages are
+    source-referred magnitudes (a pfet's Vsg, Vsd, Vbs), figures are per um of gate width."""
     path: Path
     device: str
     corner: str
@@ -272,7 +268,7 @@ def main(argv=None) -> int:
     return 0
 
 
-# The tests' slice: the two ring lengths of the architecture's section 1, a low and a mid-rail Vds, two Vsb.
+# The tests' slice: the two ring lengths, a low and a mid-rail Vds, two Vsb.
 SLICE = {"l_um": (0.15, 0.8), "vds_v": (0.1, 0.9), "vsb_v": (0.0, 0.3), "vgs_every": 2}
 
 if __name__ == "__main__":
