@@ -1,10 +1,4 @@
-"""tub compile: the design point to SPICE subcircuits and GDS, one pair of files a cell under OUT/cells.
-
-It builds the leaf cell tub_inv and the ring tub_ring; where the design point has them, the tie tub_tie, the MIM
-tub_ccap and the injecting cell tub_inj; tub_level, a level's rings side by side with their ties or the MIMs of a
-ring coupling between neighbours, where the design point has either; and tub_level_inj, two tied rings with ring 1
-injected, where it has ties and injection. The tiler does not yet draw tub_core or the whole block.
-"""
+"""tub compile: the design point to SPICE subcircuits and GDS, one pair of files a cell under OUT/cells."""
 from __future__ import annotations
 
 from pathlib import Path

@@ -1,10 +1,4 @@
-"""The process kit: paths under $PDK_ROOT, device names, GDS layers and the rule values the drawing uses.
-
-GDS layers are read from the kit's own KLayout layer-properties file (never retyped). Device size minima are read
-from Magic's device generators of the kit. Rule values are named by the kit's rule names (the SkyWater SKY130
-periphery rules, as Magic's sky130A.tech and KLayout's sky130A_mr.drc name them); tests/test_kit.py holds each
-against the value that one of those two files states, where either states one.
-"""
+"""The process kit: paths under $PDK_ROOT, device names, GDS layers and the rule values the drawing uses."""
 from __future__ import annotations
 
 import os

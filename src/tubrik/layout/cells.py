@@ -1,11 +1,4 @@
-"""Leaf cells and the ring, drawn with klayout.db from the MOS generator.
-
-tub_inv, bottom to top: p-tap row on NB, BOT rail, nfet, the gate band (one poly strap shared by both devices,
-contacted to li and to the met1 pad A at the left), pfet, TOP rail, n-tap row on PB inside the n-well. Rails,
-tap rows, implants and the n-well run the cell's full width, so inverters abut into rows.
-tub_ring: `stages` inverters abutted; ring node n_k (output of inverter k) reaches inverter k+1 on met2 in the gate
-band, and the last node comes back to the first inverter on met2 over the pfets.
-"""
+"""Leaf cells and the ring, drawn with klayout.db from the MOS generator."""
 from __future__ import annotations
 
 from dataclasses import dataclass
@@ -115,7 +108,11 @@ def draw_row_frame(drawing: Drawing, frame: RowFrame, width: int):
 
 
 def draw_inverter(kit: Kit, design: Design, frame_width: int = 0, input_net: str = "A") -> tuple[Drawing, InvGeometry]:
-    """The ring inverter at the left of a row cell frame_width wide (nm; 0: the inverter's own), input pad input_net."""
+    """The ring inverter at the left of a row cell frame_width wide (nm; 0: the inverter's own), input pad input_net.
+
+    Bottom to top: p-tap row on NB, BOT rail, nfet, the gate band (one poly strap for both devices, pad A at the
+    left), pfet, TOP rail, n-tap row on PB inside the n-well.
+    """
     sizes = inverter_sizes(design)
     nf, length = sizes["nfn"], nm(sizes["ln_um"])
     device_w = nf * length + (nf + 1) * SD

@@ -1,10 +1,4 @@
-"""The injection cells: tub_ccap, a square MIM between met3 and met4, and tub_inj, an injecting inverter with its
-DC device and its input MIM, a row cell that abuts tub_inv.
-
-tub_inj, left to right: the inverter (input X, output Y), the DC pfet from X to R with its gate on VSS, and the MIM
-(bottom plate A on met3, top plate on met4 down to X). VSS and VDD run through on met3 over the tap rows, so far
-from the MIM that capm.11 holds.
-"""
+"""The injection cells: tub_ccap, a square MIM, and tub_inj, an injecting inverter with its DC device and MIM."""
 from __future__ import annotations
 
 from dataclasses import dataclass

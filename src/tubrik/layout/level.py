@@ -1,18 +1,4 @@
-"""The level cells tub_level and tub_level_inj: a level's rings with their coupling, and in tub_level_inj ring 1's
-injection.
-
-Rows mirrored on their neighbours so that they share tap rows, each ring drawn as tub_ring draws it. tub_level has
-the design point's `columns` rings (2 to 4), ring 1 in its top row towards the injected level above, and a
-coupling row between each two neighbouring rings. A row of ties holds tie k in the column of inverter k of both
-rings, so that a tie's A and B reach the two drain stripes by one hop across a tap row each (a tie narrower than
-tub_inv stands at the left of its column, the row frame filled beside it). A row of MIMs has the three tub_ccap
-side by side over its row frame, wider than the ring, which stands centred on MIM 2: MIM k's top plate reaches the
-ring above's node k by a via stack on its drain stripe's nfet end and met4, its bottom plate the ring below's by met2
-from the stripe's pfet end. Ties and MIMs in one level are not drawn. tub_level_inj has two tied rings, ring 1 above a
-row of tub_inj cells on the side of the level below. Stage 3's tub_inj stands beside inverter 3 in ring 1's row,
-stages 1 (turned about its y axis) and 2 under inverters 1 and 2, so that no node's met2 crosses another node's. A
-column at the right holds the straps of the rails and supply tracks.
-"""
+"""The level cells tub_level and tub_level_inj: a level's rings with their coupling or ring 1's injection."""
 from __future__ import annotations
 
 from dataclasses import dataclass
@@ -485,7 +471,11 @@ class MimRow:
 
 def inject(name: str, drawing: Drawing, rows: Rows, inj: db.Cell, pins: Pins, geometry: InvGeometry, x_ring: int,
            cell_w: int, width: int, tracks: dict):
-    """Ring 1's tub_inj cells (rows 0 and 1), their Y, R and d_n routes, and their supply tracks into tracks."""
+    """Ring 1's tub_inj cells (rows 0 and 1), their Y, R and d_n routes, and their supply tracks into tracks.
+
+    Stage 3's tub_inj stands beside inverter 3 in ring 1's row, stages 1 (turned about its y axis) and 2 under
+    inverters 1 and 2, so that no node's met2 crosses another node's.
+    """
     inj_w = inj.bbox().width()
     x1, x2, x3 = x_ring, x_ring + cell_w, x_ring + 2 * cell_w
     plate = plate_box(inj)

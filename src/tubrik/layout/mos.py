@@ -1,10 +1,4 @@
-"""The one MOS generator of tubrik: an nfet_01v8 or pfet_01v8 with fingers, contacts up to met1, implant and well.
-
-Fingers run along y (gate width W/nf each), side by side along x at a pitch of L plus one source/drain stripe.
-Stripes are numbered 0..nf from the left; even stripes are sources, odd ones drains. All gates join in one poly
-strap above ('top') or below ('bottom') the diffusion, contacted to a li bar (and met1 where asked).
-Every rule value is a kit rule by name (tubrik.kit).
-"""
+"""The MOS generator: an nfet_01v8 or pfet_01v8 with fingers, contacts up to met1, implant and well."""
 from __future__ import annotations
 
 from dataclasses import dataclass, field
@@ -87,7 +81,8 @@ def check_size(kit: Kit, device: str, w_um: float, l_um: float, nf: int):
 
 def draw_mos(drawing: Drawing, device: str, w_um: float, l_um: float, nf: int = 1, x: int = 0, y: int = 0,
              gate: str = "top", gate_met1: bool = False, well: bool = True) -> Mos:
-    """Draw one device with its diffusion's lower-left corner at (x, y) nm.
+    """Draw one device with its diffusion's lower-left corner at (x, y) nm. Fingers run along y side by side,
+    stripes 0..nf from the left (even ones sources, odd ones drains), and all gates join in one poly strap.
 
     device: NFET or PFET (kit names). w_um: total gate width, um. l_um: gate length, um. nf: fingers.
     gate: side of the poly strap, 'top' or 'bottom'. gate_met1: also mcons and met1 over the gate's li bar.

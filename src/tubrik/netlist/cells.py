@@ -1,7 +1,4 @@
-"""The netlister's first part: SPICE subcircuits of tub_inv and tub_ring, written from the design point alone.
-
-The schematic is written apart from the layout, so that LVS holds one against the other.
-"""
+"""The netlister: SPICE subcircuits of the cells, from the design point alone, apart from the layout."""
 from __future__ import annotations
 
 from tubrik.design import Design, DesignError

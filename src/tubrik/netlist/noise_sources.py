@@ -1,12 +1,4 @@
-"""Transient noise sources for a device card: a current across drain and source that follows its own id and vds.
-
-White part 2 q |id| coth(|vds| / 2 Vt): shot noise 2 q |id| once |vds| is several Vt, 4 kT gds at Vds = 0. Flicker
-part K id^2 / f^ef, K and ef from an ngspice .noise of the device card at its size and an operating point. Each
-device has one trrandom source for each part (trrandom follows setseed; ngspice 45's trnoise does not), the flicker
-one through one RC ladder whose PSD follows 1/f^ef from 1 kHz to 100 MHz. id is the drain terminal's current, which
-holds the currents of the device's own capacitances besides its channel's: near Vds = 0 the coth multiplies them,
-and a settled node is noisier than kT/C.
-"""
+"""Transient noise sources for a device card: a current across drain and source that follows its own id and vds."""
 from __future__ import annotations
 
 import functools
@@ -168,11 +160,17 @@ def source_lines(name: str, drain: str, source: str, temp_c: float, flicker: Fli
     """The noise current across drain and source of the device whose drain current is i(V{name}), a 0 V source in
     its drain: sqrt(2 q |id| coth(|vds| / 2 Vt)) v(w) + sqrt(K / G) |id| v(fl), with v(w) a trrandom of unit PSD
     and v(fl) another through the shaping ladder of PSD G / f^ef. white_on and flicker_on are expressions that
-    multiply each part (a node voltage of 0 or 1, or 1)."""
+    multiply each part (a node voltage of 0 or 1, or 1).
+
+    The white part is shot noise 2 q |id| once |vds| is several Vt and 4 kT gds at Vds = 0. id is the drain
+    terminal's current, which also holds the device's capacitive currents: near Vds = 0 the coth multiplies them, and
+    a settled node is noisier than kT/C.
+    """
     na = unit_noise_na(step_s)
     vt2 = 2 * thermal_voltage_v(temp_c)
     current = f"sqrt(i(V{name}) * i(V{name}) + {CURRENT_FLOOR_A ** 2:g})"
     x = f"sqrt(v({drain}, {source}) * v({drain}, {source}) / {vt2 ** 2:.8g} + {COTH_FLOOR ** 2:g})"
+    # Draw from trrandom, not trnoise: ngspice 45's trnoise is seeded by the process id and ignores setseed.
     # trrandom type 2: Gaussian, held for NT, no delay, rms NA, mean 0
     lines = [f"Vw{name} w_{name} 0 dc 0 trrandom(2 {step_s:g} 0 {na:.8g} 0)"]
     white = f"({white_on}) * sqrt({2 * Q_C:.10g} * {current} / tanh({x})) * v(w_{name})"
