@@ -1,5 +1,4 @@
-"""The layout allowance: wiring from a flat extracted netlist, its load on the ring nodes, the [layout] table, the
-search model's share of it, the headroom row's limit, and the frequency shift of a known added node capacitance."""
+"""The layout allowance on the ring nodes."""
 import math
 
 import pytest
@@ -39,7 +38,7 @@ def written(tmp_path, text):
     return path
 
 
-# --- the reader
+# --- NETLIST READER
 
 def test_node_wiring_is_every_capacitor_touching_it_by_hand():
     # n1's six lines: to BOT, NB, PB, TOP, n2, n3
@@ -86,7 +85,7 @@ def test_resistor_joins_a_node_and_its_inner_capacitor_drops(tmp_path):
     assert wiring_ff(path, ["a", "b"]) == pytest.approx({"a": 1.5, "b": 1.0})
 
 
-# --- the allowance on the stack's nodes
+# --- STACK NODES
 
 def test_ring_cell_on_every_ring_node_at_twice_its_wiring():
     stack = Stack(2, 2, 3, Inverter(2.3, 1.16, 0.15, 0.15))
@@ -202,7 +201,7 @@ def test_drawn_inverter_read_from_the_design_point(tmp_path):
         allowance.drawn_inverter(missing)
 
 
-# --- the [layout] table
+# --- LAYOUT TABLE
 
 @pytest.mark.parametrize("old, new, match", [
     ('[layout]\nfactor = 2.0\nnode_ff = 3.6\nnode_ff_per_um = 0.0\ndesign = "tests/cases/design/tie.toml"\n'
@@ -237,7 +236,7 @@ def test_sizing_file_reads_its_own_extraction():
     assert sorted(layout.cells[0].nets.values()) == sorted(f"c{c}_n{k}" for c in range(1, 5) for k in range(1, 4))
 
 
-# --- the search's model with the allowance
+# --- SEARCH MODEL
 
 @pytest.fixture(scope="module")
 def models():
@@ -280,7 +279,7 @@ def test_search_allowance_per_um_of_gate_width(tmp_path, models):
     assert judge.extra_f(wide) * 1e15 == pytest.approx(3.6 + 6.0)
 
 
-# --- the schematic headroom row and its text
+# --- SCHEMATIC HEADROOM ROW
 
 @pytest.mark.parametrize("vsd_mv, fits", [(96.0, False), (97.0, True)])
 def test_mirror_just_past_its_saturation_voltage(vsd_mv, fits):
@@ -304,7 +303,7 @@ def test_unmet_allowance_said_plainly():
     assert sizing.layout_text(check) == ""
 
 
-# --- the frequency shift of a known added node capacitance
+# --- FREQUENCY SHIFT OF AN ADDED LOAD
 
 ADDED_FF = 5.0
 BIAS_A = 1.04e-7          # the ring's current for about 10 MHz at tt 27 C (tubrik.size.stack's search)

@@ -167,7 +167,7 @@ def test_fit_parameters_against_the_table_by_hand(tables, device, vgs_v):
     rise = table.value("id_a_um", 0.8, vgs_v, 0.9) / table.value("id_a_um", 0.8, vgs_v, 0.1)
     factor = -math.expm1(-0.9 / vt) / -math.expm1(-0.1 / vt)
     assert rise == pytest.approx(math.exp(0.8 * fit.eta / (fit.n * vt)) * factor, rel=0.1)
-    # the architecture's subthreshold model with the fitted I0 gives the table's current
+    # the subthreshold model with the fitted I0 gives the table's current
     model = fit.i0_a / 0.8 * math.exp((vgs_v - fit.vth_v + fit.eta * 0.9) / (fit.n * vt)) * -math.expm1(-0.9 / vt)
     assert model == pytest.approx(table.value("id_a_um", 0.8, vgs_v, 0.9), rel=0.1)
 

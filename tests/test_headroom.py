@@ -168,8 +168,8 @@ def test_deck_puts_the_bodies_on_the_ring_rails_and_feeds_the_top():
     assert "w=3.5 l=0.8 m=2" in text and "w=3.4 l=0.8 m=2" in text
 
 
-# Second simulation: the study deck of "Design review of the tubrik plan", S4 (benches/review/ring_voltage_3_10mhz.sp),
-# with its own kick, window and proportional search, on the netlister's cards (its own lack the diffusion areas).
+# Second simulation: the study deck benches/review/ring_voltage_3_10mhz.sp, with its own kick, window and
+# proportional search, on the netlister's cards (its own lack the diffusion areas).
 @pytest.fixture(scope="module")
 def review_on_netlister_cards(tmp_path_factory):
     folder = tmp_path_factory.mktemp("review")
@@ -192,8 +192,8 @@ def test_ten_mhz_point_agrees_with_the_review_deck(tmp_path, review_on_netlister
     # both searches end near 10 MHz, at I/f within 1 %: a factor 2 in current fails
     assert row["bias_ua"] / row["f_mhz"] == pytest.approx(1e12 * review["ib_10mhz_a"] / review["f_10mhz_hz"],
                                                           rel=0.01)
-    # 50 mV an e-fold of current ("Design review of the tubrik plan", S4): 1 % of current is 0.5 mV; the bottom
-    # rail or a ring node's mean (half the ring voltage) fails
+    # the ring voltage rises about 50 mV an e-fold of current, so 1 % of current is 0.5 mV; the bottom rail or a
+    # ring node's mean (half the ring voltage) fails
     assert row["vring_v"] == pytest.approx(review["vring_10mhz_v"], abs=0.003)
 
 

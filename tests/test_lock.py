@@ -47,7 +47,7 @@ def phases(values_deg, **more):
 
 
 # ---------------------------------------------------------------------------------------------------------------
-# Parsing a sample's output
+# SAMPLE OUTPUT
 
 
 def test_captured_sample_reads():
@@ -111,7 +111,7 @@ def test_rings_slower_than_half_the_nominal_oscillate_but_do_not_lock():
 
 
 # ---------------------------------------------------------------------------------------------------------------
-# Phases of the rings against ring 1
+# RING PHASES
 
 
 @pytest.mark.parametrize("values_deg", [(-180, 0, 0), (180, 0, 0), (0, -180, -180), (171, 15, -137)])
@@ -179,7 +179,7 @@ def test_study_names_the_greatest_phase_in_either_order(tmp_path, values_deg):
 
 
 # ---------------------------------------------------------------------------------------------------------------
-# The window's length
+# WINDOW LENGTH
 
 
 def test_full_count_is_half_the_window_rounded_up():
@@ -273,7 +273,7 @@ def test_unknown_corner_fails():
 
 
 # ---------------------------------------------------------------------------------------------------------------
-# The measure on sources of known period: the second calculation of the periods, the spread and locked
+# SOURCES OF KNOWN PERIOD
 
 
 TWO_LEVELS = Stack(2, 1, 3, INV)
@@ -347,7 +347,7 @@ def test_an_ngspice_error_fails(tmp_path):
 
 
 # ---------------------------------------------------------------------------------------------------------------
-# A real Monte Carlo run: the seed makes it
+# A REAL MONTE CARLO RUN
 
 
 def test_same_seed_repeats_and_another_differs(tmp_path):

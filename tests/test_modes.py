@@ -31,7 +31,7 @@ def cards(text, prefix):
 
 
 # ---------------------------------------------------------------------------------------------------------------
-# Candidates from the sizing file
+# CANDIDATES
 
 
 def test_mim_topologies_of_a_two_by_two_stack():
@@ -88,7 +88,7 @@ def test_device_count_and_area_by_hand():
 
 
 # ---------------------------------------------------------------------------------------------------------------
-# Starts
+# STARTS
 
 
 def test_random_start_repeats_for_a_seed_and_stays_between_the_rails():
@@ -123,7 +123,7 @@ def test_quarter_start_turns_each_ring_a_quarter():
 
 
 # ---------------------------------------------------------------------------------------------------------------
-# The netlist of the coupling
+# COUPLING NETLIST
 
 
 def test_injecting_inverter_parallels_stage_one_of_ring_three():
@@ -201,7 +201,7 @@ def test_power_up_circuit_reads_the_nominal_corner_and_a_random_one_the_mismatch
 
 
 # ---------------------------------------------------------------------------------------------------------------
-# Scoring
+# SCORING
 
 
 def sample(seed, locked, phases=(0.0, 10.0, 10.0)):
@@ -349,7 +349,7 @@ def test_no_candidate_for_the_stack_fails(tmp_path):
 
 
 # ---------------------------------------------------------------------------------------------------------------
-# The loop of MIMs
+# LOOP OF MIMS
 
 
 def test_loop_closes_the_chain_of_one_level():
@@ -373,7 +373,7 @@ def test_loop_puts_one_bottom_plate_on_every_ring():
 
 
 # ---------------------------------------------------------------------------------------------------------------
-# The layout allowance on every ring node of the study's decks
+# LAYOUT ALLOWANCE
 
 
 ALLOWANCE_FF = 10.8
@@ -457,7 +457,7 @@ def test_a_run_kept_from_bare_nodes_is_not_read_again(tmp_path):
 
 
 # ---------------------------------------------------------------------------------------------------------------
-# The study's runs, counted without ngspice
+# RUN COUNTS
 
 
 def dry_study(tmp_path, monkeypatch, spec_path=None):

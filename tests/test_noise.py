@@ -18,7 +18,7 @@ SMALL = Inverter(2.0, 1.0, 0.15, 0.15)
 HEADROOM_BIAS_A, HEADROOM_VRING_V = 0.090364e-6, 0.5917
 
 
-# ---------------------------------------------------------------------------------------------------------- model
+# ---------------------------------------------------------------------------------------------------------- MODEL
 
 def test_model_against_a_hand_calculation():
     # q f0^2 / (I df^2) = 1.602176634e-19 * 1e14 / (1e-7 * 1e10) = 1.602176634e-8, -77.953 dBc/Hz
@@ -78,7 +78,7 @@ def test_unphysical_input_fails(call):
         call()
 
 
-# ------------------------------------------------------------------------------------------------ period jitter
+# ------------------------------------------------------------------------------------------------ PERIOD JITTER
 
 def jittered_crossings(count, period_s=100e-9, sigma_s=0.3e-9, drift=0.0, seed=7):
     """Crossing times whose periods are period_s (times 1 + drift over the run) plus white jitter of sigma_s."""
@@ -126,7 +126,7 @@ def test_crossings_are_interpolated_between_points():
     assert rising_crossings_s(time_s, [-1.0, 3.0, 1.0, -2.0, 2.0]) == pytest.approx([0.25, 3.5])
 
 
-# ------------------------------------------------------------------------------------------- run output files
+# ------------------------------------------------------------------------------------------- RUN OUTPUT FILES
 
 def write_run(path, crossings, top_v=0.6, points=100):
     """A wrdata file as the deck writes it (time mid time top): mid a sine whose rising zero crossings are the given
@@ -204,7 +204,7 @@ def test_repeated_last_point_is_read_once(tmp_path):
     assert list(time_s) == [1e-9, 2e-9, 3e-9] and list(mid) == [-0.1, 0.1, 0.2] and list(top) == [0.6] * 3
 
 
-# --------------------------------------------------------------------------------------------- the bench deck
+# --------------------------------------------------------------------------------------------- THE BENCH DECK
 
 TERMS = {"MP": noise.noise_sources.Flicker(7e-8, 1.0, 170e-9, 2e-26),
          "MN": noise.noise_sources.Flicker(5e-7, 0.84, 150e-9, 7e-26)}
@@ -297,7 +297,7 @@ def test_trnoise_has_the_same_convention_but_ignores_setseed(tmp_path):
     assert not np.allclose(first, again, rtol=1e-6, atol=0)
 
 
-# ------------------------------------------------------------------------------------------------ flicker model
+# ------------------------------------------------------------------------------------------------ FLICKER MODEL
 
 MODEL = noise.FlickerModel(-0.2, -0.15, 7e-8 * 0.3, 5e-7 * 0.15, 1.0, 0.84)
 

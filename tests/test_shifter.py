@@ -26,7 +26,7 @@ def broken(tmp_path, source, old, new, name="case"):
     return path
 
 
-# --- the netlist ---------------------------------------------------------------------------------------------------
+# --- NETLIST -------------------------------------------------------------------------------------------------------
 
 def test_deck_holds_every_device_with_the_sizes_given():
     text = deck(ODD, RING, 0.6, 1e-7, "tt", 27)
@@ -84,7 +84,7 @@ def test_kit_that_is_not_on_this_machine_fails():
         Kit("nokit")
 
 
-# --- the measures, against hand calculations ----------------------------------------------------------------------
+# --- MEASURES AGAINST HAND CALCULATIONS ---------------------------------------------------------------------------
 
 # A trapezoid of 100 ns: 0 V until 0, 1.8 V from 10 to 30 ns, 0 V from 40 ns: above 0.9 V from 5 to 35 ns, 30 %.
 TRAPEZOID = "PWL(0 0 10n 1.8 30n 1.8 40n 0 100n 0) r=0"
@@ -126,7 +126,7 @@ def test_window_and_frequency_against_a_hand_calculation(tmp_path):
     assert got["f_mhz"] == pytest.approx(10.0, rel=1e-4) and got["ta_ns"] == pytest.approx(905.0, abs=0.01)
 
 
-# --- the whole search on a circuit of known answer ----------------------------------------------------------------
+# --- SEARCH ON A CIRCUIT OF KNOWN ANSWER --------------------------------------------------------------------------
 
 def comparator_deck(sense: int, drive: str) -> str:
     """The search and measures on a bench of known answer: CLK is VDD where sense x (ls_in - vref) > 0, over a
@@ -212,7 +212,7 @@ def test_mid_tt_point_holds_in_a_second_simulation(tmp_path):
     assert again["f_mhz"] == pytest.approx(found["f_mhz"], rel=0.005)
 
 
-# --- parsing and limits, on the committed output of a real run -----------------------------------------------------
+# --- PARSING AND LIMITS --------------------------------------------------------------------------------------------
 
 def test_run_output_gives_its_figures():
     got = point_figures(RUN_LOG.read_text(), "tt")
@@ -288,7 +288,7 @@ def test_search_steps_read_back():
     assert len(steps) == 14 and steps[0] == (0.0, 100.0, 1.04385e7) and steps[1][:2] == (1.8, 0.0)
 
 
-# --- runs that cannot be trusted -------------------------------------------------------------------------------------
+# --- UNTRUSTED RUNS --------------------------------------------------------------------------------------------------
 
 def small_deck(tmp_path, control):
     text = "\n".join(["* shifter test deck", "V1 a 0 1", "R1 a 0 1k", ".control", *control, ".endc", ".end", ""])
@@ -311,7 +311,7 @@ def test_run_without_ngspice_fails(tmp_path, monkeypatch):
         small_deck(tmp_path, ["quit 0"])
 
 
-# --- bias trials for a target frequency, and the command -----------------------------------------------------------
+# --- BIAS TRIALS AND THE COMMAND -----------------------------------------------------------------------------------
 
 def fake_points(monkeypatch, frequencies):
     """shifter_point replaced: each call gives the next frequency; the biases it was called with are kept."""

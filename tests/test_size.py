@@ -1,5 +1,4 @@
-"""tub size's own parts: the sizing file and limits, the judge's limits and worst picks, the lock model, the junction
-table, the design point; the ring model against the single-ring study's transients."""
+"""tub size's own parts."""
 import math
 import tomllib
 
@@ -34,7 +33,7 @@ def spec_of(tmp_path, old="", new=""):
     return load(path)
 
 
-# --- the sizing file and the limits
+# --- SIZING FILE AND LIMITS
 
 def test_limits_are_the_locked_files_own():
     rows = {row["name"]: row for row in tomllib.loads(LIMITS.read_text())["spec"]}
@@ -89,7 +88,7 @@ def test_corners_outside_the_tables_fail(tmp_path):
         load(path, corners=("ss",))
 
 
-# --- the judge: limits just past and just inside, worst picks in both orders
+# --- JUDGE
 
 def stub_judge(monkeypatch, tmp_path, ring_sum_v: dict, column_a: dict, vsat_v=0.1, margin_v=0.0, flicker=None):
     """A judge whose models give fixed stack voltages and column currents per (corner, temp, target MHz)."""
@@ -162,7 +161,7 @@ def test_rings_below_four_are_infeasible(monkeypatch, tmp_path):
     assert judge.evaluate(CANDIDATE).violations["rings"] == -0.0
 
 
-# --- phase noise with flicker, and the margin at the chosen point
+# --- PHASE NOISE WITH FLICKER
 
 FLICKER = noise.FlickerModel(-0.2, -0.15, 2e-8, 7e-8, 1.0, 0.84)
 # alpha q f0^2 / (N df^2) of four locked rings at 10 MHz, 100 kHz, alpha 1: L = WHITE_A_S / I
@@ -253,7 +252,7 @@ def test_same_seed_same_search(models, tmp_path):
     assert names[0] == "2x2 n3 w2_1_l0.15_0.15 dnw k4 cc10c long"
 
 
-# --- the lock model
+# --- LOCK MODEL
 
 def test_series_rings_spread_is_the_level_share_of_the_mismatch():
     # two rings in series: each keeps eps / (s + 1); their difference has sigma sqrt(2) sigma_eps / (s + 1)
@@ -299,7 +298,7 @@ def test_sigma_eps_by_hand(models):
     assert 5 < found.s < 20
 
 
-# --- the ring model against the single-ring study's transients (a second simulation)
+# --- RING MODEL AGAINST TRANSIENTS
 
 def test_ring_model_against_the_single_ring_study(models):
     rows = [row for row in read_headroom(CASES / "headroom_full.tsv") if row["l_um"] in (0.15, 0.8)]
@@ -312,7 +311,7 @@ def test_ring_model_against_the_single_ring_study(models):
         assert abs(at.ring_v - row["vring_v"]) < 0.1, row
 
 
-# --- the junction table
+# --- JUNCTION TABLE
 
 def test_junction_solve_by_hand():
     from tubrik.netlist.cells import diffusion
@@ -360,7 +359,7 @@ def test_junction_capacitance_against_an_ac_run(tmp_path):
     assert table.drain_f(3.0, 1, 0.6) + overlap == pytest.approx(simulated_f, rel=0.1)
 
 
-# --- the model check's bounds: a factor of 2 fails
+# --- MODEL CHECK BOUNDS
 
 @pytest.mark.parametrize("name, change, agrees", [
     ("f_sim_mhz", 2.0, False), ("f_sim_mhz", 0.5, False), ("f_sim_mhz", 1.2, True),
@@ -426,7 +425,7 @@ def test_level_shifter_level_nearest_half_the_supply(ring_v, level):
     assert search.ls_level(ring_v, 2, 1.8) == level
 
 
-# --- the four-ring decision at one level
+# --- FOUR RINGS AT ONE LEVEL
 
 
 class TwoLevelJudge:

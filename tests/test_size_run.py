@@ -1,6 +1,4 @@
-"""A short `tub size` run as CI's test of the whole step: few trials and Monte Carlo samples
-(tests/cases/size/short.toml) on the committed slice tables; its design point, its doc and its model check against
-the schematic's transient."""
+"""A short `tub size` run on the committed slice tables: CI's test of the whole step."""
 import math
 import re
 import tomllib

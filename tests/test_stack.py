@@ -33,7 +33,7 @@ def nets(text):
 
 
 # ---------------------------------------------------------------------------------------------------------------
-# The netlist against the net table of "tubrik: architecture", section 2
+# NET NAMES
 
 
 def test_every_net_of_the_table_is_in_the_netlist():
@@ -89,7 +89,7 @@ def test_rail_voltages_must_match_the_levels():
 
 
 # ---------------------------------------------------------------------------------------------------------------
-# Coupling
+# COUPLING
 
 
 def test_chain_and_grid_pairs_of_two_by_two():
@@ -124,7 +124,7 @@ def test_unknown_topology_fails():
 
 
 # ---------------------------------------------------------------------------------------------------------------
-# The MIM: side from the kit's constants, bottom plate from Magic's extraction rules
+# MIM SIDE AND BOTTOM PLATE
 
 
 def test_tt_constants_are_the_kits():
@@ -275,7 +275,7 @@ def test_mim_side_against_ngspice(tmp_path):
 
 
 # ---------------------------------------------------------------------------------------------------------------
-# The bias search
+# BIAS SEARCH
 
 
 def test_search_output_gives_its_point():
