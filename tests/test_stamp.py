@@ -39,8 +39,13 @@ def test_an_input_added_or_dropped_runs_it_again(inputs, capsys):
     assert "sizing.py" in capsys.readouterr().out
 
 
-def test_no_stamp_runs_it(inputs):
+def test_no_stamp_runs_it(inputs, capsys):
     assert main(["check", "stamp", *inputs]) == 1
+    assert "no stamp" in capsys.readouterr().out
+
+
+def test_no_stamp_and_a_missing_input_fails(inputs):
+    assert main(["check", "stamp", *inputs, "gone.py"]) == 2
 
 
 @pytest.mark.parametrize("body", ["# another first line\n", FIRST_LINE + "\nnot-a-digest  spec.toml\n",

@@ -62,6 +62,10 @@ def main(argv=None) -> int:
         if args.action == "write":
             stamp.write_text(text(digests(paths)))
             return 0
+        if not stamp.exists():
+            digests(paths)
+            print(f"stamp: no {stamp}, so tub size runs")
+            return 1
         moved = changed(stamp, paths)
     except StampError as error:
         print(f"stamp: {error}", file=sys.stderr)
