@@ -28,8 +28,13 @@ XB1 b1 0 b1 dp
 .control
 set num_threads=1
 * default gmin (1e-12 S), then 1e-16, 1e-18 and 1e-20 S to show the figure no longer depends on gmin
+* each op in a fresh plot: a failed op leaves no figure behind, not the last gmin's
 foreach g 1e-12 1e-16 1e-18 1e-20
   option gmin=$g
+  destroy all
+  foreach figure i_four_own_a v_four_own_half i_four_shared_a v_four_shared_half i_two_a v_two_half
+    let $figure = 1e99
+  end
   op
   echo "gmin = $g"
   let i_four_own_a = -i(Vdda)
@@ -38,6 +43,12 @@ foreach g 1e-12 1e-16 1e-18 1e-20
   let v_four_shared_half = v(s2)
   let i_two_a = -i(Vddb)
   let v_two_half = v(b1)
+  foreach figure i_four_own_a v_four_own_half i_four_shared_a v_four_shared_half i_two_a v_two_half
+    if $figure > 1e98
+      echo "divider_current_ss: the op at gmin $g gave no $figure"
+      quit 1
+    end
+  end
   print i_four_own_a v_four_own_half i_four_shared_a v_four_shared_half i_two_a v_two_half
 end
 .endc

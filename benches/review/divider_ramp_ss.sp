@@ -21,25 +21,63 @@ XA1 a1 0 a1 dp
 Ca vhalf_a 0 50f
 .control
 set num_threads=1
+* each run in a fresh plot, so that a run that fails leaves no figure of the last one behind. A run that ends short
+* of 1 ms stops the deck: meas min reads what there is of the run, with no error.
 foreach g 1e-16 1e-12
   option gmin=$g
+  destroy all
+  let tend = 0
   tran 10n 1m
+  let tend = time[length(time) - 1]
+  if tend < 1m * (1 - 1e-9)
+    echo "divider_ramp_ss: the run at gmin $g ended at $&tend s, short of 1 ms"
+    quit 1
+  end
   echo "gmin = $g"
+  let err_two = abs(v(vhalf_b) - 0.9)
+  let err_four = abs(v(vhalf_a) - 0.9)
+  foreach figure vhalf_two_10us_v vhalf_two_20us_v vhalf_two_1ms_v vhalf_four_10us_v vhalf_four_1ms_v
++ err_two_min_v err_four_min_v err_two_end_v err_four_end_v
+    let $figure = 1e99
+  end
   meas tran vhalf_two_10us_v find v(vhalf_b) at=10u
   meas tran vhalf_two_20us_v find v(vhalf_b) at=20u
   meas tran vhalf_two_1ms_v find v(vhalf_b) at=1m
   meas tran vhalf_four_10us_v find v(vhalf_a) at=10u
   meas tran vhalf_four_1ms_v find v(vhalf_a) at=1m
-  let err_two = abs(v(vhalf_b) - 0.9)
-  let err_four = abs(v(vhalf_a) - 0.9)
-  * last time the error falls through 10 mV; fails (no value) if it never gets within 10 mV in the span
-  meas tran settle_two_s when err_two=0.01 fall=last
-  meas tran settle_four_s when err_four=0.01 fall=last
+  meas tran err_two_min_v min err_two
+  meas tran err_four_min_v min err_four
   meas tran err_two_end_v find err_two at=1m
   meas tran err_four_end_v find err_four at=1m
+  foreach figure vhalf_two_10us_v vhalf_two_20us_v vhalf_two_1ms_v vhalf_four_10us_v vhalf_four_1ms_v
++ err_two_min_v err_four_min_v err_two_end_v err_four_end_v
+    if $figure > 1e98
+      echo "divider_ramp_ss: the run at gmin $g gave no $figure"
+      quit 1
+    end
+  end
+  let within_10mv_ever_two = err_two_min_v lt 0.01
+  let within_10mv_ever_four = err_four_min_v lt 0.01
   let within_10mv_at_1ms_two = err_two_end_v lt 0.01
   let within_10mv_at_1ms_four = err_four_end_v lt 0.01
-  print within_10mv_at_1ms_two within_10mv_at_1ms_four
+  print within_10mv_ever_two within_10mv_ever_four within_10mv_at_1ms_two within_10mv_at_1ms_four
+  * the last time the error falls through 10 mV, where it ever gets within 10 mV in the span
+  if within_10mv_ever_two
+    let settle_two_s = 1e99
+    meas tran settle_two_s when err_two=0.01 fall=last
+    if settle_two_s > 1e98
+      echo "divider_ramp_ss: the run at gmin $g gave no settle_two_s"
+      quit 1
+    end
+  end
+  if within_10mv_ever_four
+    let settle_four_s = 1e99
+    meas tran settle_four_s when err_four=0.01 fall=last
+    if settle_four_s > 1e98
+      echo "divider_ramp_ss: the run at gmin $g gave no settle_four_s"
+      quit 1
+    end
+  end
 end
 .endc
 .end

@@ -14,16 +14,30 @@ XB1 vhalf 0 vhalf dp
 set num_threads=1
 let samples = 30
 let vh = vector(30)
+let vs = 0
 let s = 1
+* each op in a fresh plot: a failed op leaves no figure behind, not the last sample's
 while s <= samples
   setseed $&s
   mc_source
+  destroy all
+  let vs = 1e99
   op
-  let vh[s - 1] = v(vhalf)
+  let vs = v(vhalf)
+  if vs > 1e98
+    echo "divider_two_pfet_mc: the op of seed $&s gave no vhalf"
+    quit 1
+  end
+  let vh[s - 1] = vs
   let s = s + 1
 end
 let vhalf_mean_v = mean(vh)
 let vhalf_sigma_mv = 1000 * sqrt(mean((vh - vhalf_mean_v)^2) * samples / (samples - 1))
+* samples all alike: the seeds drew no mismatch
+if vhalf_sigma_mv < 1e-6
+  echo "divider_two_pfet_mc: the $&samples samples gave one vhalf"
+  quit 1
+end
 let vhalf_min_v = vecmin(vh)
 let vhalf_max_v = vecmax(vh)
 print vhalf_mean_v vhalf_sigma_mv vhalf_min_v vhalf_max_v
