@@ -197,8 +197,5 @@ def test_ten_mhz_point_agrees_with_the_review_deck(tmp_path, review_on_netlister
     assert row["vring_v"] == pytest.approx(review["vring_10mhz_v"], abs=0.003)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the review deck's .ic v(n1)=0 under uic starts every ring "
-                   "node at 0; start-up glitches fall into its window of rises 10-30 and its last 3 MHz step reads "
-                   "3.56 MHz on the netlister's cards")
 def test_review_deck_ends_its_three_mhz_search_within_one_percent(review_on_netlister_cards):
     assert review_on_netlister_cards["f_3mhz_hz"] == pytest.approx(3e6, rel=0.01)
