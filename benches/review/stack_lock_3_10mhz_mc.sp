@@ -16,7 +16,8 @@ X3 o2 o3 top bot inv
 Ib 0 t2 dc 1.582u
 XR1 t1 0 a1 b1 c1 ring
 XR2 t2 t1 a2 b2 c2 ring
-.ic v(t1)=0.9 v(t2)=1.85 v(a1)=0 v(a2)=0.9
+* each ring kicked: node 1 at its ring's top rail, nodes 2 and 3 at its bottom rail, so that one edge travels in each
+.ic v(t1)=0.9 v(t2)=1.85 v(a1)=0.9 v(b1)=0 v(c1)=0 v(a2)=1.85 v(b2)=0.9 v(c2)=0.9
 .control
 set num_threads=1
 let samples = 16
@@ -29,6 +30,8 @@ let mid2_10 = vector(16)
 let mid2_3 = vector(16)
 let vstack_10 = vector(16)
 let vstack_3 = vector(16)
+let tstop = 0
+let tend = 0
 let s = 1
 while s <= samples
   setseed $&s
@@ -36,21 +39,41 @@ while s <= samples
   let j = 0
   foreach ibias 1.582u 0.3747u
     alter Ib dc = $ibias
+    let tend = 0
     if j = 0
+      let tstop = 15u
       tran 0.5n 15u uic
     else
+      let tstop = 50u
       tran 1.67n 50u uic
+    end
+    * a short run stops the deck: meas avg clips its window to the run
+    let tend = time[length(time) - 1]
+    if tend < tstop * (1 - 1e-9)
+      echo "stack_lock_3_10mhz_mc: seed $&s at $ibias A ended at $&tend s, short of $&tstop s"
+      quit 1
+    end
+    foreach figure ta1 tb1 ta2 tb2 vt1 vt2
+      let $figure = 1e99
     end
     meas tran ta1 when v(a1)=v(b1) rise=40
     meas tran tb1 when v(a1)=v(b1) rise=140
     meas tran ta2 when v(a2)=v(b2) rise=40
     meas tran tb2 when v(a2)=v(b2) rise=140
+    if (ta1 > 1e98) or (tb1 > 1e98) or (ta2 > 1e98) or (tb2 > 1e98)
+      echo "stack_lock_3_10mhz_mc: seed $&s at $ibias A gave fewer than 140 rises of a ring"
+      quit 1
+    end
     let p1 = (tb1 - ta1) / 100
     let p2 = (tb2 - ta2) / 100
     let spread = 100 * abs(p1 - p2) / ((p1 + p2) / 2)
     * midpoint of a level-2 output: halfway between its rails t1 and t2
     meas tran vt1 avg v(t1) from=ta1 to=tb1
     meas tran vt2 avg v(t2) from=ta1 to=tb1
+    if (vt1 > 1e98) or (vt2 > 1e98)
+      echo "stack_lock_3_10mhz_mc: seed $&s at $ibias A gave no rail voltage"
+      quit 1
+    end
     if j = 0
       let spread_10[s - 1] = spread
       let f_10[s - 1] = 2 / (p1 + p2)
