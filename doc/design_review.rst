@@ -519,6 +519,21 @@ with ngspice 45, one thread (``set num_threads=1``), and the kit library
 ``$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice``. Every figure below names its deck; its printed
 figures are the lines ``name = number`` of that folder's run.log.
 
+Every deck fails loudly. ngspice exits 0 after a ``meas`` that finds no value, and its ``meas avg``, ``max`` and
+``min`` clip their windows to a run that ended short, with no error. So each analysis of a deck runs in a fresh
+plot, where a failed one cannot leave the last one's figures behind, and every measured figure starts at 1e99. A
+run that ends short of its stop time, a sweep that ends short of its last frequency, or a figure still at 1e99
+stops the deck with exit 1, and ``make review`` then leaves run.out and no run.log.
+``pytest tests/test_review_decks.py`` holds the R13 decks to this. The other eight decks have no committed test;
+each of their guards was tried once on a broken copy outside the repository (a run or sweep cut short, a measure
+of a missing node or of a crossing that never comes, an analysis removed, the Monte Carlo's ``mc_source``
+removed, the ring's search cut to one step and its drift limit tightened), and every copy exited 1 with its
+deck's message.
+
+The decks' figures below are from one run of all twelve decks, ``taskset -c 0,1 make -j2 review``, on two cores
+that another job may have shared. It took 12 min 41 s, of which ``pres_free_ss`` took 9 min 54 s, each
+``pres_duty`` deck 117-152 s, ``stack_lock_3_10mhz_mc`` 104 s and every other deck 11 s or less.
+
 
 R13: the first filter node against the duty, through the pseudo-resistor pair
 -----------------------------------------------------------------------------
@@ -550,9 +565,6 @@ and at duty 0.55. The check is 250 fF for 2.4 ms (C / G about 0.83 ms); 50 fF fo
 first section needs at this conductance, shows what the node's own ripple does. x is read as its mean over
 each of the last three eighths of a run, and the exponential through the three (Aitken's extrapolation) gives
 the level it settles to.
-
-``make -j3`` of the three ``pres_duty`` decks took 2 min 10 s on three cores of this machine, and
-``pres_free_ss`` 12 min 12 s on one.
 
 **Figures.** dx/dD is the node's move per unit of duty, (x(0.55) - x(0.45)) / 0.1.
 
@@ -696,7 +708,7 @@ source.
   - (b): vhalf is 0.8345 V at 10 us (the end of the ramp) and 0.9000 V at 20 us and at 1 ms. It is within
     10 mV of 0.9 V from 10.92 us on.
   - (a): vhalf is 0.0595 V at 10 us and 0.498 V at 1 ms. It never gets within 10 mV of 0.9 V in the 1 ms span
-    (0.402 V off at the end).
+    (0.402 V off at the end, its closest).
   - The default gmin gives 0.502 V for (a) at 1 ms and the same figures for (b).
   - Hand calculation: 50 fF x 0.9 V / 1.64 fA = 27 s, against the second review's estimate of 45 s. For (b), 1/tau is about 2 gm / C, with
     gm = 2.54 nA / 31.7 mV and C about 70 fF with the device capacitances. That gives tau of about 0.44 us,
@@ -764,18 +776,26 @@ S4: Monte Carlo never tests the 3 MHz end
   3-10 MHz Stacked Oscillator with a Duty-Cycle Calibrated Level Shifter", section III (pfet_01v8 W 7 L 0.8,
   nfet_01v8 W 6.8 L 0.8). The bodies are on the ring's own rails, an ideal current source feeds the top rail,
   and the bottom rail is at 0. The current for each frequency comes from five proportional steps
-  (I <- I f_target / f), each a transient of 50 target periods. Frequency is read over periods 10-30 and the
-  ring voltage is the mean of the top rail over the same window.
+  (I <- I f_target / f), each a transient of 50 target periods. Node 1 starts at the top rail and nodes 2
+  and 3 at 0, so one edge travels from the start. Frequency is read over periods 10-30 and the ring voltage
+  is the mean of the top rail over the same window. The last step of each search must end within 1 % of its
+  target, with the two halves of its window within 0.5 % of each other, or the deck stops.
 - ``stack_lock_3_10mhz_mc.sp`` (tt_mm, 27 C): two such rings in series at the one-ring currents, 16 samples
-  with seeds 1..16, each at both currents. Periods are read over periods 40-140 of each ring. It took 74 s on
-  one core.
+  with seeds 1..16, each at both currents. Each ring is kicked the same way, node 1 at its top rail and nodes
+  2 and 3 at its bottom rail. Periods are read over periods 40-140 of each ring.
+
+Both decks first started with ``.ic`` lines that kicked nothing: under ``uic`` every node of the one ring, and
+of the first ring of the pair, started at 0, and the second ring's nodes started below its bottom rail. The
+figures below are from the kicked decks. On the netlister's cards, with drawn diffusion areas, the unkicked
+ring's 3 MHz search ended at 3.56 MHz, 19 % off; ``pytest tests/test_headroom.py`` runs the kicked deck on
+those cards and holds that search within 1 %.
 
 **Figures.**
 
 - One ring:
 
-  - 10 MHz at 1.582 uA (9.9996 MHz), ring voltage 0.9585 V.
-  - 3 MHz at 0.3747 uA (3.0001 MHz), 0.8851 V.
+  - 10 MHz at 1.582 uA (9.9998 MHz), ring voltage 0.9585 V.
+  - 3 MHz at 0.3747 uA (3.0000 MHz), 0.8851 V.
   - The current ratio is 4.22 and the ring voltage falls by 73.4 mV, where the second review estimated 3.3
     and 43 mV (n Vt ln 3.3, n Vt about 36 mV). That is 51 mV for each e-fold of current.
   - Hand calculation: f = I / (3 C V) gives 55 fF a node at 10 MHz, against Cox W L of about 90 fF for the next
@@ -785,7 +805,11 @@ S4: Monte Carlo never tests the 3 MHz end
 
   - Periods within 0.5 % (the lock row's definition) in 16 of 16 at 10 MHz, 16 of 16 at 3 MHz, and 16 of 16
     at both.
-  - Spread: mean 0.057 % at 10 MHz and 0.081 % at 3 MHz; largest 0.316 % and 0.315 % (the same sample).
+  - Spread: mean 0.072 % at 10 MHz and 0.079 % at 3 MHz. The largest are 0.312 % and 0.315 %, both in
+    seed 7.
+  - A sample's spread depends on the start as well as on its mismatch. The kick moved single samples by up to
+    0.13 points (seed 2 at 10 MHz, from 0.001 % unkicked to 0.130 %) and the mean at 10 MHz from 0.057 % to
+    0.072 %, while the counts and the largest spreads stayed.
   - Mean frequencies 10.018 and 3.012 MHz.
   - The level-2 output midpoint falls by 110 mV from 10 to 3 MHz (mean of the samples). The stack is at
     1.918 V at 10 MHz and 1.772 V at 3 MHz.
