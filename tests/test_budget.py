@@ -220,3 +220,21 @@ def test_the_probe_runs_carry_the_extracted_wiring_once_on_every_ring_node(tmp_p
             assert f"Clay_{node(ring, stage)} {node(ring, stage)} 0 {setup.allowance_ff:.5g}f" in probe.circuit
     bare = modes.Setup(point.stack, point.mirror, setup.load, 200, 100, tmp_path, kit)
     assert "Clay_" not in budget.lock_probe("p", bare, point.stack, point.coupling, bias, 10.0, 1).circuit
+
+
+def test_the_design_points_sized_mirror_feeds_the_probe_and_half_a_filter_fails(tmp_path):
+    from pathlib import Path
+
+    from tubrik.kit import Kit
+
+    root = Path(__file__).resolve().parent.parent
+    text = (root / "designs" / "wakeclk.toml").read_text()
+    head, tail = text.split("[cell.tub_mirror]\n", 1)
+    filter_keys = "filter_w_um = 0.5\nfilter_l_um = 20.0\nfilter_count = 3\n"
+    sized = filter_keys + "moscap_w_um = 10.0\nmoscap_l_um = 10.0\nmoscap_count = 1\n"
+    (tmp_path / "sized.toml").write_text(head + "[cell.tub_mirror]\n" + sized + tail)
+    point = budget.read_design(tmp_path / "sized.toml", Kit())
+    assert point.mirror.filtered and point.mirror.filter_count == 3 and not point.mirror.degenerated
+    (tmp_path / "half.toml").write_text(head + "[cell.tub_mirror]\n" + filter_keys + tail)
+    with pytest.raises(BudgetError, match=r"\[cell.tub_mirror\] \(filter\) moscap_w_um"):
+        budget.read_design(tmp_path / "half.toml", Kit())

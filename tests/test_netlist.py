@@ -6,8 +6,14 @@ import pytest
 
 from conftest import PAPER
 from tubrik import design
+from tubrik.design import DesignError
 from tubrik.kit import NFET, Kit
-from tubrik.netlist.cells import diffusion, tub_inv, tub_ring
+from tubrik.netlist.cells import diffusion, tub_inv, tub_mirror, tub_ring
+from tubrik.size.candidate import Inverter, Stack
+from tubrik.size.stack import Mirror, StackError, stack_netlist
+
+# a sized bias mirror: 15 units of W 4 L 4, degeneration bars of L 20, three nfets of W 0.5 L 20, a W 10 L 10 MOSCAP
+SIZED = Mirror(4.0, 4.0, 15, 0.35, 20.0, 0.5, 20.0, 3, 10.0, 10.0, 1)
 
 
 @pytest.fixture
@@ -17,6 +23,10 @@ def point():
 
 def cards(text):
     return [line.split() for line in text.splitlines() if line.startswith("X")]
+
+
+def named_cards(text):
+    return {line.split()[0]: line.split() for line in text.splitlines() if line[:1] in "XVI"}
 
 
 def test_inverter_ports_and_devices_follow_the_design_point(point):
@@ -86,3 +96,59 @@ def test_a_two_finger_card_shows_the_mismatch_of_its_whole_area(tmp_path, point)
     sigma_mv = 1000 * float(np.std(vth, ddof=1))
     # two fingers of 1 um: the area of one 2 um device; a shared draw reads sqrt(2) times that
     assert sigma_mv == pytest.approx(sigma_vth_mv(NFET, 1.0, 0.5, m=2), rel=0.2)
+
+
+# THE BIAS MIRROR
+
+
+def test_sized_mirror_cards():
+    found = named_cards(tub_mirror(SIZED.design(), "test"))
+    assert found["XP1"][1:5] == ["VBP", "VBP", "s1", "VDD"]
+    assert found["XP2"][1:5] == ["OUT", "VBP_LPF", "s2", "VDD"] and "m=15" in found["XP2"]
+    # P2 one bar from VDD, P1 fifteen in series from VDD to s1, all on VSS's substrate
+    assert found["XR2"][1:4] == ["VDD", "s2", "VSS"]
+    chain = [found[f"XR1_{index}"][1:3] for index in range(1, 16)]
+    assert chain[0][0] == "VDD" and chain[-1][1] == "s1"
+    assert all(a[1] == b[0] for a, b in zip(chain, chain[1:]))
+    # three nfets on VDD from VBP to VBP_LPF, and the MOSCAP's gate on VBP_LPF with the rest on VDD
+    assert [found[f"XF{index}"][2] for index in (1, 2, 3)] == ["VDD"] * 3
+    assert found["XF1"][1] == "VBP" and found["XF3"][3] == "VBP_LPF"
+    assert found["XC"][1:5] == ["VDD", "VBP_LPF", "VDD", "VDD"]
+
+
+def test_plain_mirror_has_its_sources_on_vdd():
+    found = named_cards(tub_mirror(Mirror(4.0, 1.0, 8).design(), "test"))
+    assert found["XP1"][3] == "VDD" and found["XP2"][3] == "VDD"
+    assert not any(name.startswith(("XR", "XF", "XC")) for name in found)
+
+
+def test_design_point_with_half_a_filter_fails(design_copy):
+    text = design_copy.read_text() + "\n[cell.tub_mirror]\nunit_w_um = 4.0\nl_um = 4.0\nratio = 15\nfilter_count = 3\n"
+    design_copy.write_text(text)
+    with pytest.raises(DesignError, match="filter"):
+        design.load(design_copy)
+
+
+def test_design_point_carries_the_sized_mirror(design_copy):
+    cell = "\n".join(f"{key} = {value}" for key, value in SIZED.cell().items())
+    design_copy.write_text(design_copy.read_text() + f"\n[cell.tub_mirror]\n{cell}\n")
+    assert Mirror.of(design.load(design_copy).cell("tub_mirror")) == SIZED
+
+
+@pytest.mark.parametrize("change", [{"filter_count": 0}, {"unknown_um": 1.0}, {"degeneration_w_um": 0.35}])
+def test_a_garbled_mirror_cell_fails(change):
+    cell = {**Mirror(4.0, 1.0, 8).cell(), **change}
+    if "filter_count" in change:
+        cell |= {key: value for key, value in SIZED.cell().items() if key.startswith(("filter", "moscap"))}
+        cell["filter_count"] = 0
+    with pytest.raises(StackError):
+        Mirror.of(cell)
+
+
+def test_stack_fed_by_the_sized_mirror_senses_its_feed():
+    stack = Stack(1, 2, 3, Inverter(2.0, 1.0, 0.15, 0.15), "substrate")
+    text = stack_netlist(stack, None, (0.6,), 1.5e-6, mirror=SIZED, ramp_s=1e-6, ic={})
+    assert re.search(r"^Xmirror vbp vbp_lpf feed vdd 0 tub_mirror$", text, re.M)
+    assert re.search(r"^Vfeed feed rail1 0$", text, re.M)
+    assert re.search(r"^Ibias vbp 0 dc 1e-07$", text, re.M)
+    assert ".subckt tub_mirror VBP VBP_LPF OUT VDD VSS" in text

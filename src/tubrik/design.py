@@ -16,6 +16,14 @@ COUPLING_KEYS = {
     "tub_inj": {"stages": str, "direction": str, "scale": float, "cap_ff": float, "side_um": float, "dc": str,
                 "dc_w_um": float, "dc_l_um": float},
 }
+# The bias mirror: P1 one unit, P2 ratio units; its source degeneration and its gate filter are each given whole
+# or not at all (a design point without them holds the plain mirror that came before them)
+MIRROR_KEYS = {"unit_w_um": float, "l_um": float, "ratio": int}
+MIRROR_GROUPS = {
+    "degeneration": {"degeneration_w_um": float, "degeneration_l_um": float},
+    "filter": {"filter_w_um": float, "filter_l_um": float, "filter_count": int, "moscap_w_um": float,
+               "moscap_l_um": float, "moscap_count": int},
+}
 
 
 class DesignError(Exception):
@@ -36,6 +44,35 @@ class Design:
             return self.cells[name]
         except KeyError:
             raise DesignError(f"{self.path}: no [cell.{name}]") from None
+
+
+def cell_values(given: dict, keys: dict, where: str) -> dict:
+    """The cell's values of `keys`, each of its type, a size positive and a name not empty."""
+    values = {}
+    for key, kind in keys.items():
+        value = given.get(key)
+        if kind is float and isinstance(value, int) and not isinstance(value, bool):
+            value = float(value)
+        if kind is str:
+            if not isinstance(value, str) or not value:
+                raise DesignError(f"{where} {key} must be a name, not {value!r}")
+        elif not isinstance(value, kind) or isinstance(value, bool) or value <= 0:
+            raise DesignError(f"{where} {key} must be a positive {kind.__name__}, not {value!r}")
+        values[key] = value
+    return values
+
+
+def mirror_values(given: dict, where: str) -> dict:
+    """tub_mirror's values: its units, and each of its groups where one of the group's keys is given."""
+    values = cell_values(given, MIRROR_KEYS, where)
+    for group, keys in MIRROR_GROUPS.items():
+        if any(key in given for key in keys):
+            values.update(cell_values(given, keys, f"{where} ({group})"))
+    known = set(MIRROR_KEYS).union(*MIRROR_GROUPS.values())
+    unknown = set(given) - known
+    if unknown:
+        raise DesignError(f"{where} has keys the build does not know: {', '.join(sorted(unknown))}")
+    return values
 
 
 def load(path) -> Design:
@@ -63,19 +100,14 @@ def load(path) -> Design:
             continue
         if not isinstance(given, dict):
             raise DesignError(f"{path}: [cell.{name}] missing")
-        values = {}
-        for key, kind in keys.items():
-            value = given.get(key)
-            if kind is float and isinstance(value, int) and not isinstance(value, bool):
-                value = float(value)
-            if kind is str:
-                if not isinstance(value, str) or not value:
-                    raise DesignError(f"{path}: [cell.{name}] {key} must be a name, not {value!r}")
-            elif not isinstance(value, kind) or isinstance(value, bool) or value <= 0:
-                raise DesignError(f"{path}: [cell.{name}] {key} must be a positive {kind.__name__}, not {value!r}")
-            values[key] = value
+        values = cell_values(given, keys, f"{path}: [cell.{name}]")
         unknown = set(given) - set(keys)
         if unknown:
             raise DesignError(f"{path}: [cell.{name}] has keys the build does not know: {', '.join(sorted(unknown))}")
         cells[name] = values
+    mirror = given_cells.get("tub_mirror")
+    if mirror is not None:
+        if not isinstance(mirror, dict):
+            raise DesignError(f"{path}: [cell.tub_mirror] is not a table")
+        cells["tub_mirror"] = mirror_values(mirror, f"{path}: [cell.tub_mirror]")
     return Design(path, data["block"], data["kit"], stages, cells, columns)

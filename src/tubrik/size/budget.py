@@ -154,7 +154,7 @@ def read_design(path: Path, kit: Kit) -> DesignPoint:
         stack = Stack(top["levels"], top["columns"], top["stages"],
                       Inverter(inv["wp_um"], inv["wn_um"], inv["lp_um"], inv["ln_um"], inv["nfp"], inv["nfn"]),
                       top["bodies"])
-        mirror = Mirror(cells["tub_mirror"]["unit_w_um"], cells["tub_mirror"]["l_um"], cells["tub_mirror"]["ratio"])
+        mirror = Mirror.of(cells["tub_mirror"], "[cell.tub_mirror]")
         entry = {"name": "design", "bodies": stack.bodies}
         if "tub_tie" in cells:
             entry["tie"] = cells["tub_tie"]
@@ -167,7 +167,7 @@ def read_design(path: Path, kit: Kit) -> DesignPoint:
         ls_level = top["ls_level"]
     except (KeyError, TypeError) as error:
         raise BudgetError(f"design point {path}: {error!r} missing or not a table") from None
-    except shifter.ShifterError as error:
+    except (shifter.ShifterError, StackError) as error:
         raise BudgetError(f"design point {path}: {error}") from None
     try:
         candidate = modes.candidate_of(entry, stack, str(path))
