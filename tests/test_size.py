@@ -527,3 +527,40 @@ def test_feasibility_of_a_mim_point_shows_the_model_beside_the_study():
     seen, yields = feasibility_of(mims)
     assert [candidate.lock_share for candidate in seen] == [0.99, None, None, None]
     assert yields == {"1 x 4": "0.99", "2 x 4": "0.5", "3 x 4": "0.5", "4 x 4": "0.5"}
+
+
+# --- the bias mirror's inputs
+
+
+def test_rings_term_at_any_offset_by_hand(monkeypatch, tmp_path):
+    judge = stub_judge(monkeypatch, tmp_path, everywhere(1.2), everywhere(0.3e-6), flicker=FLICKER)
+    evaluation = judge.evaluate(CANDIDATE)
+    assert judge.rings_pn_dbc(evaluation, 1e5) == pytest.approx(evaluation.figures["pn_100k_dbc"], abs=1e-9)
+    # at 1 MHz the white part falls 20 dB, c_p's ef 1 part 30 dB and c_n's ef 0.84 part 28.4 dB
+    white = 1.3351e-9 / 100
+    flicker = 1e14 / (2 * 4 * 1e12) * (8.889e-10 / 1e6 + 3.5e-9 / 1e6 ** 0.84)
+    assert judge.rings_pn_dbc(evaluation, 1e6) == pytest.approx(10 * math.log10(white + flicker), abs=2e-3)
+
+
+def test_the_sized_mirrors_grid_and_power_ups_are_read(tmp_path):
+    spec = spec_of(tmp_path)
+    grid = sizing.mirror_spec(spec)
+    assert grid["degeneration_mv"] == (0.0, 250.0) and grid["filter_count"] == 1 and grid["power_up_periods"] > 0
+    assert sizing.mirror_corners(spec) == (("tt", 27),)
+
+
+@pytest.mark.parametrize("old, new, match", [
+    ("lengths_um = [1.0]", "lengths_um = [0.0]", "not positive"),
+    ("degeneration_mv = [0, 250]", "degeneration_mv = [-50, 250]", "not positive"),
+    ("moscap_count = 1\n", "", "moscap_count"),
+    ("filter_w_um = 0.5", "filter_w_um = 0", "filter_w_um")])
+def test_a_missing_or_garbled_mirror_size_fails(tmp_path, old, new, match):
+    with pytest.raises((sizing.SizingError, SpecError), match=match):
+        sizing.mirror_spec(spec_of(tmp_path, old, new))
+
+
+@pytest.mark.parametrize("value", ['[["tt", 28]]', '[["nokit", 27]]', '["tt", 27]', "[]"])
+def test_power_ups_off_the_sizings_corners_fail(tmp_path, value):
+    spec = spec_of(tmp_path, 'power_ups = [["tt", 27]]\n\n[budget]', f"power_ups = {value}\n\n[budget]")
+    with pytest.raises(sizing.SizingError, match="power_ups"):
+        sizing.mirror_corners(spec)

@@ -12,6 +12,7 @@ from tubrik import design
 from tubrik.cli import main
 from tubrik.size import noise
 from tubrik.size.noise import ALPHA, MIN_PERIODS, pn_dbc
+from tubrik.size.stack import Mirror
 
 SHORT = CASES / "size" / "short.toml"
 
@@ -98,7 +99,8 @@ def test_simulated_noise_point_against_the_headroom_search_and_the_correction(sh
 
 def test_design_point_carries_the_flicker_corner(short_run):
     data = tomllib.loads((short_run / "wakeclk.toml").read_text())["noise"]
-    assert set(data) == {"alpha", "pn_100k_dbc", "pn_white_100k_dbc", "flicker_corner_khz"}
+    assert set(data) == {"alpha", "pn_100k_dbc", "pn_white_100k_dbc", "flicker_corner_khz", "mirror_pn_100k_dbc",
+                         "mirror_pn_1m_dbc", "total_pn_100k_dbc"}
     # the corner by hand from the two figures: 10^(flicker share / 10) - 1 = corner / 100 kHz
     share = 10 ** ((data["pn_100k_dbc"] - data["pn_white_100k_dbc"]) / 10) - 1
     assert data["flicker_corner_khz"] == pytest.approx(100 * share, rel=0.02, abs=0.05)
@@ -112,3 +114,32 @@ def test_design_point_carries_the_flicker_corner(short_run):
     assert float(found[3]) == pytest.approx(data["pn_100k_dbc"], abs=0.006)
     assert (short_run / "size" / "noise" / "chosen" / found[2] / "flicker_mn" / "noise.dat").is_file()
     assert data["pn_100k_dbc"] <= -80.0 - 6.0
+
+
+def test_design_point_carries_the_sized_mirror_and_its_power_up(short_run):
+    data = tomllib.loads((short_run / "wakeclk.toml").read_text())
+    cell = data["cell"]["tub_mirror"]
+    # the short sizing file's filter, its grid's one length and width, and the stack's ratio
+    assert cell["ratio"] == data["stack"]["mirror_ratio"]
+    assert (cell["l_um"], cell["unit_w_um"], cell["filter_count"], cell["moscap_w_um"]) == (1.0, 4.0, 1, 5.0)
+    assert Mirror.of(design.load(short_run / "wakeclk.toml").cell("tub_mirror")).filtered
+    [row] = data["power_up"]
+    assert (row["corner"], row["temp_c"]) == ("tt", 27)
+    # counts by hand from the settle: rounded up at 10 and 3 MHz
+    assert row["settle_10mhz_periods"] == pytest.approx(row["settle_us"] * 10, abs=1.0)
+    assert row["settle_10mhz_periods"] >= row["settle_us"] * 10 - 0.01
+    assert 0 <= row["settle_3mhz_periods"] <= row["settle_10mhz_periods"]
+    noise_table = data["noise"]
+    total = 10 * math.log10(10 ** (noise_table["pn_100k_dbc"] / 10) + 10 ** (noise_table["mirror_pn_100k_dbc"] / 10))
+    assert noise_table["total_pn_100k_dbc"] == pytest.approx(total, abs=0.001)
+
+
+def test_doc_holds_the_mirror_its_check_its_nine_points_and_its_power_up(short_run):
+    text = (short_run / "doc" / "sizing.md").read_text()
+    section = text[text.index("### The bias mirror and its gate filter"):text.index("## The four-ring decision")]
+    assert "Within 1.5 dB at every frequency: yes." in section
+    number = r"[0-9.]+ \| "
+    points = re.findall(r"^\| (tt|ss|ff) \| (-40|27|85) \| " + number * 4 + r"([-+][0-9.]+) \|", section, re.M)
+    assert len(points) == 9 and all(abs(float(off)) <= 2.0 for _, _, off in points)
+    assert re.search(r"lies [-+][0-9.]+ % off: within 2 %", section)
+    assert re.search(r"^\| tt \| 27 \| [0-9.]+ \| [0-9.]+ \| \d+ \| \d+ \|$", section, re.M)

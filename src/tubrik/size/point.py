@@ -32,7 +32,8 @@ def _table(name: str, values: dict, notes: dict | None = None) -> list[str]:
 
 
 def text(evaluation: Evaluation, command: str, ls_level: int, shifter_cells: dict, coupling,
-         targets_mhz: tuple, mirror: dict, kit: str = "sky130A", noise: dict | None = None) -> str:
+         targets_mhz: tuple, mirror: dict, kit: str = "sky130A", noise: dict | None = None,
+         power_ups: list | None = None) -> str:
     """The design point's TOML text, its first line naming tub size and its command."""
     candidate = evaluation.candidate
     stack, inverter = candidate.stack, candidate.stack.inverter
@@ -48,8 +49,13 @@ def text(evaluation: Evaluation, command: str, ls_level: int, shifter_cells: dic
                      "mirror_ratio": "the stack carries k times the bias", "ls_level": "its ring 1 node 1 is ls_in"})
     lines += _table("cell.tub_inv", inverter.cell(), {"wp_um": "pfet_01v8 total gate width",
                                                       "wn_um": "nfet_01v8 total gate width"})
-    lines += _table("cell.tub_mirror", {"unit_w_um": mirror["unit_w_um"], "l_um": mirror["l_um"],
-                                        "ratio": candidate.k}, {"unit_w_um": "P1 is one unit, P2 is ratio units"})
+    if mirror.get("ratio", candidate.k) != candidate.k:
+        raise ValueError(f"tub_mirror's ratio {mirror['ratio']} is not the stack's mirror ratio {candidate.k}")
+    lines += _table("cell.tub_mirror", {**mirror, "ratio": candidate.k},
+                    {"unit_w_um": "P1 is one unit, P2 is ratio units",
+                     "degeneration_w_um": "xhigh_po bars: one on P2's source, ratio in series on P1's",
+                     "filter_w_um": "nfets with their gates on VDD in series from vbp to vbp_lpf",
+                     "moscap_w_um": "pfet MOSCAP, gate on vbp_lpf, source, drain and body on VDD"})
     if coupling is not None and coupling.pairs:
         lines += _table("cell.tub_ccap", {"cap_ff": coupling.cap_ff, "side_um": round(mim_side_um(coupling.cap_ff), 3),
                                           "topology": coupling.topology},
@@ -74,7 +80,16 @@ def text(evaluation: Evaluation, command: str, ls_level: int, shifter_cells: dic
                         {"alpha": "simulated over first-order white L, with flicker in the run",
                          "pn_100k_dbc": "the model at the chosen point, tt 27 C, high target, its devices' flicker",
                          "pn_white_100k_dbc": "the same without the 1/f^3 part",
-                         "flicker_corner_khz": "where the model's 1/f^3 part meets its 1/f^2 part at 100 kHz"})
+                         "flicker_corner_khz": "where the model's 1/f^3 part meets its 1/f^2 part at 100 kHz",
+                         "mirror_pn_100k_dbc": "the bias mirror's term, tubrik.size.mirror",
+                         "total_pn_100k_dbc": "the rings' and the mirror's terms together"})
+    if power_ups:
+        lines.append("# Power-ups of the stack through the mirror (tubrik.size.mirror): the time for the stack current "
+                     "to come within")
+        lines.append("# 1 % of its final value from VDD's ramp, and that time in periods at each target.")
+        for row in power_ups:
+            lines += ["[[power_up]]", *(f"{key} = {_value(round(value, 3) if isinstance(value, float) else value)}"
+                                         for key, value in row.items()), ""]
     low, high = targets_mhz
     lines.append("# The model's figures at every corner and temperature (tubrik.size.ring): the tune bench's brackets.")
     for (corner, temp_c, target), row in sorted(evaluation.points.items()):

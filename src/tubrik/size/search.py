@@ -199,6 +199,18 @@ class Judge:
             figures.update(self.noise_figures(stack, ring.current_a, locked, own))
         return figures
 
+    def rings_pn_dbc(self, evaluation, offset_hz: float) -> float:
+        """The rings' own phase noise of an evaluated candidate at any offset, as its figures give it at the
+        sizing file's: the current row's point, the high target, its own devices' flicker where read."""
+        stack, limits = evaluation.candidate.stack, self.limits
+        ring = self.point(stack, limits.current_corner, limits.current_temp_c, self.targets_mhz[1] * MHZ,
+                          self.extra_f(evaluation.candidate)).levels[0]
+        locked = stack.rings if evaluation.figures["lock_yield"] >= limits.lock_min else 1
+        flicker = self.own_flicker.get(stack.inverter, self.calibration.noise_flicker)
+        terms = () if flicker is None else flicker.terms(stack.inverter, stack.stages)
+        return noise_model.pn_dbc(self.targets_mhz[1] * MHZ, offset_hz, ring.current_a, locked,
+                                  self.calibration.noise_alpha, terms)
+
     def noise_figures(self, stack: Stack, ring_current_a: float, locked: int, flicker_model) -> dict:
         """Phase noise at the offset with flicker and without, and the flicker corner, at the high target."""
         high_hz, alpha = self.targets_mhz[1] * MHZ, self.calibration.noise_alpha

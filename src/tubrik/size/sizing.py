@@ -6,8 +6,9 @@ cuts at each corner (tubrik.size.shifter); the noise model's simulated point, wh
 coupled reference (tubrik.size.lock); the optuna search on the models (tubrik.size.search), and the chosen point's
 phase noise again with its own devices' flicker; the chosen point's Monte Carlo lock at both biases, the coupling
 capacitor stepped up while it fails; the model against one transient of the schematic at the chosen point, and its
-headroom at the worst corner bare and with the layout allowance (tubrik.size.allowance); the design point and the
-report.
+headroom at the worst corner bare and with the layout allowance (tubrik.size.allowance); the bias mirror sized for
+its noise term and headroom, its DC against itself without the gate filter at every corner point and the stack's
+power-ups through it (tubrik.size.mirror); the design point and the report.
 """
 from __future__ import annotations
 
@@ -23,7 +24,7 @@ from tubrik.devices.headroom import read_table as read_headroom
 from tubrik.devices.table import Tables
 from tubrik.kit import NFET, PFET, Kit
 from tubrik.netlist.cells import device
-from tubrik.size import allowance, junction, lock, modes, noise, shifter, spread
+from tubrik.size import allowance, junction, lock, mirror, modes, noise, shifter, spread
 from tubrik.size import stack as stack_deck
 from tubrik.size.candidate import Inverter, Stack
 from tubrik.size.ring import DeviceModels, RingModelError, mirror_vsd_sat_v, ring_point, stack_point
@@ -40,7 +41,8 @@ class SizingError(Exception):
 
 # Every way a step of the sizing can fail; tub size reports it and exits 1.
 ERRORS = (SizingError, RingModelError, spread.SpreadError, junction.JunctionError, shifter.ShifterError,
-          noise.NoiseError, lock.LockError, stack_deck.StackError, modes.ModesError, allowance.AllowanceError)
+          noise.NoiseError, lock.LockError, stack_deck.StackError, modes.ModesError, allowance.AllowanceError,
+          mirror.MirrorError)
 
 
 @dataclass
@@ -78,6 +80,7 @@ class Result:
     four_rings: str = ""
     judge: object = None
     noise_white: object = None    # the noise point's white-only run beside noise_point's run with flicker
+    mirror: object = None         # the bias mirror's sizing, DC against itself unfiltered, power-ups (MirrorStep)
 
 
 def reference_inverter(spec: Spec, section: str) -> Inverter:
@@ -354,12 +357,111 @@ def run(spec: Spec, command: str, tables: Path, headroom: Path, out: Path, jobs:
     began = time.monotonic()
     check = model_check(models, spec, pick, out, found.chosen.candidate.coupling, layout, wiring)
     timings["model check"] = time.monotonic() - began
+    began = time.monotonic()
+    sized = mirror_step(spec, judge, pick, found, check, out / "mirror", jobs, log)
+    timings["bias mirror"] = time.monotonic() - began
     outcome = Result(spec, command, result.evaluations, front, pick, calibration, cases, found, shifter_rows,
                      noise_point, check, checks, timings, "met" if found.met else "unmet")
     outcome.judge = judge
+    outcome.mirror = sized
     outcome.noise_white = white_point
     outcome.four_rings = four_rings_text(outcome)
     return outcome
+
+
+@dataclass
+class MirrorStep:
+    """The bias mirror's step: its sizing, its DC against itself without the filter at every corner point (the
+    model's bias and top rail for the high target there), and the power-ups of the chosen stack through it."""
+    sizing: mirror.Sizing
+    ratio_rows: list
+    power_ups: list
+    power_up_periods: int
+    rings: dict
+    total: dict
+
+
+# The sizing file's [mirror] keys of the sized mirror, with their kind and least value
+MIRROR_GRID = {"lengths_um": float, "widths_um": float, "degeneration_mv": float}
+MIRROR_SIZES = {"degeneration_w_um": (float, 0.0), "filter_w_um": (float, 0.0), "filter_l_um": (float, 0.0),
+                "filter_count": (int, 1), "moscap_w_um": (float, 0.0), "moscap_l_um": (float, 0.0),
+                "moscap_count": (int, 1)}
+
+
+def mirror_spec(spec: Spec) -> dict:
+    """The sized mirror's grid and fixed sizes from [mirror]; a missing or garbled one fails."""
+    values = {key: spec.choices("mirror", key, kind) for key, kind in MIRROR_GRID.items()}
+    for key, values_of in values.items():
+        if any(value < 0 or (key != "degeneration_mv" and value == 0) for value in values_of):
+            raise SizingError(f"{spec.path} [mirror]: '{key}' holds {list(values_of)}, a size not positive")
+    for key, (kind, low) in MIRROR_SIZES.items():
+        values[key] = spec.number("mirror", key, kind, low)
+        if kind is float and not values[key] > 0:
+            raise SizingError(f"{spec.path} [mirror]: '{key}' must be positive")
+    values["power_up_periods"] = spec.number("mirror", "power_up_periods", int, 1)
+    return values
+
+
+def mirror_step(spec: Spec, judge: Judge, pick, found, check: dict, out: Path, jobs: int, log) -> MirrorStep:
+    """The mirror sized at the start-mode study's biases at tt 27 C (its stack current for the high target and s from
+    the two targets) and at the headroom's edge with the layout allowance; its DC at every corner point; the
+    power-ups of the chosen stack through it at the sizing file's [mirror] power_ups."""
+    grid = mirror_spec(spec)
+    low, high = judge.targets_mhz
+    biases = found.chosen.biases
+    try:
+        at_low, at_high = biases[modes.Point("tt", 27, low)], biases[modes.Point("tt", 27, high)]
+    except KeyError:
+        raise SizingError("the start-mode study has no bias of the chosen coupling at tt 27 C for both targets") \
+            from None
+    edge_row = check.get("layout") or check["headroom"]
+    rings = {offset: judge.rings_pn_dbc(pick, offset) for offset in mirror.OFFSETS_HZ}
+    sensitivity = mirror.sensitivity(at_low.bias_a, at_high.bias_a, low, high)
+    kit = Kit()
+    sized = mirror.size(kit, grid, pick.candidate.k, at_high.bias_a, at_high.rail_v[-1],
+                        (edge_row["corner"], edge_row["temp_c"]), edge_row["bias_sim_ua"] * 1e-6,
+                        edge_row["top_sim_v"], sensitivity, high * MHZ, rings, out, jobs, log=log)
+    chosen_mirror = sized.pick.mirror
+    points = {(corner, temp_c): (pick.points[(corner, temp_c, high)]["bias_ua"] * 1e-6,
+                                 sum(pick.points[(corner, temp_c, high)]["ring_v"]))
+              for corner in spec.corners for temp_c in spec.temps_c}
+    log(f"mirror: DC against itself without the filter at {len(points)} corner points")
+    ratio_rows = mirror.dc_ratio(kit, chosen_mirror, points, out / "ratio", jobs)
+    setup = replace(found.setup, mirror=chosen_mirror)
+    ups = mirror_corners(spec)
+    work = []
+    for corner, temp_c in ups:
+        point = modes.Point(corner, temp_c, high)
+        if point not in biases:
+            raise SizingError(f"the start-mode study has no bias of the chosen coupling at {point.label}")
+        circuit = modes.sample_circuit(setup, found.chosen.stack, found.chosen.candidate.coupling, point,
+                                       biases[point], False, None)
+        work.append((corner, temp_c, biases[point].bias_a, circuit))
+    log(f"mirror: power-ups at {', '.join(f'{corner} {temp} C' for corner, temp in ups)}, "
+        f"{grid['power_up_periods']} periods each")
+    power_ups, failures = [], []
+    for _, one, result, error, _ in in_parallel(
+            lambda one: mirror.power_up(one[3], one[0], one[1], one[2], high * MHZ, grid["power_up_periods"],
+                                        out / "power_up" / f"{one[0]}{one[1]}"), work, jobs, mirror.MirrorError):
+        if error:
+            failures.append(f"{one[0]} {one[1]} C: {error}")
+        power_ups.append(result)
+    if failures:
+        raise mirror.MirrorError("; ".join(failures))
+    power_ups.sort(key=lambda row: ups.index((row.corner, row.temp_c)))
+    total = {offset: mirror.total_dbc(rings[offset], sized.pick.pn[offset]) for offset in mirror.OFFSETS_HZ}
+    return MirrorStep(sized, ratio_rows, power_ups, grid["power_up_periods"], rings, total)
+
+
+def mirror_corners(spec: Spec) -> tuple:
+    """[mirror] power_ups: [corner, temperature] pairs among the sizing's corners and temperatures."""
+    values = spec.section("mirror").get("power_ups")
+    if not isinstance(values, list) or not values or not all(
+            isinstance(value, list) and len(value) == 2 and value[0] in spec.corners and value[1] in spec.temps_c
+            for value in values):
+        raise SizingError(f"{spec.path} [mirror]: 'power_ups' must be a list of [corner, temperature] pairs among "
+                          f"{', '.join(spec.corners)} and {', '.join(map(str, spec.temps_c))}, not {values!r}")
+    return tuple((corner, temp_c) for corner, temp_c in values)
 
 
 def own_flicker(judge: Judge, evaluation, spec: Spec, out: Path):
@@ -505,11 +607,16 @@ def write_outputs(result: Result, design: Path, doc: Path) -> list[Path]:
     from tubrik.size import point, report
     spec, pick = result.spec, result.chosen
     targets = (spec.number("targets", "f_low_mhz"), spec.number("targets", "f_high_mhz"))
-    mirror = {"unit_w_um": spec.number("mirror", "unit_w_um"), "l_um": spec.number("mirror", "l_um")}
+    step = result.mirror
     noise_table = {"alpha": result.calibration.noise_alpha, "pn_100k_dbc": pick.figures["pn_100k_dbc"],
                    "pn_white_100k_dbc": pick.figures["pn_white_100k_dbc"],
-                   "flicker_corner_khz": pick.figures["flicker_corner_khz"]}
+                   "flicker_corner_khz": pick.figures["flicker_corner_khz"],
+                   "mirror_pn_100k_dbc": step.sizing.pick.pn[1e5], "mirror_pn_1m_dbc": step.sizing.pick.pn[1e6],
+                   "total_pn_100k_dbc": step.total[1e5]}
+    power_ups = [{"corner": row.corner, "temp_c": row.temp_c, "settle_us": row.settle_s * 1e6,
+                  **{f"settle_{target:g}mhz_periods": row.periods(target * MHZ) for target in targets}}
+                 for row in step.power_ups if row.settled]
     text = point.text(pick, result.command, ls_level(pick, spec.limits.vdd_v, targets[1]),
-                      shifter_cells(pick.candidate.shifter), chosen_coupling(result), targets, mirror,
-                      noise=noise_table)
+                      shifter_cells(pick.candidate.shifter), chosen_coupling(result), targets,
+                      step.sizing.pick.mirror.cell(), noise=noise_table, power_ups=power_ups)
     return [point.write(design, text), *report.write(result, result.judge, doc)]

@@ -39,6 +39,18 @@ bodies = "dnw"
 [mirror]
 unit_w_um = 4.0
 l_um = 0.8
+lengths_um = [1.0]
+widths_um = [4.0]
+degeneration_mv = [0, 250]
+degeneration_w_um = 0.35
+filter_w_um = 0.5
+filter_l_um = 20.0
+filter_count = 1
+moscap_w_um = 5.0
+moscap_l_um = 5.0
+moscap_count = 1
+power_up_periods = 800
+power_ups = [["tt", 27]]
 
 [budget]
 divider_w_um = 1.0
