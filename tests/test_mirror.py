@@ -203,11 +203,11 @@ def test_an_output_above_the_supply_is_refused():
 
 
 def test_the_reference_bars_give_a_length_for_a_resistance():
-    # 10 kOhm at 10 um, 50 kOhm at 50 um, both at 1 uA: 1 kOhm a um, so 30 kOhm is 30 um
-    log = "bar: 0 = 0.01\nbar: 1 = 0.05\n"
+    # 2 kOhm at 2 um, 50 kOhm at 50 um, both at 1 uA: 1 kOhm a um, so 30 kOhm is 30 um
+    log = "bar: 0 = 0.002\nbar: 1 = 0.05\n"
     assert mirror.bar_lengths_um(log, 0.35, 1e-6, {"a": 3e4}) == {"a": 30.0}
     with pytest.raises(MirrorError, match="under"):
-        mirror.bar_lengths_um(log, 0.35, 1e-6, {"a": 9e3})
+        mirror.bar_lengths_um(log, 0.35, 1e-6, {"a": 1.9e3})
 
 
 @pytest.mark.parametrize("log", ["bar: 0 = 0.01\n", "bar: 0 = 0.05\nbar: 1 = 0.01\n", "bar: 0 = x\nbar: 1 = 0.05\n"])
@@ -245,14 +245,14 @@ def test_margin_under_the_rings_just_past_three_db(under_db, meets):
     assert judged("a", 100, under_db).meets is meets
 
 
-def test_the_pick_is_the_least_degeneration_in_either_order():
+def test_the_pick_is_the_least_gate_in_either_order():
+    long, short = judged("a", 150, 6.0, l_um=8.0), judged("b", 250, 3.5, l_um=2.0)
+    assert mirror.chosen([long, short]) is short and mirror.chosen([short, long]) is short
+
+
+def test_the_pick_among_equal_gates_is_the_least_degeneration_in_either_order():
     a, b, c = judged("a", 250, 6.0), judged("b", 150, 3.5), judged("c", 100, 2.0)
     assert mirror.chosen([a, b, c]) is b and mirror.chosen([c, b, a]) is b
-
-
-def test_the_pick_among_equal_degeneration_is_the_least_gate_in_either_order():
-    long, short = judged("a", 150, 6.0, l_um=8.0), judged("b", 150, 3.5, l_um=2.0)
-    assert mirror.chosen([long, short]) is short and mirror.chosen([short, long]) is short
 
 
 def test_a_quiet_candidate_off_the_headroom_is_not_picked():

@@ -63,7 +63,7 @@ FINAL_SHARE = 0.1
 # transient steps a nominal period of the power-up: its figure is a mean current over each period
 POWER_UP_POINTS_A_PERIOD = 100
 # lengths of the two reference bars that give an xhigh_po bar's resistance against its length
-BAR_REFERENCE_UM = (10.0, 50.0)
+BAR_REFERENCE_UM = (2.0, 50.0)
 # inner device of the kit's subcircuit, and the BSIM4 figures read at the operating point
 INNER = {PFET: f"m{PFET}", NFET: f"m{NFET}"}
 DEVICE_FIGURES = ("id", "vgs", "vds", "gm", "gmbs", "gds", "cgg", "cgs", "cgso", "cgdo", "cgbo")
@@ -538,12 +538,13 @@ class Judged:
 
 
 def chosen(judged: list) -> Judged | None:
-    """The least degeneration, then the least P2 gate, then the least term, among those that fit the headroom and lie
-    far enough under the rings; None if none does."""
+    """The least P2 gate, then the least degeneration, then the least term, among those that fit the headroom and lie
+    far enough under the rings; None if none does. P2's gate is most of what the bias current discharges at a
+    power-up, and the headroom check already holds the degeneration."""
     good = [one for one in judged if one.fits and one.meets]
     if not good:
         return None
-    return min(good, key=lambda one: (one.candidate.degeneration_mv, one.gate_um2, -one.under_db, one.candidate.name))
+    return min(good, key=lambda one: (one.gate_um2, one.candidate.degeneration_mv, -one.under_db, one.candidate.name))
 
 
 def best_fitting(judged: list) -> Judged | None:

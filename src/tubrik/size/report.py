@@ -333,8 +333,8 @@ def mirror_lines(result) -> list[str]:
              f"({sized.edge_current_a * 1e6:.4f} uA into {sized.edge_out_v:.3f} V, the run of the headroom table "
              "above): P2's Vsd must be at least its saturation voltage 2 / (gm/ID) and 4 Vt. Every combination of "
              "the sizing file's P2 lengths, unit widths and degeneration drops was run (build/size/mirror, one .op "
-             "deck a corner, each card's .noise for its flicker). The pick is the least degeneration, then the "
-             f"least gate area, that fits the headroom and lies {mirror.UNDER_RINGS_DB:g} dB under the rings' own "
+             "deck a corner, each card's .noise for its flicker). The pick is the least P2 gate area, which is most of "
+             "what the bias current discharges at a power-up, then the least degeneration, that fits the headroom and lies {mirror.UNDER_RINGS_DB:g} dB under the rings' own "
              f"term at {_offset(mirror.OFFSETS_HZ[0])} and {_offset(mirror.OFFSETS_HZ[1])}.", "",
              "| P2 unit L um | unit W um | degeneration aimed mV | bar um | drop at tt 27 C mV | P2 gm/ID 1/V | "
              f"P2 Vsd at {edge[0]} {edge[1]} C mV | needs mV | fits | "
