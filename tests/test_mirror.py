@@ -373,6 +373,7 @@ def test_a_missing_or_garbled_record_file_fails(tmp_path):
 def test_settle_counts_round_up_and_an_unsettled_one_has_none():
     settled = PowerUp("tt", 27, 1e-7, 1e-6, 20.01e-6, 200e-6, Path("."))
     assert settled.periods(10e6) == 201 and settled.periods(3e6) == 61
+    assert PowerUp("tt", 27, 1e-7, 1e-6, 20e-6, 200e-6, Path(".")).periods(10e6) == 200
     with pytest.raises(MirrorError, match="did not settle"):
         PowerUp("tt", 27, 1e-7, 1e-6, None, 200e-6, Path(".")).periods(10e6)
 
@@ -380,3 +381,40 @@ def test_settle_counts_round_up_and_an_unsettled_one_has_none():
 def test_a_power_up_without_the_feeds_sense_source_fails(tmp_path):
     with pytest.raises(MirrorError, match="Vfeed"):
         mirror.power_up("* no feed\n.end\n", "tt", 27, 1e-7, 10e6, 100, tmp_path)
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# THE DOC'S SECTION
+
+
+def doc_section(met: bool, settle_s):
+    from types import SimpleNamespace
+
+    from tubrik.size.report import mirror_lines
+    pick = judged("a", 300, 2.0 if not met else 4.0)
+    pick.mirror = SIZED
+    found = Check({f_hz: 1e-24 for f_hz in mirror.CHECK_HZ}, {f_hz: 1e-24 for f_hz in mirror.CHECK_HZ}, Path("c"))
+    sizing = mirror.Sizing([pick], pick, met, "" if met else mirror.limit_text([pick], pick), found, 1.8e-6, 0.9,
+                           10e6, ("ss", -40), 2.1e-6, 0.9, 0.8, Path("m"))
+    step = SimpleNamespace(sizing=sizing, ratio_rows=[row("tt", 0.1), row("ss", -2.5)],
+                           power_ups=[PowerUp("tt", 27, 1e-7, 1.8e-6, settle_s, 200e-6, Path("p"))],
+                           power_up_periods=2000, rings=pick.rings, total={1e5: -85.0, 1e6: -110.0})
+    spec = SimpleNamespace(limits=SimpleNamespace(pn_100k_max_dbc=-80.0), number=lambda *args: 6.0)
+    return "\n".join(mirror_lines(SimpleNamespace(mirror=step, spec=spec,
+                                                  judge=SimpleNamespace(targets_mhz=(3.0, 10.0)))))
+
+
+def test_doc_section_of_a_met_pick_and_a_settled_power_up():
+    text = doc_section(True, 20e-6)
+    assert "The pick: P2 of 15 units of W 4 L 4" in text
+    assert "| tt | 27 | 1.8000 | 20.0 | 200 | 60 |" in text
+    # -85 dBc/Hz is 5 dB under -80: short of the 6 dB margin, said plainly; the worst DC point is outside 2 %
+    assert "**the margin of 6 dB does not hold**" in text
+    assert "The worst point, ss 27 C, lies -2.5000 % off: **outside** 2 %" in text
+
+
+def test_doc_section_of_an_unmet_pick_and_an_unsettled_power_up():
+    text = doc_section(False, None)
+    assert "**No candidate lies 3 dB under the rings and fits the headroom.**" in text
+    assert "No candidate of the grid lies 3 dB under the rings" in text
+    assert "**not settled within 200 us**" in text

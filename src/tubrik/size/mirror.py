@@ -559,8 +559,8 @@ def limit_text(judged: list, pick: Judged) -> str:
     if quieter and not any(one.fits for one in quieter):
         return (f"{len(quieter)} candidates lie {UNDER_RINGS_DB:g} dB under the rings, and none of them fits the "
                 "headroom at the edge: the headroom limits it")
-    return (f"no candidate of the grid lies {UNDER_RINGS_DB:g} dB under the rings; the most degenerated ones limit "
-            "it, and the grid's degeneration, lengths and widths would have to grow")
+    return (f"no candidate of the grid lies {UNDER_RINGS_DB:g} dB under the rings: the grid's greatest "
+            "degeneration, length and width limit it")
 
 
 @dataclass
@@ -748,7 +748,8 @@ class PowerUp:
         """The settle as a count of periods at f_hz, rounded up."""
         if self.settle_s is None:
             raise MirrorError(f"the power-up at {self.corner} {self.temp_c} C did not settle within its run")
-        return math.ceil(self.settle_s * f_hz)
+        # rounded first: 20e-6 s * 10e6 Hz is 200.00000000000003 in floats, not 201 periods
+        return math.ceil(round(self.settle_s * f_hz, 9))
 
 
 def settle_s(time_s, current_a, period_s: float) -> tuple[float, float | None]:
