@@ -29,8 +29,8 @@ def periods(values, late=None, **more):
     late = late or values
     figures = {f"period_r{ring}_ns": value for ring, value in enumerate(values, start=1)}
     figures.update({f"late_r{ring}_ns": value for ring, value in enumerate(late, start=1)})
-    spread = 100 * (max(values) - min(values)) * len(values) / sum(values)
-    spread_late = 100 * (max(late) - min(late)) * len(late) / sum(late)
+    spread = 100 * (max(values) - min(values)) / min(values)
+    spread_late = 100 * (max(late) - min(late)) / min(late)
     figures.update(spread_pct=f"{spread:.6e}", spread_late_pct=f"{spread_late:.6e}", locked=int(spread <= 0.5))
     figures.update(more)
     return log_with(**figures)
@@ -60,20 +60,21 @@ def test_captured_sample_reads():
 
 
 @pytest.mark.parametrize("values, locked", [
-    ((100, 100, 100, 100.5), True),     # 0.49938 %: just inside
-    ((100, 100, 100, 100.502), False),  # 0.50137 %: just past
+    ((100, 100, 100, 100.5), True),     # 0.5 %: at the limit
+    ((100, 100, 100, 100.502), False),  # 0.502 %: just past
+    ((100, 100.501, 100.501, 100.501), False),  # 0.501 % of the least period, 0.4991 % of the mean: past
 ])
 def test_spread_either_side_of_the_limit(values, locked):
     sample = sample_result(periods(values), STACK, 11)
     assert sample.locked is locked
-    assert sample.spread_pct == pytest.approx(100 * (max(values) - min(values)) * 4 / sum(values))
+    assert sample.spread_pct == pytest.approx(100 * (max(values) - min(values)) / min(values))
 
 
 @pytest.mark.parametrize("values, spread_pct", [
-    ((100.6, 100, 100.2, 100.1), 0.6 / 100.225 * 100), ((100.1, 100.2, 100, 100.6), 0.6 / 100.225 * 100),
-    ((99.4, 100, 99.8, 99.9), 0.6 / 99.775 * 100), ((99.9, 99.8, 100, 99.4), 0.6 / 99.775 * 100)])
+    ((100.6, 100, 100.2, 100.1), 0.6), ((100.1, 100.2, 100, 100.6), 0.6),
+    ((99.4, 100, 99.8, 99.9), 0.6 / 99.4 * 100), ((99.9, 99.8, 100, 99.4), 0.6 / 99.4 * 100)])
 def test_unequal_periods_in_both_orders(values, spread_pct):
-    # the greatest or the least period first or last: 0.6 ns over the mean, not locked
+    # the greatest or the least period first or last: 0.6 ns over the least, not locked
     sample = sample_result(periods(values), STACK, 11)
     assert not sample.locked and sample.spread_pct == pytest.approx(spread_pct, rel=1e-9)
 
@@ -81,7 +82,7 @@ def test_unequal_periods_in_both_orders(values, spread_pct):
 def test_late_spread_is_read_apart_from_the_whole():
     sample = sample_result(periods((100, 100, 100, 100), late=(100, 100, 100, 100.2)), STACK, 11)
     assert sample.locked and sample.spread_pct == 0
-    assert sample.spread_late_pct == pytest.approx(0.2 / 100.05 * 100, rel=1e-9)
+    assert sample.spread_late_pct == pytest.approx(0.2, rel=1e-9)
 
 
 NO_PHASE = dict(phase_r2_deg=-1, phase_r3_deg=-1, phase_r4_deg=-1, phase_deg=-1)
@@ -295,7 +296,7 @@ def test_pulses_of_known_period(tmp_path, period2_ns, locked):
     sample = run_sample(tmp_path, circuit, TWO_LEVELS, 10.0, 1)
     assert sample.phase_deg == pytest.approx(0, abs=0.1)
     assert sample.period_ns == (pytest.approx(100, rel=1e-5), pytest.approx(period2_ns, rel=1e-5))
-    assert sample.spread_pct == pytest.approx(100 * (period2_ns - 100) * 2 / (100 + period2_ns), rel=1e-3)
+    assert sample.spread_pct == pytest.approx(period2_ns - 100, rel=1e-3)
     assert sample.locked is locked
     # by hand: rising crossings of 0.3 V at k x 100 ns + 0.5 ns; the window 3 us .. 13 us holds k = 30 .. 129,
     # 100 crossings, 99 periods

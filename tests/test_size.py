@@ -298,6 +298,12 @@ def test_sigma_eps_by_hand(models):
     assert 5 < found.s < 20
 
 
+def test_two_fingers_carry_the_mismatch_of_their_whole_area(models):
+    one = spread.sensitivity(models, Stack(2, 1, 3, Inverter(2, 1, 0.15, 0.15)), "tt", 27, 0.55)
+    two = spread.sensitivity(models, Stack(2, 1, 3, Inverter(2, 1, 0.15, 0.15, 2, 2)), "tt", 27, 0.55)
+    assert (two.sigma_n_mv, two.sigma_p_mv) == (one.sigma_n_mv, one.sigma_p_mv)
+
+
 # --- RING MODEL AGAINST TRANSIENTS
 
 def test_ring_model_against_the_single_ring_study(models):

@@ -160,12 +160,11 @@ def sample_deck(stack: Stack, f_mhz: float, seed: int, *, settle_periods: int = 
     lines += [f"let phase_r{ring}_deg = -1" for ring in rings[1:]]
     lines += [f"if rings > {count - 0.5}"]
     for name, part in (("spread_pct", "period"), ("spread_late_pct", "late")):
-        lines += [f"  let pmax = {part}_r1_ns", f"  let pmin = {part}_r1_ns", "  let psum = 0"]
+        lines += [f"  let pmax = {part}_r1_ns", f"  let pmin = {part}_r1_ns"]
         for ring in rings:
-            lines += [f"  let psum = psum + {part}_r{ring}_ns",
-                      f"  if {part}_r{ring}_ns > pmax", f"    let pmax = {part}_r{ring}_ns", "  end",
+            lines += [f"  if {part}_r{ring}_ns > pmax", f"    let pmax = {part}_r{ring}_ns", "  end",
                       f"  if {part}_r{ring}_ns < pmin", f"    let pmin = {part}_r{ring}_ns", "  end"]
-        lines += [f"  let {name} = 100 * (pmax - pmin) * {count} / psum"]
+        lines += [f"  let {name} = 100 * (pmax - pmin) / pmin"]
     lines += ["  * phases of the last rising crossings against ring 1's, over the rings' mean period, in -180 .. 180",
               "  let tmean_ns = (" + " + ".join(f"period_r{ring}_ns" for ring in rings) + f") / {count}",
               "  let phase_deg = 0"]
@@ -205,8 +204,8 @@ def whole(value: float, name: str) -> int:
 
 
 def spread_of(periods) -> float:
-    """(max - min) / mean of the periods, %."""
-    return 100 * (max(periods) - min(periods)) * len(periods) / sum(periods)
+    """(max - min) / min of the periods, %: every period within it of every other."""
+    return 100 * (max(periods) - min(periods)) / min(periods)
 
 
 def phases_of(log: str, count: int, rings: int) -> tuple[tuple[float, ...] | None, float | None]:

@@ -37,9 +37,9 @@ def sensitivity(models: DeviceModels, stack: Stack, corner: str, temp_c: int, ri
                 vsb_n_v: float = 0.0, extra_f: float = 0.0) -> Sensitivity:
     """sigma_eps and s of the stack's ring at a ring voltage (the tt Monte Carlo's corner: tt)."""
     inverter = stack.inverter
-    # one draw a finger: the netlister writes fingers as m = nf copies of the finger (tests/misses.md)
-    sigma_n = sigma_vth_mv(NFET, inverter.wn_um / inverter.nfn, inverter.ln_um)
-    sigma_p = sigma_vth_mv(PFET, inverter.wp_um / inverter.nfp, inverter.lp_um)
+    # one draw a device over its whole gate area: the netlister's cards carry the kit's mult = nf
+    sigma_n = sigma_vth_mv(NFET, inverter.wn_um, inverter.ln_um)
+    sigma_p = sigma_vth_mv(PFET, inverter.wp_um, inverter.lp_um)
     table_n, table_p = models.table(NFET, corner, temp_c), models.table(PFET, corner, temp_c)
     gm_id_n = (table_n.value("gm_s_um", inverter.ln_um, ring_v, ring_v, vsb_n_v)
                / table_n.value("id_a_um", inverter.ln_um, ring_v, ring_v, vsb_n_v))
