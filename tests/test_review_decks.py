@@ -40,3 +40,17 @@ def test_measure_with_no_value_stops_the_deck(tmp_path):
                                 "    meas tran ia avg i(Vnone) from=$&t1 to=$&t2\n")
     assert code == 1
     assert "gave no mean current" in out
+
+
+def test_sweep_short_of_its_end_stops_the_loop_deck(tmp_path):
+    code, out = run_broken_copy(tmp_path, "loop_critical_gain.sp", None, "ac dec 200 10 1meg\n",
+                                "ac dec 200 10 100k\n")
+    assert code == 1
+    assert "short of 1 MHz" in out
+
+
+def test_crossing_that_never_comes_stops_the_loop_deck(tmp_path):
+    code, out = run_broken_copy(tmp_path, "loop_critical_gain.sp", None, "meas ac f180_hz when ph_deg=-180\n",
+                                "meas ac f180_hz when ph_deg=-1800\n")
+    assert code == 1
+    assert "the sweep gave no" in out

@@ -18,7 +18,7 @@ the ring inverter `tub_inv`, the ring `tub_ring`, the tie `tub_tie` and `tub_lev
 ties (layout in klayout.db, SPICE from the netlister), and their sign-off; the gm/ID engine (`src/tubrik/devices/`: device tables over corners and temperatures, their lookup,
 subthreshold fits, the kit's threshold mismatch, and the single-ring headroom study, written up in doc/devices.md);
 `tub size` (`src/tubrik/size/`: the ring model of equations (1) and (2), the lock and phase-noise models with their
-simulated points, the noise sources that follow each device's current (`src/tubrik/netlist/noise_sources.py`), the level shifter's first cut, the optuna search, and the start-mode study that chooses the rings'
+simulated points, the noise sources that follow each device's current (`src/tubrik/netlist/noise_sources.py`), the bias mirror sized with its noise term, source degeneration and gate filter, the level shifter's first cut, the optuna search, and the start-mode study that chooses the rings'
 coupling from random starts and power-ups), which writes the design point `designs/wakeclk.toml` and doc/sizing.md. Everything the specification still needs is listed, a row each, in
 `signoff/pending`.
 
