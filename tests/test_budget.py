@@ -229,7 +229,9 @@ def test_the_design_points_sized_mirror_feeds_the_probe_and_half_a_filter_fails(
 
     root = Path(__file__).resolve().parent.parent
     text = (root / "designs" / "wakeclk.toml").read_text()
-    head, tail = text.split("[cell.tub_mirror]\n", 1)
+    head, rest = text.split("[cell.tub_mirror]\n", 1)
+    # the mirror's own table replaced by a plain one, the filter's keys added below
+    tail = "unit_w_um = 4\nl_um = 1\nratio = 15\n" + rest[rest.index("\n\n"):]
     filter_keys = "filter_w_um = 0.5\nfilter_l_um = 20.0\nfilter_count = 3\n"
     sized = filter_keys + "moscap_w_um = 10.0\nmoscap_l_um = 10.0\nmoscap_count = 1\n"
     (tmp_path / "sized.toml").write_text(head + "[cell.tub_mirror]\n" + sized + tail)
@@ -238,3 +240,11 @@ def test_the_design_points_sized_mirror_feeds_the_probe_and_half_a_filter_fails(
     (tmp_path / "half.toml").write_text(head + "[cell.tub_mirror]\n" + filter_keys + tail)
     with pytest.raises(BudgetError, match=r"\[cell.tub_mirror\] \(filter\) moscap_w_um"):
         budget.read_design(tmp_path / "half.toml", Kit())
+
+
+def test_the_committed_design_points_mirror_is_read_with_its_filter_and_degeneration():
+    from pathlib import Path
+
+    from tubrik.kit import Kit
+    point = budget.read_design(Path(__file__).resolve().parent.parent / "designs" / "wakeclk.toml", Kit())
+    assert point.mirror.filtered and point.mirror.degenerated
