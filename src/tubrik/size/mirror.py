@@ -1,30 +1,4 @@
-"""The bias mirror in tub size: its term in the phase-noise model, the sizing of P2 and its source degeneration,
-its DC against the same mirror without the gate filter, and the power-up of the stack it feeds.
-
-"tubrik: architecture", section 2 (the gate low-pass, vbp_lpf) and section 4 ("Noise and lock models", "Headroom for
-layout"). The mirror feeds every ring, so its output current noise S_I moves all their frequencies together and does
-not average over them: L(df) = (f0 s / df)^2 S_I(df) / (2 I^2), with s = d ln f / d ln I of the stack from its bias
-searches for the two targets.
-
-S_I is the short-circuit output noise of tub_mirror (tubrik.netlist.cells) from its operating point, small-signal:
-
-- Each transistor carries the sources of tubrik.netlist.noise_sources: white 2 q |id| coth(|vds| / 2 Vt), which is
-  4 kT gds at Vds = 0 (the filter's nfets), and flicker K id^2 / f^ef from the device card's .noise at its own
-  |Vgs| and |Vds|. Each xhigh_po bar adds 4 kT / R.
-- P1's diode with its degeneration R1 is a source of open-circuit voltage (a1 R1 i_R1 + i_P1) / (gm1 + gds1) and of
-  impedance Zd = (1 + a1 R1) / (gm1 + gds1), a = gm + gmb + gds.
-- The filter: Zd into vbp's capacitance, the nfets' series resistance Rf (their own noise 4 kT / gds each, as a
-  voltage), then vbp_lpf's capacitance: the MOSCAP, P2's gate with its gate-source part lessened by the source's
-  following (gm2 R2 / (1 + a2 R2)), and half of the nfets' gates at each end.
-- P2 with R2: i_out = (gm2 v_lpf + i_P2 + a2 R2 i_R2) / (1 + a2 R2), its drain held.
-
-The coth law is a weak-inversion law: for a device in strong inversion it gives more white noise than BSIM4, so the
-term errs on the noisy side there. Degeneration divides P2's own noise by (1 + a2 R2)^2 and leaves 4 kT / R2, which
-is why the term follows the kit's .noise closely once P2 is degenerated. ngspice gives the kit's xhigh_po body no noise
-(it is a behavioural resistor), so the .noise check adds each string's 4 kT / R beside it.
-
-    python -m tubrik.size.mirror tests/cases/mirror/point.toml --out build/size/mirror_check
-"""
+"""The bias mirror's phase-noise term, its sizing, its DC without the gate filter and the stack's power-up."""
 from __future__ import annotations
 
 import argparse
@@ -287,6 +261,9 @@ def flicker_a2_hz(terms: noise_sources.Flicker, current_a: float, f_hz: float) -
     return terms.k * current_a ** 2 / f_hz ** terms.ef
 
 
+# The coth law gives a device in strong inversion more white noise than BSIM4, so the term errs on the noisy side
+# there. ngspice gives the kit's xhigh_po body no noise, so each bar carries 4 kT / R here and beside it in the
+# .noise check.
 def psd_parts(op: MirrorOp, flicker: dict, f_hz: float) -> dict:
     """The output current noise PSD (A^2/Hz) at f_hz, by source: p1, r1, filter, p2, r2. flicker holds the P1
     and P2 cards' flicker terms (noise_sources.Flicker)."""
