@@ -488,7 +488,18 @@ holds (or the reason for none), the test or run that covers it, and its state.
        bench puts sources on P1, P2 and the filter's pseudo-resistor; the power-up waits for the filter (2, 4, 6)
      - a test of the model's mirror term against .noise of the mirror at one point (a factor of 2 fails); tub
        size's noise table; the pn bench on the extracted block
-     - open: step 3 (the mirror's term and its filter in tub size), step 8 (the pn bench)
+     - shown in the model: tests/test_mirror.py holds the term (tubrik.size.mirror) to ngspice's .noise of the
+       mirror with its filter within 1.5 dB at 10 kHz, 100 kHz and 1 MHz, and a factor of 2 in S_I fails. The
+       full run (``make size``, doc/sizing.md, "The bias mirror and its gate filter") picked P2 of 15 units of
+       W 1 L 1 with 250 mV of xhigh_po degeneration and a low-pass of three nfets W 0.5 L 20 gated by VDD into a
+       pfet MOSCAP W 10 L 10 on vbp_lpf. The filter is MOS resistors in strong inversion, not a pseudo-resistor
+       at Vgs = 0: such a node is held by junction leakage alone and settles on seconds. The mirror reads -92.6
+       and -118.8 dBc/Hz at 100 kHz and 1 MHz against the rings' -89.4 and -110.1, 3.2 dB under at 100 kHz, and
+       the total -87.7 dBc/Hz keeps 7.7 dB to pn_100k. P2 keeps 678 mV of Vsd at ss -40 C, 10 MHz with the
+       allowance against 176 mV needed. The filter moves the mirror's current by 0.0008 % at worst over the nine
+       points, and power-ups settle within 1 % in 19.9, 18.4 and 22.4 us at tt 27 C, ss -40 C and ff 85 C (in
+       the design point as [[power_up]]). Open: step 4 (tub_mirror's layout), step 8 (the pn bench with sources
+       on P1, P2, the filter's nfets and the bars, whose thermal source is not built)
    * - R37
      - The level shifter was cut for the two-level drive. At one level ls_in swings from VSS to the rings'
        rail (0.41-0.93 V); with that drive the buffer draws 0.59 uA at tt 27 C and 2.49 uA at ff 85 C, 10 MHz,

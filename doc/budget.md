@@ -285,3 +285,13 @@ The table does not close on the tied point either: it is 842 core-seconds over t
 lock bench's early end on the fault's copy it is 5,329, 529 over. The reasons above stand: six lines are targets,
 the pn line's step and record are fixed by noisecheck and the architecture, and the measured lines move with the
 machine's load.
+
+## A newcomer's make
+
+On a fresh clone of commit 175ce8e we ran the README's set-up and main job on 2 cores, `taskset -c 0,1 bash -c
+'make venv && make'`, while pytest held cores 2 to 7. It took 54 s wall. The device sweep took 32.6 s of that, two
+ngspice runs at once (plain `make` runs as many as the cores it has). tub size did not run: the hashes of its inputs
+matched designs/wakeclk.inputs. The build of the four cells followed. Before the stamp, a clone's `make` ran tub size
+again, since a clone's file times are all alike, and one ngspice at a time: 57 min 46 s on 2 cores. Where tub size does run, its
+full study takes about 75 minutes on 6 cores shared with other work (the run of commit 175ce8e, doc/sizing.md "Run
+time").
