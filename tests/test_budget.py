@@ -123,7 +123,8 @@ def test_a_ring_a_phase_just_past_the_limit_runs_the_whole_settle():
 
 def test_the_window_reads_spread_and_phase():
     spread, _ = window_figures(rings_at([100, 100.2, 100, 100], [0, 0, 0, 0]), 0.0)
-    assert spread == pytest.approx(0.2, rel=0.02)
+    # over the least period, as the lock deck measures it: over the mean it would read 0.19990
+    assert spread == pytest.approx(0.2, rel=1e-4)
     spread, phase = window_figures(rings_at([100, 100, 100, 100], [0, 0, 20, -25]), 0.0)
     assert spread == pytest.approx(0.0, abs=1e-9)
     assert phase == pytest.approx(25, abs=1e-6)

@@ -401,7 +401,7 @@ def window_figures(crossings: list[np.ndarray], t0_s: float) -> tuple[float, flo
         periods.append((inside[-1] - inside[0]) / (len(inside) - 1))
         last.append(inside[-1])
     mean = sum(periods) / len(periods)
-    spread = 100 * (max(periods) - min(periods)) / mean
+    spread = lock.spread_of(periods)
     phases = [(360 * (t - last[0]) / mean + 180) % 360 - 180 for t in last[1:]]
     return spread, max((abs(value) for value in phases), default=0.0)
 
@@ -425,7 +425,7 @@ def settle_end_periods(crossings: list[np.ndarray], f_mhz: float, settle_periods
             last.append(seen[-1])
         else:
             mean = sum(latest) / len(latest)
-            spread = 100 * (max(latest) - min(latest)) / mean
+            spread = lock.spread_of(latest)
             phase = max((abs((360 * (x - t) / mean + 180) % 360 - 180) for x in last[1:]), default=0.0)
             in_phase = in_phase + 1 if spread <= lock.LOCK_PCT and phase <= lock.PHASE_LIMIT_DEG else 0
             apart = any(abs(value / ((sum(latest) - value) / (len(latest) - 1)) - 1) > AWAY_PCT / 100
