@@ -3,7 +3,7 @@ Design review of the tubrik plan
 
 One row for every finding of "Design review of the tubrik plan": R1-R11 of its first table, the second review's
 cases S1-S4, R12-R18 that followed them, R19-R33 of its third review ("Third review: the sized ring stack")
-and its coupling study, and R34-R37 of its review of the one-level point ("One level of four rings"). Each row gives the failing case, its severity, the fix that "tubrik: architecture" now
+and its coupling study, and R34-R37 of its review of the one-level point ("One level of four rings"); R38 came later, from outside that review. Each row gives the failing case, its severity, the fix that "tubrik: architecture" now
 holds (or the reason for none), the test or run that covers it, and its state.
 
 - Severity: **high** where the case would sign off a block that fails, or void a binding row of the
@@ -511,6 +511,13 @@ holds (or the reason for none), the test or run that covers it, and its state.
      - tub size's shifter table at nine points and two biases; the current bench at tt 27 C and the duty bench
        at the corners on the extracted block
      - open: step 3 (the shifter cut on the one-level drive), steps 6 and 7 (current and duty benches)
+   * - R38
+     - Phase noise holds only for a noiseless IBIAS: the mirror passes the sink's noise into every ring, and an
+       ordinary sink can miss pn_100k.
+     - high: fails in use
+     - the README says so
+     - the README
+     - shown
 
 
 How the studies were run

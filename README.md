@@ -11,7 +11,9 @@ ring needs 0.890 V in the sizing model, with 13.3 fF of layout allowance on each
 extracted from the drawn level), so two levels of it with the mirror and the model's margin take 2.027 V and do not
 fit under 1.8 V (doc/sizing.md, "The four-ring decision", from `make -j6 size`). One level gives up the
 stacked oscillator's current reuse: the four rings share one rail and draw four times the current of one ring.
-Tied node to node, they act as one ring of four times the width.
+Tied node to node, they act as one ring of four times the width. IBIAS takes the bias as a current sunk to VSS.
+The block's phase noise is given for a noiseless bias: the mirror passes the bias source's own noise current into
+the rings with the bias, so that noise adds to it.
 
 What is built so far: the kit description (`src/tubrik/kit.py`), the MOS generator (`src/tubrik/layout/mos.py`),
 the ring inverter `tub_inv`, the ring `tub_ring`, the tie `tub_tie` and `tub_level`, the four rings with their
