@@ -512,12 +512,11 @@ holds (or the reason for none), the test or run that covers it, and its state.
        at the corners on the extracted block
      - open: step 3 (the shifter cut on the one-level drive), steps 6 and 7 (current and duty benches)
    * - R38
-     - Phase noise holds only for a noiseless IBIAS: the mirror passes the sink's noise into every ring, and an
-       ordinary sink can miss pn_100k.
-     - high: fails in use
+     - Phase noise is stated for a noiseless IBIAS; the mirror passes a sink's noise to every ring.
+     - high: an ordinary sink can miss pn_100k
      - the README says so
-     - the README
-     - shown
+     - none: a document
+     - said; no bench has a noisy sink
 
 
 How the studies were run
