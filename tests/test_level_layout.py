@@ -194,3 +194,22 @@ def test_four_ring_mim_level_netlist_joins_neighbouring_rings_stage_by_stage(tmp
     assert len(re.findall(r" tub_inv$", text, re.M)) == 12
     assert sorted(re.findall(r"^XC\S* (\S+) (\S+) tub_ccap$", text, re.M)) == sorted(
         (f"c{column}_n{stage}", f"c{column + 1}_n{stage}") for column in (1, 2, 3) for stage in (1, 2, 3))
+
+
+def test_each_p_tap_row_of_a_level_or_ring_is_one_diffusion_inside_its_sides(tmp_path):
+    # tub_level_inj's four rows: a p-tap row at its lower edge, one shared by rows 1 and 2, one at its upper
+    # edge; each stops 0.135 um inside the cell's sides, half difftap.3 and more than psd.5a
+    compile_cells(TIE, tmp_path)
+    kit = Kit()
+    for name, rows in (("tub_level_inj", 3), ("tub_level", 2), ("tub_ring", 1)):
+        layout = db.Layout()
+        layout.read(str(tmp_path / "cells" / f"{name}.gds"))
+        cell = layout.cell(name)
+
+        def region(layer):
+            return db.Region(cell.begin_shapes_rec(layout.layer(*kit.layer(layer)))).merged()
+
+        p_taps = (region("tap.drawing") & region("psdm.drawing")).merged()
+        width = cell.bbox().width()
+        assert [(box.left, box.right) for box in (piece.bbox() for piece in p_taps.each())] == \
+            [(135, width - 135)] * rows, name

@@ -23,6 +23,8 @@ M2_END = nm(rule("m2.5"))
 PAD_X0 = 50                                      # margin, so the pad keeps m1.2 from a neighbour's stripe
 DEVICE_X0 = PAD_X0 + PAD_W + M1_SP - (SD - STRIPE_M1_W) // 2  # stripe 0's met1 keeps m1.2 from the pad
 EDGE_X = nm(max(rule("difftap.8"), rule("difftap.3") / 2))  # diffusion to the side: the n-well encloses it there
+# p-tap to the side: psd.5a of its implant, and difftap.3 between the p-taps of two abutted cells
+P_TAP_INSET = nm(max(rule("psd.5a"), rule("difftap.3") / 2))
 BAND = STRAP_GAP[NFET] + STRAP_H + STRAP_GAP[PFET]  # ndiff to pdiff: the shared strap and its licon spacings
 # how far a stripe's met1 may reach past its diffusion: li.5 past the last licon, m1.5 past the last mcon
 STRIPE_OVERHANG = nm(rule("li.5") + rule("m1.5") - rule("licon.5c"))
@@ -47,20 +49,23 @@ def inverter_sizes(design: Design) -> dict:
     return sizes
 
 
-def tap_row(drawing: Drawing, width: int, y_centre: int, kind: str, net: str):
-    """A full-width tap strip with its licons, li, mcons and met1 rail, labelled net."""
-    inset = nm(rule("difftap.10")) if kind == "n" else 0  # an n-tap keeps its n-well enclosure at the sides
-    tap = drawing.box("tap.drawing", inset, y_centre - TAP_H // 2, width - inset, y_centre + TAP_H // 2)
+def tap_row(drawing: Drawing, width: int, y_centre: int, kind: str, net: str, contacts: bool = True):
+    """A tap strip across the width with its licons, li, mcons and met1 rail, labelled net; without contacts only
+    its implant, li and rail."""
+    inset = nm(rule("difftap.10")) if kind == "n" else P_TAP_INSET
     implant = "psdm.drawing" if kind == "p" else "nsdm.drawing"
     grow = nm(rule("psd.5a"))
-    drawing.box(implant, 0, tap.bottom - grow, width, tap.top + grow)
-    for edge in row(tap.left + nm(rule("licon.7")), tap.right - nm(rule("licon.7")), LICON, LICON_SP):
-        drawing.box("licon1.drawing", edge, y_centre - LICON // 2, edge + LICON, y_centre + LICON // 2)
+    drawing.box(implant, 0, y_centre - TAP_H // 2 - grow, width, y_centre + TAP_H // 2 + grow)
     drawing.box("li1.drawing", 0, y_centre - LICON // 2, width, y_centre + LICON // 2)
-    for edge in row(MCON_SP // 2, width - MCON_SP // 2, MCON, MCON_SP):
-        drawing.box("mcon.drawing", edge, y_centre - MCON // 2, edge + MCON, y_centre + MCON // 2)
     drawing.box("met1.drawing", 0, y_centre - RAIL_H // 2, width, y_centre + RAIL_H // 2)
     drawing.label("met1", net, width // 2, y_centre)
+    if not contacts:
+        return
+    tap = drawing.box("tap.drawing", inset, y_centre - TAP_H // 2, width - inset, y_centre + TAP_H // 2)
+    for edge in row(tap.left + nm(rule("licon.7")), tap.right - nm(rule("licon.7")), LICON, LICON_SP):
+        drawing.box("licon1.drawing", edge, y_centre - LICON // 2, edge + LICON, y_centre + LICON // 2)
+    for edge in row(MCON_SP // 2, width - MCON_SP // 2, MCON, MCON_SP):
+        drawing.box("mcon.drawing", edge, y_centre - MCON // 2, edge + MCON, y_centre + MCON // 2)
 
 
 @dataclass
@@ -94,13 +99,14 @@ def row_frame(design: Design) -> RowFrame:
     return RowFrame(height, y_nb, y_bot, y_n0, y_n1, y_p0, y_p1, y_top, y_pb)
 
 
-def draw_row_frame(drawing: Drawing, frame: RowFrame, width: int):
-    """Wells, implants, tap rows and rails over the full width, so that abutted cells share them."""
+def draw_row_frame(drawing: Drawing, frame: RowFrame, width: int, contacts: bool = True):
+    """Wells, implants, tap rows and rails over the full width, so that abutted cells share them; without contacts
+    the tap rows hold no taps."""
     drawing.box("nwell.drawing", 0, frame.y_p0 - nm(rule("difftap.8")), width, frame.height)
     drawing.box("psdm.drawing", 0, frame.y_p0 - nm(rule("psd.5a")), width, frame.y_p1 + nm(rule("psd.5a")))
     drawing.box("nsdm.drawing", 0, frame.y_n0 - nm(rule("nsd.5a")), width, frame.y_n1 + nm(rule("nsd.5a")))
-    tap_row(drawing, width, frame.y_nb, "p", "NB")
-    tap_row(drawing, width, frame.y_pb, "n", "PB")
+    tap_row(drawing, width, frame.y_nb, "p", "NB", contacts)
+    tap_row(drawing, width, frame.y_pb, "n", "PB", contacts)
     drawing.box("met1.drawing", 0, frame.y_bot, width, frame.y_bot + RAIL_H)
     drawing.label("met1", "BOT", width // 2, frame.y_bot + RAIL_H // 2)
     drawing.box("met1.drawing", 0, frame.y_top, width, frame.y_top + RAIL_H)
@@ -212,6 +218,9 @@ def build_cells(kit: Kit, design: Design) -> db.Layout:
     for stage in range(stages):
         ring.label("met1", f"n{stage + 1}", stage * inv.width + inv.x_y, inv.y_band - PAD_H)
     width = stages * inv.width
+    # the inverters' p-taps as one diffusion
+    frame = row_frame(design)
+    ring.box("tap.drawing", P_TAP_INSET, frame.y_nb - TAP_H // 2, width - P_TAP_INSET, frame.y_nb + TAP_H // 2)
     rails = rail_centres(inv_cell, layout)
     for net, y in rails.items():
         ring.label("met1", net, width // 2, y)

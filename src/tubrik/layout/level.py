@@ -7,7 +7,8 @@ import klayout.db as db
 
 from tubrik.design import Design, DesignError
 from tubrik.kit import Kit, rule
-from tubrik.layout.cells import RAIL_H, InvGeometry, draw_inverter, draw_ring, draw_row_frame, row_frame
+from tubrik.layout.cells import (P_TAP_INSET, RAIL_H, TAP_H, InvGeometry, draw_inverter, draw_ring, draw_row_frame,
+                                 row_frame)
 from tubrik.layout.draw import Drawing, nm
 from tubrik.layout.injection import GRID, M3_ISLAND, M4_W, via_stack
 from tubrik.layout.mos import LayoutError
@@ -92,19 +93,15 @@ def hop(drawing: Drawing, start: tuple[int, int], end: tuple[int, int], jog_y: i
 
 def fill_cell(kit: Kit, design: Design, layout: db.Layout, width: int, contacts: bool = True) -> db.Cell:
     """A stretch of row frame (wells, implants, taps, rails) width nm wide, one cell a width. Without contacts it is
-    a gap too narrow for its own: wells, implants, the p-tap, li and rails that join its neighbours' (their n-taps
-    stop short of their edges, so the gap holds none)."""
+    a gap too narrow for its own: wells, implants, li and rails that join its neighbours', with no tap (the level's
+    p-tap row runs over it)."""
     name = f"tub_row_{'fill' if contacts else 'gap'}_{width}"
     existing = layout.cell(name)
     if existing is not None:
         return existing
     drawing = Drawing(kit)
     frame = row_frame(design)
-    draw_row_frame(drawing, frame, width)
-    if not contacts:
-        for layer in ("licon1.drawing", "mcon.drawing"):
-            drawing.regions.pop(layer, None)
-        drawing.regions["tap.drawing"] &= db.Region(db.Box(0, 0, width, frame.height // 2))
+    draw_row_frame(drawing, frame, width, contacts)
     drawing.box("prBoundary.boundary", 0, 0, width, frame.height)
     return drawing.write(layout, name)
 
@@ -330,7 +327,11 @@ def build_level(kit: Kit, design: Design, layout: db.Layout, injected: bool) -> 
     for net, centres in tracks.items():
         if centres:
             drawing.label("met3", net, content + STRAP_PITCH // 2, centres[0])
-    # mirrored neighbours share their tap rows: the n-tap rows one n-implant, the p-tap rows one diffusion
+    # each p-tap row one diffusion over its cells' taps and the gaps between them; mirrored neighbours share
+    # their tap rows, the n-tap rows one n-implant, the p-tap rows one diffusion
+    tap_y0, tap_y1 = frame.y_nb - TAP_H // 2, frame.y_nb + TAP_H // 2
+    for row in range(len(rows.mirrored)):
+        box(drawing, "tap", P_TAP_INSET, rows.y(row, tap_y0), width - P_TAP_INSET, rows.y(row, tap_y1))
     rails = {"TOP": [], "BOT": [], "NB": [], "PB": []}
     for row in range(len(rows.mirrored)):
         for net, y in (("TOP", frame.y_top + RAIL_H // 2), ("BOT", frame.y_bot + RAIL_H // 2), ("NB", frame.y_nb),
@@ -341,7 +342,7 @@ def build_level(kit: Kit, design: Design, layout: db.Layout, injected: bool) -> 
         if rows.y(row, height) == edge and rows.y(row - 1, height) == edge:
             box(drawing, "nsdm", 0, rows.y(row - 1, frame.y_pb), width, rows.y(row, frame.y_pb))
         elif rows.y(row, 0) == edge and rows.y(row - 1, 0) == edge:
-            box(drawing, "tap", 0, edge - nm(rule("psd.5a")), width, edge + nm(rule("psd.5a")))
+            box(drawing, "tap", P_TAP_INSET, edge - nm(rule("psd.5a")), width - P_TAP_INSET, edge + nm(rule("psd.5a")))
     for index, net in enumerate(strap_nets):
         x = content + (index + 1) * STRAP_PITCH
         centres = rails.get(net) or tracks[net]

@@ -53,6 +53,11 @@ LVS (Magic and Netgen), extraction, the specification's rows on the extracted bl
 Its last line is the verdict, and only `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means that everything
 that failed is on the pending list `signoff/pending`, which is not a sign-off.
 
+Neither DRC deck of `signoff` flags diffusion or tap that its implant encloses by less than psd.5a and nsd.5a
+(0.125 um): the kit's KLayout deck has no such rule, and Magic's full rules passed cells whose p-taps ran flush to
+the implant's edge. The project checks these rules itself (`src/tubrik/layout/implants.py`), and pytest runs the
+check on each cell alone, for the committed design point and the tests' design points.
+
 `signoff/wakeclk.limits.toml` is an exact copy of the locked specification and is included by
 `signoff/wakeclk.toml`, which lists the cells, benches, faults and views of the implementation.
 
@@ -62,7 +67,7 @@ that failed is on the pending list `signoff/pending`, which is not a sign-off.
 |---|---|
 | `src/tubrik/kit.py` | kit paths, device names, GDS layers read from the kit's layer file, rule values by rule name |
 | `src/tubrik/devices/` | device sweeps and tables, gm/ID lookup, subthreshold fits, mismatch from the kit, the ring study |
-| `src/tubrik/layout/` | the MOS generator and the cells drawn from it |
+| `src/tubrik/layout/` | the MOS generator, the cells drawn from it, the implant check |
 | `src/tubrik/size/` | tub size: ring, lock and noise models, their simulated points, the search, the design point |
 | `src/tubrik/netlist/` | the SPICE subcircuits, written from the design point apart from the layout |
 | `specs/wakeclk.toml` | the sizing inputs: search space, trial count, seed; the limits are read from the locked file |
