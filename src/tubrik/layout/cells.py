@@ -113,6 +113,13 @@ def draw_row_frame(drawing: Drawing, frame: RowFrame, width: int, contacts: bool
     drawing.label("met1", "TOP", width // 2, frame.y_top + RAIL_H // 2)
 
 
+def join_p_taps(drawing: Drawing, frame: RowFrame, width: int, y=lambda frame_y: frame_y):
+    """One p-tap diffusion across a row of abutted cells width nm wide, P_TAP_INSET inside its sides; y maps a
+    height in the row's frame to the drawing."""
+    y0, y1 = y(frame.y_nb - TAP_H // 2), y(frame.y_nb + TAP_H // 2)
+    drawing.box("tap.drawing", P_TAP_INSET, y0, width - P_TAP_INSET, y1)
+
+
 def draw_inverter(kit: Kit, design: Design, frame_width: int = 0, input_net: str = "A") -> tuple[Drawing, InvGeometry]:
     """The ring inverter at the left of a row cell frame_width wide (nm; 0: the inverter's own), input pad input_net.
 
@@ -218,9 +225,7 @@ def build_cells(kit: Kit, design: Design) -> db.Layout:
     for stage in range(stages):
         ring.label("met1", f"n{stage + 1}", stage * inv.width + inv.x_y, inv.y_band - PAD_H)
     width = stages * inv.width
-    # the inverters' p-taps as one diffusion
-    frame = row_frame(design)
-    ring.box("tap.drawing", P_TAP_INSET, frame.y_nb - TAP_H // 2, width - P_TAP_INSET, frame.y_nb + TAP_H // 2)
+    join_p_taps(ring, row_frame(design), width)
     rails = rail_centres(inv_cell, layout)
     for net, y in rails.items():
         ring.label("met1", net, width // 2, y)

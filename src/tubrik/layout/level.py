@@ -7,8 +7,8 @@ import klayout.db as db
 
 from tubrik.design import Design, DesignError
 from tubrik.kit import Kit, rule
-from tubrik.layout.cells import (P_TAP_INSET, RAIL_H, TAP_H, InvGeometry, draw_inverter, draw_ring, draw_row_frame,
-                                 row_frame)
+from tubrik.layout.cells import (P_TAP_INSET, RAIL_H, InvGeometry, draw_inverter, draw_ring, draw_row_frame,
+                                 join_p_taps, row_frame)
 from tubrik.layout.draw import Drawing, nm
 from tubrik.layout.injection import GRID, M3_ISLAND, M4_W, via_stack
 from tubrik.layout.mos import LayoutError
@@ -327,11 +327,10 @@ def build_level(kit: Kit, design: Design, layout: db.Layout, injected: bool) -> 
     for net, centres in tracks.items():
         if centres:
             drawing.label("met3", net, content + STRAP_PITCH // 2, centres[0])
-    # each p-tap row one diffusion over its cells' taps and the gaps between them; mirrored neighbours share
-    # their tap rows, the n-tap rows one n-implant, the p-tap rows one diffusion
-    tap_y0, tap_y1 = frame.y_nb - TAP_H // 2, frame.y_nb + TAP_H // 2
+    # each row's p-taps one diffusion over its cells and the gaps between them; mirrored neighbours share their
+    # tap rows, the n-tap rows one n-implant, the p-tap rows one diffusion
     for row in range(len(rows.mirrored)):
-        box(drawing, "tap", P_TAP_INSET, rows.y(row, tap_y0), width - P_TAP_INSET, rows.y(row, tap_y1))
+        join_p_taps(drawing, frame, width, lambda frame_y, row=row: rows.y(row, frame_y))
     rails = {"TOP": [], "BOT": [], "NB": [], "PB": []}
     for row in range(len(rows.mirrored)):
         for net, y in (("TOP", frame.y_top + RAIL_H // 2), ("BOT", frame.y_bot + RAIL_H // 2), ("NB", frame.y_nb),

@@ -54,8 +54,8 @@ Its last line is the verdict, and only `SIGNOFF PASS` means signed off; `SIGNOFF
 that failed is on the pending list `signoff/pending`, which is not a sign-off.
 
 Neither DRC deck of `signoff` flags diffusion or tap that its implant encloses by less than psd.5a and nsd.5a
-(0.125 um): the kit's KLayout deck has no such rule, and Magic's full rules passed cells whose p-taps ran flush to
-the implant's edge. The project checks these rules itself (`src/tubrik/layout/implants.py`), and pytest runs the
+(0.125 um): the kit's KLayout deck has no such rule, and Magic's full rules do not flag a tap that runs to its
+implant's edge. The project checks these rules itself (`src/tubrik/layout/implants.py`), and pytest runs the
 check on each cell alone, for the committed design point and the tests' design points.
 
 `signoff/wakeclk.limits.toml` is an exact copy of the locked specification and is included by
